@@ -1,0 +1,101 @@
+import argparse
+import pathlib
+
+import klayout.db as db
+
+from figtox.library import CELLS
+from figtox.rules import load
+from figtox.template import row
+
+SITE = "FigtoxHvSite"
+HEADER = 'VERSION 5.8 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n\n'
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+class LefError(Exception):
+    pass
+
+
+def number(value):
+    return f"{value:.3f}".rstrip("0").rstrip(".")
+
+
+def rectangles(region):
+    """Rectilinear metal as rectangles, in a fixed order."""
+    boxes = [polygon.bbox() for polygon in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
+    return sorted((box.left, box.bottom, box.right, box.top) for box in boxes)
+
+
+def nets(gds, name, rules):
+    """{net: Region} of the cell's Metal1, named by the labels on it, and the unlabelled rest."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(f"{gds} has no cell {name}")
+    metal = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal1")))).merged()
+    found, rest = {}, db.Region()
+    labels = []
+    for shape in cell.shapes(layout.layer(*rules.layer("Metal1.text"))).each():
+        if shape.is_text():
+            labels.append((shape.text.string, shape.text.trans.disp))
+    for polygon in metal.each():
+        names = {text for text, point in labels if polygon.inside(db.Point(point.x, point.y))}
+        if len(names) > 1:
+            raise LefError(f"{name}: one piece of Metal1 carries the labels {sorted(names)}")
+        if names:
+            found.setdefault(names.pop(), db.Region()).insert(polygon)
+        else:
+            rest.insert(polygon)
+    return found, rest, layout.dbu
+
+
+def macro(name, gds, rules):
+    cell = CELLS[name]
+    template = row(rules)
+    found, rest, unit = nets(gds, name, rules)
+    missing = [pin for pin in cell.ports if pin not in found]
+    if missing:
+        raise LefError(f"{name}: no labelled Metal1 for {', '.join(missing)}")
+    width = cell.sites * template.site
+    lines = [f"MACRO {name}", "  CLASS CORE SPACER ;" if not cell.outputs else "  CLASS CORE ;",
+             "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;", f"  SIZE {number(width)} BY {number(template.height)} ;",
+             "  SYMMETRY X Y ;", f"  SITE {SITE} ;"]
+    for pin in cell.ports:
+        direction = "INPUT" if pin in cell.inputs else "OUTPUT" if pin in cell.outputs else "INOUT"
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {SUPPLIES.get(pin, 'SIGNAL')} ;"]
+        if pin in SUPPLIES:
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {' '.join(number(v * unit) for v in box)} ;" for box in rectangles(found[pin])]
+        lines += ["    END", f"  END {pin}"]
+    if not rest.is_empty():
+        lines += ["  OBS", "    LAYER Metal1 ;"]
+        lines += [f"      RECT {' '.join(number(v * unit) for v in box)} ;" for box in rectangles(rest)]
+        lines.append("  END")
+    lines.append(f"END {name}")
+    return "\n".join(lines) + "\n"
+
+
+def site(rules):
+    template = row(rules)
+    return (HEADER + f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {number(template.site)} BY {number(template.height)} ;\nEND {SITE}\n\nEND LIBRARY\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the cells' LEF from their GDS")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--out", default="build/lef")
+    args = parser.parse_args()
+    rules = load()
+    out = pathlib.Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "figtox_site.lef").write_text(site(rules))
+    for name in CELLS:
+        (out / f"{name}.lef").write_text(HEADER + macro(name, pathlib.Path(args.gds) / f"{name}.gds", rules) + "\nEND LIBRARY\n")
+        print(out / f"{name}.lef")
+
+
+if __name__ == "__main__":
+    main()

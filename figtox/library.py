@@ -1,0 +1,29 @@
+import dataclasses
+
+
+@dataclasses.dataclass(frozen=True)
+class Cell:
+    name: str
+    sites: int
+    inputs: tuple = ()
+    outputs: tuple = ()
+    functions: dict = dataclasses.field(default_factory=dict)
+
+    @property
+    def pins(self):
+        return self.inputs + self.outputs
+
+    @property
+    def ports(self):
+        return self.pins + ("VDD", "VSS")
+
+
+# functions are Liberty expressions
+CELLS = {cell.name: cell for cell in (
+    Cell("figtox_inv_1", 3, ("A",), ("Y",), {"Y": "!A"}),
+    Cell("figtox_nand2_1", 5, ("A", "B"), ("Y",), {"Y": "!(A&B)"}),
+    Cell("figtox_fill_1", 1),
+    Cell("figtox_fill_2", 2),
+)}
+
+LOGIC = [cell for cell in CELLS.values() if cell.outputs]
