@@ -1,0 +1,50 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+export PDK ?= ihp-sg13g2
+
+# run a recipe and print its wall time
+timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
+
+.PHONY: all gds lef extract lib verilog views test unit signoff clean
+
+all: verilog lef
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+gds: $(VENV)/.installed
+	@$(call timed,$(PY) -m figtox.layout --out build/gds,layout)
+
+lef: gds
+	@$(call timed,$(PY) -m figtox.lef --gds build/gds --out build/lef,lef)
+
+# the netlist that signoff re-simulates is the one characterised
+extract: gds
+	@$(call timed,signoff extract signoff/figtox.toml,extraction)
+
+lib: extract
+	@$(call timed,$(PY) -m figtox.characterise --netlists build/extracted --out build/lib,characterisation)
+
+verilog: lib
+	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog)
+
+# copy the rebuilt views over the committed ones
+views: all
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v cells/
+
+unit: $(VENV)/.installed
+	@$(call timed,$(PY) -m pytest -q,unit tests)
+
+signoff:
+	@$(call timed,signoff run signoff/figtox.toml,signoff cells)
+	@$(call timed,signoff run signoff/structures.toml,signoff structures)
+
+test: unit all signoff
+
+clean:
+	rm -rf build

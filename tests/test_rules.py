@@ -1,0 +1,94 @@
+import pathlib
+import re
+
+import pytest
+
+from figtox import rules
+from figtox.rules import RuleError
+
+
+def edited(tmp_path, section, name, field, value):
+    """A copy of the rule table with one field of one entry changed."""
+    text = rules.TABLE.read_text()
+    header = f'[{section}."{name}"]' if "." in name else f"[{section}.{name}]"
+    start = text.index(header + "\n")
+    end = text.find("\n[", start + 1)
+    end = len(text) if end < 0 else end
+    block = re.sub(rf"^{field} = .*$", f"{field} = {value}", text[start:end], count=1, flags=re.M)
+    path = tmp_path / "table.toml"
+    path.write_text(text[:start] + block + text[end:])
+    return path
+
+
+def test_table_loads_and_matches_kit():
+    table = rules.load()
+    assert table["TGO.f"] == pytest.approx(0.86)
+    assert table.layer("ThickGateOx") == (44, 0)
+
+
+def test_kit_value_one_grid_step_off_fails(tmp_path):
+    with pytest.raises(RuleError, match="NW.a"):
+        rules.load(edited(tmp_path, "rule", "NW.a", "value", "0.625"))
+
+
+def test_policy_at_least_rule_passes_and_one_step_below_fails(tmp_path):
+    rules.load(edited(tmp_path, "policy", "rail.width", "value", "0.16"))
+    with pytest.raises(RuleError, match="rail.width = 0.155 is less than M1.a"):
+        rules.load(edited(tmp_path, "policy", "rail.width", "value", "0.155"))
+
+
+def test_policy_at_greatest_rule_passes_and_one_step_above_fails(tmp_path):
+    rules.load(edited(tmp_path, "policy", "tie.pitch", "value", "6.0"))
+    with pytest.raises(RuleError, match="tie.pitch = 6.005 is more than LU.c1"):
+        rules.load(edited(tmp_path, "policy", "tie.pitch", "value", "6.005"))
+
+
+def test_rule_without_key_cites_layout_rules():
+    entry = rules.load().entries["LU.c1"]
+    assert entry.sense == "greatest" and "7.2.2" in entry.source
+
+
+def test_seal_f_uses_the_decks_value():
+    assert rules.load()["Seal.f"] == pytest.approx(3.0)
+
+
+def test_unknown_sense_fails(tmp_path):
+    with pytest.raises(RuleError, match="neither least nor greatest"):
+        rules.load(edited(tmp_path, "rule", "Act.a", "sense", '"most"'))
+
+
+def test_layer_off_the_kit_fails(tmp_path):
+    with pytest.raises(RuleError, match="ThickGateOx"):
+        rules.load(edited(tmp_path, "layer", "ThickGateOx", "gds", "[44, 1]"))
+
+
+def test_missing_entry_fails():
+    with pytest.raises(RuleError, match="not in the rule table"):
+        rules.load()["GR.gap"]
+
+
+def test_rests_on_missing_rule_fails(tmp_path):
+    with pytest.raises(RuleError, match="not a kit rule"):
+        rules.load(edited(tmp_path, "policy", "rail.width", "rests_on", '["M9.a"]'))
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.toml"
+    path.write_text(rules.TABLE.read_text()[:500] + "\n[rule.\n")
+    with pytest.raises(RuleError, match="not readable"):
+        rules.load(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(RuleError, match="does not exist"):
+        rules.load(tmp_path / "absent.toml")
+
+
+def test_missing_kit_fails(tmp_path):
+    with pytest.raises(RuleError, match="no kit"):
+        rules.load(pdk_root=str(tmp_path / "nokit"))
+
+
+def test_off_grid_value_fails(tmp_path):
+    with pytest.raises(RuleError, match="off the"):
+        rules.load(edited(tmp_path, "policy", "mos.wn", "value", "1.002"))

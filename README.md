@@ -1,0 +1,25 @@
+# FIGTOX
+
+FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on the kit's sg13_hv_nmos and sg13_hv_pmos devices, together with the shuttle test structures of a ROM-less direct digital synthesiser front end. Every layout is generated in Python with gdstk from one rule table (rules/sg13g2_hv.toml), which records where each value was taken from in the kit and is compared with the kit at every build.
+
+| cell | function | sites | size (um) |
+|---|---|---|---|
+| figtox_inv_1 | Y = !A | 3 | 1.44 x 5.88 |
+| figtox_nand2_1 | Y = !(A & B) | 5 | 2.40 x 5.88 |
+| figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
+| figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
+
+The library manual is doc/library.rst.
+
+## Set-up and build
+
+The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, Magic, Netgen, KLayout and the `signoff` command. `.ci/run` installs the distribution packages that the build uses.
+
+    make          # layout, LEF, extraction, Liberty at three corners, Verilog models
+    make test     # unit tests, the whole build, and signoff run on every configuration
+
+`make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this machine. `make test` runs `signoff run signoff/figtox.toml` (the cell library) and `signoff run signoff/structures.toml` (the test structures). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
