@@ -1,7 +1,7 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-export PDK ?= ihp-sg13g2
+export PDK := ihp-sg13g2
 
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"

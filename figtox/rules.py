@@ -130,8 +130,11 @@ def load(table=TABLE, pdk_root=None):
                 raise RuleError(f"{name}: key {key} is not in the kit's rule table")
             if not math.isclose(float(kit_rules[key]), value, abs_tol=1e-9):
                 raise RuleError(f"{name}: the table holds {value}, the kit's rule table {kit_rules[key]} under {key}")
-        source = f"kit {key}" if key else "SG13G2 Layout Rules"
-        entries[name] = Entry(name, value, sense, "kit", f"{source}, section {rule['section']}")
+        source = f"kit {key}, section {rule['section']}" if key else f"SG13G2 Layout Rules, section {rule['section']}"
+        if "layout_rules" in rule:
+            # the deck's value is drawn, the document's is kept beside it
+            source += f"; the SG13G2 Layout Rules give {rule['layout_rules']}"
+        entries[name] = Entry(name, value, sense, "kit", source)
 
     # layers
     for name, layer in spec.get("layer", {}).items():

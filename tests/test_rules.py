@@ -48,8 +48,10 @@ def test_rule_without_key_cites_layout_rules():
     assert entry.sense == "greatest" and "7.2.2" in entry.source
 
 
-def test_seal_f_uses_the_decks_value():
-    assert rules.load()["Seal.f"] == pytest.approx(3.0)
+def test_seal_f_uses_the_decks_value_and_records_the_documents():
+    table = rules.load()
+    assert table["Seal.f"] == pytest.approx(3.0)
+    assert "Layout Rules give 1.0" in table.entries["Seal.f"].source
 
 
 def test_unknown_sense_fails(tmp_path):

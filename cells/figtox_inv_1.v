@@ -1,0 +1,15 @@
+`timescale 1ns/1ps
+`celldefine
+module figtox_inv_1 (A, Y, VDD, VSS);
+  input A;
+  output Y;
+  inout VDD;
+  inout VSS;
+
+  not (Y, A);
+
+  specify
+    (A => Y) = (0.156, 0.127);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,17 @@
+`timescale 1ns/1ps
+`celldefine
+module figtox_nand2_1 (A, B, Y, VDD, VSS);
+  input A;
+  input B;
+  output Y;
+  inout VDD;
+  inout VSS;
+
+  nand (Y, A, B);
+
+  specify
+    (A => Y) = (0.155, 0.169);
+    (B => Y) = (0.164, 0.152);
+  endspecify
+endmodule
+`endcelldefine

@@ -1,0 +1,268 @@
+Design reviews
+==============
+
+FIGTOX is a library of 3.3 V thick-oxide cells for IHP SG13G2 and a set of
+shuttle test structures for the front end of a direct digital synthesiser, whose
+DAC follows *A 10 GHz SiGe cosine-weighted nonlinear DAC for ROM-less direct
+digital synthesis* (the reference paper). Its architecture has had two design
+reviews. The review of the plan was held once, before work began, by three
+reviewers who had only the requirements and the architecture. One worked cases
+of ordinary operation, one worked limits, errors and mode changes, and one
+recomputed the CI budgets. The second review is a set of three cases found by
+reading the architecture together with the specification.
+
+Every finding is listed with the case that failed, the fix that was adopted, and
+the test or run that covers it. Where the part that will carry a case is not
+built yet, that part is named instead. At this landing the rule table and its
+loader, the row template, figtox_inv_1, figtox_nand2_1, figtox_fill_1,
+figtox_fill_2, the characteriser and the two signoff configurations exist, and
+``signoff run`` judges both configurations in CI.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 9 30 30 25
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - ThickGateOx breaks at fill cells
+     - serious
+     - In a row of INV, fill_1 and INV, the oxide of each inverter ended
+       0.115 um past its edge and the fill had none. The gap of 0.25 um (0.73 um
+       with fill_2) is below TGO.e, and a check of cell pairs alone cannot show
+       it.
+     - Every row cell, fills included, carries the ThickGateOx band over its
+       full width and 0.19 um past each side, which is (TGO.f − 0.48) / 2. A
+       one-site fill alone then meets TGO.f and abutted cells merge into one
+       band. The four cells of this landing are drawn this way.
+     - The signoff drc check, which places each fill between two inverters,
+       and the abutment check on every pair of the four cells in every flip.
+       tests/test_template.py requires the site plus both overhangs to equal
+       TGO.f. Not built yet: the routed DDS front end, placed with one- and
+       two-site gaps filled by both fills.
+   * - 2
+     - The build order could not be carried out
+     - serious
+     - ``signoff`` asks for a routed block as soon as a row cell exists, yet the
+       first step landed row cells with no block. The registers were to be
+       routed before the flip-flop and its clock buffer existed.
+     - The figtox:routed row of the locked pending list keeps the routed block
+       open until it exists. The first block is the combinational, structural
+       decoder, and every landing that adds a row cell adds it to the block.
+       The flip-flop lands with figtox_buf_4, the registers and the clock tree.
+     - ``signoff run signoff/figtox.toml`` in CI, which compares the pending
+       list with its locked copy and reports the routed item as open. Not built
+       yet: the routed DDS front end, whose landing removes the row.
+   * - 3
+     - A block cannot be a cell of the library configuration
+     - serious
+     - Listed as a cell of the library, the routed front end would be held to
+       the liberty and arcs checks at every corner. Its 36 registers cannot form
+       one Liberty cell, so the item could never pass.
+     - The front end, the ring oscillator, the shift-register chain, the array
+       and the test chip are cells of signoff/structures.toml, of kind analog,
+       which carries their benches. The routed entry stays in
+       signoff/figtox.toml, and both limits files are locked.
+     - ``signoff run signoff/structures.toml`` in CI, which lists the five
+       structures. None has a layout yet, so each is only noted.
+   * - 4
+     - Pairs A and B cannot share one tail
+     - serious
+     - With one tail and one switch pair a cell, the decoder turns both
+       switches of a cell off at W = 32, which starves the tail, and both on at
+       W = 15, where the tail splits by switch matching.
+     - The array of this release is a weight test structure. The switch pair
+       of every cell is driven by its enable and the complement, and the
+       decoder is not joined to the array. How pairs A and B steer the tails is
+       left to the HBT current-switch cells of the later release, because the
+       figures of the cell are missing from the text of the reference paper.
+     - Not built yet: figtox_dac_array with array_sum at every corner, and
+       figtox_dds_frontend with the decoder bench, which checks SA and SB
+       against the reference paper, section IV.
+   * - 5
+     - Flip-flop characterisation serialises CI
+     - serious
+     - Six 7 x 7 constraint tables bisected from a 4 ns bracket down to 1 ps
+       came to about 3,900 runs a corner. With one worker for each cell and
+       corner, the flip-flop alone would take 40 to 74 minutes on 2 cores.
+     - Constraint tables are 4 x 4. A characterisation job is one cell, corner
+       and table, and jobs are spread over all cores. Each bisection starts
+       from the result at the neighbouring grid point inside a 100 ps bracket
+       and ends at 0.1 ps.
+     - The characterisation stage time that CI prints, for the combinational
+       cells. Not built yet: figtox_dff_1 and its constraint tables.
+   * - 6
+     - Transient benches exceed the CI limit
+     - serious
+     - At a 10 ps step, 128 cycles of the extracted front end (about 1,500
+       transistors) and 264 cycles of the 64-flop chain take 4 to 42 minutes a
+       corner, at three corners and again for the fault copy.
+     - Functional benches cap the ngspice time step at 100 ps and sample
+       outputs away from clock edges. The decoder bench runs the 64 phase words
+       once after reset, and the chain is fed an 80-bit pattern.
+     - Not built yet: the decoder and shift-register benches, whose stage
+       times CI will print.
+   * - 7
+     - The rule loader compares greatest rules the wrong way round
+     - moderate
+     - GR.pitch rests on LU.c1 and LU.d1, which are greatest values of 6 um,
+       yet a 3 um pitch would have been refused and 14 um accepted. LU.c1 also
+       has no key in the kit rule table, which would have stopped every build.
+     - Every entry states its sense (least or greatest) and is compared in
+       that sense. A source may be a section of the SG13G2 Layout Rules alone.
+       Seal.f records 3.0 from the kit rule table and 1.00 from the SG13G2
+       Layout Rules, section 6.10, and uses 3.0.
+     - tests/test_rules.py. A kit value one grid step off fails, as does a
+       policy one step below a least rule or above a greatest rule. LU.c1 cites
+       the SG13G2 Layout Rules, section 7.2.2, and Seal.f gives 3.0. A missing
+       entry, a garbled table and a missing kit folder fail.
+   * - 8
+     - The block schematic misses the cells that the flow adds
+     - moderate
+     - Clock-tree buffers, tie cells and fills are inserted by OpenROAD and are
+       absent from the synthesised netlist, so LVS of the extracted block
+       fails.
+     - The block schematic is written from the final OpenROAD netlist and the
+       schematics of the cells.
+     - Not built yet: the routed DDS front end, with lvs of
+       figtox_dds_frontend.
+   * - 9
+     - A floating gate could void the fault run
+     - moderate
+     - The cut_complementor_input fault leaves an XOR2 input open. Had ngspice
+       stopped on the open net, signoff would void the run, and the fault would
+       not count as caught.
+     - None is needed. A floating gate settles at 0 V in ngspice with the kit
+       models and the run completes. No rshunt is added, because it would
+       swamp the leakage figures of the 3.3 V devices.
+     - Not built yet: the cut_complementor_input fault, which must be caught
+       by decoder.errors.
+   * - 10
+     - Separate grounds short through the substrate
+     - moderate
+     - The ground of the array ring, the logic VSS and the pad iovss tap one
+       substrate and are extracted as one net. A chip schematic that keeps them
+       apart fails LVS.
+     - Every schematic that holds more than one of them joins them as one net
+       with several pins. The library manual states that the isolation given
+       by the rings is resistive.
+     - Not built yet: figtox_testchip, with its lvs.
+   * - 11
+     - The slow corner breaks the sum limit with one switch a cell
+     - moderate
+     - At 3.0 V a 1.0/0.45 um switch carrying 13 units pulls its common node
+       down to 0.85 V. The large cells lose 2.9 %, which is 0.47 unit at K = 5
+       against a limit of 0.25 unit.
+     - Each cell has O_K unit switches, one for every unit source, so all
+       common nodes sit at the same voltage. The least tail drain-source
+       voltage is a specification row (array_sum.tail_vds_min_v).
+     - Not built yet: figtox_dac_array, with array_sum.worst_error_lsb and
+       array_sum.tail_vds_min_v at slow_3p0V_125C.
+   * - 12
+     - The Monte Carlo ratio depends on how the unit is defined
+     - moderate
+     - Dividing I_K by its mean over all samples, or by 10 uA, puts the
+       mismatch of the reference device into every ratio. For O_K = 13 this
+       gives 1.56 % against a limit of 0.83 %.
+     - The unit is the full scale of the same sample over 126. The Pelgrom
+       estimate uses the same definition and must be at most 0.86 of each
+       limit, because 200 samples leave a 5 % uncertainty on a sigma.
+     - Not built yet: figtox_dac_array with the array_mc rows, and the array
+       report with its Pelgrom comparison.
+   * - 13
+     - Verilog delays were typed by hand
+     - moderate
+     - A delay typed into a specify block drifts from the Liberty after the
+       next characterisation and can fall outside its tables.
+     - Each specify block is written from the typical Liberty
+       (typ_3p3V_25C) at build, and the committed model must equal the rebuilt
+       one.
+     - The rebuilt check of ``signoff run signoff/figtox.toml``, which compares
+       the committed Verilog models of the four cells with those just built.
+   * - 14
+     - A coarse bisection fails the disturbance test and the rebuilt tolerance
+     - minor
+     - With a 1 ps end point a 2.0 ps hold time can be published as 2.9 ps,
+       which still works when shortened by 30 %. A value can also move by more
+       than 0.5 ps between builds.
+     - Bisection ends at 0.1 ps.
+     - Not built yet: figtox_dff_1 and its constraint tables, with a
+       characteriser test whose boundary lies below 3 ps and the arcs and
+       rebuilt checks on its Liberty.
+
+Second review
+-------------
+
+All three cases held. Until its part is built, each fix is recorded in the
+release rows of the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 9 30 30 25
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The cell control cannot form the negative half of the sine
+     - serious
+     - With SA = !M | N | (R & C), pair A follows the thermometer when M is
+       high, so the negative half rises like the positive one instead of being
+       its complement. Words 0, 32 and 47 switch on 132, 0 and 120 units, where
+       the sine needs 132, 120 and 0.
+     - SA = !(M & (N | (R & C))), with SB unchanged at !M & (N | (R & C)).
+       Cell 0 follows the same rule with its decoder term at 1. This forms the
+       negative region by complementing the positive amplitudes, as the
+       reference paper does in section III.
+     - Not built yet: figtox_cellctl_1 and the decoder bench. The reference
+       model of the bench must first be shown to give a sine over the 64 phase
+       words.
+   * - 2
+     - decoder.errors can pass with dead FCW bits
+     - moderate
+     - Once the accumulator exists, a bench that resets and clocks with
+       FCW = 1 never drives FCW[5:1]. decoder.errors would then pass with five
+       of the six FCW bits dead.
+     - The outputs are compared at every clock with a model of the
+       accumulator and decoder, with FCW = 21 for 64 clocks and then FCW = 42.
+       The two words set alternate bits, so every FCW bit is driven both ways.
+     - Not built yet: the accumulator and the registered front end.
+   * - 3
+     - The constraint bracket can miss the true value
+     - moderate
+     - Where neighbouring grid slews differ widely (0.56 ns and 3 ns), the
+       true setup or hold time can lie outside the 100 ps bracket around the
+       neighbouring result. Bisection then converges on the bracket edge.
+     - Both ends of the bracket are simulated first and must give one pass
+       and one failure. The bracket is widened until they do, and the job fails
+       if they never do.
+     - Not built yet: the constraint tables of figtox_dff_1.
+
+Points found sound
+------------------
+
+The review of the plan found the following points sound. Their figures are
+estimates made before the parts existed.
+
+- The slow-corner path of the registered front end fits a 200 MHz clock. About
+  3.5 ns of the 5 ns period is spent in the adder, and clock to Q into the
+  fanout of 16 of the sign bit takes 1.09 ns.
+- Before wiring, the divided output of the ring oscillator is 16.2, 10.8 and
+  22.1 MHz at the typical, slow and fast corners, inside the 1 to 50 MHz limit.
+- With a 1 x 4 um unit (0.84 % sigma), the full scale stays within 1134 to
+  1386 uA at every corner.
+- For all 64 phase words the decoder turns on exactly min(k, 14) matrix cells,
+  k being the complemented 4-bit value. Case 1 of the second review changes
+  which pair those cells switch, not their number.
+- The mismatch subcircuits of the PDK default mm_ok to 1, so extracted devices
+  vary once a mismatch section is loaded.

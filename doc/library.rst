@@ -1,0 +1,143 @@
+FIGTOX cell library
+===================
+
+FIGTOX cells are static CMOS gates on the 3.3 V thick-oxide devices of IHP SG13G2 (sg13_hv_nmos and sg13_hv_pmos). Every cell is drawn on one row template, carries its own substrate and well ties, and abuts any other cell in either flip. Rows need no tap cells and no end cells.
+
+Row template
+------------
+
+The site is FigtoxHvSite, 0.48 um wide (the Metal2 track pitch of the kit's technology LEF) and 5.88 um high (14 Metal1 tracks of 0.42 um), of class CORE with symmetry Y. Rows are placed alternately N and FS, so neighbouring rows share their rails, tie stripes and NWell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Item
+     - Drawn
+     - Set by
+   * - Rails
+     - VSS at the bottom and VDD at the top edge, Metal1, 0.44 um wide, centred on the edge
+     - rail.width
+   * - Tie stripes
+     - p+ under VSS, n+ under VDD, 0.36 um high, over the full cell width, with contacts on a 0.48 um pitch aligned to the site grid
+     - tie.height, tie.pitch, LU.c1, LU.d1, Cnt.b
+   * - Tie implants
+     - pSD 0.03 um past the p+ stripe and 0.19 um past each side edge, NWell past the n+ stripe
+     - pSD.c1, NW.e
+   * - ThickGateOx
+     - from 0.45 um to 5.43 um, over the full width and 0.19 um past each side edge
+     - TGO.b, TGO.f
+   * - nFET Activ
+     - 0.79 um to 1.79 um (1.0 um)
+     - TGO.c, mos.wn
+   * - NWell
+     - from 2.41 um to past the top edge, 0.515 um past each side edge
+     - NW.d1, NW.c1, Act.b
+   * - pFET Activ
+     - 3.09 um to 5.09 um (2.0 um), at least 0.105 um inside each side edge
+     - TGO.c, mos.wp, Act.b
+   * - pFET implant
+     - pSD from 2.69 um to 5.49 um, 0.19 um past each side edge
+     - pSD.i1, pSD.j1, pSD.d1
+   * - Boundary
+     - prBoundary, equal to the LEF SIZE
+     -
+
+The oxide overhang is (TGO.f - 0.48) / 2, so a lone one-site fill meets TGO.f and cells in a row merge into one unbroken band. Between flipped rows the two bands face each other across a tie stripe, 0.90 um apart at the VSS edge and 1.02 um apart at the VDD edge, which clears TGO.e. The NWell overhang keeps NW.c1 around a pFET at the end of a row.
+
+Every dimension comes from rules/sg13g2_hv.toml. Kit rules in that table name their key in the kit's DRC rule table and are compared with it at every build. Policy values state the kit rules they rest on, and the loader stops when a policy value lies below a least rule or above a greatest one. LU.c1 and LU.d1 have no key in the kit's table and cite the SG13G2 Layout Rules, section 7.2.2. Seal.f is 3.0 um in the kit's table and 1.00 um in the SG13G2 Layout Rules, section 6.10, and the table's value is used.
+
+Cells
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Function
+     - Sites
+     - Size (um)
+     - Area (um2)
+   * - figtox_inv_1
+     - Y = !A
+     - 3
+     - 1.44 x 5.88
+     - 8.467
+   * - figtox_nand2_1
+     - Y = !(A & B)
+     - 5
+     - 2.40 x 5.88
+     - 14.112
+   * - figtox_fill_1
+     - row fill
+     - 1
+     - 0.48 x 5.88
+     - 2.822
+   * - figtox_fill_2
+     - row fill
+     - 2
+     - 0.96 x 5.88
+     - 5.645
+
+Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the two devices (Gat.a3, Gat.a4). Pins are Metal1. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
+
+Characterisation
+----------------
+
+The Liberty files are written by figtox/characterise.py from ngspice runs on the netlist that ``signoff extract`` writes from each layout, with the kit's models at three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Wiring
+   * - typ_3p3V_25C
+     - tt
+     - 3.3
+     - 25
+     - typ
+   * - slow_3p0V_125C
+     - ss
+     - 3.0
+     - 125
+     - wcs
+   * - fast_3p6V_m40C
+     - ff
+     - 3.6
+     - -40
+     - bcs
+
+Delay, output slew and energy tables are 7 x 7, indexed by input slew (20 ps to 3 ns) and load (1 fF to 300 fF). Delays are measured from 50% of the input to 50% of the output, and slews between 20% and 80%, with a straight input ramp. Energy is taken from the supplies, less the load's CV2 where the output charges it. Where other inputs can take several states, each table entry is the slowest of them. Pin capacitance is the charge over the swing, the greater of both edges and every side state, and leakage is given for every input state.
+
+Each job is one cell, corner and table, and one ngspice process runs the whole grid of a job. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread. The flip-flop's setup, hold, recovery and removal tables will be 4 x 4 and bisected to 0.1 ps inside a 100 ps bracket that starts at the neighbouring grid point's result. Before bisecting, both ends of the bracket must be simulated and give one pass and one failure. The bracket is widened until they do, and the job fails if it never does.
+
+Inverter figures
+----------------
+
+The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3V_25C``, run on lib/figtox_typ_3p3V_25C.lib and the extracted netlist of the ``make`` build of 2026-12-19. FO4 is the inverter driving four copies of its own input capacitance, at the slew that it makes itself, interpolated in the Liberty tables. The same point was simulated again in ngspice by the command's ``--simulate`` option.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, typical corner
+     - Value
+   * - Input capacitance (A)
+     - 5.60 fF
+   * - FO4 load and slew
+     - 22.4 fF, 119.9 ps
+   * - FO4 delay, rising output
+     - 134.2 ps (134.5 ps simulated again)
+   * - FO4 delay, falling output
+     - 117.9 ps (118.7 ps simulated again)
+   * - Leakage, A low
+     - 0.393 pW
+   * - Leakage, A high
+     - 0.880 pW
+
+Sign-off
+--------
+
+``signoff run signoff/figtox.toml`` judges the library: DRC and LVS in the kit's decks, abutment in every pair and flip, extraction, LEF, originality, logic, Liberty and arcs at every corner, and the committed views against a fresh build. Only a run that ends SIGNOFF PASS is signed off. Items not met yet are listed in signoff/pending.

@@ -1,0 +1,117 @@
+import argparse
+import bisect
+import sys
+from pathlib import Path
+
+from figtox import characterise, library
+from figtox.liberty import LibertyError, read_liberty, time_unit
+
+FANOUT = 4
+ROUNDS = 40
+
+
+def numbers(text):
+    return [float(value) for value in text.replace(",", " ").split()]
+
+
+def lookup(group, kind, templates):
+    """(slews, loads, rows) of a 7 x 7 table, with the index of its template where the table states none."""
+    table = group.first(kind)
+    if table is None:
+        raise LibertyError(f"no {kind} table")
+    template = templates.get(table.names[0]) if table.names else None
+    index = {key: table.attributes.get(key) or (template.attributes.get(key) if template else None) for key in ("index_1", "index_2")}
+    if None in index.values() or "values" not in table.attributes:
+        raise LibertyError(f"the {kind} table has no index or no values")
+    slews, loads = (numbers(" ".join(index[key])) for key in ("index_1", "index_2"))
+    rows = [numbers(row) for row in table.attributes["values"]]
+    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
+        raise LibertyError(f"the {kind} table does not fit its index")
+    return slews, loads, rows
+
+
+def between(axis, value):
+    """(k, share) with axis[k] <= value <= axis[k + 1]; past either end the nearest pair extrapolates."""
+    k = min(max(bisect.bisect_right(axis, value) - 1, 0), len(axis) - 2)
+    return k, (value - axis[k]) / (axis[k + 1] - axis[k])
+
+
+def interpolate(table, slew, load):
+    slews, loads, rows = table
+    i, s = between(slews, slew)
+    j, t = between(loads, load)
+    low = rows[i][j] * (1 - t) + rows[i][j + 1] * t
+    high = rows[i + 1][j] * (1 - t) + rows[i + 1][j + 1] * t
+    return low * (1 - s) + high * s
+
+
+def fo4(cell, pin, output, templates):
+    """Delays and slew of the cell driving FANOUT copies of its own input, at the slew it makes itself."""
+    attributes = cell.first("pin", pin).attributes
+    capacitance = max(float(attributes.get(key, 0)) for key in ("capacitance", "rise_capacitance", "fall_capacitance"))
+    if capacitance <= 0:
+        raise LibertyError(f"{pin} has no capacitance")
+    timing = next((group for group in cell.first("pin", output).all("timing") if group.attributes.get("related_pin") == pin), None)
+    if timing is None:
+        raise LibertyError(f"no arc from {pin} to {output}")
+    tables = {kind: lookup(timing, kind, templates) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    load, slew = FANOUT * capacitance, tables["rise_transition"][0][0]
+    for _ in range(ROUNDS):
+        slew = (interpolate(tables["rise_transition"], slew, load) + interpolate(tables["fall_transition"], slew, load)) / 2
+    return {"load": load, "slew": slew, "capacitance": capacitance,
+            "rise": interpolate(tables["cell_rise"], slew, load), "fall": interpolate(tables["cell_fall"], slew, load)}
+
+
+def inverter(lib, name="figtox_inv_1"):
+    whole = read_liberty(Path(lib))
+    cell = whole.first("cell", name)
+    if cell is None:
+        raise LibertyError(f"{lib} has no cell {name}")
+    templates = {group.names[0]: group for group in whole.all("lu_table_template")}
+    found = fo4(cell, "A", "Y", templates)
+    found["unit"] = time_unit(whole)
+    found["leakage"] = {group.attributes.get("when"): float(group.attributes["value"]) for group in cell.all("leakage_power")}
+    return found
+
+
+def simulated(found, corner_name, netlists):
+    """The same point simulated again in ngspice, through the characteriser's own bench."""
+    corner = next(corner for corner in characterise.corners() if corner.name == corner_name)
+    cell = library.CELLS["figtox_inv_1"]
+    arc = characterise.arcs(cell)[0]
+    delays = {}
+    for edge in (1, 0):
+        job = characterise.Job("arc", cell, corner, Path(netlists) / f"{cell.name}.spice", Path("build/char/datasheet") / characterise.EDGES[edge],
+                               corner.models(), arc=arc, edge=edge)
+        slew, load = found["slew"] * found["unit"], found["load"] * 1e-15
+        run = characterise.Run(arc.starts[edge][0], "A", slew, load)
+        wave = characterise.transients(job, [run])[0]
+        delays[characterise.EDGES[edge]] = characterise.edge_timing(wave, "A", "Y", edge, corner.vdd, job.name)[0]
+    return delays
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m figtox.datasheet", description="print the inverter's figures from a Liberty file")
+    parser.add_argument("--lib", default="lib/figtox_typ_3p3V_25C.lib")
+    parser.add_argument("--simulate", metavar="CORNER", help="simulate the FO4 point again at this corner")
+    parser.add_argument("--netlists", default="build/extracted")
+    options = parser.parse_args(argv)
+    try:
+        found = inverter(options.lib)
+    except LibertyError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    scale = found["unit"] * 1e12
+    print(f"input capacitance = {found['capacitance']:.3f} fF")
+    print(f"fo4 load = {found['load']:.3f} fF, slew = {found['slew'] * scale:.1f} ps")
+    print(f"fo4 rise = {found['rise'] * scale:.1f} ps, fall = {found['fall'] * scale:.1f} ps")
+    for state, watts in found["leakage"].items():
+        print(f"leakage {state} = {watts:.3f} pW")
+    if options.simulate:
+        for edge, seconds in simulated(found, options.simulate, options.netlists).items():
+            print(f"fo4 {edge} simulated = {seconds * 1e12:.1f} ps, table {found[edge] * scale:.1f} ps")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,95 @@
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from figtox import characterise, library
+from figtox.liberty import PREFIXES, LibertyError, read_liberty, time_unit
+
+
+def middle(group, kind):
+    """The table's entry at the middle of each index, which always lies inside the table's range."""
+    found = group.first(kind)
+    if not found or "values" not in found.attributes:
+        return None
+    rows = [[float(value) for value in row.replace(",", " ").split()] for row in found.attributes["values"]]
+    if not rows or not all(rows):
+        raise LibertyError(f"a {kind} table holds no values")
+    row = rows[len(rows) // 2]
+    return row[len(row) // 2]
+
+
+def timescale(text, name):
+    """(unit, precision) in seconds, from the model's `timescale."""
+    match = re.search(r"`timescale\s+(\d+)\s*([munpf]?)s\s*/\s*(\d+)\s*([munpf]?)s", text)
+    if not match:
+        raise LibertyError(f"the model of {name} states no `timescale")
+    return int(match[1]) * PREFIXES[match[2]], int(match[3]) * PREFIXES[match[4]]
+
+
+def paths(cell, group, seconds, unit, precision):
+    """The specify lines of the cell: one (pin => output) = (rise, fall) for each arc."""
+    places = max(0, round(math.log10(unit / precision)))
+    lines = []
+    for arc in characterise.arcs(cell):
+        pin = group.first("pin", arc.output)
+        timing = next((timing for timing in pin.all("timing") if arc.pin in timing.attributes.get("related_pin", "").split()),
+                      None) if pin else None
+        if not timing:
+            raise LibertyError(f"{cell.name}: the Liberty file has no arc from {arc.pin} to {arc.output}")
+        delays = [middle(timing, f"cell_{edge}") for edge in ("rise", "fall")]
+        if None in delays:
+            raise LibertyError(f"{cell.name}: the arc from {arc.pin} to {arc.output} has no cell_rise or no cell_fall")
+        rise, fall = (f"{delay * seconds / unit:.{places}f}" for delay in delays)
+        lines.append(f"({arc.pin} => {arc.output}) = ({rise}, {fall});")
+    return lines
+
+
+def rewrite(cell, text, group, seconds):
+    """The model with its specify block written anew from the Liberty cell group."""
+    blocks = list(re.finditer(r"(?ms)^([ \t]*)specify[ \t]*\n.*?^[ \t]*endspecify\b", text))
+    if len(blocks) != 1:
+        raise LibertyError(f"the model of {cell.name} has {len(blocks)} specify blocks, and needs exactly one")
+    block = blocks[0]
+    indent = block[1]
+    lines = [f"{indent}specify", *(f"{indent}  {line}" for line in paths(cell, group, seconds, *timescale(text, cell.name))),
+             f"{indent}endspecify"]
+    return text[:block.start()] + "\n".join(lines) + text[block.end():]
+
+
+def write(cells, lib, models, out):
+    whole = read_liberty(lib)
+    seconds = time_unit(whole)
+    out.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        source = models / f"{cell.name}.v"
+        if not source.exists():
+            raise LibertyError(f"the model {source} is missing")
+        text = source.read_text()
+        if cell.outputs:
+            group = whole.first("cell", cell.name)
+            if not group:
+                raise LibertyError(f"{lib} has no cell {cell.name}")
+            text = rewrite(cell, text, group, seconds)
+        (out / source.name).write_text(text)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m figtox.verilog",
+                                     description="Write the cells' Verilog models with specify delays from the typical Liberty file.")
+    parser.add_argument("--lib", type=Path, default=Path("build/lib/figtox_typ_3p3V_25C.lib"), help="the typical Liberty file")
+    parser.add_argument("--out", type=Path, default=Path("build/verilog"), help="folder of the written models")
+    parser.add_argument("--models", type=Path, default=Path("cells"), help="folder of the hand-written models")
+    options = parser.parse_args(argv)
+    try:
+        write(list(library.CELLS.values()), options.lib, options.models, options.out)
+    except LibertyError as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {len(library.CELLS)} models to {options.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

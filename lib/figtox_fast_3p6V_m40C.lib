@@ -1,0 +1,351 @@
+library (figtox_fast_3p6V_m40C) {
+  delay_model : table_lookup;
+  comment : "ngspice, kit sections mos_ff res_bcs cap_bcs hbt_typ dio_ff";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  nom_process : 1;
+  nom_voltage : 3.6;
+  nom_temperature : -40;
+  operating_conditions (fast_3p6V_m40C) {
+    process : 1;
+    voltage : 3.6;
+    temperature : -40;
+  }
+  default_operating_conditions : fast_3p6V_m40C;
+  voltage_map (VDD, 3.6);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : 3;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3");
+    index_2 ("1, 2.59, 6.69, 17.3, 44.8, 116, 300");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3");
+    index_2 ("1, 2.59, 6.69, 17.3, 44.8, 116, 300");
+  }
+  cell (figtox_inv_1) {
+    area : 8.4672;
+    cell_leakage_power : 1.98168;
+    leakage_power () {
+      when : "!A";
+      value : 0.0345271;
+    }
+    leakage_power () {
+      when : "A";
+      value : 3.92882;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.8717;
+      rise_capacitance : 5.8717;
+      fall_capacitance : 5.87116;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0183586, 0.0224987, 0.0331124, 0.0598122, 0.127428, 0.300963, 0.74851", \
+            "0.0250116, 0.0305223, 0.0418071, 0.0677958, 0.135183, 0.308733, 0.756251", \
+            "0.0362325, 0.0437383, 0.0589507, 0.0888696, 0.154832, 0.327448, 0.774705", \
+            "0.0558743, 0.0666716, 0.0881507, 0.128386, 0.204409, 0.37408, 0.819007", \
+            "0.0911645, 0.106815, 0.137963, 0.195428, 0.298174, 0.488653, 0.926527", \
+            "0.157957, 0.180507, 0.225677, 0.309118, 0.456012, 0.713064, 1.18943", \
+            "0.29248, 0.324568, 0.389564, 0.510743, 0.724445, 1.09159, 1.73" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0116714, 0.0163238, 0.0302601, 0.0667793, 0.161416, 0.406281, 1.03939", \
+            "0.01756, 0.0218021, 0.0328613, 0.0667454, 0.161398, 0.406339, 1.03905", \
+            "0.0265414, 0.0323842, 0.0453079, 0.0741205, 0.161578, 0.406396, 1.0391", \
+            "0.043571, 0.0518933, 0.0684786, 0.102031, 0.178021, 0.406579, 1.03929", \
+            "0.0741433, 0.0867423, 0.111336, 0.155919, 0.241611, 0.440371, 1.03946", \
+            "0.130935, 0.149709, 0.187, 0.253717, 0.367791, 0.584657, 1.10527", \
+            "0.246087, 0.271058, 0.325718, 0.427177, 0.598352, 0.884098, 1.43006" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0179468, 0.0222121, 0.0330493, 0.0602063, 0.12908, 0.306294, 0.76361", \
+            "0.020671, 0.0266676, 0.0389426, 0.0654494, 0.134063, 0.311155, 0.768542", \
+            "0.0228933, 0.0307847, 0.0471405, 0.0794101, 0.147255, 0.323457, 0.780243", \
+            "0.0225895, 0.0334859, 0.0557411, 0.098731, 0.180751, 0.354817, 0.809052", \
+            "0.0130743, 0.0283239, 0.05941, 0.118637, 0.228317, 0.433967, 0.881587", \
+            "-0.0213082, -1.22474e-05, 0.043575, 0.126582, 0.278051, 0.552851, 1.06506", \
+            "-0.117855, -0.0885066, -0.027713, 0.088919, 0.301563, 0.681406, 1.36519" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0103751, 0.0147735, 0.0278561, 0.0622903, 0.151515, 0.382502, 0.979557", \
+            "0.0165271, 0.0212482, 0.0312862, 0.0624485, 0.151503, 0.382522, 0.97957", \
+            "0.0264454, 0.0326049, 0.0454511, 0.072555, 0.152466, 0.382553, 0.979552", \
+            "0.0455476, 0.0543972, 0.0716662, 0.10502, 0.175396, 0.384287, 0.979571", \
+            "0.0810331, 0.0944875, 0.120204, 0.166185, 0.250754, 0.432983, 0.981367", \
+            "0.148522, 0.169068, 0.208494, 0.277527, 0.394479, 0.607133, 1.08063", \
+            "0.284008, 0.314646, 0.374797, 0.481102, 0.657452, 0.948948, 1.48186" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "54.7788, 55.4662, 57.1426, 59.6246, 61.7504, 62.9706, 63.8389", \
+            "60.6065, 60.0107, 59.4832, 59.9249, 61.3419, 62.6744, 63.7983", \
+            "77.6164, 75.8014, 72.6977, 68.7609, 65.8142, 64.6188, 64.3875", \
+            "120.169, 117.134, 111.151, 101.414, 89.0366, 77.9957, 70.9207", \
+            "221.144, 216.947, 208.004, 191.195, 165.154, 132.814, 103.692", \
+            "455.939, 450.575, 438.752, 414.583, 370.918, 305.825, 227.207", \
+            "1001.87, 995.287, 980.474, 948.964, 886.487, 777.117, 618.664" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-18.5868, -17.7831, -16.1906, -14.2327, -12.8079, -12.0801, -11.7662", \
+            "-13.4226, -13.8128, -14.0063, -13.5323, -12.6984, -12.0856, -11.7775", \
+            "3.02106, 1.27107, -1.69592, -5.23765, -8.09487, -9.86756, -10.8105", \
+            "45.2323, 42.1915, 36.0997, 26.12, 13.9962, 3.18687, -4.23801", \
+            "146.015, 141.751, 132.604, 115.164, 87.8251, 55.4472, 26.7523", \
+            "380.743, 375.277, 363.145, 338.2, 292.454, 223.527, 144.506", \
+            "926.697, 920.03, 904.89, 872.401, 807.624, 692.305, 524.456" \
+          );
+        }
+      }
+    }
+  }
+  cell (figtox_nand2_1) {
+    area : 14.112;
+    cell_leakage_power : 1.98191;
+    leakage_power () {
+      when : "!A & !B";
+      value : 0.00955173;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 0.034513;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 0.0259246;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 7.85765;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.8555;
+      rise_capacitance : 5.8555;
+      fall_capacitance : 5.85503;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.41844;
+      rise_capacitance : 5.41844;
+      fall_capacitance : 5.40446;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0200124, 0.0243528, 0.0351938, 0.0620018, 0.129591, 0.30305, 0.750445", \
+            "0.0263511, 0.0319357, 0.0432706, 0.0697129, 0.137297, 0.310854, 0.758435", \
+            "0.0353718, 0.0431145, 0.0589311, 0.0895347, 0.156223, 0.329378, 0.776771", \
+            "0.0492077, 0.0603436, 0.0828476, 0.125147, 0.203339, 0.374435, 0.82025", \
+            "0.070121, 0.0862807, 0.118876, 0.179614, 0.288018, 0.483814, 0.924713", \
+            "0.102216, 0.125593, 0.172873, 0.260991, 0.416983, 0.688142, 1.17624", \
+            "0.153686, 0.187253, 0.255616, 0.383678, 0.610435, 1.00114, 1.67303" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0119039, 0.0169762, 0.0311206, 0.0676333, 0.162243, 0.407065, 1.04", \
+            "0.0180361, 0.0219294, 0.0331478, 0.0675728, 0.162266, 0.407151, 1.04014", \
+            "0.0282476, 0.0340113, 0.0465341, 0.074807, 0.162364, 0.407124, 1.04017", \
+            "0.047598, 0.0561764, 0.0729963, 0.105699, 0.179777, 0.40741, 1.03999", \
+            "0.0820411, 0.0954842, 0.121424, 0.167138, 0.250838, 0.444322, 1.0399", \
+            "0.144687, 0.16553, 0.206225, 0.277304, 0.394731, 0.606038, 1.11267", \
+            "0.265877, 0.296687, 0.359219, 0.471028, 0.654051, 0.947064, 1.47779" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0241731, 0.0305384, 0.0464537, 0.0860869, 0.186417, 0.444317, 1.1098", \
+            "0.0287409, 0.0359396, 0.0512736, 0.090213, 0.190374, 0.448326, 1.11388", \
+            "0.0346662, 0.0436838, 0.063121, 0.103388, 0.201771, 0.458703, 1.12374", \
+            "0.0433606, 0.0554335, 0.080646, 0.131261, 0.234074, 0.486601, 1.14863", \
+            "0.0534954, 0.070307, 0.105022, 0.172264, 0.301308, 0.562029, 1.21369", \
+            "0.0618515, 0.085427, 0.134086, 0.227382, 0.399938, 0.724545, 1.38623", \
+            "0.0602183, 0.0931079, 0.161379, 0.292616, 0.532739, 0.966536, 1.7791" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0172877, 0.025084, 0.0451513, 0.0970267, 0.231387, 0.579287, 1.47841", \
+            "0.0231854, 0.0290022, 0.0463994, 0.0970142, 0.23142, 0.579353, 1.47858", \
+            "0.0320204, 0.0402419, 0.0586616, 0.102001, 0.231409, 0.579303, 1.47864", \
+            "0.0510379, 0.0612793, 0.0828296, 0.129728, 0.243291, 0.579411, 1.47853", \
+            "0.0872477, 0.102005, 0.131417, 0.187682, 0.305731, 0.603319, 1.47859", \
+            "0.154941, 0.177135, 0.220843, 0.3, 0.443204, 0.742053, 1.52236", \
+            "0.287497, 0.320584, 0.386438, 0.505171, 0.708291, 1.06855, 1.82676" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "58.4654, 59.7201, 62.0695, 64.8504, 66.8735, 67.9325, 68.695", \
+            "61.9213, 61.9724, 62.6445, 64.3671, 66.3834, 67.7992, 68.8361", \
+            "75.3915, 73.9507, 71.7588, 69.71, 68.8769, 68.831, 69.1491", \
+            "111.779, 108.93, 103.326, 94.7184, 85.2931, 78.0556, 73.7558", \
+            "199.607, 195.565, 186.814, 170.255, 145.686, 118.708, 97.0406", \
+            "404.641, 399.494, 387.935, 363.866, 319.998, 257.389, 190.13", \
+            "881.931, 875.663, 861.322, 830.27, 767.485, 656.66, 504.151" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-16.8408, -15.8547, -14.0121, -11.8285, -10.2682, -9.47875, -9.13975", \
+            "-12.9568, -13.0933, -12.8838, -11.8969, -10.5912, -9.68416, -9.23421", \
+            "0.901133, -0.49866, -2.85645, -5.55401, -7.41935, -8.30166, -8.66893", \
+            "37.385, 34.7621, 29.5042, 20.9087, 10.5816, 1.80259, -3.82093", \
+            "125.154, 121.377, 113.254, 97.7944, 73.6273, 45.2144, 20.9062", \
+            "330.117, 325.208, 314.273, 291.82, 250.834, 189.289, 119.261", \
+            "807.366, 801.301, 787.518, 757.99, 699.362, 595.64, 445.12" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0243513, 0.0285801, 0.0390592, 0.0653367, 0.132503, 0.305707, 0.752881", \
+            "0.0326645, 0.0372769, 0.0474389, 0.073421, 0.140415, 0.313562, 0.760794", \
+            "0.0462714, 0.0523727, 0.0658566, 0.0939105, 0.159903, 0.332344, 0.779121", \
+            "0.0692177, 0.077729, 0.0962769, 0.133937, 0.208183, 0.378059, 0.823034", \
+            "0.108674, 0.120761, 0.147077, 0.199819, 0.299712, 0.489524, 0.928438", \
+            "0.180018, 0.19723, 0.234783, 0.309943, 0.450373, 0.705369, 1.18376", \
+            "0.317952, 0.342348, 0.395826, 0.503245, 0.703788, 1.06244, 1.70168" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0188404, 0.0243105, 0.0385029, 0.0749979, 0.169534, 0.414246, 1.04656", \
+            "0.0238394, 0.0280735, 0.0401392, 0.0749818, 0.169529, 0.414247, 1.04662", \
+            "0.0364353, 0.0414415, 0.052795, 0.0815697, 0.16964, 0.414217, 1.04657", \
+            "0.0590457, 0.066128, 0.0809638, 0.111933, 0.186214, 0.414434, 1.04658", \
+            "0.0998533, 0.110934, 0.133367, 0.174968, 0.255952, 0.450131, 1.04657", \
+            "0.174839, 0.192433, 0.227948, 0.292093, 0.401416, 0.608125, 1.11757", \
+            "0.320325, 0.347643, 0.403503, 0.504921, 0.674126, 0.949963, 1.47289" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0280633, 0.0345564, 0.0505485, 0.0901385, 0.19039, 0.448235, 1.11369", \
+            "0.0296457, 0.0365575, 0.0523394, 0.0915989, 0.19195, 0.449972, 1.11544", \
+            "0.0320658, 0.0402208, 0.0582712, 0.0983107, 0.197167, 0.454364, 1.11955", \
+            "0.0343719, 0.0449226, 0.0675595, 0.114152, 0.215365, 0.468428, 1.13073", \
+            "0.0304226, 0.0447633, 0.0753902, 0.136282, 0.255458, 0.512218, 1.16437", \
+            "0.00614104, 0.0258524, 0.0682228, 0.152043, 0.309677, 0.610765, 1.26509", \
+            "-0.0723229, -0.0452835, 0.013563, 0.130611, 0.349066, 0.747507, 1.50401" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0175808, 0.0251888, 0.0451517, 0.0970057, 0.231408, 0.579337, 1.47846", \
+            "0.0222108, 0.0282872, 0.0463531, 0.0970267, 0.231366, 0.579282, 1.47853", \
+            "0.0337542, 0.0400085, 0.0562624, 0.101107, 0.2314, 0.579259, 1.4786", \
+            "0.056874, 0.0643121, 0.0816675, 0.123918, 0.240801, 0.579351, 1.4786", \
+            "0.0992987, 0.109833, 0.133099, 0.181676, 0.291978, 0.597879, 1.47855", \
+            "0.17735, 0.192951, 0.227078, 0.294797, 0.424261, 0.710504, 1.51269", \
+            "0.328313, 0.350997, 0.401624, 0.502206, 0.68458, 1.01711, 1.75697" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "80.117, 80.4499, 81.049, 81.7315, 82.2623, 82.4672, 82.3139", \
+            "83.3858, 83.0164, 82.5906, 82.3677, 82.4081, 82.4328, 82.2222", \
+            "97.4437, 95.9237, 93.1856, 89.6233, 86.443, 84.3147, 82.9779", \
+            "136.514, 133.783, 128.009, 118.141, 106.042, 95.4196, 88.3355", \
+            "231.957, 228.17, 219.576, 202.214, 174.142, 141.589, 114.229", \
+            "455.909, 451.14, 439.976, 415.684, 368.901, 296.76, 217.38", \
+            "978.352, 972.607, 958.957, 928.144, 863.678, 743.815, 566.935" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-16.9554, -15.7698, -13.7756, -11.6314, -10.1948, -9.48999, -9.19118", \
+            "-14.9067, -14.7102, -13.9771, -12.4695, -10.8598, -9.83097, -9.33784", \
+            "-1.4438, -2.6808, -4.65732, -6.72928, -8.01485, -8.57995, -8.82063", \
+            "37.7319, 35.0254, 29.6181, 20.9705, 10.8426, 2.1881, -3.54438", \
+            "133.497, 129.517, 120.878, 104.384, 78.9077, 49.386, 23.8714", \
+            "357.831, 352.647, 340.954, 316.726, 272.426, 206.545, 132.288", \
+            "880.698, 874.329, 859.616, 827.717, 763.962, 651.227, 489.269" \
+          );
+        }
+      }
+    }
+  }
+}

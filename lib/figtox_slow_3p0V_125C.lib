@@ -1,0 +1,351 @@
+library (figtox_slow_3p0V_125C) {
+  delay_model : table_lookup;
+  comment : "ngspice, kit sections mos_ss res_wcs cap_wcs hbt_typ dio_ss";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  nom_process : 1;
+  nom_voltage : 3;
+  nom_temperature : 125;
+  operating_conditions (slow_3p0V_125C) {
+    process : 1;
+    voltage : 3;
+    temperature : 125;
+  }
+  default_operating_conditions : slow_3p0V_125C;
+  voltage_map (VDD, 3);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : 3;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3");
+    index_2 ("1, 2.59, 6.69, 17.3, 44.8, 116, 300");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3");
+    index_2 ("1, 2.59, 6.69, 17.3, 44.8, 116, 300");
+  }
+  cell (figtox_inv_1) {
+    area : 8.4672;
+    cell_leakage_power : 72.2765;
+    leakage_power () {
+      when : "!A";
+      value : 26.2132;
+    }
+    leakage_power () {
+      when : "A";
+      value : 118.34;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.36491;
+      rise_capacitance : 5.36491;
+      fall_capacitance : 5.36453;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0336324, 0.043623, 0.0678224, 0.127528, 0.279231, 0.670519, 1.68017", \
+            "0.0414779, 0.0508602, 0.0747332, 0.134665, 0.286894, 0.678268, 1.68855", \
+            "0.0541297, 0.0672001, 0.0938605, 0.152957, 0.305125, 0.696705, 1.70729", \
+            "0.0740531, 0.0915805, 0.127887, 0.198971, 0.34979, 0.740656, 1.75085", \
+            "0.106468, 0.130974, 0.180821, 0.276775, 0.457585, 0.845505, 1.85312", \
+            "0.159358, 0.194238, 0.264833, 0.398093, 0.643197, 1.09529, 2.09498", \
+            "0.250006, 0.299689, 0.400652, 0.590515, 0.932254, 1.54751, 2.67336" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0256403, 0.0382391, 0.07074, 0.155036, 0.373604, 0.939246, 2.40134", \
+            "0.0282166, 0.0389154, 0.0707414, 0.155072, 0.373466, 0.939461, 2.40078", \
+            "0.0415447, 0.0521059, 0.07748, 0.155075, 0.373526, 0.939232, 2.40154", \
+            "0.0606168, 0.0748941, 0.106455, 0.173973, 0.374334, 0.939328, 2.40142", \
+            "0.0973226, 0.116526, 0.156176, 0.238309, 0.416169, 0.940151, 2.40058", \
+            "0.163921, 0.192099, 0.248084, 0.353648, 0.563423, 1.02738, 2.40098", \
+            "0.287727, 0.33005, 0.413648, 0.565263, 0.836164, 1.36646, 2.57471" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0306604, 0.0388315, 0.0587608, 0.108061, 0.233559, 0.557189, 1.39287", \
+            "0.038076, 0.0458399, 0.0655745, 0.115061, 0.240879, 0.56452, 1.40051", \
+            "0.0474854, 0.0593773, 0.0834755, 0.132679, 0.258347, 0.582186, 1.41766", \
+            "0.0591356, 0.0757822, 0.109816, 0.174436, 0.301101, 0.623942, 1.45914", \
+            "0.0717453, 0.0953467, 0.143289, 0.234142, 0.399608, 0.723825, 1.55613", \
+            "0.0792534, 0.112954, 0.181297, 0.309985, 0.542592, 0.956525, 1.78665", \
+            "0.0656615, 0.113607, 0.211353, 0.3955, 0.726056, 1.30883, 2.33478" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.019063, 0.0288097, 0.054037, 0.119399, 0.288908, 0.727777, 1.86198", \
+            "0.0218539, 0.0299884, 0.0540083, 0.119394, 0.288883, 0.727533, 1.86202", \
+            "0.0348714, 0.0438731, 0.0626775, 0.120416, 0.288835, 0.72773, 1.86157", \
+            "0.0560628, 0.0685694, 0.0940904, 0.14494, 0.292498, 0.727735, 1.86193", \
+            "0.0946694, 0.112944, 0.14877, 0.216495, 0.34863, 0.734204, 1.86194", \
+            "0.164603, 0.192539, 0.246243, 0.342341, 0.515111, 0.855188, 1.87055", \
+            "0.295386, 0.338329, 0.421332, 0.566832, 0.812376, 1.24615, 2.12324" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "36.3102, 37.3166, 38.7131, 39.9115, 40.5958, 40.9201, 41.0419", \
+            "35.948, 36.4808, 37.5952, 39.0333, 40.1308, 40.7067, 40.995", \
+            "38.3557, 38.1519, 38.1287, 38.7349, 39.729, 40.4872, 40.786", \
+            "46.6366, 45.6194, 43.9959, 42.1904, 41.1986, 40.9984, 40.9733", \
+            "68.2564, 66.3443, 62.7401, 57.2836, 51.0191, 46.1967, 43.4427", \
+            "120.395, 117.566, 111.734, 101.382, 86.5343, 69.8315, 56.5725", \
+            "243.434, 239.649, 231.487, 215.513, 188.461, 151.193, 110.425" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-10.1028, -9.2461, -8.02649, -6.96944, -6.37167, -6.10351, -5.99441", \
+            "-10.591, -10.0238, -8.95463, -7.67269, -6.74234, -6.26587, -6.06011", \
+            "-8.42027, -8.50781, -8.35516, -7.71572, -6.91367, -6.37327, -6.10933", \
+            "-0.168378, -1.06091, -2.50141, -4.03039, -5.00639, -5.48368, -5.72369", \
+            "21.6185, 19.9364, 16.6329, 11.4397, 5.51542, 0.588658, -2.68091", \
+            "74.0398, 71.5995, 66.421, 56.7858, 42.2995, 26.0007, 12.1871", \
+            "197.442, 194.246, 187.195, 172.917, 147.459, 110.687, 70.3921" \
+          );
+        }
+      }
+    }
+  }
+  cell (figtox_nand2_1) {
+    area : 14.112;
+    cell_leakage_power : 72.3735;
+    leakage_power () {
+      when : "!A & !B";
+      value : 6.95578;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 26.2132;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 21.3493;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 234.976;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.34841;
+      rise_capacitance : 5.34838;
+      fall_capacitance : 5.34841;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 4.90589;
+      rise_capacitance : 4.90589;
+      fall_capacitance : 4.88974;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0371684, 0.0472787, 0.0715878, 0.131258, 0.282917, 0.674144, 1.68409", \
+            "0.0447355, 0.054425, 0.0785998, 0.138675, 0.290847, 0.682212, 1.6921", \
+            "0.0574917, 0.0705514, 0.0969881, 0.156731, 0.309114, 0.700676, 1.71114", \
+            "0.0740419, 0.0920353, 0.129278, 0.201249, 0.353032, 0.744411, 1.75462", \
+            "0.0959961, 0.121541, 0.173797, 0.273517, 0.457604, 0.847587, 1.85593", \
+            "0.121217, 0.158, 0.232961, 0.37425, 0.630051, 1.09065, 2.09418", \
+            "0.142301, 0.195314, 0.30359, 0.50728, 0.871409, 1.51322, 2.65866" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0276616, 0.0402469, 0.0727812, 0.157109, 0.375657, 0.941293, 2.40388", \
+            "0.0289509, 0.0401654, 0.0727819, 0.157091, 0.37557, 0.941504, 2.40304", \
+            "0.0427169, 0.0524028, 0.0782431, 0.157056, 0.375589, 0.941387, 2.40381", \
+            "0.0641557, 0.0780282, 0.108538, 0.175107, 0.376222, 0.941373, 2.40411", \
+            "0.10553, 0.124912, 0.164196, 0.243965, 0.418916, 0.942477, 2.40378", \
+            "0.179939, 0.209457, 0.267275, 0.372955, 0.576902, 1.03233, 2.4044", \
+            "0.315157, 0.361148, 0.450691, 0.609159, 0.881353, 1.39712, 2.58563" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0482611, 0.0617965, 0.0949315, 0.176951, 0.385774, 0.924176, 2.31436", \
+            "0.0532454, 0.0664379, 0.0994812, 0.182008, 0.39149, 0.930241, 2.3208", \
+            "0.0669611, 0.0822452, 0.114669, 0.196334, 0.405802, 0.94493, 2.33539", \
+            "0.0872601, 0.107206, 0.149679, 0.235618, 0.442619, 0.980391, 2.37064", \
+            "0.119539, 0.146688, 0.203412, 0.316088, 0.536618, 1.06816, 2.45412", \
+            "0.169404, 0.207617, 0.286492, 0.438867, 0.727627, 1.28661, 2.65776", \
+            "0.247758, 0.302054, 0.413968, 0.627721, 1.02031, 1.74759, 3.16289" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0386292, 0.0553075, 0.0982877, 0.209385, 0.497304, 1.24284, 3.16926", \
+            "0.0386472, 0.0553145, 0.0982911, 0.209433, 0.497394, 1.2428, 3.16851", \
+            "0.0511329, 0.0636991, 0.101001, 0.209421, 0.497321, 1.24282, 3.16929", \
+            "0.0712385, 0.0888966, 0.12789, 0.220306, 0.497275, 1.24286, 3.16907", \
+            "0.110611, 0.133132, 0.180941, 0.282628, 0.523495, 1.24296, 3.16943", \
+            "0.183721, 0.215962, 0.280856, 0.40642, 0.664262, 1.2955, 3.16948", \
+            "0.318196, 0.36648, 0.462243, 0.637789, 0.959317, 1.61077, 3.267" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "38.6245, 39.7624, 41.2631, 42.4569, 43.0785, 43.3814, 43.4864", \
+            "38.0203, 38.8276, 40.2423, 41.7948, 42.8478, 43.3853, 43.614", \
+            "39.3335, 39.4868, 40.078, 41.2635, 42.4661, 43.2137, 43.6784", \
+            "45.8151, 45.071, 44.0411, 43.284, 43.2674, 43.5578, 43.7649", \
+            "64.2601, 62.5557, 59.3626, 54.8334, 50.3285, 47.2738, 45.4834", \
+            "109.633, 107.037, 101.598, 91.9006, 78.6624, 65.2518, 55.4002", \
+            "217.214, 213.749, 206.134, 190.938, 165.054, 131.089, 97.2998" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-8.20782, -7.35512, -6.12967, -5.06739, -4.4666, -4.19672, -4.08652", \
+            "-9.15236, -8.49633, -7.30205, -5.89871, -4.89245, -4.38084, -4.16086", \
+            "-7.63923, -7.59986, -7.24562, -6.34528, -5.29554, -4.59664, -4.25532", \
+            "-0.72335, -1.43247, -2.56198, -3.66739, -4.14099, -4.15528, -4.08878", \
+            "18.0923, 16.6413, 13.7907, 9.31145, 4.2836, 0.378468, -1.96321", \
+            "63.7729, 61.6087, 57.0033, 48.4491, 35.5962, 21.2658, 9.64734", \
+            "171.656, 168.777, 162.411, 149.533, 126.672, 93.6873, 57.8536" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0467302, 0.0562113, 0.0796902, 0.138765, 0.290185, 0.681105, 1.69081", \
+            "0.0540418, 0.06353, 0.0871086, 0.146362, 0.297941, 0.68894, 1.69875", \
+            "0.0714251, 0.0823542, 0.106067, 0.165078, 0.316577, 0.707564, 1.71736", \
+            "0.0970306, 0.111763, 0.144302, 0.210836, 0.361343, 0.751596, 1.76099", \
+            "0.136282, 0.156485, 0.200799, 0.291591, 0.467988, 0.855758, 1.86291", \
+            "0.197123, 0.225409, 0.287208, 0.412081, 0.652056, 1.10173, 2.10259", \
+            "0.295221, 0.335158, 0.422397, 0.597866, 0.929476, 1.54238, 2.67155" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0414415, 0.0540696, 0.0866125, 0.170859, 0.389203, 0.954527, 2.41553", \
+            "0.0416894, 0.0539182, 0.0866021, 0.170855, 0.38921, 0.954553, 2.41543", \
+            "0.0533345, 0.0631088, 0.0908882, 0.170839, 0.389223, 0.954552, 2.41556", \
+            "0.07863, 0.09126, 0.119962, 0.187333, 0.389782, 0.954556, 2.41563", \
+            "0.124333, 0.141307, 0.177721, 0.254929, 0.430625, 0.955395, 2.41539", \
+            "0.208046, 0.233273, 0.284981, 0.384814, 0.585753, 1.04359, 2.41564", \
+            "0.363182, 0.402703, 0.482205, 0.628022, 0.888684, 1.40063, 2.59426" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0561019, 0.0695004, 0.102257, 0.183832, 0.392392, 0.930658, 2.32083", \
+            "0.0593775, 0.0726687, 0.105702, 0.18807, 0.397285, 0.935975, 2.32614", \
+            "0.0672736, 0.0818426, 0.114917, 0.196996, 0.40664, 0.945688, 2.33637", \
+            "0.0795408, 0.0974678, 0.136806, 0.22252, 0.430301, 0.968479, 2.3586", \
+            "0.0977871, 0.121523, 0.172076, 0.275343, 0.493794, 1.02646, 2.41288", \
+            "0.118179, 0.151118, 0.220534, 0.356982, 0.62186, 1.17609, 2.54843", \
+            "0.129242, 0.175608, 0.273561, 0.46403, 0.817852, 1.48776, 2.89646" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0386676, 0.0553085, 0.0982901, 0.209412, 0.497294, 1.2427, 3.16922", \
+            "0.0390024, 0.0554234, 0.0982845, 0.209411, 0.497382, 1.2429, 3.16945", \
+            "0.048546, 0.0619439, 0.100852, 0.209405, 0.49733, 1.2428, 3.16965", \
+            "0.0722011, 0.0863062, 0.12237, 0.218684, 0.497305, 1.24296, 3.16924", \
+            "0.118067, 0.134926, 0.174323, 0.268803, 0.51945, 1.24259, 3.16955", \
+            "0.200201, 0.223706, 0.2757, 0.3851, 0.632017, 1.28769, 3.16949", \
+            "0.349033, 0.383556, 0.459169, 0.609412, 0.899934, 1.53878, 3.25464" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "51.8592, 52.0766, 52.3521, 52.5633, 52.7256, 52.7283, 52.4717", \
+            "51.1499, 51.3681, 51.7258, 52.0951, 52.4007, 52.4849, 52.2625", \
+            "52.2808, 52.1817, 52.1216, 52.1754, 52.3602, 52.4018, 52.1792", \
+            "58.7707, 58.0094, 56.7092, 55.1435, 53.9218, 53.123, 52.4518", \
+            "78.109, 76.5192, 73.2954, 68.1653, 62.4255, 57.7333, 54.6226", \
+            "126.665, 124.277, 118.997, 108.875, 93.9462, 78.0311, 65.5583", \
+            "242.684, 239.533, 232.279, 217.001, 189.426, 150.613, 111.404" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-7.44, -6.66017, -5.65562, -4.85327, -4.4067, -4.20547, -4.12309", \
+            "-8.88913, -8.18026, -6.98798, -5.69254, -4.81271, -4.37698, -4.19165", \
+            "-8.41019, -8.1813, -7.56282, -6.45551, -5.33563, -4.63447, -4.30128", \
+            "-2.10311, -2.66365, -3.48768, -4.17402, -4.34052, -4.23755, -4.145", \
+            "17.7136, 16.2407, 13.3854, 9.05485, 4.33409, 0.582101, -1.81047", \
+            "66.9685, 64.7017, 59.8522, 50.8587, 37.6141, 23.0751, 11.0419", \
+            "183.683, 180.653, 173.895, 160.148, 135.784, 101.121, 63.798" \
+          );
+        }
+      }
+    }
+  }
+}

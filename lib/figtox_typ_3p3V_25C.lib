@@ -1,0 +1,351 @@
+library (figtox_typ_3p3V_25C) {
+  delay_model : table_lookup;
+  comment : "ngspice, kit sections mos_tt res_typ cap_typ hbt_typ dio_tt";
+  time_unit : "1ns";
+  voltage_unit : "1V";
+  current_unit : "1mA";
+  pulling_resistance_unit : "1kohm";
+  leakage_power_unit : "1pW";
+  capacitive_load_unit (1, ff);
+  nom_process : 1;
+  nom_voltage : 3.3;
+  nom_temperature : 25;
+  operating_conditions (typ_3p3V_25C) {
+    process : 1;
+    voltage : 3.3;
+    temperature : 25;
+  }
+  default_operating_conditions : typ_3p3V_25C;
+  voltage_map (VDD, 3.3);
+  voltage_map (VSS, 0);
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_rise : 50;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_rise : 80;
+  input_threshold_pct_fall : 50;
+  output_threshold_pct_fall : 50;
+  slew_lower_threshold_pct_fall : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_derate_from_library : 1;
+  default_max_transition : 3;
+  lu_table_template (delay_7x7) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3");
+    index_2 ("1, 2.59, 6.69, 17.3, 44.8, 116, 300");
+  }
+  power_lut_template (energy_7x7) {
+    variable_1 : input_transition_time;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3");
+    index_2 ("1, 2.59, 6.69, 17.3, 44.8, 116, 300");
+  }
+  cell (figtox_inv_1) {
+    area : 8.4672;
+    cell_leakage_power : 0.636801;
+    leakage_power () {
+      when : "!A";
+      value : 0.393148;
+    }
+    leakage_power () {
+      when : "A";
+      value : 0.880454;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.59908;
+      rise_capacitance : 5.59908;
+      fall_capacitance : 5.59849;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!A";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0235767, 0.0298929, 0.0455414, 0.0842398, 0.182168, 0.433854, 1.08357", \
+            "0.0312491, 0.0385427, 0.0534076, 0.091833, 0.18991, 0.441964, 1.09187", \
+            "0.0429147, 0.052483, 0.0724067, 0.111721, 0.208991, 0.460798, 1.11076", \
+            "0.0634141, 0.0766422, 0.103466, 0.155679, 0.256642, 0.506351, 1.15505", \
+            "0.0991455, 0.118077, 0.156072, 0.227454, 0.360516, 0.617329, 1.26125", \
+            "0.164065, 0.191247, 0.245888, 0.347642, 0.530153, 0.863801, 1.51648", \
+            "0.28972, 0.328484, 0.407036, 0.553793, 0.814622, 1.27182, 2.10283" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0158982, 0.0239867, 0.0447128, 0.0983141, 0.237285, 0.597004, 1.52674", \
+            "0.0215478, 0.0274635, 0.0453948, 0.0983247, 0.237291, 0.597029, 1.52705", \
+            "0.0315843, 0.039703, 0.0565621, 0.101763, 0.237224, 0.597002, 1.52697", \
+            "0.0494215, 0.0597676, 0.0817194, 0.127667, 0.245422, 0.596985, 1.52641", \
+            "0.0821353, 0.0971533, 0.126957, 0.184727, 0.302926, 0.612384, 1.52633", \
+            "0.141697, 0.164142, 0.208451, 0.2888, 0.436701, 0.737601, 1.55231", \
+            "0.256065, 0.28896, 0.35542, 0.475874, 0.681871, 1.0551, 1.82201" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0222708, 0.0279794, 0.0420396, 0.0768244, 0.165091, 0.392363, 0.979252", \
+            "0.0271906, 0.0341681, 0.0482624, 0.0828518, 0.171212, 0.398623, 0.985488", \
+            "0.0316665, 0.0412145, 0.060906, 0.0986478, 0.186288, 0.413317, 0.999966", \
+            "0.0352734, 0.0484355, 0.0753566, 0.12731, 0.224212, 0.449317, 1.03462", \
+            "0.0326668, 0.0512185, 0.0889231, 0.160645, 0.29311, 0.53761, 1.11813", \
+            "0.0106912, 0.0368693, 0.0902213, 0.191158, 0.374582, 0.706267, 1.32109", \
+            "-0.0625146, -0.0258176, 0.0494506, 0.192535, 0.451455, 0.911372, 1.73598" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0125111, 0.0193193, 0.0366593, 0.0815351, 0.197805, 0.498894, 1.27725", \
+            "0.0188711, 0.0236101, 0.0380308, 0.0815299, 0.197832, 0.498895, 1.27699", \
+            "0.0292075, 0.0365022, 0.0518332, 0.0872858, 0.197842, 0.49898, 1.27735", \
+            "0.0487014, 0.0588202, 0.0791048, 0.119358, 0.212066, 0.498915, 1.27734", \
+            "0.084626, 0.0998163, 0.129128, 0.182764, 0.285334, 0.52842, 1.27736", \
+            "0.151205, 0.174538, 0.219257, 0.29776, 0.434418, 0.69276, 1.332", \
+            "0.280357, 0.315766, 0.384646, 0.505417, 0.70629, 1.04792, 1.69495" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "44.221, 45.2473, 47.0427, 48.9984, 50.3499, 51.0893, 51.4438", \
+            "45.7764, 45.869, 46.5042, 48.0011, 49.6172, 50.6908, 51.3245", \
+            "53.0315, 52.1342, 50.871, 49.9363, 50.0603, 50.7739, 51.3096", \
+            "72.8016, 70.8598, 67.3461, 62.3545, 57.3388, 54.1459, 52.6471", \
+            "121.159, 118.158, 112.074, 101.715, 87.5227, 72.9507, 62.3847", \
+            "234.935, 230.879, 222.175, 205.391, 178.171, 142.289, 105.899", \
+            "500.777, 495.621, 484.224, 460.795, 417.292, 349.261, 262.288" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-14.3456, -13.3687, -11.7998, -10.2316, -9.24546, -8.77929, -8.58499", \
+            "-13.0456, -12.7988, -12.0447, -10.7768, -9.62984, -8.96722, -8.66436", \
+            "-6.14991, -6.9148, -7.9249, -8.60288, -8.69359, -8.58646, -8.51227", \
+            "13.4868, 11.6678, 8.29342, 3.55218, -1.11388, -4.54036, -6.61199", \
+            "61.8663, 59.0472, 53.2078, 42.9121, 28.8717, 14.7572, 3.92556", \
+            "175.78, 171.991, 163.734, 147.446, 119.991, 83.9493, 48.3669", \
+            "441.837, 437.077, 426.4, 404.059, 361.538, 292.446, 204.856" \
+          );
+        }
+      }
+    }
+  }
+  cell (figtox_nand2_1) {
+    area : 14.112;
+    cell_leakage_power : 0.629812;
+    leakage_power () {
+      when : "!A & !B";
+      value : 0.0697183;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 0.393164;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 0.297273;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 1.75909;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.58262;
+      rise_capacitance : 5.58262;
+      fall_capacitance : 5.5824;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.14342;
+      rise_capacitance : 5.14342;
+      fall_capacitance : 5.12735;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A&B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0260019, 0.0324833, 0.0482964, 0.0870314, 0.184865, 0.436582, 1.08627", \
+            "0.0337059, 0.0405804, 0.0559135, 0.09465, 0.192766, 0.444668, 1.09455", \
+            "0.0439503, 0.0537284, 0.0740251, 0.113779, 0.211611, 0.463579, 1.11341", \
+            "0.0597027, 0.0734236, 0.101437, 0.155348, 0.257652, 0.508473, 1.15786", \
+            "0.0829054, 0.102655, 0.14272, 0.218097, 0.355994, 0.616142, 1.26208", \
+            "0.116631, 0.145177, 0.203049, 0.311407, 0.504976, 0.850495, 1.51055", \
+            "0.166207, 0.207302, 0.291059, 0.448109, 0.727145, 1.21238, 2.07093" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0172298, 0.0252588, 0.0459742, 0.0995517, 0.238579, 0.5985, 1.52808", \
+            "0.0215697, 0.0277615, 0.0461939, 0.0995577, 0.238572, 0.598502, 1.52842", \
+            "0.0330567, 0.0408827, 0.0571136, 0.102498, 0.238546, 0.598485, 1.52827", \
+            "0.0533175, 0.0636731, 0.0851849, 0.129686, 0.246554, 0.59843, 1.52789", \
+            "0.0902122, 0.105836, 0.136436, 0.193605, 0.308206, 0.614511, 1.52822", \
+            "0.15625, 0.180546, 0.227666, 0.311166, 0.457806, 0.749339, 1.5551", \
+            "0.279276, 0.316452, 0.390057, 0.519698, 0.734594, 1.10357, 1.84721" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0320087, 0.0408496, 0.0625693, 0.116215, 0.252269, 0.602461, 1.5065", \
+            "0.0379136, 0.0461864, 0.0672767, 0.120818, 0.257142, 0.607584, 1.51175", \
+            "0.0458956, 0.0573175, 0.0818336, 0.134452, 0.269904, 0.620082, 1.52419", \
+            "0.0582447, 0.0732434, 0.104895, 0.169111, 0.303959, 0.651465, 1.55411", \
+            "0.0750816, 0.0958365, 0.138821, 0.222875, 0.386725, 0.73187, 1.62784", \
+            "0.095011, 0.124264, 0.184497, 0.300132, 0.51565, 0.927945, 1.81293", \
+            "0.113899, 0.155132, 0.240271, 0.403172, 0.700965, 1.24326, 2.2751" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0242376, 0.0349477, 0.0625322, 0.133862, 0.31866, 0.79697, 2.03372", \
+            "0.0273942, 0.0365465, 0.0625261, 0.133848, 0.318651, 0.797171, 2.03368", \
+            "0.0384174, 0.0493098, 0.0713075, 0.135292, 0.31868, 0.797182, 2.03369", \
+            "0.0572558, 0.0699665, 0.0977351, 0.158085, 0.322848, 0.79721, 2.03342", \
+            "0.0943747, 0.111793, 0.147258, 0.218689, 0.373966, 0.804702, 2.03366", \
+            "0.16279, 0.188639, 0.23974, 0.334405, 0.516051, 0.914771, 2.04401", \
+            "0.292206, 0.331246, 0.408286, 0.547215, 0.790026, 1.24869, 2.2755" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "47.2929, 48.627, 50.7286, 52.7519, 53.9967, 54.6412, 54.9506", \
+            "47.7915, 48.3764, 49.7451, 51.7614, 53.4473, 54.4796, 54.9821", \
+            "52.9689, 52.4816, 52.0896, 52.4371, 53.4674, 54.4126, 54.9605", \
+            "69.4669, 67.7725, 64.8164, 61.141, 58.2065, 56.6602, 56.1844", \
+            "111.333, 108.537, 102.8, 93.172, 81.1209, 70.2609, 63.0346", \
+            "210.661, 206.861, 198.555, 182.274, 156.114, 124.281, 95.5935", \
+            "443.249, 438.442, 427.649, 405.022, 362.288, 296.188, 218.406" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-12.3997, -11.344, -9.67992, -8.03898, -7.0146, -6.53144, -6.33037", \
+            "-11.8574, -11.4584, -10.4682, -8.92524, -7.56579, -6.79007, -6.4379", \
+            "-6.2571, -6.80064, -7.45453, -7.65638, -7.23231, -6.72736, -6.42846", \
+            "10.5665, 9.03438, 6.19525, 2.2362, -1.46494, -3.88648, -5.17523", \
+            "52.6146, 50.1386, 44.9991, 35.9515, 23.6433, 11.5815, 2.8443", \
+            "152.083, 148.695, 141.291, 126.689, 102.177, 70.0473, 39.0157", \
+            "384.829, 380.516, 370.829, 350.572, 312.181, 250.088, 171.515" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0324051, 0.0385578, 0.0537566, 0.0918577, 0.18931, 0.4408, 1.09024", \
+            "0.0407123, 0.0466698, 0.061733, 0.099802, 0.197311, 0.448857, 1.09835", \
+            "0.0559736, 0.0639567, 0.0816793, 0.119627, 0.216646, 0.467904, 1.11727", \
+            "0.0805127, 0.091296, 0.115048, 0.164324, 0.263665, 0.513395, 1.16181", \
+            "0.121506, 0.136582, 0.16951, 0.236248, 0.366377, 0.622367, 1.2669", \
+            "0.192495, 0.213844, 0.260402, 0.353912, 0.530948, 0.863203, 1.51714", \
+            "0.323539, 0.353799, 0.419957, 0.552828, 0.80189, 1.25406, 2.08845" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0269414, 0.0350127, 0.0557344, 0.109307, 0.248156, 0.607621, 1.53667", \
+            "0.0295537, 0.036567, 0.055843, 0.109302, 0.248156, 0.607631, 1.53659", \
+            "0.0425176, 0.0495287, 0.0651874, 0.111891, 0.24815, 0.607629, 1.53665", \
+            "0.0653508, 0.0743599, 0.0943105, 0.137243, 0.255713, 0.60763, 1.53665", \
+            "0.10748, 0.12058, 0.147713, 0.201977, 0.314912, 0.623238, 1.53661", \
+            "0.184011, 0.204453, 0.245825, 0.322145, 0.46349, 0.754228, 1.56339", \
+            "0.328379, 0.360604, 0.425492, 0.543448, 0.743683, 1.10272, 1.84771" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0375562, 0.0463855, 0.0679707, 0.121404, 0.257262, 0.60737, 1.51123", \
+            "0.0401693, 0.0488558, 0.0702113, 0.123891, 0.260223, 0.610642, 1.51475", \
+            "0.0440853, 0.0545451, 0.0779039, 0.131279, 0.267098, 0.617428, 1.52148", \
+            "0.0496509, 0.0628929, 0.0914376, 0.151605, 0.287228, 0.635216, 1.53807", \
+            "0.0529205, 0.0708276, 0.108834, 0.184744, 0.33794, 0.684282, 1.58064", \
+            "0.0422186, 0.0670345, 0.119769, 0.223236, 0.419024, 0.80653, 1.69469", \
+            "-0.0102698, 0.0242524, 0.0981885, 0.243377, 0.512463, 1.00714, 1.98555" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0243313, 0.0349767, 0.0625317, 0.133848, 0.318655, 0.797172, 2.03365", \
+            "0.0268171, 0.0363763, 0.062676, 0.133847, 0.318683, 0.796978, 2.03374", \
+            "0.0381508, 0.0469316, 0.0695353, 0.135438, 0.318603, 0.797179, 2.0336", \
+            "0.0613359, 0.0707586, 0.0938891, 0.153065, 0.322726, 0.797129, 2.0335", \
+            "0.104404, 0.116974, 0.145253, 0.207739, 0.362058, 0.80488, 2.03341", \
+            "0.182032, 0.200399, 0.240605, 0.321598, 0.486566, 0.888123, 2.04606", \
+            "0.326947, 0.354145, 0.413968, 0.5318, 0.748564, 1.17412, 2.2187" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "64.5278, 64.8706, 65.3765, 65.847, 66.1744, 66.2511, 66.0704", \
+            "64.7073, 64.7945, 65.0528, 65.4625, 65.8656, 66.0271, 65.8578", \
+            "69.8292, 69.193, 68.2316, 67.2696, 66.6985, 66.3538, 65.9672", \
+            "87.0803, 85.4488, 82.2936, 77.6543, 72.9852, 69.5546, 67.3917", \
+            "131.992, 129.387, 123.716, 113.294, 99.0809, 85.3152, 75.3957", \
+            "239.594, 236.099, 228.094, 211.482, 182.657, 145.476, 111.213", \
+            "492.522, 488.164, 477.936, 455.455, 410.986, 336.985, 246.369" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-11.7393, -10.6906, -9.15508, -7.75524, -6.9196, -6.53161, -6.37049", \
+            "-12.4941, -11.8819, -10.6349, -8.94435, -7.57355, -6.82363, -6.49002", \
+            "-7.96509, -8.26875, -8.50162, -8.22602, -7.49264, -6.86055, -6.51817", \
+            "9.34337, 7.85373, 5.16961, 1.58895, -1.68587, -3.9087, -5.17973", \
+            "54.7642, 52.1818, 46.8023, 37.4264, 24.9842, 12.8239, 3.7349", \
+            "162.927, 159.358, 151.485, 135.887, 109.852, 76.2615, 43.7528", \
+            "416.437, 411.898, 401.569, 379.795, 338.408, 271.898, 188.798" \
+          );
+        }
+      }
+    }
+  }
+}

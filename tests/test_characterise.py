@@ -1,0 +1,121 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from figtox import characterise
+from figtox.characterise import CharacterisationError, Corner, Job, Wave
+from figtox.library import Cell
+
+VDD = 3.3
+CORNER = Corner("test", "tt", VDD, 25)
+INVERTER = Cell("ideal_inv", 1, ("A",), ("Y",), {"Y": "!A"})
+
+# switches at 30% of the supply, a pull-up of twice the pull-down's resistance, and a leak from VDD to Y
+IDEAL = """* ideal inverter
+.subckt ideal_inv A Y VDD VSS
+sup VDD Y VSS A up
+sdown Y VSS A VSS down
+cgate A VSS 5f
+rleak VDD Y 1g
+.model up sw vt=-0.99 vh=0 ron=10k roff=1e15
+.model down sw vt=0.99 vh=0 ron=5k roff=1e15
+.ends ideal_inv
+"""
+
+
+def job(tmp_path, kind, text=IDEAL, **more):
+    netlist = tmp_path / "ideal_inv.spice"
+    netlist.write_text(text)
+    return Job(kind, INVERTER, CORNER, netlist, tmp_path / kind, models=(), slews=(100e-12,), loads=(50e-15,), **more)
+
+
+def test_ideal_inverter_delay_is_rc_ln2(tmp_path):
+    arc = characterise.arcs(INVERTER)[0]
+    ramp = 100e-12 / 0.6
+
+    # a rising input passes 30% of the swing 0.2 ramp ahead of its 50% point, and a falling one 0.2 ramp after it
+    offset = 0.2 * ramp
+    wanted = {1: (10e3 * 50e-15 * math.log(2) + offset, 10e3 * 50e-15 * math.log(4)),
+              0: (5e3 * 50e-15 * math.log(2) - offset, 5e3 * 50e-15 * math.log(4))}
+    for edge, (delay, transition) in wanted.items():
+        tables = characterise.characterise_arc(job(tmp_path, "arc", arc=arc, edge=edge))
+        assert tables["delay"][0][0] == pytest.approx(delay, rel=0.03)
+        assert tables["transition"][0][0] == pytest.approx(transition, rel=0.03)
+        assert abs(tables["energy"][0][0]) < 0.01 * 50e-15 * VDD ** 2
+
+
+def test_ideal_inverter_capacitance_and_leakage(tmp_path):
+    assert characterise.characterise_capacitance(job(tmp_path, "capacitance", pin="A")) == pytest.approx({"rise": 5e-15, "fall": 5e-15}, rel=0.01)
+    leakage = characterise.characterise_leakage(job(tmp_path, "leakage"))
+    assert leakage[(1,)] == pytest.approx(VDD ** 2 / 1e9, rel=0.01)
+    assert abs(leakage[(0,)]) < 1e-3 * VDD ** 2 / 1e9
+
+
+def test_garbled_output_fails(tmp_path):
+    path = tmp_path / "run0.txt"
+    path.write_text(" time v(a) v(y)\n 0 0 3.3\n 1e-12 0 3.#\n")
+    with pytest.raises(CharacterisationError, match="garbled at line 3"):
+        characterise.read_wave(path, ["v(a)", "v(y)"])
+    path.write_text(" time v(y)\n 0 3.3\n")
+    with pytest.raises(CharacterisationError, match="garbled"):
+        characterise.read_wave(path, ["v(a)", "v(y)"])
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="ngspice wrote no"):
+        characterise.read_wave(tmp_path / "run0.txt", ["v(a)"])
+
+
+def test_ngspice_error_and_missing_netlist_fail(tmp_path):
+    broken = IDEAL.replace("ron=5k", "ron=5k\nxbad Y VSS nosuchcell")
+    with pytest.raises(CharacterisationError, match="ngspice"):
+        characterise.characterise_leakage(job(tmp_path, "leakage", text=broken))
+    missing = job(tmp_path, "leakage")
+    missing.netlist.unlink()
+    with pytest.raises(CharacterisationError, match="is missing"):
+        characterise.characterise_leakage(missing)
+
+
+def test_slowest_side_state_in_both_orders():
+    fast, slow = (1e-10, 5e-11, 1e-14), (2e-10, 4e-11, 2e-14)
+    assert characterise.slowest({(0, 1): fast, (1, 0): slow}) == slow
+    assert characterise.slowest({(0, 1): slow, (1, 0): fast}) == slow
+
+
+def test_greatest_capacitance_in_both_orders():
+    assert characterise.greatest_capacitance([(1, 2e-15), (1, 3e-15), (0, 4e-15)]) == {"rise": 3e-15, "fall": 4e-15}
+    assert characterise.greatest_capacitance([(0, 4e-15), (1, 3e-15), (1, 2e-15)]) == {"rise": 3e-15, "fall": 4e-15}
+
+
+def test_edge_timing_takes_the_last_crossing():
+    # Y rises past 50%, dips back and rises again, so the edge ends at the second crossing
+    time = (0, 1e-10, 2e-10, 3e-10, 4e-10, 5e-10, 6e-10)
+    wave = Wave(time, {"v(a)": (3.3, 3.3, 0, 0, 0, 0, 0), "v(y)": (0, 0, 2.0, 1.0, 3.3, 3.3, 3.3)})
+    delay, transition = characterise.edge_timing(wave, "A", "Y", 1, VDD, "test")
+    assert delay == pytest.approx(3e-10 + 0.65 / 2.3 * 1e-10 - 1.5e-10)
+    assert transition == pytest.approx((3e-10 + 1.64 / 2.3 * 1e-10) - (1e-10 + 0.66 / 2.0 * 1e-10))
+
+
+def test_arcs_follow_the_function():
+    nand = characterise.arcs(Cell("nand", 1, ("A", "B"), ("Y",), {"Y": "!(A&B)"}))
+    assert [(arc.name, arc.sense, arc.starts) for arc in nand] == [
+        ("A-Y", "negative_unate", (((0, 1),), ((1, 1),))), ("B-Y", "negative_unate", (((1, 0),), ((1, 1),)))]
+    xor = characterise.arcs(Cell("xor", 1, ("A", "B"), ("X",), {"X": "A ^ B"}))
+    assert {arc.sense for arc in xor} == {"non_unate"}
+    slice_ = characterise.arcs(Cell("slice", 1, ("A1", "A2"), ("R1", "R2"), {"R1": "A1 | A2", "R2": "A1"}))
+    assert [arc.name for arc in slice_] == ["A1-R1", "A2-R1", "A1-R2"]
+
+
+def test_wrong_kit_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('kind = "cells"\nkit = "nokit"\n\n[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n')
+    with pytest.raises(CharacterisationError, match="nokit"):
+        characterise.corners(limits)
+
+
+def test_corners_come_from_the_limits():
+    limits = Path(__file__).resolve().parent.parent / characterise.LIMITS
+    found = {corner.name: corner for corner in characterise.corners(limits)}
+    assert found["slow_3p0V_125C"].models()[1] == ".lib cornerMOShv.lib mos_ss"
+    assert found["fast_3p6V_m40C"].res == "bcs"
