@@ -68,6 +68,11 @@ Cells
      - 5
      - 2.40 x 5.88
      - 14.112
+   * - figtox_nor2_1
+     - Y = !(A | B)
+     - 5
+     - 2.40 x 5.88
+     - 14.112
    * - figtox_fill_1
      - row fill
      - 1

@@ -22,6 +22,7 @@ class Cell:
 CELLS = {cell.name: cell for cell in (
     Cell("figtox_inv_1", 3, ("A",), ("Y",), {"Y": "!A"}),
     Cell("figtox_nand2_1", 5, ("A", "B"), ("Y",), {"Y": "!(A&B)"}),
+    Cell("figtox_nor2_1", 5, ("A", "B"), ("Y",), {"Y": "!(A|B)"}),
     Cell("figtox_fill_1", 1),
     Cell("figtox_fill_2", 2),
 )}

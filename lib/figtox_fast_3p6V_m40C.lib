@@ -348,4 +348,203 @@ library (figtox_fast_3p6V_m40C) {
       }
     }
   }
+  cell (figtox_nor2_1) {
+    area : 14.112;
+    cell_leakage_power : 2.07534;
+    leakage_power () {
+      when : "!A & !B";
+      value : 0.0678083;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 3.92882;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 0.387978;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 3.91674;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.38682;
+      rise_capacitance : 5.37967;
+      fall_capacitance : 5.38682;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.88489;
+      rise_capacitance : 5.88489;
+      fall_capacitance : 5.88442;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0352995, 0.0434849, 0.0637358, 0.114035, 0.241258, 0.568165, 1.41153", \
+            "0.039331, 0.0473269, 0.0669113, 0.116949, 0.244598, 0.571908, 1.41556", \
+            "0.0493582, 0.058299, 0.0790766, 0.127638, 0.253326, 0.579868, 1.42328", \
+            "0.0725541, 0.0839973, 0.108413, 0.160413, 0.282811, 0.603617, 1.44334", \
+            "0.116093, 0.131937, 0.165237, 0.230831, 0.363148, 0.675351, 1.50088", \
+            "0.199188, 0.221409, 0.268225, 0.359157, 0.528834, 0.864752, 1.66682", \
+            "0.366444, 0.397544, 0.463743, 0.592633, 0.829105, 1.25786, 2.10945" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0255949, 0.0357814, 0.0622211, 0.130596, 0.307762, 0.76621, 1.95076", \
+            "0.0286722, 0.0377227, 0.062495, 0.13063, 0.307715, 0.76629, 1.951", \
+            "0.039035, 0.047583, 0.0693464, 0.13268, 0.307703, 0.76623, 1.95107", \
+            "0.0617478, 0.0699313, 0.0910224, 0.148114, 0.312097, 0.766178, 1.95094", \
+            "0.10521, 0.115657, 0.14057, 0.19717, 0.345695, 0.773842, 1.95122", \
+            "0.187506, 0.201032, 0.234418, 0.306757, 0.457127, 0.844176, 1.96312", \
+            "0.363815, 0.375179, 0.414246, 0.51249, 0.708761, 1.09835, 2.10914" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.025399, 0.029876, 0.0408407, 0.0679927, 0.13687, 0.31403, 0.771198", \
+            "0.0307483, 0.0356335, 0.0463414, 0.0731944, 0.141866, 0.318909, 0.776017", \
+            "0.0355711, 0.0422469, 0.0569429, 0.0871125, 0.154749, 0.331005, 0.787663", \
+            "0.0370165, 0.0461217, 0.066185, 0.107246, 0.187386, 0.361441, 0.815993", \
+            "0.0272201, 0.039641, 0.0670803, 0.12342, 0.232158, 0.437535, 0.886131", \
+            "-0.0126489, 0.00426448, 0.0417965, 0.118928, 0.268159, 0.545677, 1.06196", \
+            "-0.127719, -0.104767, -0.0536005, 0.0519801, 0.256591, 0.637779, 1.33363" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.018002, 0.0234015, 0.0369963, 0.0715486, 0.160806, 0.391693, 0.988241", \
+            "0.024001, 0.0278268, 0.0389904, 0.0714922, 0.160809, 0.3917, 0.988214", \
+            "0.0382389, 0.0432549, 0.0543413, 0.0804715, 0.161499, 0.391702, 0.988218", \
+            "0.0657491, 0.0727887, 0.0873254, 0.117023, 0.184364, 0.393268, 0.98817", \
+            "0.118997, 0.130025, 0.151924, 0.191903, 0.268682, 0.443887, 0.990117", \
+            "0.223799, 0.241675, 0.276834, 0.338622, 0.442395, 0.636983, 1.09458", \
+            "0.439426, 0.467698, 0.524008, 0.623641, 0.785073, 1.04549, 1.53637" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "78.1561, 79.2802, 81.2229, 83.5163, 85.195, 85.9675, 86.0815", \
+            "78.4059, 78.7028, 79.6073, 81.5097, 83.7797, 85.2464, 85.7678", \
+            "90.6575, 89.5192, 87.741, 85.9768, 85.324, 85.593, 85.8293", \
+            "129.798, 127.193, 122.074, 113.93, 104.13, 95.7937, 90.5251", \
+            "226.111, 222.227, 213.861, 198.33, 174.432, 145.269, 118.878", \
+            "451.675, 446.654, 435.309, 411.842, 370.205, 308.536, 234.344", \
+            "977.12, 970.981, 956.816, 925.983, 864.309, 758.714, 606.667" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-6.47631, -6.33072, -6.07871, -5.7976, -5.54535, -5.39605, -5.31165", \
+            "-4.1496, -4.42387, -4.81035, -5.19275, -5.4256, -5.54414, -5.58063", \
+            "7.88919, 6.61886, 4.34798, 1.30712, -1.58928, -3.67957, -4.84448", \
+            "44.7348, 42.0093, 36.445, 27.3618, 16.4804, 6.85681, 0.373", \
+            "138.776, 134.56, 125.167, 107.109, 79.9457, 49.8219, 24.9047", \
+            "362.661, 357.118, 344.188, 316.59, 266.405, 195.4, 121.28", \
+            "887.009, 880.285, 864.214, 827.962, 753.615, 624.053, 449.662" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0283675, 0.0364347, 0.0567252, 0.107317, 0.234896, 0.561968, 1.40519", \
+            "0.0371259, 0.0445452, 0.0635112, 0.113039, 0.240493, 0.567852, 1.41153", \
+            "0.0531759, 0.0627717, 0.0842701, 0.131696, 0.256687, 0.582946, 1.42628", \
+            "0.0861258, 0.0988527, 0.125346, 0.180505, 0.302286, 0.623072, 1.46295", \
+            "0.150767, 0.168857, 0.205698, 0.276319, 0.416739, 0.72943, 1.55701", \
+            "0.281751, 0.307733, 0.360549, 0.459932, 0.641175, 0.995654, 1.80086", \
+            "0.559429, 0.596591, 0.672573, 0.815608, 1.07146, 1.52726, 2.41876" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0253434, 0.0356847, 0.0622001, 0.130605, 0.307691, 0.766205, 1.95124", \
+            "0.0288135, 0.0376619, 0.0621624, 0.130607, 0.307701, 0.766124, 1.95118", \
+            "0.0376827, 0.0482594, 0.0695465, 0.131973, 0.307773, 0.766188, 1.95101", \
+            "0.0535379, 0.0643357, 0.0899341, 0.14887, 0.310925, 0.766197, 1.9509", \
+            "0.0862045, 0.100713, 0.130972, 0.195389, 0.347996, 0.771488, 1.95083", \
+            "0.146497, 0.167411, 0.210484, 0.291957, 0.456341, 0.850028, 1.95752", \
+            "0.264613, 0.293049, 0.355334, 0.473359, 0.684159, 1.10322, 2.12219" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.020055, 0.0244492, 0.0353952, 0.0625744, 0.131432, 0.308582, 0.765727", \
+            "0.0229599, 0.0288948, 0.0409034, 0.0677126, 0.136471, 0.313588, 0.770786", \
+            "0.0223534, 0.0306012, 0.0477018, 0.080699, 0.149057, 0.325603, 0.782446", \
+            "0.0132196, 0.0248664, 0.0489757, 0.095116, 0.180012, 0.355513, 0.810578", \
+            "-0.0186219, -0.00215091, 0.0318615, 0.0970612, 0.215776, 0.429021, 0.87988", \
+            "-0.106839, -0.0836357, -0.0356474, 0.0562711, 0.224163, 0.521577, 1.05156", \
+            "-0.331919, -0.299447, -0.231904, -0.102069, 0.134813, 0.556354, 1.29413" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0106417, 0.0154628, 0.0287825, 0.0631889, 0.15237, 0.383262, 0.979968", \
+            "0.0167453, 0.0212481, 0.031433, 0.0631586, 0.15237, 0.38329, 0.979908", \
+            "0.0273655, 0.0334567, 0.046154, 0.0729919, 0.153158, 0.383263, 0.979889", \
+            "0.0487867, 0.05776, 0.0751748, 0.108084, 0.17702, 0.38494, 0.979882", \
+            "0.0891261, 0.103248, 0.130038, 0.176608, 0.259676, 0.437116, 0.981893", \
+            "0.165234, 0.187566, 0.230107, 0.302855, 0.421345, 0.628947, 1.08916", \
+            "0.314998, 0.349649, 0.416623, 0.532845, 0.719238, 1.01334, 1.53166" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "57.4149, 58.3809, 60.3944, 63.113, 65.2661, 66.3125, 66.5446", \
+            "61.2506, 61.0237, 61.0989, 62.2567, 64.2444, 65.7422, 66.2419", \
+            "74.3061, 73.0486, 70.8596, 68.2084, 66.5983, 66.4162, 66.4075", \
+            "107.889, 105.477, 100.88, 93.394, 83.8166, 75.5209, 70.4997", \
+            "188.854, 185.157, 177.531, 164.074, 143.368, 117.317, 93.8629", \
+            "378.352, 373.427, 362.648, 341.428, 305.927, 253.375, 188.965", \
+            "820.003, 813.821, 799.951, 770.812, 715.514, 626.312, 497.413" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-14.5092, -13.4444, -11.5916, -9.55854, -8.20217, -7.54545, -7.27003", \
+            "-11.2675, -11.0558, -10.3689, -9.14606, -7.98213, -7.28595, -6.96176", \
+            "0.225791, -0.790693, -2.30838, -3.81607, -4.92723, -5.69598, -6.16598", \
+            "32.8015, 30.3511, 25.6135, 18.472, 10.4894, 3.47164, -1.47243", \
+            "113.398, 109.617, 101.502, 86.5329, 64.8922, 41.2042, 20.8221", \
+            "302.928, 297.971, 286.807, 263.796, 223.108, 166.727, 106.931", \
+            "744.883, 738.83, 724.861, 694.447, 633.737, 530.118, 391.775" \
+          );
+        }
+      }
+    }
+  }
 }

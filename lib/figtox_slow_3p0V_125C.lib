@@ -348,4 +348,203 @@ library (figtox_slow_3p0V_125C) {
       }
     }
   }
+  cell (figtox_nor2_1) {
+    area : 14.112;
+    cell_leakage_power : 100.826;
+    leakage_power () {
+      when : "!A & !B";
+      value : 52.0375;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 118.34;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 162.674;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 70.2529;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 4.88011;
+      rise_capacitance : 4.87195;
+      fall_capacitance : 4.88011;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.37789;
+      rise_capacitance : 5.37789;
+      fall_capacitance : 5.37719;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0764914, 0.0955467, 0.141973, 0.257889, 0.554259, 1.31916, 3.29467", \
+            "0.0796459, 0.098476, 0.145296, 0.262245, 0.55956, 1.32497, 3.3008", \
+            "0.0871275, 0.106214, 0.15213, 0.268981, 0.567215, 1.33345, 3.3098", \
+            "0.101581, 0.123032, 0.173031, 0.289035, 0.584842, 1.35047, 3.32673", \
+            "0.137333, 0.163543, 0.22068, 0.345955, 0.639148, 1.39639, 3.36784", \
+            "0.202221, 0.237583, 0.312618, 0.463959, 0.781574, 1.52883, 3.4789", \
+            "0.317206, 0.366278, 0.470078, 0.673968, 1.06469, 1.87144, 3.78863" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0615347, 0.0857282, 0.148109, 0.309204, 0.726415, 1.80617, 4.59653", \
+            "0.0617804, 0.0858019, 0.14811, 0.309207, 0.726411, 1.80594, 4.59609", \
+            "0.0689586, 0.0904468, 0.148839, 0.309197, 0.726428, 1.80601, 4.59683", \
+            "0.0905431, 0.111588, 0.164669, 0.314298, 0.726338, 1.80613, 4.59724", \
+            "0.136114, 0.156333, 0.208856, 0.348759, 0.737029, 1.80583, 4.59606", \
+            "0.224287, 0.248782, 0.307439, 0.446772, 0.810603, 1.82455, 4.59722", \
+            "0.388976, 0.421624, 0.499004, 0.666851, 1.03477, 1.98084, 4.62593" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0436237, 0.0519413, 0.0721065, 0.121794, 0.247693, 0.571449, 1.40682", \
+            "0.0506679, 0.0589145, 0.0790989, 0.128867, 0.254828, 0.57862, 1.41401", \
+            "0.067112, 0.0766793, 0.0971823, 0.146588, 0.272385, 0.59607, 1.43142", \
+            "0.0865899, 0.100329, 0.130173, 0.189632, 0.314908, 0.637717, 1.47253", \
+            "0.106712, 0.126028, 0.168358, 0.253652, 0.413677, 0.736622, 1.56898", \
+            "0.12053, 0.147465, 0.206786, 0.327424, 0.555401, 0.966252, 1.79646", \
+            "0.108948, 0.146506, 0.229434, 0.398606, 0.720976, 1.305, 2.33511" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0351174, 0.0449505, 0.07011, 0.135265, 0.304469, 0.742915, 1.87613", \
+            "0.0348877, 0.0443998, 0.0699441, 0.135253, 0.304468, 0.74293, 1.87572", \
+            "0.0476979, 0.0546957, 0.0751321, 0.135521, 0.304453, 0.742861, 1.87605", \
+            "0.0760505, 0.0861977, 0.108204, 0.157064, 0.307158, 0.742783, 1.87616", \
+            "0.12884, 0.1436, 0.174086, 0.234989, 0.362163, 0.748842, 1.87616", \
+            "0.22783, 0.251065, 0.29736, 0.382534, 0.541902, 0.871791, 1.88451", \
+            "0.418061, 0.456079, 0.531077, 0.66295, 0.885488, 1.29052, 2.14554" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "51.4555, 52.2128, 53.1385, 53.872, 54.2309, 54.2998, 53.9481", \
+            "50.0822, 50.7446, 51.8461, 53.0368, 53.8164, 54.112, 53.9017", \
+            "49.8341, 50.1051, 50.7608, 51.9092, 53.0848, 53.7549, 53.7342", \
+            "55.1248, 54.585, 53.827, 53.2676, 53.3405, 53.6992, 53.6225", \
+            "74.6076, 73.0045, 70.0068, 65.6103, 60.935, 57.4844, 55.329", \
+            "124.242, 121.664, 116.285, 106.794, 93.2592, 78.5168, 66.5738", \
+            "242.544, 239.026, 231.273, 215.92, 190.201, 154.877, 116.774" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-0.663407, -0.581867, -0.47456, -0.384154, -0.241495, -0.134965, -0.0544105", \
+            "-1.44821, -1.34528, -1.17687, -0.998649, -0.784151, -0.638023, -0.539885", \
+            "-0.712479, -0.792203, -0.879169, -0.937116, -0.879955, -0.817552, -0.757449", \
+            "5.03658, 4.41976, 3.35374, 1.99133, 0.815935, -0.0111045, -0.458206", \
+            "23.7206, 22.2566, 19.3234, 14.6983, 9.45976, 4.98199, 2.00923", \
+            "72.3737, 69.9994, 64.7656, 54.9494, 40.8403, 25.8451, 13.8282", \
+            "190.021, 186.825, 179.388, 163.71, 136.134, 98.7153, 61.2718" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0611567, 0.0807612, 0.128201, 0.245004, 0.541918, 1.30694, 3.28255", \
+            "0.0656938, 0.0844789, 0.131637, 0.249299, 0.547285, 1.31309, 3.28885", \
+            "0.0837107, 0.101694, 0.146665, 0.262988, 0.561291, 1.32777, 3.30416", \
+            "0.114084, 0.137831, 0.190361, 0.303721, 0.598587, 1.36383, 3.34001", \
+            "0.173395, 0.203948, 0.269369, 0.405973, 0.697306, 1.45449, 3.42624", \
+            "0.285796, 0.327832, 0.415389, 0.589057, 0.937621, 1.68484, 3.63805", \
+            "0.506663, 0.565983, 0.6885, 0.924733, 1.37141, 2.25087, 4.17096" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0613918, 0.085679, 0.148088, 0.309169, 0.726258, 1.80612, 4.59653", \
+            "0.0612415, 0.0856343, 0.148103, 0.309157, 0.726273, 1.8062, 4.59685", \
+            "0.0699738, 0.0905487, 0.148095, 0.309219, 0.726293, 1.80621, 4.59657", \
+            "0.0902995, 0.116839, 0.167186, 0.312599, 0.726412, 1.80603, 4.59693", \
+            "0.123099, 0.15071, 0.215618, 0.357372, 0.734495, 1.80605, 4.59664", \
+            "0.192833, 0.227885, 0.302777, 0.466827, 0.833136, 1.8197, 4.59696", \
+            "0.322533, 0.372263, 0.474727, 0.674635, 1.09188, 2.03235, 4.61388" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0343577, 0.0425196, 0.0624436, 0.111704, 0.237122, 0.560599, 1.39585", \
+            "0.0419965, 0.049924, 0.06974, 0.11921, 0.244908, 0.568558, 1.40402", \
+            "0.0524839, 0.0640698, 0.0876233, 0.136832, 0.262574, 0.586274, 1.42186", \
+            "0.059728, 0.0769455, 0.112076, 0.177481, 0.304587, 0.62777, 1.46295", \
+            "0.0566916, 0.0819247, 0.133507, 0.229922, 0.399755, 0.725885, 1.5591", \
+            "0.022905, 0.0595738, 0.13464, 0.2757, 0.52463, 0.950669, 1.78528", \
+            "-0.0933469, -0.0403308, 0.0684022, 0.273456, 0.638052, 1.26215, 2.3167" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.020828, 0.0305619, 0.0557658, 0.121086, 0.290497, 0.72917, 1.86261", \
+            "0.022121, 0.0308173, 0.0557636, 0.121107, 0.290452, 0.729191, 1.86258", \
+            "0.0348963, 0.043623, 0.0626034, 0.121641, 0.290458, 0.729027, 1.86291", \
+            "0.0575763, 0.0698528, 0.0949082, 0.1452, 0.293583, 0.729122, 1.86243", \
+            "0.1007, 0.119194, 0.15504, 0.221478, 0.350937, 0.735556, 1.8628", \
+            "0.179473, 0.208964, 0.264755, 0.361375, 0.53021, 0.861834, 1.87141", \
+            "0.324719, 0.371828, 0.461738, 0.614517, 0.861619, 1.28361, 2.13747" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "39.0366, 40.0378, 41.4004, 42.5231, 43.1038, 43.247, 42.9333", \
+            "38.1086, 38.7614, 40.0118, 41.5223, 42.5803, 43.0322, 42.8466", \
+            "39.5052, 39.5034, 39.8015, 40.7331, 41.9284, 42.6726, 42.7262", \
+            "45.6504, 44.9758, 43.8846, 42.8019, 42.4588, 42.6996, 42.6551", \
+            "62.2521, 60.8164, 58.1615, 54.0481, 49.397, 45.9902, 44.0117", \
+            "103.066, 100.714, 96.0144, 88.042, 76.432, 63.3872, 52.9799", \
+            "200.275, 196.946, 189.875, 176.589, 155.378, 125.743, 93.2705" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-7.57251, -6.69645, -5.45835, -4.4288, -3.89301, -3.66584, -3.57542", \
+            "-7.73234, -7.05037, -5.88249, -4.60651, -3.75108, -3.33493, -3.15957", \
+            "-6.66872, -6.38324, -5.7094, -4.67392, -3.75036, -3.21453, -2.96896", \
+            "-1.41009, -1.80939, -2.29949, -2.56502, -2.57032, -2.57266, -2.61824", \
+            "14.779, 13.5161, 11.1551, 7.82847, 4.41916, 1.56617, -0.470844", \
+            "55.7349, 53.6515, 49.2455, 41.3784, 30.5857, 19.386, 10.0267", \
+            "153.431, 150.615, 144.312, 131.556, 109.764, 80.9642, 51.6867" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -348,4 +348,203 @@ library (figtox_typ_3p3V_25C) {
       }
     }
   }
+  cell (figtox_nor2_1) {
+    area : 14.112;
+    cell_leakage_power : 0.668501;
+    leakage_power () {
+      when : "!A & !B";
+      value : 0.771931;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 0.880455;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 0.48586;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 0.535757;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.11557;
+      rise_capacitance : 5.106;
+      fall_capacitance : 5.11557;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 5.61196;
+      rise_capacitance : 5.61196;
+      fall_capacitance : 5.61157;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A|B)";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0503671, 0.0625363, 0.0924087, 0.166589, 0.355164, 0.840867, 2.09464", \
+            "0.0539546, 0.0657663, 0.0954275, 0.170062, 0.359473, 0.845708, 2.09991", \
+            "0.0618495, 0.0749212, 0.105052, 0.17823, 0.367262, 0.853794, 2.10843", \
+            "0.0827444, 0.0975319, 0.130527, 0.206393, 0.390722, 0.874234, 2.12719", \
+            "0.125188, 0.144776, 0.186392, 0.271869, 0.462071, 0.933783, 2.17762", \
+            "0.204204, 0.231354, 0.288565, 0.401002, 0.620413, 1.10226, 2.31806", \
+            "0.357879, 0.395827, 0.476196, 0.632816, 0.924355, 1.48045, 2.70741" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0383307, 0.053601, 0.0930349, 0.194976, 0.458942, 1.14208, 2.90791", \
+            "0.039404, 0.0539452, 0.0930763, 0.194967, 0.458937, 1.14212, 2.90788", \
+            "0.050022, 0.0621991, 0.0973288, 0.195041, 0.458936, 1.14219, 2.90719", \
+            "0.0707202, 0.0831412, 0.116944, 0.206086, 0.45956, 1.14207, 2.9079", \
+            "0.114727, 0.12844, 0.162193, 0.248798, 0.482294, 1.14283, 2.90719", \
+            "0.196633, 0.214632, 0.257398, 0.351569, 0.577176, 1.18801, 2.90743", \
+            "0.356318, 0.378742, 0.435923, 0.561107, 0.813875, 1.39992, 2.99553" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0316759, 0.0374999, 0.051656, 0.0865614, 0.174982, 0.402334, 0.988957", \
+            "0.0384424, 0.0438682, 0.0578191, 0.0926586, 0.181057, 0.408403, 0.995023", \
+            "0.0475546, 0.0555023, 0.0727482, 0.10824, 0.196107, 0.423096, 1.00953", \
+            "0.0552558, 0.0662716, 0.090379, 0.13924, 0.233344, 0.458684, 1.04402", \
+            "0.0555469, 0.070755, 0.104248, 0.172398, 0.30238, 0.545102, 1.12625", \
+            "0.0332566, 0.0541978, 0.100442, 0.195044, 0.376149, 0.708522, 1.32454", \
+            "-0.0489349, -0.0201163, 0.0436921, 0.174539, 0.426154, 0.889083, 1.72281" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0235862, 0.0305288, 0.0480069, 0.0928887, 0.209144, 0.510074, 1.2877", \
+            "0.0264773, 0.0322666, 0.0482822, 0.0928742, 0.209146, 0.510074, 1.2876", \
+            "0.041, 0.0469687, 0.0600963, 0.0971553, 0.209136, 0.510022, 1.2875", \
+            "0.0677974, 0.0759395, 0.0932915, 0.129757, 0.222233, 0.510061, 1.28748", \
+            "0.11902, 0.131328, 0.156127, 0.203505, 0.298902, 0.539207, 1.28751", \
+            "0.217385, 0.237254, 0.276315, 0.345894, 0.468841, 0.712383, 1.344", \
+            "0.413254, 0.445468, 0.508865, 0.620143, 0.80168, 1.11157, 1.72716" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "63.7276, 64.698, 66.1462, 67.5824, 68.4771, 68.7989, 68.6477", \
+            "62.287, 62.9227, 64.1896, 66.0105, 67.589, 68.396, 68.4993", \
+            "65.2649, 65.0532, 64.9819, 65.539, 66.7914, 67.8771, 68.1616", \
+            "81.8028, 80.312, 77.709, 74.2816, 71.3451, 69.7644, 68.9745", \
+            "127.297, 124.612, 119.169, 109.964, 97.6302, 85.5004, 76.7289", \
+            "236.242, 232.471, 224.229, 208.35, 182.891, 149.464, 116.118", \
+            "491.887, 487.075, 476.166, 453.354, 411.211, 346.386, 263.421" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-3.41222, -3.26794, -3.05625, -2.85466, -2.65954, -2.53716, -2.45914", \
+            "-3.46748, -3.44294, -3.36497, -3.24016, -3.06649, -2.94472, -2.86489", \
+            "0.670965, 0.192511, -0.575625, -1.46879, -2.1699, -2.62215, -2.84021", \
+            "16.4998, 15.0479, 12.2902, 8.27291, 4.07717, 0.753161, -1.29138", \
+            "60.3358, 57.6891, 52.0574, 42.1594, 29.1297, 16.468, 7.0914", \
+            "167.956, 164.18, 155.565, 138.164, 109.718, 74.742, 42.8493", \
+            "422.743, 417.962, 406.666, 381.89, 334.252, 260.3, 174.31" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0397624, 0.0521144, 0.0825014, 0.157343, 0.346416, 0.832357, 2.08634", \
+            "0.0468925, 0.0582616, 0.0875574, 0.162206, 0.3519, 0.838367, 2.09273", \
+            "0.0635414, 0.0771229, 0.106145, 0.178395, 0.366862, 0.853345, 2.10787", \
+            "0.0957083, 0.112254, 0.148358, 0.224665, 0.408201, 0.8913, 2.14429", \
+            "0.15884, 0.181333, 0.228105, 0.322586, 0.517189, 0.989679, 2.23424", \
+            "0.283522, 0.315347, 0.380619, 0.506038, 0.747931, 1.24099, 2.4617", \
+            "0.541227, 0.586567, 0.679579, 0.856191, 1.1791, 1.79043, 3.04058" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.038171, 0.0535498, 0.0930355, 0.194973, 0.458934, 1.14225, 2.90774", \
+            "0.0396192, 0.0535123, 0.0930079, 0.194951, 0.458944, 1.14208, 2.90709", \
+            "0.0511353, 0.0629597, 0.0971168, 0.194924, 0.458933, 1.14201, 2.90708", \
+            "0.0647968, 0.0811747, 0.119656, 0.20669, 0.458937, 1.14223, 2.90751", \
+            "0.0979604, 0.116735, 0.158434, 0.255829, 0.484787, 1.14222, 2.90789", \
+            "0.160728, 0.186861, 0.240842, 0.349566, 0.594884, 1.19327, 2.9079", \
+            "0.278651, 0.316196, 0.393814, 0.540431, 0.819646, 1.44135, 3.00364" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0250395, 0.0307909, 0.0448819, 0.0796597, 0.167883, 0.39507, 0.981657", \
+            "0.0306062, 0.0373096, 0.0511444, 0.0858503, 0.174192, 0.401488, 0.988127", \
+            "0.0337703, 0.0434614, 0.0633839, 0.10112, 0.189084, 0.416243, 1.00278", \
+            "0.0306281, 0.0445624, 0.0731847, 0.127405, 0.225612, 0.451489, 1.03722", \
+            "0.00935361, 0.0293419, 0.0704244, 0.148333, 0.287991, 0.536662, 1.11899", \
+            "-0.0589943, -0.0304437, 0.0282542, 0.139832, 0.340556, 0.690382, 1.31505", \
+            "-0.244641, -0.203991, -0.120287, 0.039108, 0.327084, 0.830743, 1.69752" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0138468, 0.0205558, 0.0378541, 0.0826851, 0.198928, 0.500023, 1.27802", \
+            "0.0186753, 0.0235419, 0.0385685, 0.0826811, 0.198964, 0.500016, 1.278", \
+            "0.0296718, 0.0368134, 0.0518881, 0.0876635, 0.198968, 0.499966, 1.27801", \
+            "0.0509403, 0.0610498, 0.0812323, 0.120814, 0.212887, 0.499966, 1.278", \
+            "0.0911412, 0.106836, 0.136795, 0.190237, 0.290543, 0.530076, 1.27792", \
+            "0.165384, 0.190323, 0.237749, 0.318858, 0.454658, 0.706159, 1.33521", \
+            "0.306508, 0.345875, 0.421648, 0.551404, 0.758792, 1.09697, 1.72604" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "47.157, 48.28, 50.151, 52.1326, 53.415, 53.9392, 53.8378", \
+            "47.5569, 47.8871, 48.8686, 50.6933, 52.4971, 53.4854, 53.5932", \
+            "52.8064, 52.2669, 51.5641, 51.3584, 52.1563, 53.1139, 53.3968", \
+            "67.9625, 66.562, 64.0295, 60.3494, 56.8865, 55.0111, 54.138", \
+            "105.886, 103.429, 98.6639, 90.7592, 79.6613, 68.4611, 60.589", \
+            "196.243, 192.665, 185.146, 171.484, 150.222, 121.466, 92.6101", \
+            "408.399, 403.68, 393.329, 372.643, 336.808, 283.146, 212.836" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "-10.9488, -9.88357, -8.24087, -6.69352, -5.78846, -5.3821, -5.21675", \
+            "-10.1574, -9.57603, -8.42474, -6.93693, -5.78057, -5.1623, -4.88952", \
+            "-5.92601, -6.10112, -6.11247, -5.71309, -5.15193, -4.78615, -4.62033", \
+            "8.27935, 7.037, 4.90276, 2.27231, -0.121128, -1.98866, -3.23277", \
+            "45.9198, 43.5702, 38.7877, 30.8621, 21.0278, 11.5987, 4.27273", \
+            "136.452, 133.113, 125.774, 111.509, 88.9342, 61.7891, 36.2751", \
+            "349.079, 344.838, 335.179, 314.766, 276.566, 218.528, 150.98" \
+          );
+        }
+      }
+    }
+  }
 }
