@@ -73,6 +73,11 @@ Cells
      - 5
      - 2.40 x 5.88
      - 14.112
+   * - figtox_xor2_1
+     - X = A ^ B
+     - 10
+     - 4.80 x 5.88
+     - 28.224
    * - figtox_fill_1
      - row fill
      - 1
@@ -84,7 +89,7 @@ Cells
      - 0.96 x 5.88
      - 5.645
 
-Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the two devices (Gat.a3, Gat.a4). Pins are Metal1. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
+Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the two devices (Gat.a3, Gat.a4). figtox_xor2_1 is a NOR2 feeding an AOI21, X = !((A & B) | !(A | B)), in ten devices on unbroken diffusions. Its output cuts the space between the device rows in two, so the two B gates are joined on Metal2, which the LEF gives as part of pin B. Every other pin is Metal1 alone. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
 
 Characterisation
 ----------------

@@ -17,25 +17,36 @@ def gate_pitch(canvas):
     return max(2 * contact_offset(canvas, canvas.row.ln), 2 * contact_offset(canvas, canvas.row.lp))
 
 
-def contacts(canvas, x, y0, y1):
-    """A column of contacts on Activ from y0 to y1; returns the Metal1 span that covers it."""
+def centres(canvas, y0, y1):
+    """Centres of the contacts that fit on Activ from y0 to y1, as a centred column."""
     r = canvas.rules
     size, space = r["Cnt.a"], r["Cnt.b"]
-    room = y1 - y0 - 2 * r["Cnt.c"]
-    count = math.floor(round((room - size) / (size + space), 6)) + 1
+    count = math.floor(round((y1 - y0 - 2 * r["Cnt.c"] - size) / (size + space), 6)) + 1
     first = snap(canvas, y0 + (y1 - y0 - (count * size + (count - 1) * space)) / 2 + size / 2)
-    for index in range(count):
-        canvas.contact(x, round(first + index * (size + space), 4))
-    last = round(first + (count - 1) * (size + space), 4)
-    cap = size / 2 + r["M1.c1"]
-    return round(first - cap, 4), round(last + cap, 4)
+    return [round(first + index * (size + space), 4) for index in range(count)]
 
 
-def mos(canvas, polarity, gates, columns):
+def contacts(canvas, x, y0, y1):
+    """A column of contacts on Activ from y0 to y1; returns the Metal1 span that covers it."""
+    found = centres(canvas, y0, y1)
+    for y in found:
+        canvas.contact(x, y)
+    cap = canvas.rules["Cnt.a"] / 2 + canvas.rules["M1.c1"]
+    return round(found[0] - cap, 4), round(found[-1] + cap, 4)
+
+
+def contacts_top(canvas, polarity):
+    """Top of the Metal1 over a full contact column of either device."""
+    y0, y1 = canvas.row.nmos if polarity == "n" else canvas.row.pmos
+    return round(centres(canvas, y0, y1)[-1] + canvas.rules["Cnt.a"] / 2 + canvas.rules["M1.c1"], 4)
+
+
+def mos(canvas, polarity, gates, columns, tops=None):
     """Activ with gates at the given centres and contact columns at the given x.
 
     The Activ runs Act.c past the outer gates where no column stands there, and
-    Cnt.c past the outer columns. Returns {x: (y0, y1)} of the columns' Metal1.
+    Cnt.c past the outer columns. A column named in tops keeps its contacts below
+    that height. Returns {x: (y0, y1)} of the columns' Metal1.
     """
     r, row = canvas.rules, canvas.row
     y0, y1 = row.nmos if polarity == "n" else row.pmos
@@ -51,7 +62,8 @@ def mos(canvas, polarity, gates, columns):
     for g in gates:
         canvas.rect("GatPoly", snap(canvas, g - length / 2), round(y0 - r["Gat.c"], 4),
                     snap(canvas, g + length / 2), round(y1 + r["Gat.c"], 4))
-    return {x: contacts(canvas, x, y0, y1) for x in columns}
+    tops = tops or {}
+    return {x: contacts(canvas, x, y0, min(y1, tops.get(x, y1))) for x in columns}
 
 
 def metal(canvas, x0, y0, x1, y1):

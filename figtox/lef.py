@@ -27,36 +27,61 @@ def rectangles(region):
 
 
 def nets(gds, name, rules):
-    """{net: Region} of the cell's Metal1, named by the labels on it, and the unlabelled rest."""
+    """{layer: ({net: Region}, unlabelled Region)} of the cell's metal.
+
+    Metal1 is named by the labels on it, and Metal2 by the Metal1 below its Via1.
+    """
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(name)
     if cell is None:
         raise LefError(f"{gds} has no cell {name}")
-    metal = db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer("Metal1")))).merged()
-    found, rest = {}, db.Region()
+
+    def region(layer):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*rules.layer(layer)))).merged()
+
     labels = []
     for shape in cell.shapes(layout.layer(*rules.layer("Metal1.text"))).each():
         if shape.is_text():
             labels.append((shape.text.string, shape.text.trans.disp))
-    for polygon in metal.each():
+    first, rest = {}, db.Region()
+    for polygon in region("Metal1").each():
         names = {text for text, point in labels if polygon.inside(db.Point(point.x, point.y))}
         if len(names) > 1:
             raise LefError(f"{name}: one piece of Metal1 carries the labels {sorted(names)}")
         if names:
-            found.setdefault(names.pop(), db.Region()).insert(polygon)
+            first.setdefault(names.pop(), db.Region()).insert(polygon)
         else:
             rest.insert(polygon)
-    return found, rest, layout.dbu
+    found = {"Metal1": (first, rest)}
+
+    vias = region("Via1")
+    second, rest = {}, db.Region()
+    for polygon in region("Metal2").each():
+        below = vias & db.Region(polygon)
+        names = {net for net, metal in first.items() if not (metal & below).is_empty()}
+        if len(names) > 1:
+            raise LefError(f"{name}: one piece of Metal2 joins {sorted(names)}")
+        if names:
+            second.setdefault(names.pop(), db.Region()).insert(polygon)
+        else:
+            rest.insert(polygon)
+    if second or not rest.is_empty():
+        found["Metal2"] = (second, rest)
+    return found, layout.dbu
 
 
 def macro(name, gds, rules):
     cell = CELLS[name]
     template = row(rules)
-    found, rest, unit = nets(gds, name, rules)
-    missing = [pin for pin in cell.ports if pin not in found]
+    found, unit = nets(gds, name, rules)
+    missing = [pin for pin in cell.ports if pin not in found["Metal1"][0]]
     if missing:
         raise LefError(f"{name}: no labelled Metal1 for {', '.join(missing)}")
+
+    def boxes(region, indent):
+        return [f"{indent}RECT {' '.join(number(v * unit) for v in box)} ;" for box in rectangles(region)]
+
     width = cell.sites * template.site
     lines = [f"MACRO {name}", "  CLASS CORE SPACER ;" if not cell.outputs else "  CLASS CORE ;",
              "  ORIGIN 0 0 ;", f"  FOREIGN {name} 0 0 ;", f"  SIZE {number(width)} BY {number(template.height)} ;",
@@ -66,12 +91,16 @@ def macro(name, gds, rules):
         lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {SUPPLIES.get(pin, 'SIGNAL')} ;"]
         if pin in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += [f"        RECT {' '.join(number(v * unit) for v in box)} ;" for box in rectangles(found[pin])]
+        lines.append("    PORT")
+        for layer, (named, _) in found.items():
+            if pin in named:
+                lines += [f"      LAYER {layer} ;", *boxes(named[pin], "        ")]
         lines += ["    END", f"  END {pin}"]
-    if not rest.is_empty():
-        lines += ["  OBS", "    LAYER Metal1 ;"]
-        lines += [f"      RECT {' '.join(number(v * unit) for v in box)} ;" for box in rectangles(rest)]
+    blocked = [(layer, rest) for layer, (_, rest) in found.items() if not rest.is_empty()]
+    if blocked:
+        lines.append("  OBS")
+        for layer, rest in blocked:
+            lines += [f"    LAYER {layer} ;", *boxes(rest, "      ")]
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"

@@ -23,6 +23,7 @@ CELLS = {cell.name: cell for cell in (
     Cell("figtox_inv_1", 3, ("A",), ("Y",), {"Y": "!A"}),
     Cell("figtox_nand2_1", 5, ("A", "B"), ("Y",), {"Y": "!(A&B)"}),
     Cell("figtox_nor2_1", 5, ("A", "B"), ("Y",), {"Y": "!(A|B)"}),
+    Cell("figtox_xor2_1", 10, ("A", "B"), ("X",), {"X": "A^B"}),
     Cell("figtox_fill_1", 1),
     Cell("figtox_fill_2", 2),
 )}

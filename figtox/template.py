@@ -91,11 +91,16 @@ class Canvas:
         half = self.rules["Cnt.a"] / 2
         self.rect("Cont", round(x - half, 4), round(y - half, 4), round(x + half, 4), round(y + half, 4))
 
-    def pin(self, net, x0, y0, x1, y1):
+    def via(self, x, y):
+        half = self.rules["V1.a"] / 2
+        self.rect("Via1", round(x - half, 4), round(y - half, 4), round(x + half, 4), round(y + half, 4))
+
+    def pin(self, net, x0, y0, x1, y1, label=False):
+        """Metal1 of a pin; the first piece of a net is labelled, and so is any other piece that asks."""
         self.rect("Metal1", x0, y0, x1, y1)
         self.rect("Metal1.pin", x0, y0, x1, y1)
         self.pins.setdefault(net, []).append((x0, y0, x1, y1))
-        if len(self.pins[net]) == 1:
+        if len(self.pins[net]) == 1 or label:
             number, datatype = self.rules.layer("Metal1.text")
             self.cell.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=number, texttype=datatype))
 

@@ -547,4 +547,203 @@ library (figtox_fast_3p6V_m40C) {
       }
     }
   }
+  cell (figtox_xor2_1) {
+    area : 28.224;
+    cell_leakage_power : 4.17242;
+    leakage_power () {
+      when : "!A & !B";
+      value : 0.471439;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 3.99667;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 0.447193;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 11.7744;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 11.4441;
+      rise_capacitance : 11.3986;
+      fall_capacitance : 11.4441;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 9.71669;
+      rise_capacitance : 9.71669;
+      fall_capacitance : 9.68287;
+    }
+    pin (X) {
+      direction : output;
+      function : "A^B";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0922279, 0.0999751, 0.119014, 0.166133, 0.288115, 0.610327, 1.45095", \
+            "0.097099, 0.104679, 0.123487, 0.170733, 0.293257, 0.61569, 1.45634", \
+            "0.103689, 0.111282, 0.130268, 0.178457, 0.302618, 0.625945, 1.46672", \
+            "0.114972, 0.122542, 0.141033, 0.187203, 0.311634, 0.635991, 1.47695", \
+            "0.131571, 0.150269, 0.188755, 0.262699, 0.406889, 0.723257, 1.55508", \
+            "0.228672, 0.255651, 0.311039, 0.415937, 0.606521, 0.970392, 1.78292", \
+            "0.424466, 0.463333, 0.543434, 0.694931, 0.966264, 1.44582, 2.35961" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0423696, 0.0524108, 0.0785823, 0.14679, 0.323854, 0.782216, 1.96669", \
+            "0.0424352, 0.0524713, 0.0786159, 0.146795, 0.32385, 0.78223, 1.9667", \
+            "0.0433513, 0.0534707, 0.0791097, 0.146854, 0.323852, 0.782241, 1.96669", \
+            "0.0388884, 0.0484015, 0.0736102, 0.142452, 0.322076, 0.782236, 1.96673", \
+            "0.0960353, 0.111604, 0.143395, 0.207593, 0.355928, 0.774609, 1.95358", \
+            "0.163235, 0.186502, 0.233516, 0.320256, 0.484436, 0.86672, 1.96186", \
+            "0.289935, 0.323912, 0.39466, 0.525037, 0.749853, 1.16635, 2.15543" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.103528, 0.108317, 0.119688, 0.146777, 0.214284, 0.448199, 1.11355", \
+            "0.106172, 0.110942, 0.122319, 0.149515, 0.217175, 0.452416, 1.11795", \
+            "0.117097, 0.122064, 0.133797, 0.161475, 0.229442, 0.462581, 1.12785", \
+            "0.146828, 0.152147, 0.164534, 0.192688, 0.261218, 0.488761, 1.15204", \
+            "0.206009, 0.212181, 0.226336, 0.257664, 0.328407, 0.557649, 1.21326", \
+            "0.311089, 0.318462, 0.335131, 0.371149, 0.450265, 0.695425, 1.37175", \
+            "0.507134, 0.516079, 0.53609, 0.578546, 0.668704, 0.875053, 1.71094" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0352805, 0.0407134, 0.0539497, 0.0868701, 0.173249, 0.581041, 1.48", \
+            "0.0355863, 0.0409993, 0.0541682, 0.086977, 0.173269, 0.580993, 1.4799", \
+            "0.0381165, 0.0431298, 0.0556147, 0.0876463, 0.173433, 0.581001, 1.48026", \
+            "0.0375032, 0.0428646, 0.0556153, 0.0879421, 0.173649, 0.581008, 1.48008", \
+            "0.0444335, 0.0501193, 0.0632148, 0.0943334, 0.176052, 0.606959, 1.47997", \
+            "0.0578028, 0.0643313, 0.0788102, 0.111805, 0.195378, 0.764056, 1.52835", \
+            "0.0801485, 0.0881543, 0.105299, 0.141764, 0.229516, 0.462281, 1.87479" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "91.4156, 91.6208, 91.3789, 88.6147, 82.4748, 76.3597, 72.4135", \
+            "91.6091, 91.5711, 91.0087, 88.4629, 83.105, 77.368, 73.4483", \
+            "96.0898, 95.931, 95.5332, 94.3552, 91.3718, 86.9396, 83.2104", \
+            "126.872, 126.554, 126.014, 125.211, 123.782, 120.808, 117.295", \
+            "213.205, 209.586, 201.887, 187.956, 167.65, 145.578, 128.252", \
+            "384.032, 379.276, 368.624, 346.896, 309.359, 256.656, 200.327", \
+            "782.578, 776.691, 763.227, 734.244, 677.134, 581.985, 452.499" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "202.752, 201.66, 198.995, 193.685, 186.884, -38.0988, -37.7511", \
+            "199.717, 198.583, 195.952, 190.914, 184.516, -38.8693, -38.3718", \
+            "206.554, 205.596, 203.454, 199.302, 193.573, -38.4258, -38.3836", \
+            "241.984, 241.082, 239.213, 235.766, 230.583, -31.7507, -35.291", \
+            "342.954, 341.603, 338.963, 334.644, 328.816, -0.416013, -17.6622", \
+            "585.897, 583.751, 579.346, 572.032, 562.754, 108.912, 54.775", \
+            "1151.02, 1147.97, 1141.34, 1129.18, 1112.12, 1094.25, 303.436" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0711979, 0.0794588, 0.0996818, 0.149706, 0.276305, 0.602559, 1.44537", \
+            "0.0765268, 0.0846689, 0.104665, 0.154612, 0.281453, 0.607876, 1.45091", \
+            "0.0827568, 0.0907871, 0.110721, 0.160622, 0.287844, 0.6147, 1.45793", \
+            "0.104302, 0.114503, 0.137742, 0.18995, 0.311014, 0.63238, 1.47246", \
+            "0.174913, 0.189002, 0.220235, 0.285138, 0.4215, 0.733752, 1.5632", \
+            "0.313736, 0.333736, 0.377868, 0.467491, 0.640271, 0.989584, 1.7952", \
+            "0.600442, 0.628959, 0.691965, 0.81955, 1.06, 1.50308, 2.38836" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0289064, 0.0386654, 0.0646017, 0.132798, 0.309948, 0.768512, 1.95353", \
+            "0.0289848, 0.0387326, 0.064627, 0.132796, 0.309911, 0.768445, 1.95328", \
+            "0.0299879, 0.039475, 0.0650283, 0.132863, 0.309909, 0.768513, 1.95359", \
+            "0.0723549, 0.0824755, 0.107095, 0.164101, 0.326667, 0.782245, 1.96674", \
+            "0.11307, 0.126214, 0.154775, 0.217464, 0.366226, 0.78777, 1.96669", \
+            "0.188083, 0.2077, 0.24888, 0.328562, 0.48954, 0.874455, 1.97424", \
+            "0.328982, 0.358953, 0.421526, 0.539877, 0.750055, 1.16081, 2.15802" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.0936315, 0.0983912, 0.109758, 0.137038, 0.204968, 0.453181, 1.11865", \
+            "0.100953, 0.105743, 0.117189, 0.144587, 0.212594, 0.455072, 1.12071", \
+            "0.120785, 0.125728, 0.137452, 0.165191, 0.233322, 0.459255, 1.12468", \
+            "0.161726, 0.166921, 0.179118, 0.207326, 0.276211, 0.471465, 1.13502", \
+            "0.243479, 0.249229, 0.262512, 0.292311, 0.361749, 0.536721, 1.16447", \
+            "0.400148, 0.40689, 0.422119, 0.455253, 0.529654, 0.70988, 1.24908", \
+            "0.713104, 0.721331, 0.739649, 0.77798, 0.859677, 1.05353, 1.52821" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0356329, 0.0410506, 0.0542113, 0.0869565, 0.173205, 0.581053, 1.48027", \
+            "0.0357301, 0.0411197, 0.0542271, 0.0869382, 0.173202, 0.580979, 1.48002", \
+            "0.0372686, 0.0424042, 0.0550801, 0.0873302, 0.173318, 0.581006, 1.48015", \
+            "0.0370499, 0.0424306, 0.0553911, 0.088088, 0.174054, 0.58116, 1.48001", \
+            "0.0420486, 0.0474495, 0.0599889, 0.0908976, 0.174404, 0.402402, 1.48", \
+            "0.0541791, 0.0600332, 0.0731486, 0.10391, 0.186147, 0.408566, 1.51788", \
+            "0.0751323, 0.0822579, 0.0972523, 0.129251, 0.210964, 0.439708, 1.0223" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "59.5133, 60.411, 62.0744, 63.8472, 64.4906, 64.3003, 63.8613", \
+            "61.1621, 61.8732, 63.1981, 64.8847, 65.8787, 65.9399, 65.5875", \
+            "69.5614, 69.9573, 70.8679, 72.4389, 74.0104, 74.6787, 74.5861", \
+            "143.134, 140.937, 136.348, 128.648, 119.494, 112.003, 107.24", \
+            "220.248, 217.016, 209.697, 195.16, 172.459, 146.469, 125.611", \
+            "402.315, 398.143, 388.392, 367.273, 327.365, 268.032, 203.591", \
+            "828.103, 822.986, 810.838, 783.552, 727.133, 624.042, 477.853" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "174.658, 173.477, 170.817, 166.061, 160.526, -18.0115, -17.7024", \
+            "175.458, 174.368, 171.926, 167.478, 162.108, -18.0367, -17.4856", \
+            "185.609, 184.71, 182.72, 178.913, 173.738, -17.2241, -17.0435", \
+            "216.959, 216.106, 214.342, 211.133, 206.369, -9.83637, -13.3559", \
+            "301.622, 300.374, 297.926, 293.902, 288.606, 282.428, 6.24785", \
+            "505.895, 503.799, 499.638, 492.895, 484.433, 475.796, 85.553", \
+            "982.092, 978.935, 972.251, 960.623, 944.993, 929.051, 916.017" \
+          );
+        }
+      }
+    }
+  }
 }

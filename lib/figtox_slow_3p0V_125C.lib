@@ -547,4 +547,203 @@ library (figtox_slow_3p0V_125C) {
       }
     }
   }
+  cell (figtox_xor2_1) {
+    area : 28.224;
+    cell_leakage_power : 240.368;
+    leakage_power () {
+      when : "!A & !B";
+      value : 276.021;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 170.377;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 209.848;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 305.228;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 10.4125;
+      rise_capacitance : 10.4012;
+      fall_capacitance : 10.4125;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 8.9814;
+      rise_capacitance : 8.9814;
+      fall_capacitance : 8.9155;
+    }
+    pin (X) {
+      direction : output;
+      function : "A^B";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.184013, 0.201506, 0.244476, 0.352989, 0.639651, 1.39717, 3.36863", \
+            "0.190256, 0.207703, 0.250766, 0.359663, 0.646619, 1.40409, 3.37559", \
+            "0.205217, 0.222458, 0.265725, 0.376045, 0.664381, 1.42203, 3.39337", \
+            "0.228437, 0.246286, 0.290908, 0.404074, 0.695697, 1.4546, 3.42567", \
+            "0.266882, 0.285046, 0.329567, 0.439748, 0.73267, 1.49361, 3.46496", \
+            "0.305963, 0.325231, 0.389355, 0.569454, 0.925231, 1.67937, 3.63848", \
+            "0.410959, 0.473563, 0.603557, 0.853453, 1.31886, 2.21701, 4.15144" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0943959, 0.118336, 0.180345, 0.341193, 0.758334, 1.83807, 4.62811", \
+            "0.094426, 0.118359, 0.180352, 0.341212, 0.758316, 1.83812, 4.62808", \
+            "0.0946711, 0.118538, 0.180408, 0.341199, 0.758328, 1.83812, 4.62799", \
+            "0.0947815, 0.118922, 0.181206, 0.341281, 0.75834, 1.83814, 4.62823", \
+            "0.0866632, 0.109367, 0.169456, 0.332042, 0.754944, 1.83811, 4.62826", \
+            "0.0911518, 0.112765, 0.325716, 0.486872, 0.845811, 1.82556, 4.60274", \
+            "0.358374, 0.411637, 0.520212, 0.725774, 1.13659, 2.05759, 4.62172" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.223608, 0.233174, 0.255658, 0.308097, 0.434762, 0.930802, 2.32079", \
+            "0.224912, 0.234481, 0.257008, 0.309572, 0.436404, 0.937938, 2.32841", \
+            "0.230301, 0.239871, 0.26249, 0.315326, 0.442478, 0.953152, 2.3438", \
+            "0.248516, 0.258589, 0.282152, 0.336221, 0.464239, 0.988563, 2.37882", \
+            "0.297196, 0.308205, 0.333477, 0.389699, 0.539107, 1.07381, 2.46173", \
+            "0.394488, 0.40714, 0.435773, 0.497605, 0.711825, 1.28195, 2.65949", \
+            "0.559502, 0.574563, 0.608379, 0.680295, 0.934232, 1.7021, 3.14255" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0693023, 0.0800246, 0.105784, 0.168614, 0.330806, 1.24676, 3.17335", \
+            "0.0694542, 0.0801725, 0.105916, 0.168695, 0.330822, 1.24665, 3.17224", \
+            "0.0700362, 0.080717, 0.106348, 0.1689, 0.330862, 1.24683, 3.17309", \
+            "0.0752213, 0.0856561, 0.109844, 0.170686, 0.33143, 1.24652, 3.17354", \
+            "0.0721977, 0.083046, 0.108514, 0.170526, 0.527237, 1.2465, 3.1732", \
+            "0.0831967, 0.094706, 0.120881, 0.182013, 0.68098, 1.30199, 3.17327", \
+            "0.106432, 0.119632, 0.148855, 0.21399, 1.02002, 1.64968, 3.27713" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "60.6164, 60.4915, 59.6122, 56.7713, 52.9418, 49.8669, 47.8573", \
+            "59.3053, 59.1634, 58.3303, 55.6794, 51.9719, 48.878, 46.8145", \
+            "58.0991, 57.8715, 57.1452, 55.1331, 52.0351, 49.0445, 46.8942", \
+            "58.9109, 58.8489, 58.6389, 57.8579, 56.1457, 53.6785, 51.4738", \
+            "73.5409, 73.4947, 73.4171, 73.192, 72.595, 70.9354, 68.7395", \
+            "121.304, 120.991, 113.24, 105.358, 94.5966, 83.9917, 76.2747", \
+            "208.21, 205.09, 198.285, 185.053, 163.583, 135.411, 107.838" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "134.588, 133.899, 132.203, 128.874, 124.911, -22.0367, -21.8733", \
+            "132.264, 131.566, 129.881, 126.629, 122.792, -22.5674, -22.3028", \
+            "130.021, 129.321, 127.702, 124.671, 121.119, -23.0321, -22.6429", \
+            "131.17, 130.641, 129.443, 127.122, 124.161, -23.012, -22.7438", \
+            "147.113, 146.681, 145.769, 144.037, -18.0871, -20.139, -21.4369", \
+            "197.097, 196.489, 195.32, 193.426, 4.36052, -5.55134, -13.3629", \
+            "321.528, 320.502, 318.477, 315.296, 74.7476, 47.9532, 21.349" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.142732, 0.16185, 0.208556, 0.324165, 0.619316, 1.38313, 3.35814", \
+            "0.150004, 0.169025, 0.215645, 0.331444, 0.626792, 1.39055, 3.36577", \
+            "0.166184, 0.184859, 0.231143, 0.347294, 0.643493, 1.40768, 3.38263", \
+            "0.187789, 0.206274, 0.252712, 0.36922, 0.666509, 1.43154, 3.40666", \
+            "0.215954, 0.241603, 0.30049, 0.430167, 0.719837, 1.47776, 3.44953", \
+            "0.34046, 0.374809, 0.451668, 0.614465, 0.954919, 1.70182, 3.65767", \
+            "0.576721, 0.624572, 0.730611, 0.948693, 1.38015, 2.2521, 4.17554" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0683614, 0.0918673, 0.153565, 0.3145, 0.731833, 1.81191, 4.60321", \
+            "0.0683744, 0.0918829, 0.153573, 0.314421, 0.731798, 1.81201, 4.60309", \
+            "0.0686238, 0.0920486, 0.153638, 0.314511, 0.731792, 1.81196, 4.6025", \
+            "0.0701518, 0.093104, 0.154137, 0.314621, 0.731839, 1.81155, 4.60319", \
+            "0.159388, 0.185477, 0.247534, 0.385051, 0.765032, 1.83813, 4.62812", \
+            "0.24191, 0.27437, 0.346281, 0.505874, 0.865436, 1.85104, 4.62805", \
+            "0.396929, 0.4434, 0.541601, 0.737541, 1.14701, 2.0738, 4.64569" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.201089, 0.210594, 0.233103, 0.285922, 0.413306, 0.939581, 2.32983", \
+            "0.204404, 0.213957, 0.236582, 0.289586, 0.417158, 0.945763, 2.33622", \
+            "0.220131, 0.229758, 0.252543, 0.305776, 0.433497, 0.955969, 2.34688", \
+            "0.26174, 0.271719, 0.295164, 0.349194, 0.477323, 0.978519, 2.36918", \
+            "0.339591, 0.35029, 0.375063, 0.430962, 0.56152, 1.03391, 2.42226", \
+            "0.487881, 0.499668, 0.526432, 0.585078, 0.71768, 1.17232, 2.55171", \
+            "0.766223, 0.780108, 0.811047, 0.876575, 1.01856, 1.43955, 2.87464" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0699255, 0.0806335, 0.106286, 0.168781, 0.33069, 1.24666, 3.17351", \
+            "0.0699534, 0.0806459, 0.106256, 0.168722, 0.330645, 1.24683, 3.17337", \
+            "0.0701917, 0.0808287, 0.106343, 0.168727, 0.330674, 1.24684, 3.17242", \
+            "0.0735189, 0.083676, 0.10835, 0.16976, 0.331032, 1.24688, 3.17355", \
+            "0.0718736, 0.0826532, 0.108323, 0.171788, 0.333579, 1.24653, 3.17347", \
+            "0.0799057, 0.0906332, 0.115454, 0.175598, 0.334393, 1.29374, 3.17348", \
+            "0.101142, 0.113008, 0.139122, 0.198959, 0.355445, 1.5686, 3.26435" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "39.6887, 40.3392, 41.3, 41.819, 41.6401, 41.2564, 40.7317", \
+            "39.2595, 39.8615, 40.778, 41.3789, 41.2714, 40.878, 40.3306", \
+            "39.2934, 39.7398, 40.507, 41.2875, 41.519, 41.2624, 40.7385", \
+            "42.4533, 42.7884, 43.4433, 44.37, 45.0751, 45.1592, 44.7277", \
+            "88.1144, 86.891, 84.4298, 80.5273, 76.4604, 73.3989, 71.3612", \
+            "126.446, 124.485, 120.162, 111.999, 100.322, 88.1029, 78.8811", \
+            "218.866, 216.198, 210.064, 197.223, 174.687, 143.619, 112.686" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "117.249, 116.504, 114.826, 111.876, 108.708, -11.2772, -11.1956", \
+            "115.276, 114.565, 112.969, 110.166, 107.158, -10.8787, -10.688", \
+            "114.946, 114.297, 112.846, 110.247, 107.36, -10.8594, -10.5", \
+            "118.661, 118.168, 117.064, 114.95, 112.297, -10.607, -10.3175", \
+            "133.013, 132.584, 131.699, 130.05, 127.731, -7.43696, -8.71603", \
+            "174.155, 173.563, 172.422, 170.58, 168.268, 8.18108, 0.272321", \
+            "276.725, 275.695, 273.722, 270.649, 267.067, 64.8651, 38.0005" \
+          );
+        }
+      }
+    }
+  }
 }

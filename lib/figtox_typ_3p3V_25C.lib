@@ -547,4 +547,203 @@ library (figtox_typ_3p3V_25C) {
       }
     }
   }
+  cell (figtox_xor2_1) {
+    area : 28.224;
+    cell_leakage_power : 1.59385;
+    leakage_power () {
+      when : "!A & !B";
+      value : 1.26612;
+    }
+    leakage_power () {
+      when : "!A & B";
+      value : 1.6524;
+    }
+    leakage_power () {
+      when : "A & !B";
+      value : 1.162;
+    }
+    leakage_power () {
+      when : "A & B";
+      value : 2.29487;
+    }
+    pg_pin (VDD) {
+      pg_type : primary_power;
+      voltage_name : VDD;
+    }
+    pg_pin (VSS) {
+      pg_type : primary_ground;
+      voltage_name : VSS;
+    }
+    pin (A) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 10.8721;
+      rise_capacitance : 10.8599;
+      fall_capacitance : 10.8721;
+    }
+    pin (B) {
+      direction : input;
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      capacitance : 9.32039;
+      rise_capacitance : 9.32039;
+      fall_capacitance : 9.25222;
+    }
+    pin (X) {
+      direction : output;
+      function : "A^B";
+      related_power_pin : VDD;
+      related_ground_pin : VSS;
+      max_capacitance : 300;
+      timing () {
+        related_pin : "A";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.125575, 0.136916, 0.164724, 0.234077, 0.415617, 0.895492, 2.14611", \
+            "0.131028, 0.142228, 0.169926, 0.239572, 0.421575, 0.901625, 2.15216", \
+            "0.141531, 0.1526, 0.18048, 0.251446, 0.435224, 0.915961, 2.16674", \
+            "0.156735, 0.167592, 0.194303, 0.266086, 0.452219, 0.934393, 2.18508", \
+            "0.172767, 0.184624, 0.217502, 0.314791, 0.512761, 0.988911, 2.23689", \
+            "0.241143, 0.274428, 0.343201, 0.475231, 0.725287, 1.22643, 2.45415", \
+            "0.426786, 0.474664, 0.573501, 0.761575, 1.10309, 1.73483, 3.00342" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0609619, 0.0760559, 0.115226, 0.216974, 0.480848, 1.16394, 2.92913", \
+            "0.0610043, 0.0760958, 0.115247, 0.216975, 0.480846, 1.16395, 2.92916", \
+            "0.0616636, 0.0765452, 0.115422, 0.216996, 0.480858, 1.16396, 2.92904", \
+            "0.0565977, 0.0714304, 0.111273, 0.214666, 0.480876, 1.16396, 2.92916", \
+            "0.0561968, 0.0701567, 0.169479, 0.264605, 0.489583, 1.14565, 2.9115", \
+            "0.179208, 0.207185, 0.264249, 0.374821, 0.614309, 1.20192, 2.91156", \
+            "0.308885, 0.350779, 0.43556, 0.592517, 0.877387, 1.48411, 3.01893" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.145592, 0.152059, 0.167304, 0.203145, 0.290903, 0.607298, 1.51125", \
+            "0.14744, 0.153892, 0.169149, 0.205099, 0.293022, 0.612895, 1.51698", \
+            "0.155942, 0.162456, 0.177894, 0.214186, 0.302411, 0.62549, 1.52965", \
+            "0.180119, 0.187096, 0.203279, 0.24118, 0.330358, 0.656118, 1.55935", \
+            "0.23825, 0.246138, 0.264184, 0.303872, 0.39419, 0.732376, 1.631", \
+            "0.343589, 0.352886, 0.37388, 0.419167, 0.517688, 0.913249, 1.80728", \
+            "0.533759, 0.544928, 0.569961, 0.623141, 0.73571, 1.16606, 2.23708" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0466105, 0.0538345, 0.0712833, 0.114218, 0.226032, 0.799452, 2.03601", \
+            "0.0468285, 0.0540439, 0.0714593, 0.114311, 0.226053, 0.799636, 2.0361", \
+            "0.0479658, 0.0550592, 0.0722011, 0.114664, 0.226138, 0.799629, 2.0358", \
+            "0.0488282, 0.056235, 0.0737188, 0.116213, 0.227247, 0.799688, 2.0359", \
+            "0.0524626, 0.0598655, 0.0769082, 0.118002, 0.227025, 0.807306, 2.03577", \
+            "0.0650163, 0.0731986, 0.0916451, 0.133979, 0.240923, 0.927039, 2.04728", \
+            "0.0870783, 0.0968328, 0.117993, 0.164166, 0.276635, 1.30509, 2.30081" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (energy_7x7) {
+          values ( \
+            "74.7176, 74.7727, 74.1794, 71.2752, 66.2558, 61.7881, 58.9561", \
+            "73.4915, 73.4299, 72.7488, 70.1075, 65.4864, 61.1309, 58.2757", \
+            "73.0921, 72.9134, 72.3934, 70.8606, 67.728, 63.9723, 61.1241", \
+            "82.2883, 82.2474, 82.1413, 81.7347, 80.4435, 77.7836, 75.026", \
+            "123.014, 122.743, 122.341, 114.637, 105.003, 96.7851, 91.5075", \
+            "211.063, 207.645, 200.258, 186.35, 164.832, 138.565, 115.414", \
+            "403.101, 398.667, 388.726, 368.215, 331.257, 276.334, 211.289" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "165.76, 164.9, 162.779, 158.566, 153.319, -29.3415, -29.1149", \
+            "162.485, 161.593, 159.475, 155.4, 150.395, -30.0149, -29.639", \
+            "161.83, 160.992, 159.098, 155.519, 151.002, -30.3632, -29.9521", \
+            "173.035, 172.417, 171.069, 168.433, 164.615, -28.7445, -29.3371", \
+            "217.383, 216.667, 215.251, 212.798, 209.247, -18.0306, -23.7977", \
+            "331.876, 330.688, 328.381, 324.767, 320.265, 24.7431, 2.24805", \
+            "604.226, 602.36, 598.505, 592.062, 583.961, 163.167, 100.613" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : non_unate;
+        timing_type : combinational;
+        cell_rise (delay_7x7) {
+          values ( \
+            "0.0971095, 0.109315, 0.13921, 0.213106, 0.400841, 0.885763, 2.13938", \
+            "0.103416, 0.115494, 0.145174, 0.219102, 0.407095, 0.892077, 2.14576", \
+            "0.114105, 0.126048, 0.155516, 0.229597, 0.418249, 0.903771, 2.15746", \
+            "0.12403, 0.136019, 0.166592, 0.239483, 0.42789, 0.913934, 2.16777", \
+            "0.189843, 0.207997, 0.248891, 0.337766, 0.528614, 1.00222, 2.24805", \
+            "0.324214, 0.349398, 0.405232, 0.520559, 0.754506, 1.24446, 2.46814", \
+            "0.593727, 0.62937, 0.708138, 0.868417, 1.17622, 1.77664, 3.02587" \
+          );
+        }
+        rise_transition (delay_7x7) {
+          values ( \
+            "0.0427875, 0.057552, 0.0964691, 0.198244, 0.462282, 1.14563, 2.91094", \
+            "0.042808, 0.0575803, 0.0964879, 0.19821, 0.46221, 1.14552, 2.91106", \
+            "0.0436725, 0.0581266, 0.0966817, 0.198226, 0.462227, 1.14567, 2.9116", \
+            "0.0454416, 0.0591262, 0.137621, 0.226523, 0.462191, 1.14563, 2.91145", \
+            "0.12715, 0.144568, 0.184827, 0.278641, 0.506059, 1.16395, 2.92911", \
+            "0.203601, 0.227607, 0.279016, 0.385299, 0.624455, 1.21742, 2.92911", \
+            "0.345115, 0.381324, 0.45671, 0.601212, 0.877388, 1.48576, 3.0326" \
+          );
+        }
+        cell_fall (delay_7x7) {
+          values ( \
+            "0.130719, 0.137141, 0.152392, 0.188501, 0.276807, 0.61367, 1.51755", \
+            "0.136114, 0.142568, 0.157902, 0.194147, 0.282576, 0.617291, 1.52137", \
+            "0.154888, 0.161443, 0.176975, 0.213478, 0.302026, 0.624219, 1.52835", \
+            "0.195212, 0.202125, 0.218704, 0.256376, 0.345509, 0.641107, 1.54455", \
+            "0.275625, 0.283112, 0.300352, 0.338983, 0.429017, 0.685658, 1.58497", \
+            "0.430067, 0.438638, 0.457998, 0.500026, 0.594117, 0.822168, 1.68899", \
+            "0.73104, 0.741377, 0.76431, 0.812481, 0.915372, 1.15788, 1.9427" \
+          );
+        }
+        fall_transition (delay_7x7) {
+          values ( \
+            "0.0470758, 0.0542846, 0.0716414, 0.114339, 0.22597, 0.79968, 2.03557", \
+            "0.0471475, 0.0543337, 0.0716537, 0.114321, 0.225963, 0.799484, 2.0357", \
+            "0.047764, 0.054847, 0.0719722, 0.114442, 0.226012, 0.799687, 2.03562", \
+            "0.0494778, 0.0567572, 0.0739811, 0.116401, 0.22685, 0.799604, 2.0357", \
+            "0.0507248, 0.0578618, 0.074623, 0.116156, 0.227408, 0.807473, 2.03622", \
+            "0.061607, 0.0690765, 0.0860332, 0.12633, 0.233294, 0.525966, 2.04869", \
+            "0.0823802, 0.0910767, 0.109735, 0.15093, 0.257704, 0.550006, 2.23962" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "B";
+        rise_power (energy_7x7) {
+          values ( \
+            "48.7798, 49.5752, 50.9054, 52.0147, 52.1381, 51.7777, 51.3193", \
+            "48.7576, 49.4423, 50.5955, 51.7435, 52.0793, 51.8004, 51.3506", \
+            "50.7953, 51.2781, 52.2039, 53.4922, 54.3968, 54.5029, 54.1581", \
+            "62.4433, 62.7116, 97.0065, 93.6709, 65.6935, 66.3093, 66.1909", \
+            "136.006, 133.881, 129.3, 121.054, 110.089, 99.8317, 92.774", \
+            "222.107, 219.14, 212.357, 198.418, 175.079, 145.446, 118.789", \
+            "425.464, 421.668, 412.775, 393.379, 355.697, 294.972, 221.844" \
+          );
+        }
+        fall_power (energy_7x7) {
+          values ( \
+            "143.171, 142.233, 140.122, 136.387, 132.193, -14.3181, -14.1551", \
+            "141.546, 140.657, 138.667, 135.132, 131.11, -14.1536, -13.8018", \
+            "144.276, 143.515, 141.817, 138.669, 134.801, -14.1185, -13.6616", \
+            "156.513, 155.92, 154.638, 152.174, 148.661, -12.1868, -12.7136", \
+            "193.618, 192.934, 191.576, 189.259, 185.999, -0.575155, -6.45158", \
+            "288.571, 287.439, 285.273, 281.858, 277.705, 273.059, 22.2814", \
+            "515.424, 513.519, 509.713, 503.636, 496.098, 488.798, 128.758" \
+          );
+        }
+      }
+    }
+  }
 }

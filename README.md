@@ -7,6 +7,7 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_inv_1 | Y = !A | 3 | 1.44 x 5.88 |
 | figtox_nand2_1 | Y = !(A & B) | 5 | 2.40 x 5.88 |
 | figtox_nor2_1 | Y = !(A \| B) | 5 | 2.40 x 5.88 |
+| figtox_xor2_1 | X = A ^ B | 10 | 4.80 x 5.88 |
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
