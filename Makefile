@@ -6,9 +6,9 @@ export PDK := ihp-sg13g2
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef extract lib verilog views test unit signoff clean
+.PHONY: all gds lef block extract lib verilog views test unit signoff clean
 
-all: verilog lef
+all: verilog lef block
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -20,6 +20,12 @@ gds: $(VENV)/.installed
 
 lef: gds
 	@$(call timed,$(PY) -m figtox.lef --gds build/gds --out build/lef,lef)
+
+# the router's log goes to build/block/flow.log, and its tail is shown when the flow fails
+block: gds lef
+	@mkdir -p build/block
+	@$(call timed,{ openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; false; }; } \
+	  && $(PY) block/merge.py && $(PY) -m figtox.blocknet,block)
 
 # the netlist that signoff re-simulates is the one characterised
 extract: gds

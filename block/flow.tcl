@@ -1,0 +1,98 @@
+set design figtox_dds_frontend
+set netlist [expr {[info exists ::env(BLOCK_NETLIST)] ? $::env(BLOCK_NETLIST) : "block/dds_frontend.v"}]
+set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block"}]
+file mkdir $out
+
+# libraries
+read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef lef/figtox_site.lef
+foreach lef [lsort [glob lef/figtox_*.lef]] {
+  if {$lef ne "lef/figtox_site.lef"} {
+    read_lef $lef
+  }
+}
+read_liberty lib/figtox_typ_3p3V_25C.lib
+read_verilog $netlist
+link_design $design
+
+# floorplan
+foreach lib [[ord::get_db] getLibs] {
+  if {[set found [$lib findSite FigtoxHvSite]] ne "NULL"} {
+    set site $found
+  }
+}
+set site_width [ord::dbu_to_microns [$site getWidth]]
+set row_height [ord::dbu_to_microns [$site getHeight]]
+set cell_area 0
+foreach inst [[ord::get_db_block] getInsts] {
+  set master [$inst getMaster]
+  set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
+}
+set utilisation 0.55
+set rows [expr {max(2, round(sqrt($cell_area / $utilisation) / $row_height))}]
+set end_fill_sites 4
+set sites [expr {int(ceil($cell_area / $utilisation / $rows / $row_height / $site_width)) + $end_fill_sites}]
+
+# the die is one row taller at each side because the floorplan snaps the core to whole rows
+set margin_x [expr {6 * $site_width}]
+set margin_y $row_height
+set core_width [expr {$sites * $site_width}]
+set core_height [expr {$rows * $row_height}]
+initialize_floorplan -site FigtoxHvSite \
+  -die_area [list 0 0 [expr {$core_width + 2 * $margin_x}] [expr {$core_height + 2 * $margin_y}]] \
+  -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
+make_tracks
+
+# fills at both row ends carry the Metal2 straps, because a strap over a logic cell would cover its Metal1 pins
+place_endcaps -endcap_vertical figtox_fill_2
+
+# power
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name core -voltage_domains CORE -pins Metal2
+add_pdn_stripe -grid core -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid core -layer Metal2 -width 0.44 -nets VDD -pitch $core_width -number_of_straps 1 -offset $site_width
+add_pdn_stripe -grid core -layer Metal2 -width 0.44 -nets VSS -pitch $core_width -number_of_straps 1 -offset [expr {$core_width - $site_width}]
+add_pdn_connect -grid core -layers {Metal1 Metal2}
+pdngen
+
+# placement at a density above the utilisation, so that legalising leaves one- and two-site gaps for both fills
+global_placement -skip_io -density 0.7
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density 0.7
+detailed_placement
+optimize_mirroring
+check_placement -verbose
+report_design_area
+
+# fills
+filler_placement {figtox_fill_2 figtox_fill_1}
+global_connect
+check_placement -verbose
+foreach fill {figtox_fill_1 figtox_fill_2} {
+  set count 0
+  foreach inst [[ord::get_db_block] getInsts] {
+    if {[[$inst getMaster] getName] eq $fill} {
+      incr count
+    }
+  }
+  if {$count == 0} {
+    utl::warn FLW 1 "no $fill placed; change the placement density to leave gaps of that width"
+  }
+  puts "fills: $count $fill"
+}
+
+# routing above the cells' Metal1
+set_routing_layers -signal Metal2-Metal5
+global_route
+detailed_route -output_drc $out/route_drc.rpt
+if {[detailed_route_num_drvs] > 0} {
+  error "detailed_route left [detailed_route_num_drvs] violations, listed in $out/route_drc.rpt"
+}
+
+# results
+write_db $out/6_final.odb
+write_def $out/6_final.def
+write_verilog -include_pwr_gnd $out/6_final.v
