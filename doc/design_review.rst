@@ -13,10 +13,10 @@ reading the architecture together with the specification.
 
 Every finding is listed with the case that failed, the fix that was adopted, and
 the test or run that covers it. Where the part that will carry a case is not
-built yet, that part is named instead. At this landing the rule table and its
-loader, the row template, figtox_inv_1, figtox_nand2_1, figtox_fill_1,
-figtox_fill_2, the characteriser and the two signoff configurations exist, and
-``signoff run`` judges both configurations in CI.
+built yet, that part is named instead. The rule table and its loader, the row
+template, figtox_inv_1, figtox_nand2_1, figtox_nor2_1, figtox_xor2_1, both
+fills, the characteriser, the first routed DDS front end and the two signoff
+configurations exist, and ``signoff run`` judges both configurations in CI.
 
 Review of the plan
 ------------------
@@ -41,12 +41,13 @@ Review of the plan
      - Every row cell, fills included, carries the ThickGateOx band over its
        full width and 0.19 um past each side, which is (TGO.f − 0.48) / 2. A
        one-site fill alone then meets TGO.f and abutted cells merge into one
-       band. The four cells of this landing are drawn this way.
+       band. Every row cell is drawn this way.
      - The signoff drc check, which places each fill between two inverters,
-       and the abutment check on every pair of the four cells in every flip.
+       and the abutment check on every pair of cells in every flip.
        tests/test_template.py requires the site plus both overhangs to equal
-       TGO.f. Not built yet: the routed DDS front end, placed with one- and
-       two-site gaps filled by both fills.
+       TGO.f. The routed check of ``signoff run signoff/figtox.toml`` passes
+       DRC on the routed DDS front end, whose rows hold one- and two-site gaps
+       filled by both fills.
    * - 2
      - The build order could not be carried out
      - serious
@@ -58,8 +59,8 @@ Review of the plan
        decoder, and every landing that adds a row cell adds it to the block.
        The flip-flop lands with figtox_buf_4, the registers and the clock tree.
      - ``signoff run signoff/figtox.toml`` in CI, which compares the pending
-       list with its locked copy and reports the routed item as open. Not built
-       yet: the routed DDS front end, whose landing removes the row.
+       list with its locked copy. The figtox:routed row was removed when the
+       first routed front end passed the routed check.
    * - 3
      - A block cannot be a cell of the library configuration
      - serious
@@ -131,8 +132,10 @@ Review of the plan
        fails.
      - The block schematic is written from the final OpenROAD netlist and the
        schematics of the cells.
-     - Not built yet: the routed DDS front end, with lvs of
-       figtox_dds_frontend.
+     - ``python -m figtox.blocknet`` writes the schematic from OpenROAD's
+       final netlist, fills included, and tests/test_blocknet.py covers it.
+       Not built yet: figtox_dds_frontend in signoff/structures.toml, whose
+       lvs compares the extracted block with that schematic.
    * - 9
      - A floating gate could void the fault run
      - moderate

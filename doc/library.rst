@@ -147,6 +147,31 @@ The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3
    * - Leakage, A high
      - 0.880 pW
 
+Routed block
+------------
+
+The cells are proven in a real block, the first combinational version of the DDS front end (block/dds_frontend.v). It takes the phase word W[5:0] and drives the complemented low bits K[3:0] = W[3:0] ^ W[4] through four figtox_xor2_1 cells, SYNC (high while W[4:0] are zero) through NOR2, NAND2 and INV cells, and the controls of cell 0 (SA[0] and SB[0], both the inverse of the sign bit W[5]). Every instance is named in the Verilog, so each survives the flow.
+
+block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and the library's LEF, builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the routed block
+     - Value
+   * - Die
+     - 29.76 x 29.40 um
+   * - Core
+     - 24.00 x 17.64 um, three rows of 50 sites
+   * - Logic cells
+     - 4 XOR2, 2 NOR2, 2 NAND2, 5 INV
+   * - Fills
+     - 5 figtox_fill_1, 35 figtox_fill_2 (6 of them at row ends)
+   * - Utilisation
+     - 50%
+
+The figures come from ``make block`` of 2026-12-19 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. Timing, antennas and metal density of the block are not checked yet.
+
 Sign-off
 --------
 
