@@ -11,7 +11,7 @@ module figtox_nor2_1 (A, B, Y, VDD, VSS);
 
   specify
     (A => Y) = (0.206, 0.139);
-    (B => Y) = (0.225, 0.127);
+    (B => Y) = (0.224, 0.127);
   endspecify
 endmodule
 `endcelldefine

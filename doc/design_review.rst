@@ -14,9 +14,10 @@ reading the architecture together with the specification.
 Every finding is listed with the case that failed, the fix that was adopted, and
 the test or run that covers it. Where the part that will carry a case is not
 built yet, that part is named instead. The rule table and its loader, the row
-template, figtox_inv_1, figtox_nand2_1, figtox_nor2_1, figtox_xor2_1, both
-fills, the characteriser, the first routed DDS front end and the two signoff
-configurations exist, and ``signoff run`` judges both configurations in CI.
+template, the nine row cells of the combinational decoder, the characteriser,
+the routed combinational DDS front end with its table1 and decoder benches, the
+cut_complementor_input fault and the two signoff configurations exist, and
+``signoff run`` judges both configurations in CI.
 
 Review of the plan
 ------------------
@@ -84,9 +85,10 @@ Review of the plan
        decoder is not joined to the array. How pairs A and B steer the tails is
        left to the HBT current-switch cells of the later release, because the
        figures of the cell are missing from the text of the reference paper.
-     - Not built yet: figtox_dac_array with array_sum at every corner, and
-       figtox_dds_frontend with the decoder bench, which checks SA and SB
-       against the reference paper, section IV.
+     - The decoder bench of signoff/structures.toml checks SA and SB of the
+       extracted figtox_dds_frontend against the rules of the reference paper,
+       section IV, at every corner. Not built yet: figtox_dac_array with
+       array_sum at every corner.
    * - 5
      - Flip-flop characterisation serialises CI
      - serious
@@ -108,8 +110,9 @@ Review of the plan
      - Functional benches cap the ngspice time step at 100 ps and sample
        outputs away from clock edges. The decoder bench runs the 64 phase words
        once after reset, and the chain is fed an 80-bit pattern.
-     - Not built yet: the decoder and shift-register benches, whose stage
-       times CI will print.
+     - The decoder bench caps the step at 100 ps and samples 4 ns into each
+       5 ns word, and CI prints the wall time of the signoff stage that runs
+       it. Not built yet: the shift-register bench.
    * - 7
      - The rule loader compares greatest rules the wrong way round
      - moderate
@@ -134,8 +137,8 @@ Review of the plan
        schematics of the cells.
      - ``python -m figtox.blocknet`` writes the schematic from OpenROAD's
        final netlist, fills included, and tests/test_blocknet.py covers it.
-       Not built yet: figtox_dds_frontend in signoff/structures.toml, whose
-       lvs compares the extracted block with that schematic.
+       The lvs check of ``signoff run signoff/structures.toml`` matches the
+       layout of figtox_dds_frontend with that schematic.
    * - 9
      - A floating gate could void the fault run
      - moderate
@@ -145,8 +148,9 @@ Review of the plan
      - None is needed. A floating gate settles at 0 V in ngspice with the kit
        models and the run completes. No rshunt is added, because it would
        swamp the leakage figures of the 3.3 V devices.
-     - Not built yet: the cut_complementor_input fault, which must be caught
-       by decoder.errors.
+     - The cut_complementor_input entry of the faults check in
+       ``signoff run signoff/structures.toml``. Its run completed at every
+       corner, and decoder.errors counted 124 wrong outputs at clean rails.
    * - 10
      - Separate grounds short through the substrate
      - moderate
@@ -227,9 +231,11 @@ release rows of the pending list.
        Cell 0 follows the same rule with its decoder term at 1. This forms the
        negative region by complementing the positive amplitudes, as the
        reference paper does in section III.
-     - Not built yet: figtox_cellctl_1 and the decoder bench. The reference
-       model of the bench must first be shown to give a sine over the 64 phase
-       words.
+     - figtox_cellctl_1 is drawn with the new SA. tests/test_decoder.py
+       requires the weighted sum of the reference model to lie within 5 units
+       of a sine over the 64 phase words, and the first equation to give 132,
+       0 and 120 units at words 0, 32 and 47. The decoder bench compares the
+       extracted front end with that model at every corner.
    * - 2
      - decoder.errors can pass with dead FCW bits
      - moderate

@@ -78,6 +78,21 @@ Cells
      - 10
      - 4.80 x 5.88
      - 28.224
+   * - figtox_therm2_1
+     - R1 = A1 | A2, R2 = A1, R3 = A1 & A2
+     - 18
+     - 8.64 x 5.88
+     - 50.803
+   * - figtox_cellctl_1
+     - SA = !(M & (N | (R & C))), SB = !M & (N | (R & C))
+     - 18
+     - 8.64 x 5.88
+     - 50.803
+   * - figtox_tie_1
+     - HI = 1, LO = 0
+     - 3
+     - 1.44 x 5.88
+     - 8.467
    * - figtox_fill_1
      - row fill
      - 1
@@ -89,7 +104,11 @@ Cells
      - 0.96 x 5.88
      - 5.645
 
-Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the two devices (Gat.a3, Gat.a4). figtox_xor2_1 is a NOR2 feeding an AOI21, X = !((A & B) | !(A | B)), in ten devices on unbroken diffusions. Its output cuts the space between the device rows in two, so the two B gates are joined on Metal2, which the LEF gives as part of pin B. Every other pin is Metal1 alone. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
+Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the two devices (Gat.a3, Gat.a4). figtox_xor2_1 is a NOR2 feeding an AOI21, X = !((A & B) | !(A | B)), in ten devices on unbroken diffusions. Its output cuts the space between the device rows in two, so the two B gates are joined on Metal2, which the LEF gives as part of pin B.
+
+figtox_therm2_1 is one slice of the thermometer decoder of Table 1 of the reference paper, A1 being the more significant bit. R1 and R3 come from a NOR2 and a NAND2 through inverters, and R2 from A1 through two inverters. Its A1 pin reaches the first of those inverters on Metal2. figtox_cellctl_1 controls the switch pairs of one current cell: R is the row's thermometer bit, N the next row's bit, C the column's bit and M the sign of the phase word. The cell is selected when N | (R & C). With M low, pair A is on and pair B follows the selection. With M high, pair B is off and pair A is the complement of the selection, so the negative half of the sine mirrors the positive half (section III of the reference paper). An AOI21 forms the inverse of the selection, which reaches the NOR2 of SB on Metal2. figtox_tie_1 holds HI and LO through a split gate, each output driving the other device's gate.
+
+Every pin other than these Metal2 jumpers is Metal1. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
 
 Characterisation
 ----------------
@@ -120,7 +139,7 @@ The Liberty files are written by figtox/characterise.py from ngspice runs on the
      - -40
      - bcs
 
-Delay, output slew and energy tables are 7 x 7, indexed by input slew (20 ps to 3 ns) and load (1 fF to 300 fF). Delays are measured from 50% of the input to 50% of the output, and slews between 20% and 80%, with a straight input ramp. Energy is taken from the supplies, less the load's CV2 where the output charges it. Where other inputs can take several states, each table entry is the slowest of them. Pin capacitance is the charge over the swing, the greater of both edges and every side state, and leakage is given for every input state.
+Delay, output slew and energy tables are 7 x 7, indexed by input slew (20 ps to 3 ns) and load (1 fF to 300 fF). Delays are measured from 50% of the input to 50% of the output, and slews between 20% and 80%, with a straight input ramp. Energy is taken from the supplies, less the load's CV2 where the output charges it. Where other inputs can take several states, each state is first simulated at five probe points (the four corners of the table and its middle), and the whole grid is then run for every state that is slowest at one of them. Each table entry is the slowest of those states. Pin capacitance is the charge over the swing, the greater of both edges and every side state, and leakage is given for every input state.
 
 Each job is one cell, corner and table, and one ngspice process runs the whole grid of a job. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread. The flip-flop's setup, hold, recovery and removal tables will be 4 x 4 and bisected to 0.1 ps inside a 100 ps bracket that starts at the neighbouring grid point's result. Before bisecting, both ends of the bracket must be simulated and give one pass and one failure. The bracket is widened until they do, and the job fails if it never does.
 
@@ -147,12 +166,40 @@ The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3
    * - Leakage, A high
      - 0.880 pW
 
-Routed block
-------------
+DDS front end
+-------------
 
-The cells are proven in a real block, the first combinational version of the DDS front end (block/dds_frontend.v). It takes the phase word W[5:0] and drives the complemented low bits K[3:0] = W[3:0] ^ W[4] through four figtox_xor2_1 cells, SYNC (high while W[4:0] are zero) through NOR2, NAND2 and INV cells, and the controls of cell 0 (SA[0] and SB[0], both the inverse of the sign bit W[5]). Every instance is named in the Verilog, so each survives the flow.
+The cells are proven in a real block, the combinational decoder of the DDS front end (block/dds_frontend.v). Every instance is named in the Verilog, so each survives the flow.
 
-block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and the library's LEF, builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics.
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - W
+     - in
+     - 6
+     - phase word, W[5] the sign M and W[4] the quadrant
+   * - SA
+     - out
+     - 15
+     - switch pair A of cells 0 to 14
+   * - SB
+     - out
+     - 15
+     - switch pair B of cells 0 to 14
+   * - SYNC
+     - out
+     - 1
+     - high while W[4:0] are zero
+
+Four figtox_xor2_1 cells complement W[3:0] with W[4]. Two figtox_therm2_1 slices turn the upper and lower halves of the result into row bits R1 to R3 and column bits C1 to C3, and a figtox_tie_1 gives R0 = C0 = 1 and R4 = 0. The cell k = 4r + c of cells 1 to 14 is driven by a figtox_cellctl_1 with N = R(r+1), R = R(r), C = C(c) and M = W[5]. Cell 0 stands outside the matrix, and both of its pairs are driven by !M through inverters. SYNC is built from NOR2, NAND2 and INV cells.
+
+With the unit sources of the cells (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1), the sum of the weights of the pairs that are on runs from 132 units at W = 0 up to 252 and down to 0 at W = 47, and every word W and W + 32 add up to 252. The sum lies within 5 units of 126 + 126 sin(2 pi (W + 0.5) / 64) over all 64 words, as tests/test_decoder.py requires.
+
+block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and the library's LEF, builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
 
 .. list-table::
    :header-rows: 1
@@ -160,17 +207,39 @@ block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and
    * - Figure of the routed block
      - Value
    * - Die
-     - 29.76 x 29.40 um
+     - 53.76 x 52.92 um
    * - Core
-     - 24.00 x 17.64 um, three rows of 50 sites
+     - 48.00 x 41.16 um, seven rows of 100 sites
    * - Logic cells
-     - 4 XOR2, 2 NOR2, 2 NAND2, 5 INV
+     - 14 cellctl, 2 therm2, 4 XOR2, 2 NOR2, 2 NAND2, 5 INV, 1 tie
    * - Fills
-     - 5 figtox_fill_1, 35 figtox_fill_2 (6 of them at row ends)
+     - 6 figtox_fill_1, 164 figtox_fill_2 (14 of them at row ends)
    * - Utilisation
-     - 50%
+     - 52%
 
 The figures come from ``make block`` of 2026-12-19 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. Timing, antennas and metal density of the block are not checked yet.
+
+Benches
+-------
+
+Two benches of the specification run on extracted netlists at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Circuit
+     - Figure
+   * - benches/table1.sp
+     - figtox_therm2_1
+     - table1.errors, the outputs R1 to R3 that are not within 10% of the rail given by Table 1 of the reference paper, over the four codes of A1 and A2
+   * - benches/decoder.sp
+     - figtox_dds_frontend, extracted from the routed layout
+     - decoder.errors, the values of SA, SB and SYNC that are not within 10% of the rail given by the reference model, over all 64 phase words
+
+The decoder bench holds each phase word for 5 ns with 0.1 ns edges, caps the time step at 100 ps and writes every output. ``python -m figtox.decoder`` then samples each word 4 ns after it starts and compares it with the reference model in figtox/decoder.py, which is written from the cell-control rules above. The model's test checks it at four phase words, one in each quadrant.
+
+Both benches gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 2 unconnected and routes the block again. Its floating gate settles near 0 V, so bit 2 is never complemented, and the decoder bench counted 124 wrong outputs at each corner, every one of them at a clean rail (the first at W = 16).
 
 Sign-off
 --------

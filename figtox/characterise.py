@@ -28,7 +28,7 @@ SLEW_LOWER_PCT = 20
 SLEW_UPPER_PCT = 80
 
 EDGES = ("fall", "rise")
-OPTIONS = "method=gear reltol=1e-4 trtol=0.15 chgtol=1e-16"
+OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 LEAD = 50e-12
 STEPS = 50
 
@@ -414,15 +414,41 @@ def greatest_capacitance(measured):
 
 # the three kinds of job
 
-def characterise_arc(job):
-    arc, vdd = job.arc, job.corner.vdd
-    runs = [Run(start, arc.pin, slew, load) for start in arc.starts[job.edge] for slew in job.slews for load in job.loads]
-    measured = {}
+def slowest_starts(delays):
+    """The side states that are slowest at any probe point, from {probe: {start: delay}}."""
+    return sorted({max(found, key=found.get) for found in delays.values()})
+
+
+def measure(job, runs):
+    """{run: (delay, transition, energy)} of the arc's edge in each run."""
+    arc, vdd, found = job.arc, job.corner.vdd, {}
     for run, wave in zip(runs, transients(job, runs)):
         start = " ".join(f"{pin}={level}" for pin, level in zip(job.cell.inputs, run.start))
         where = f"{job.name} from {start} at {run.slew * 1e12:.4g} ps, {run.load * 1e15:.4g} fF"
         delay, transition = edge_timing(wave, arc.pin, arc.output, job.edge, vdd, where)
-        measured.setdefault((run.slew, run.load), {})[run.start] = (delay, transition, energy(wave, job, run.load))
+        found[run] = (delay, transition, energy(wave, job, run.load))
+    return found
+
+
+def characterise_arc(job):
+    arc = job.arc
+    starts = arc.starts[job.edge]
+
+    # with several side states, the grid is run only for those that are slowest at one of five
+    # probe points, the table's corners and its middle
+    if len(starts) > 1:
+        points = [(slew, load) for slew in (job.slews[0], job.slews[-1]) for load in (job.loads[0], job.loads[-1])]
+        points.append((job.slews[len(job.slews) // 2], job.loads[len(job.loads) // 2]))
+        probes = [Run(start, arc.pin, slew, load) for slew, load in points for start in starts]
+        delays = {}
+        for run, found in measure(dataclasses.replace(job, folder=job.folder / "probe"), probes).items():
+            delays.setdefault((run.slew, run.load), {})[run.start] = found[0]
+        starts = slowest_starts(delays)
+
+    runs = [Run(start, arc.pin, slew, load) for start in starts for slew in job.slews for load in job.loads]
+    measured = {}
+    for run, found in measure(job, runs).items():
+        measured.setdefault((run.slew, run.load), {})[run.start] = found
     tables = {"delay": [], "transition": [], "energy": []}
     for slew in job.slews:
         chosen = [slowest(measured[slew, load]) for load in job.loads]

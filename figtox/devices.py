@@ -92,3 +92,17 @@ def gate(canvas, x, contact_y):
     canvas.contact(x, contact_y)
     half = r["pin.width"] / 2
     return snap(canvas, x - half), snap(canvas, x + half)
+
+
+def split_gate(canvas, x, low, high):
+    """An nFET gate contacted at low and a pFET gate contacted at high, on one column but apart."""
+    r, row = canvas.rules, canvas.row
+    wide = max(row.ln, r["Cnt.a"] + 2 * r["Cnt.d"])
+    cap = r["Cnt.a"] / 2 + r["Cnt.d"]
+    top, bottom = snap(canvas, low + cap), snap(canvas, high - cap)
+    if bottom - top < r["Gat.b"] - 1e-9:
+        raise ValueError(f"{canvas.name}: the two halves of the gate at {x} are closer than Gat.b")
+    canvas.rect("GatPoly", snap(canvas, x - wide / 2), row.nmos[1], snap(canvas, x + wide / 2), top)
+    canvas.rect("GatPoly", snap(canvas, x - row.lp / 2), bottom, snap(canvas, x + row.lp / 2), row.pmos[0])
+    canvas.contact(x, low)
+    canvas.contact(x, high)

@@ -119,3 +119,13 @@ def test_corners_come_from_the_limits():
     found = {corner.name: corner for corner in characterise.corners(limits)}
     assert found["slow_3p0V_125C"].models()[1] == ".lib cornerMOShv.lib mos_ss"
     assert found["fast_3p6V_m40C"].res == "bcs"
+
+
+def test_slowest_starts_in_both_orders():
+    assert characterise.slowest_starts({"middle": {(0, 1): 1e-10, (1, 0): 2e-10}}) == [(1, 0)]
+    assert characterise.slowest_starts({"middle": {(1, 0): 2e-10, (0, 1): 1e-10}}) == [(1, 0)]
+
+
+def test_probes_that_disagree_keep_both_starts():
+    delays = {"middle": {(0, 1): 1e-10, (1, 0): 2e-10}, "corner": {(0, 1): 5e-10, (1, 0): 4e-10}}
+    assert characterise.slowest_starts(delays) == [(0, 1), (1, 0)]

@@ -8,6 +8,9 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_nand2_1 | Y = !(A & B) | 5 | 2.40 x 5.88 |
 | figtox_nor2_1 | Y = !(A \| B) | 5 | 2.40 x 5.88 |
 | figtox_xor2_1 | X = A ^ B | 10 | 4.80 x 5.88 |
+| figtox_therm2_1 | R1 = A1 \| A2, R2 = A1, R3 = A1 & A2 | 18 | 8.64 x 5.88 |
+| figtox_cellctl_1 | SA = !(M & (N \| (R & C))), SB = !M & (N \| (R & C)) | 18 | 8.64 x 5.88 |
+| figtox_tie_1 | HI = 1, LO = 0 | 3 | 1.44 x 5.88 |
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
@@ -22,7 +25,7 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes the DDS front end (block/dds_frontend.v) with block/flow.tcl, merges the cells' GDS into the routed layout with block/merge.py, and writes the block's schematic with `python -m figtox.blocknet`. Its results land in build/block, and signoff judges them as the [routed] entry of signoff/figtox.toml.
+`make block` places and routes the combinational DDS front end (block/dds_frontend.v) with block/flow.tcl, merges the cells' GDS into the routed layout with block/merge.py, and writes the block's schematic with `python -m figtox.blocknet`. Its results land in build/block, and signoff judges them as the [routed] entry of signoff/figtox.toml.
 
 ## Sign-off
 
