@@ -12,9 +12,35 @@ def contact_offset(canvas, length):
     return snap(canvas, length / 2 + r["Cnt.f"] + r["Cnt.a"] / 2)
 
 
-def gate_pitch(canvas):
-    """Least centre spacing of two gates with a contact column between them, for both devices."""
-    return max(2 * contact_offset(canvas, canvas.row.ln), 2 * contact_offset(canvas, canvas.row.lp))
+def pitches(canvas):
+    """Least gate centre spacings with an nFET or a pFET contact column between ("n", "p"),
+    and across a break in the nFET or pFET diffusion ("broken_n", "broken_p")."""
+    r = canvas.rules
+    n, p = 2 * contact_offset(canvas, canvas.row.ln), 2 * contact_offset(canvas, canvas.row.lp)
+    gap = r["Act.b"] + 2 * (r["Cnt.a"] / 2 + r["Cnt.c"])
+    return {"n": n, "p": p, "broken_n": n + gap, "broken_p": p + gap}
+
+
+def gate_row(canvas, steps):
+    """Gate centres at the given spacings, centred in the cell."""
+    gates = [snap(canvas, (canvas.width - sum(steps)) / 2)]
+    for step in steps:
+        gates.append(snap(canvas, gates[-1] + step))
+    return gates
+
+
+def between(canvas, left, right):
+    return snap(canvas, (left + right) / 2)
+
+
+def jumper(canvas, left, right, y):
+    """Via1 at both ends, joined on Metal2."""
+    r = canvas.rules
+    reach = r["V1.a"] / 2 + r["Mn.c1"]
+    half = max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"]) / 2
+    for x in (left, right):
+        canvas.via(x, y)
+    canvas.rect("Metal2", snap(canvas, left - reach), snap(canvas, y - half), snap(canvas, right + reach), snap(canvas, y + half))
 
 
 def centres(canvas, y0, y1):

@@ -9,18 +9,12 @@ def draw(canvas):
     rules, row = canvas.rules, canvas.row
     n_offset = devices.contact_offset(canvas, row.ln)
     p_offset = devices.contact_offset(canvas, row.lp)
-    gap = rules["Act.b"] + 2 * (rules["Cnt.a"] / 2 + rules["Cnt.c"])
-    broken_n, broken_p = 2 * n_offset + gap, 2 * p_offset + gap
-    pitches = [2 * n_offset, 2 * p_offset, broken_p, broken_n, 2 * p_offset, broken_n, 2 * n_offset]
-    span = sum(pitches)
-    x = devices.snap(canvas, (canvas.width - span) / 2)
-    gates = [x]
-    for pitch in pitches:
-        gates.append(devices.snap(canvas, gates[-1] + pitch))
-    g_n, g_r, g_c, g_i, g_o, g_ma, g_mb, g_b = gates
+    pitch = devices.pitches(canvas)
+    steps = [pitch["n"], pitch["p"], pitch["broken_p"], pitch["broken_n"], pitch["p"], pitch["broken_n"], pitch["n"]]
+    g_n, g_r, g_c, g_i, g_o, g_ma, g_mb, g_b = devices.gate_row(canvas, steps)
 
     def between(left, right):
-        return devices.snap(canvas, (left + right) / 2)
+        return devices.between(canvas, left, right)
 
     # nFETs: VSS N NB R . C VSS I ON | VSS O . M SA | VSS M SB B VSS
     nb_n, ground_ci = between(g_n, g_r), between(g_c, g_i)
@@ -103,9 +97,4 @@ def draw(canvas):
     # NB on Metal2 to the NOR2's second gate
     devices.gate(canvas, g_b, via_y)
     devices.metal(canvas, g_b - half_pin, middle_bottom, g_b + half_pin, high_top)
-    reach = rules["V1.a"] / 2 + rules["Mn.c1"]
-    wire = max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
-    for column in (g_i, g_b):
-        canvas.via(column, via_y)
-    canvas.rect("Metal2", devices.snap(canvas, g_i - reach), devices.snap(canvas, via_y - wire),
-                devices.snap(canvas, g_b + reach), devices.snap(canvas, via_y + wire))
+    devices.jumper(canvas, g_i, g_b, via_y)

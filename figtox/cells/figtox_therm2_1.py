@@ -10,17 +10,12 @@ def draw(canvas):
     rules, row = canvas.rules, canvas.row
     n_offset = devices.contact_offset(canvas, row.ln)
     p_offset = devices.contact_offset(canvas, row.lp)
-    gap = rules["Act.b"] + 2 * (rules["Cnt.a"] / 2 + rules["Cnt.c"])
-    broken_n, broken_p = 2 * n_offset + gap, 2 * p_offset + gap
-    pitches = [broken_p, 2 * n_offset, 2 * n_offset, 2 * p_offset, broken_n, broken_n, 2 * n_offset]
-    x = devices.snap(canvas, (canvas.width - sum(pitches)) / 2)
-    gates = [x]
-    for pitch in pitches:
-        gates.append(devices.snap(canvas, gates[-1] + pitch))
-    g1, nor_a2, nor_a1, nand_a1, nand_a2, g3, gz, g2 = gates
+    pitch = devices.pitches(canvas)
+    steps = [pitch["broken_p"], pitch["n"], pitch["n"], pitch["p"], pitch["broken_n"], pitch["broken_n"], pitch["n"]]
+    g1, nor_a2, nor_a1, nand_a1, nand_a2, g3, gz, g2 = devices.gate_row(canvas, steps)
 
     def between(left, right):
-        return devices.snap(canvas, (left + right) / 2)
+        return devices.between(canvas, left, right)
 
     # nFETs: R1 G1 VSS A2 X A1 VSS A1 . A2 Y | VSS G3 R3 | Z GZ VSS G2 R2
     r1_n, x_n, y_n = g1 - n_offset, between(nor_a2, nor_a1), nand_a2 + n_offset
@@ -95,9 +90,4 @@ def draw(canvas):
     canvas.pin("A1", gz - half_pin, low, gz + half_pin, middle_top, label=True)
 
     # A1 on Metal2 to GZ
-    reach = rules["V1.a"] / 2 + rules["Mn.c1"]
-    wire = max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
-    for column in (nand_a1, gz):
-        canvas.via(column, low_y)
-    canvas.rect("Metal2", devices.snap(canvas, nand_a1 - reach), devices.snap(canvas, low_y - wire),
-                devices.snap(canvas, gz + reach), devices.snap(canvas, low_y + wire))
+    devices.jumper(canvas, nand_a1, gz, low_y)

@@ -10,14 +10,12 @@ def draw(canvas):
     rules, row = canvas.rules, canvas.row
     n_offset = devices.contact_offset(canvas, row.ln)
     p_offset = devices.contact_offset(canvas, row.lp)
-    span = 6 * n_offset + 2 * p_offset
-    first = devices.snap(canvas, (canvas.width - span) / 2)
-    gates = [first, first + 2 * n_offset, first + 4 * n_offset, first + 6 * n_offset, first + 6 * n_offset + 2 * p_offset]
-    gates = [devices.snap(canvas, x) for x in gates]
+    pitch = devices.pitches(canvas)
+    gates = devices.gate_row(canvas, [pitch["n"], pitch["n"], pitch["n"], pitch["p"]])
     nor_b, nor_a, aoi_n, aoi_a, aoi_b = gates
 
     def between(left, right):
-        return devices.snap(canvas, (left + right) / 2)
+        return devices.between(canvas, left, right)
 
     # nFETs: VSS B N A VSS N X A . B VSS
     ground_left, node_n, ground_middle = nor_b - n_offset, between(nor_b, nor_a), between(nor_a, aoi_n)
@@ -76,8 +74,4 @@ def draw(canvas):
     for x in (nor_b, aoi_b):
         devices.gate(canvas, x, b_middle)
         canvas.pin("B", x - half_pin, low, x + half_pin, a_top, label=True)
-        canvas.via(x, b_middle)
-    reach = rules["V1.a"] / 2 + rules["Mn.c1"]
-    wire = max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
-    canvas.rect("Metal2", devices.snap(canvas, nor_b - reach), devices.snap(canvas, b_middle - wire),
-                devices.snap(canvas, aoi_b + reach), devices.snap(canvas, b_middle + wire))
+    devices.jumper(canvas, nor_b, aoi_b, b_middle)
