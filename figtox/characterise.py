@@ -18,9 +18,9 @@ KIT = "ihp-sg13g2"
 LIMITS = Path("signoff/figtox.limits.toml")
 WORK = Path("build/char")
 
-# table index, in ns and fF
-SLEWS = (0.02, 0.046, 0.106, 0.245, 0.565, 1.3, 3.0)
-LOADS = (1.0, 2.59, 6.69, 17.3, 44.8, 116.0, 300.0)
+# table index, in ns and fF, closer at slow inputs and light loads where the delay bends
+SLEWS = (0.02, 0.06, 0.16, 0.4, 0.8, 1.4, 2.2, 3.0)
+LOADS = (1.0, 2.2, 4.5, 9.0, 20.0, 50.0, 130.0, 300.0)
 
 # thresholds, in percent of the swing
 THRESHOLD_PCT = 50
@@ -28,6 +28,7 @@ SLEW_LOWER_PCT = 20
 SLEW_UPPER_PCT = 80
 
 EDGES = ("fall", "rise")
+TEMPLATES = {"delay": f"delay_{len(SLEWS)}x{len(LOADS)}", "energy": f"energy_{len(SLEWS)}x{len(LOADS)}"}
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 LEAD = 50e-12
 STEPS = 50
@@ -160,6 +161,31 @@ class Arc:
     def name(self):
         return f"{self.pin}-{self.output}"
 
+    def side(self, inputs, start):
+        """The levels of the other inputs in a start vector, as ((pin, level), ...)."""
+        return tuple((pin, level) for pin, level in zip(inputs, start) if pin != self.pin)
+
+    def states(self, inputs):
+        """{side state: sense} of every side state that sensitises the arc, in a fixed order."""
+        found = {}
+        for edge in (1, 0):
+            for start in self.starts[edge]:
+                follows = edge != start[inputs.index(self.pin)]
+                found[self.side(inputs, start)] = "positive_unate" if follows else "negative_unate"
+        return dict(sorted(found.items()))
+
+    def start(self, inputs, side, edge):
+        """The start vector of the output edge in the given side state."""
+        for start in self.starts[edge]:
+            if self.side(inputs, start) == side:
+                return start
+        raise CharacterisationError(f"{self.name} has no {EDGES[edge]} output edge with {condition(side)}")
+
+
+def condition(side):
+    """A Liberty when expression of a side state."""
+    return " & ".join(pin if level else f"!{pin}" for pin, level in side)
+
 
 def arcs(cell):
     found = []
@@ -190,6 +216,7 @@ class Job:
     models: tuple
     arc: Arc = None
     edge: int = 0
+    start: tuple = ()
     pin: str = ""
     slews: tuple = tuple(slew * 1e-9 for slew in SLEWS)
     loads: tuple = tuple(load * 1e-15 for load in LOADS)
@@ -197,7 +224,7 @@ class Job:
     @property
     def name(self):
         if self.kind == "arc":
-            part = f"{self.arc.name}/{EDGES[self.edge]}"
+            part = f"{self.arc.name}/{EDGES[self.edge]}/{''.join(map(str, self.start))}"
         elif self.kind == "capacitance":
             part = f"{self.pin}/capacitance"
         else:
@@ -211,8 +238,9 @@ def plan(cells, corners, netlists, work=WORK):
         common = dict(cell=cell, corner=corner, netlist=netlists / f"{cell.name}.spice", models=corner.models())
         folder = work / corner.name / cell.name
         for arc, edge in itertools.product(arcs(cell), (1, 0)):
-            if arc.starts[edge]:
-                jobs.append(Job("arc", folder=folder / f"{arc.name}.{EDGES[edge]}", arc=arc, edge=edge, **common))
+            for start in arc.starts[edge]:
+                jobs.append(Job("arc", folder=folder / f"{arc.name}.{EDGES[edge]}.{''.join(map(str, start))}",
+                                arc=arc, edge=edge, start=start, **common))
         jobs += [Job("capacitance", folder=folder / f"{pin}.capacitance", pin=pin, **common) for pin in cell.inputs]
         jobs.append(Job("leakage", folder=folder / "leakage", **common))
     return jobs
@@ -399,9 +427,16 @@ def energy(wave, job, load):
     return (drawn - len(rising) * load * vdd ** 2) / max(1, len(switching))
 
 
-def slowest(measured):
-    """The side state with the longest delay, of {start: (delay, transition, energy)}."""
-    return max(measured.values(), key=lambda found: found[0])
+def greatest(states):
+    """Tables that keep, entry by entry, the greatest value of each kind over the side states, each kind on its own."""
+    found = {}
+    for tables in states:
+        for kind, rows in tables.items():
+            if kind not in found:
+                found[kind] = [list(row) for row in rows]
+            else:
+                found[kind] = [[max(old, new) for old, new in zip(before, row)] for before, row in zip(found[kind], rows)]
+    return found
 
 
 def greatest_capacitance(measured):
@@ -413,11 +448,6 @@ def greatest_capacitance(measured):
 
 
 # the three kinds of job
-
-def slowest_starts(delays):
-    """The side states that are slowest at any probe point, from {probe: {start: delay}}."""
-    return sorted({max(found, key=found.get) for found in delays.values()})
-
 
 def measure(job, runs):
     """{run: (delay, transition, energy)} of the arc's edge in each run."""
@@ -431,29 +461,13 @@ def measure(job, runs):
 
 
 def characterise_arc(job):
-    arc = job.arc
-    starts = arc.starts[job.edge]
-
-    # with several side states, the grid is run only for those that are slowest at one of five
-    # probe points, the table's corners and its middle
-    if len(starts) > 1:
-        points = [(slew, load) for slew in (job.slews[0], job.slews[-1]) for load in (job.loads[0], job.loads[-1])]
-        points.append((job.slews[len(job.slews) // 2], job.loads[len(job.loads) // 2]))
-        probes = [Run(start, arc.pin, slew, load) for slew, load in points for start in starts]
-        delays = {}
-        for run, found in measure(dataclasses.replace(job, folder=job.folder / "probe"), probes).items():
-            delays.setdefault((run.slew, run.load), {})[run.start] = found[0]
-        starts = slowest_starts(delays)
-
-    runs = [Run(start, arc.pin, slew, load) for start in starts for slew in job.slews for load in job.loads]
-    measured = {}
-    for run, found in measure(job, runs).items():
-        measured.setdefault((run.slew, run.load), {})[run.start] = found
+    runs = [Run(job.start, job.arc.pin, slew, load) for slew in job.slews for load in job.loads]
+    measured = measure(job, runs)
     tables = {"delay": [], "transition": [], "energy": []}
     for slew in job.slews:
-        chosen = [slowest(measured[slew, load]) for load in job.loads]
+        found = [measured[Run(job.start, job.arc.pin, slew, load)] for load in job.loads]
         for at, kind in enumerate(tables):
-            tables[kind].append([found[at] for found in chosen])
+            tables[kind].append([entry[at] for entry in found])
     return tables
 
 
@@ -537,12 +551,38 @@ def indented(lines, depth):
     return ["  " * depth + line if line else line for line in lines]
 
 
-def when(cell, vector):
-    return " & ".join(pin if level else f"!{pin}" for pin, level in zip(cell.inputs, vector))
+def arc_groups(cell, arc, found):
+    """The timing and internal_power groups of one arc: one of each for every side state, with its when,
+    then a default pair that keeps the greatest of the states, where the arc has more than one."""
+    where = f"{cell.name} {arc.name}"
+    states = arc.states(cell.inputs)
+    edges = [edge for edge in (1, 0) if arc.starts[edge]]
+    chosen = {}
+    for edge in edges:
+        measured = found["arcs"].get((arc, edge), {})
+        if sorted(measured) != sorted(states):
+            raise CharacterisationError(f"{where}: the {EDGES[edge]} tables of some side states are missing")
+        chosen[edge] = measured
+    groups = [(side, sense, {edge: chosen[edge][side] for edge in edges}) for side, sense in states.items()]
+    if len(groups) > 1:
+        groups.append(((), arc.sense, {edge: greatest(chosen[edge].values()) for edge in edges}))
+
+    lines = []
+    for side, sense, tables in groups:
+        condition_lines = [f'when : "{condition(side)}";'] if side and len(states) > 1 else []
+        timing = [f'related_pin : "{arc.pin}";', *condition_lines, f"timing_sense : {sense};", "timing_type : combinational;"]
+        power = [f'related_pin : "{arc.pin}";', *condition_lines]
+        for edge, found_tables in tables.items():
+            timing += table(f"cell_{EDGES[edge]}", TEMPLATES["delay"], found_tables["delay"], 1e9, where)
+            timing += table(f"{EDGES[edge]}_transition", TEMPLATES["delay"], found_tables["transition"], 1e9, where)
+            power += table(f"{EDGES[edge]}_power", TEMPLATES["energy"], found_tables["energy"], 1e15, where)
+        lines += ["timing () {", *indented(timing, 1), "}", "internal_power () {", *indented(power, 1), "}"]
+    return lines
 
 
 def cell_group(cell, found, area):
-    """found holds the cell's results: arcs {(arc, edge): tables}, capacitance {pin: ...} and leakage {vector: watts}."""
+    """found holds the cell's results: arcs {(arc, edge): {side state: tables}}, capacitance {pin: ...}
+    and leakage {vector: watts}."""
     leakage = found["leakage"]
     if sorted(leakage) != sorted(itertools.product((0, 1), repeat=len(cell.inputs))):
         raise CharacterisationError(f"{cell.name}: the leakage of some input states is missing")
@@ -550,9 +590,9 @@ def cell_group(cell, found, area):
              f"  cell_leakage_power : {figure(sum(leakage.values()) / len(leakage) * 1e12)};"]
     if cell.inputs:
         for vector, watts in leakage.items():
-            lines += ["  leakage_power () {", f'    when : "{when(cell, vector)}";', f"    value : {figure(watts * 1e12)};", "  }"]
-    for port, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
-        lines += [f"  pg_pin ({port}) {{", f"    pg_type : {kind};", f"    voltage_name : {port};", "  }"]
+            lines += ["  leakage_power () {", f'    when : "{condition(zip(cell.inputs, vector))}";',
+                      f"    value : {figure(watts * 1e12)};", "  }"]
+    lines += supplies()
 
     for pin in cell.inputs:
         farads = found["capacitance"].get(pin)
@@ -567,21 +607,25 @@ def cell_group(cell, found, area):
         lines += [f"  pin ({output}) {{", "    direction : output;", f'    function : "{cell.functions[output]}";',
                   "    related_power_pin : VDD;", "    related_ground_pin : VSS;", f"    max_capacitance : {figure(LOADS[-1])};"]
         for arc in (arc for arc in arcs(cell) if arc.output == output):
-            timing = [f'related_pin : "{arc.pin}";', f"timing_sense : {arc.sense};", "timing_type : combinational;"]
-            power = [f'related_pin : "{arc.pin}";']
-            for edge in (edge for edge in (1, 0) if arc.starts[edge]):
-                where = f"{cell.name} {arc.name}"
-                if not (tables := found["arcs"].get((arc, edge))):
-                    raise CharacterisationError(f"{where}: the {EDGES[edge]} tables are missing")
-                timing += table(f"cell_{EDGES[edge]}", "delay_7x7", tables["delay"], 1e9, where)
-                timing += table(f"{EDGES[edge]}_transition", "delay_7x7", tables["transition"], 1e9, where)
-                power += table(f"{EDGES[edge]}_power", "energy_7x7", tables["energy"], 1e15, where)
-            lines += ["    timing () {", *indented(timing, 3), "    }", "    internal_power () {", *indented(power, 3), "    }"]
+            lines += indented(arc_groups(cell, arc, found), 2)
         lines.append("  }")
     return lines + ["}"]
 
 
-def liberty(corner, cells, results, site, height):
+def supplies():
+    lines = []
+    for port, kind in (("VDD", "primary_power"), ("VSS", "primary_ground")):
+        lines += [f"  pg_pin ({port}) {{", f"    pg_type : {kind};", f"    voltage_name : {port};", "  }"]
+    return lines
+
+
+def fill_group(cell, area):
+    """A fill as the kit gives its own: area and supplies, never chosen by synthesis or moved."""
+    return [f"cell ({cell.name}) {{", f"  area : {figure(area)};", '  cell_footprint : "fill";', "  cell_leakage_power : 0;",
+            "  dont_touch : true;", "  dont_use : true;", "  is_filler_cell : true;", *supplies(), "}"]
+
+
+def liberty(corner, cells, results, site, height, fills=()):
     """The text of the corner's Liberty file. Units: ns, fF, V, fJ (fF V2) and pW."""
     name = f"figtox_{corner.name}"
     sections = " ".join(dict.fromkeys(model.split()[-1] for model in corner.models() if model.startswith(".lib")))
@@ -598,12 +642,14 @@ def liberty(corner, cells, results, site, height):
         lines += [f"  input_threshold_pct_{edge} : {THRESHOLD_PCT};", f"  output_threshold_pct_{edge} : {THRESHOLD_PCT};",
                   f"  slew_lower_threshold_pct_{edge} : {SLEW_LOWER_PCT};", f"  slew_upper_threshold_pct_{edge} : {SLEW_UPPER_PCT};"]
     lines += ["  slew_derate_from_library : 1;", f"  default_max_transition : {figure(SLEWS[-1])};"]
-    lines += ["  lu_table_template (delay_7x7) {", "    variable_1 : input_net_transition;",
+    lines += [f"  lu_table_template ({TEMPLATES['delay']}) {{", "    variable_1 : input_net_transition;",
               "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
-    lines += ["  power_lut_template (energy_7x7) {", "    variable_1 : input_transition_time;",
+    lines += [f"  power_lut_template ({TEMPLATES['energy']}) {{", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
     for cell in cells:
         lines += indented(cell_group(cell, results[cell.name], cell.sites * site * height), 1)
+    for cell in fills:
+        lines += indented(fill_group(cell, cell.sites * site * height), 1)
     return "\n".join(lines + ["}"]) + "\n"
 
 
@@ -613,7 +659,8 @@ def gather(jobs, results):
     for job in jobs:
         cell = found.setdefault(job.corner.name, {}).setdefault(job.cell.name, {"arcs": {}, "capacitance": {}, "leakage": {}})
         if job.kind == "arc":
-            cell["arcs"][job.arc, job.edge] = results[job.name]
+            side = job.arc.side(job.cell.inputs, job.start)
+            cell["arcs"].setdefault((job.arc, job.edge), {})[side] = results[job.name]
         elif job.kind == "capacitance":
             cell["capacitance"][job.pin] = results[job.name]
         else:
@@ -652,7 +699,7 @@ def main(argv=None):
         options.out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:
             path = options.out / f"figtox_{corner.name}.lib"
-            path.write_text(liberty(corner, cells, found[corner.name], row.site, row.height))
+            path.write_text(liberty(corner, cells, found[corner.name], row.site, row.height, library.FILLS))
             print(f"wrote {path}")
         print(f"{len(jobs)} jobs on {options.jobs} workers in {time.monotonic() - started:.1f} s")
     except CharacterisationError as error:

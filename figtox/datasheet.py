@@ -15,7 +15,7 @@ def numbers(text):
 
 
 def lookup(group, kind, templates):
-    """(slews, loads, rows) of a 7 x 7 table, with the index of its template where the table states none."""
+    """(slews, loads, rows) of a table, with the index of its template where the table states none."""
     table = group.first(kind)
     if table is None:
         raise LibertyError(f"no {kind} table")
@@ -51,7 +51,8 @@ def fo4(cell, pin, output, templates):
     capacitance = max(float(attributes.get(key, 0)) for key in ("capacitance", "rise_capacitance", "fall_capacitance"))
     if capacitance <= 0:
         raise LibertyError(f"{pin} has no capacitance")
-    timing = next((group for group in cell.first("pin", output).all("timing") if group.attributes.get("related_pin") == pin), None)
+    timing = next((group for group in cell.first("pin", output).all("timing")
+                   if group.attributes.get("related_pin") == pin and "when" not in group.attributes), None)
     if timing is None:
         raise LibertyError(f"no arc from {pin} to {output}")
     tables = {kind: lookup(timing, kind, templates) for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}

@@ -32,3 +32,4 @@ CELLS = {cell.name: cell for cell in (
 )}
 
 LOGIC = [cell for cell in CELLS.values() if cell.outputs]
+FILLS = [cell for cell in CELLS.values() if not cell.pins]

@@ -34,10 +34,10 @@ def paths(cell, group, seconds, unit, precision):
     lines = []
     for arc in characterise.arcs(cell):
         pin = group.first("pin", arc.output)
-        timing = next((timing for timing in pin.all("timing") if arc.pin in timing.attributes.get("related_pin", "").split()),
-                      None) if pin else None
+        timing = next((timing for timing in pin.all("timing") if arc.pin in timing.attributes.get("related_pin", "").split()
+                       and "when" not in timing.attributes), None) if pin else None
         if not timing:
-            raise LibertyError(f"{cell.name}: the Liberty file has no arc from {arc.pin} to {arc.output}")
+            raise LibertyError(f"{cell.name}: the Liberty file has no arc from {arc.pin} to {arc.output} without a when")
         delays = [middle(timing, f"cell_{edge}") for edge in ("rise", "fall")]
         if None in delays:
             raise LibertyError(f"{cell.name}: the arc from {arc.pin} to {arc.output} has no cell_rise or no cell_fall")

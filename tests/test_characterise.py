@@ -39,7 +39,7 @@ def test_ideal_inverter_delay_is_rc_ln2(tmp_path):
     wanted = {1: (10e3 * 50e-15 * math.log(2) + offset, 10e3 * 50e-15 * math.log(4)),
               0: (5e3 * 50e-15 * math.log(2) - offset, 5e3 * 50e-15 * math.log(4))}
     for edge, (delay, transition) in wanted.items():
-        tables = characterise.characterise_arc(job(tmp_path, "arc", arc=arc, edge=edge))
+        tables = characterise.characterise_arc(job(tmp_path, "arc", arc=arc, edge=edge, start=arc.starts[edge][0]))
         assert tables["delay"][0][0] == pytest.approx(delay, rel=0.03)
         assert tables["transition"][0][0] == pytest.approx(transition, rel=0.03)
         assert abs(tables["energy"][0][0]) < 0.01 * 50e-15 * VDD ** 2
@@ -77,10 +77,48 @@ def test_ngspice_error_and_missing_netlist_fail(tmp_path):
         characterise.characterise_leakage(missing)
 
 
-def test_slowest_side_state_in_both_orders():
-    fast, slow = (1e-10, 5e-11, 1e-14), (2e-10, 4e-11, 2e-14)
-    assert characterise.slowest({(0, 1): fast, (1, 0): slow}) == slow
-    assert characterise.slowest({(0, 1): slow, (1, 0): fast}) == slow
+def test_default_group_takes_delay_and_slew_each_from_its_own_state():
+    slow = {"delay": [[2e-10]], "transition": [[4e-11]], "energy": [[1e-14]]}
+    sharp = {"delay": [[1e-10]], "transition": [[9e-11]], "energy": [[3e-14]]}
+    wanted = {"delay": [[2e-10]], "transition": [[9e-11]], "energy": [[3e-14]]}
+    assert characterise.greatest([slow, sharp]) == wanted
+    assert characterise.greatest([sharp, slow]) == wanted
+
+
+def test_xor_arc_has_a_group_for_each_state_and_a_default(tmp_path):
+    xor = Cell("xor", 1, ("A", "B"), ("X",), {"X": "A^B"})
+    arc = next(arc for arc in characterise.arcs(xor) if arc.pin == "B")
+    assert arc.states(xor.inputs) == {(("A", 0),): "positive_unate", (("A", 1),): "negative_unate"}
+
+    # with A high the rising output is slower, with A low the falling output has the longer slew
+    size = (len(characterise.SLEWS), len(characterise.LOADS))
+
+    def tables(delay, transition):
+        return {"delay": [[delay] * size[1]] * size[0], "transition": [[transition] * size[1]] * size[0],
+                "energy": [[1e-14] * size[1]] * size[0]}
+
+    found = {"arcs": {(arc, 1): {(("A", 0),): tables(1e-10, 5e-11), (("A", 1),): tables(3e-10, 6e-11)},
+                      (arc, 0): {(("A", 0),): tables(1e-10, 4e-10), (("A", 1),): tables(2e-10, 9e-11)}}}
+    text = "\n".join(characterise.arc_groups(xor, arc, found))
+    groups = text.split("timing () {")[1:]
+    assert len(groups) == 3
+    assert 'when : "!A"' in groups[0] and "positive_unate" in groups[0]
+    assert 'when : "A"' in groups[1] and "negative_unate" in groups[1]
+    assert "when" not in groups[2] and "non_unate" in groups[2]
+    default = groups[2].split("internal_power")[0]
+    assert '"0.3, ' in default.split("cell_rise")[1].split("rise_transition")[0]
+    assert '"0.4, ' in default.split("fall_transition")[1]
+    assert '"0.2, ' in default.split("cell_fall")[1].split("fall_transition")[0]
+
+
+def test_missing_state_fails():
+    xor = Cell("xor", 1, ("A", "B"), ("X",), {"X": "A^B"})
+    arc = next(arc for arc in characterise.arcs(xor) if arc.pin == "B")
+    rows = [[1e-10] * len(characterise.LOADS)] * len(characterise.SLEWS)
+    tables = {"delay": rows, "transition": rows, "energy": rows}
+    found = {"arcs": {(arc, 1): {(("A", 0),): tables}, (arc, 0): {(("A", 0),): tables, (("A", 1),): tables}}}
+    with pytest.raises(CharacterisationError, match="rise tables of some side states are missing"):
+        characterise.arc_groups(xor, arc, found)
 
 
 def test_greatest_capacitance_in_both_orders():
@@ -121,11 +159,3 @@ def test_corners_come_from_the_limits():
     assert found["fast_3p6V_m40C"].res == "bcs"
 
 
-def test_slowest_starts_in_both_orders():
-    assert characterise.slowest_starts({"middle": {(0, 1): 1e-10, (1, 0): 2e-10}}) == [(1, 0)]
-    assert characterise.slowest_starts({"middle": {(1, 0): 2e-10, (0, 1): 1e-10}}) == [(1, 0)]
-
-
-def test_probes_that_disagree_keep_both_starts():
-    delays = {"middle": {(0, 1): 1e-10, (1, 0): 2e-10}, "corner": {(0, 1): 5e-10, (1, 0): 4e-10}}
-    assert characterise.slowest_starts(delays) == [(0, 1), (1, 0)]

@@ -15,10 +15,15 @@ CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
 
 def made_up(cell):
     """Results with distinct entries, rising along both indexes, each arc and edge its own."""
-    arcs = {}
-    for number, (arc, edge) in enumerate((arc, edge) for arc in characterise.arcs(cell) for edge in (0, 1)):
-        rows = [[(1 + number) * 1e-11 * (1 + slew + 2 * load) for load in range(7)] for slew in range(7)]
-        arcs[arc, edge] = {"delay": rows, "transition": rows, "energy": rows}
+    arcs, number = {}, 0
+    for arc in characterise.arcs(cell):
+        for edge in (0, 1):
+            for start in arc.starts[edge]:
+                number += 1
+                rows = [[number * 1e-11 * (1 + slew + 2 * load) for load in range(len(characterise.LOADS))]
+                        for slew in range(len(characterise.SLEWS))]
+                tables = {"delay": rows, "transition": rows, "energy": rows}
+                arcs.setdefault((arc, edge), {})[arc.side(cell.inputs, start)] = tables
     return {"arcs": arcs, "capacitance": {pin: {"rise": 5e-15, "fall": 5e-15} for pin in cell.inputs},
             "leakage": {vector: 1e-12 for vector in itertools.product((0, 1), repeat=len(cell.inputs))}}
 

@@ -1,0 +1,119 @@
+import itertools
+
+import pytest
+
+from figtox import characterise, midpoint
+from figtox.characterise import CharacterisationError, Corner
+from figtox.library import Cell
+from figtox.liberty import LibertyError, read_liberty
+
+CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
+XOR = Cell("figtox_xor2_1", 10, ("A", "B"), ("X",), {"X": "A^B"})
+POINT, OTHER = (0.5, 10.0), (1.5, 30.0)
+
+
+def plane(slew, load):
+    """A delay that bilinear interpolation reproduces exactly, in seconds from ns and fF."""
+    return (20 + 30 * slew + 2 * load) * 1e-12
+
+
+def made_up(cell):
+    arcs = {}
+    for arc in characterise.arcs(cell):
+        for edge in (0, 1):
+            for start in arc.starts[edge]:
+                rows = [[plane(slew, load) for load in characterise.LOADS] for slew in characterise.SLEWS]
+                arcs.setdefault((arc, edge), {})[arc.side(cell.inputs, start)] = {"delay": rows, "transition": rows, "energy": rows}
+    return {"arcs": arcs, "capacitance": {pin: {"rise": 5e-15, "fall": 5e-15} for pin in cell.inputs},
+            "leakage": {vector: 1e-12 for vector in itertools.product((0, 1), repeat=len(cell.inputs))}}
+
+
+def liberty(tmp_path, text=None):
+    path = tmp_path / "figtox_typ_3p3V_25C.lib"
+    path.write_text(text or characterise.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88))
+    whole = read_liberty(path)
+    return whole.first("cell", XOR.name), {group.names[0]: group for group in whole.all("lu_table_template")}
+
+
+def simulated(scale=1.0, slower=None):
+    """What ngspice would give at every midpoint: the plane, with one side state slower where asked."""
+    points = midpoint.midpoints(characterise.SLEWS, characterise.LOADS)
+    found = {}
+    for arc in characterise.arcs(XOR):
+        for side in arc.states(XOR.inputs):
+            for edge in (0, 1):
+                factor = scale * (1.2 if side == slower else 1.0)
+                found[arc, side, edge] = {point: (plane(*point) * factor, plane(*point) * factor) for point in points}
+    return found
+
+
+def test_just_past_both_allowances_fails_and_just_inside_passes():
+    assert midpoint.judge({POINT: 105.1e-12}, {POINT: 100e-12})[-1] is False
+    assert midpoint.judge({POINT: 104.9e-12}, {POINT: 100e-12})[-1] is True
+    assert midpoint.judge({POINT: 22.1e-12}, {POINT: 20e-12})[-1] is False
+    assert midpoint.judge({POINT: 21.9e-12}, {POINT: 20e-12})[-1] is True
+    assert midpoint.judge({POINT: 94.9e-12}, {POINT: 100e-12})[-1] is False
+
+
+def test_worst_point_in_both_orders():
+    table = {POINT: 101e-12, OTHER: 130e-12}
+    assert midpoint.judge(table, {POINT: 100e-12, OTHER: 100e-12})[0] == OTHER
+    assert midpoint.judge(dict(reversed(table.items())), {OTHER: 100e-12, POINT: 100e-12})[0] == OTHER
+
+
+def test_points_that_differ_fail():
+    with pytest.raises(CharacterisationError, match="same midpoints"):
+        midpoint.judge({POINT: 1e-10}, {OTHER: 1e-10})
+
+
+def test_exact_tables_pass_and_a_slow_state_is_caught_in_its_own_and_the_default_group(tmp_path):
+    cell_group, templates = liberty(tmp_path)
+    results = midpoint.check(XOR, cell_group, templates, 1e-9, simulated())
+    assert len(results) == 2 * 3 * 2 * 2 and all(passed for *_, passed in results)
+
+    # the state with A high is 20% slower than its tables, and the default group keeps the greater of the two
+    results = midpoint.check(XOR, cell_group, templates, 1e-9, simulated(slower=(("A", 1),)))
+    missed = {table.name for table, *_, passed in results if not passed}
+    assert "figtox_xor2_1/B-X/A/cell_rise" in missed and "figtox_xor2_1/B-X/default/cell_rise" in missed
+    assert "figtox_xor2_1/B-X/!A/cell_rise" not in missed
+
+    results = midpoint.check(XOR, cell_group, templates, 1e-9, simulated(slower=(("A", 0),)))
+    missed = {table.name for table, *_, passed in results if not passed}
+    assert "figtox_xor2_1/B-X/!A/cell_fall" in missed and "figtox_xor2_1/B-X/default/cell_fall" in missed
+    assert "figtox_xor2_1/B-X/A/cell_fall" not in missed
+
+
+def test_garbled_table_fails(tmp_path):
+    text = characterise.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88)
+    first = text.index("cell_rise")
+    row = text.index('"', first)
+    garbled = text[:row] + '"0.1, ' + text[row + 1:]
+    cell_group, templates = liberty(tmp_path, garbled)
+    with pytest.raises(LibertyError, match="does not fit its index"):
+        midpoint.check(XOR, cell_group, templates, 1e-9, simulated())
+
+
+def test_missing_group_fails(tmp_path):
+    text = characterise.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88)
+    cell_group, templates = liberty(tmp_path, text.replace('when : "A";', 'when : "A & A";'))
+    with pytest.raises(LibertyError, match="no such timing group"):
+        midpoint.check(XOR, cell_group, templates, 1e-9, simulated())
+
+
+def test_listed_misses_must_still_miss(tmp_path):
+    cell_group, templates = liberty(tmp_path)
+    results = midpoint.check(XOR, cell_group, templates, 1e-9, simulated(scale=1.3))
+    names = {table.name for table, *_ in results}
+    assert midpoint.verdict(results, names) == []
+    assert "is not listed" in midpoint.verdict(results, names - {"figtox_xor2_1/A-X/B/cell_rise"})[0]
+    passing = midpoint.check(XOR, cell_group, templates, 1e-9, simulated())
+    assert "now passes" in midpoint.verdict(passing, {"figtox_xor2_1/A-X/B/cell_rise"})[0]
+    assert "no table" in midpoint.verdict(passing, {"figtox_nokit_1/A-X/B/cell_rise"})[0]
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(CharacterisationError, match="is missing"):
+        midpoint.read_misses(tmp_path / "nothing.txt")
+    listed = tmp_path / "misses.txt"
+    listed.write_text("# known\nfigtox_xor2_1/A-X/B/cell_rise  # slow input\n\n")
+    assert midpoint.read_misses(listed) == {"figtox_xor2_1/A-X/B/cell_rise"}
