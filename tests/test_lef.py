@@ -1,3 +1,5 @@
+import re
+
 import gdstk
 import pytest
 
@@ -5,10 +7,13 @@ from figtox import cells, lef
 from figtox.rules import load
 
 
-def written(tmp_path, name, strip_labels=False):
+def written(tmp_path, name, strip_labels=False, strip_layer=None):
     canvas = cells.draw(name)
     if strip_labels:
         canvas.cell.remove(*canvas.cell.labels)
+    if strip_layer:
+        number, datatype = canvas.rules.layer(strip_layer)
+        canvas.cell.remove(*[shape for shape in canvas.cell.polygons if (shape.layer, shape.datatype) == (number, datatype)])
     library = gdstk.Library(name)
     library.add(canvas.cell)
     path = tmp_path / f"{name}.gds"
@@ -36,3 +41,38 @@ def test_unlabelled_pin_fails(tmp_path):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(lef.LefError, match="has no cell"):
         lef.macro("figtox_nand2_1", written(tmp_path, "figtox_inv_1").rename(tmp_path / "figtox_nand2_1.gds"), load())
+
+
+def antenna(text, pin, keyword):
+    block = text[text.index(f"PIN {pin}\n"):text.index(f"END {pin}\n")]
+    return float(re.search(rf"{keyword} (\S+) ;", block)[1])
+
+
+def test_inverter_input_carries_both_gates(tmp_path):
+    rules = load()
+    text = lef.macro("figtox_inv_1", written(tmp_path, "figtox_inv_1"), rules)
+    gates = rules["mos.wn"] * rules["mos.ln"] + rules["mos.wp"] * rules["mos.lp"]
+    assert antenna(text, "A", "ANTENNAGATEAREA") == pytest.approx(gates)
+    assert text.count("ANTENNA") == 2
+
+
+def test_inverter_output_carries_both_drains(tmp_path):
+    rules = load()
+    text = lef.macro("figtox_inv_1", written(tmp_path, "figtox_inv_1"), rules)
+
+    # each drain runs Cnt.f from the gate to its contacts, Cnt.a across them and Cnt.c past them
+    column = rules["Cnt.f"] + rules["Cnt.a"] + rules["Cnt.c"]
+    drains = column * rules["mos.wn"] + column * rules["mos.wp"]
+    assert antenna(text, "Y", "ANTENNADIFFAREA") == pytest.approx(drains) and drains > 0
+
+
+def test_xor2_pin_b_counts_the_gate_beyond_its_metal2(tmp_path):
+    rules = load()
+    text = lef.macro("figtox_xor2_1", written(tmp_path, "figtox_xor2_1"), rules)
+    gates = rules["mos.wn"] * rules["mos.ln"] + rules["mos.wp"] * rules["mos.lp"]
+    assert antenna(text, "B", "ANTENNAGATEAREA") == pytest.approx(2 * gates)
+
+
+def test_input_without_poly_fails(tmp_path):
+    with pytest.raises(lef.LefError, match="figtox_inv_1: input A reaches no gate"):
+        lef.macro("figtox_inv_1", written(tmp_path, "figtox_inv_1", strip_layer="GatPoly"), load())
