@@ -12,6 +12,7 @@ MACRO figtox_cellctl_1
   PIN M
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.5 ;
     PORT
       LAYER Metal1 ;
         RECT 5.615 2.28 7.215 2.57 ;
@@ -20,6 +21,7 @@ MACRO figtox_cellctl_1
   PIN N
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 0.595 1.94 0.855 2.57 ;
@@ -28,6 +30,7 @@ MACRO figtox_cellctl_1
   PIN R
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 1.425 1.94 1.685 2.57 ;
@@ -36,6 +39,7 @@ MACRO figtox_cellctl_1
   PIN C
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 2.205 1.94 2.465 2.57 ;
@@ -44,6 +48,7 @@ MACRO figtox_cellctl_1
   PIN SA
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1 ;
     PORT
       LAYER Metal1 ;
         RECT 5.275 1.94 6.24 2.1 ;
@@ -54,6 +59,7 @@ MACRO figtox_cellctl_1
   PIN SB
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.06 ;
     PORT
       LAYER Metal1 ;
         RECT 7.42 0.82 7.58 2.1 ;

@@ -12,6 +12,7 @@ MACRO figtox_inv_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 0.59 1.94 0.85 2.93 ;
@@ -20,6 +21,7 @@ MACRO figtox_inv_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.02 ;
     PORT
       LAYER Metal1 ;
         RECT 1.03 0.82 1.215 5.07 ;

@@ -12,6 +12,7 @@ MACRO figtox_nand2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 0.68 1.94 0.94 2.59 ;
@@ -20,6 +21,7 @@ MACRO figtox_nand2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 1.46 1.94 1.72 2.59 ;
@@ -28,6 +30,7 @@ MACRO figtox_nand2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.315 0.82 0.475 2.77 ;

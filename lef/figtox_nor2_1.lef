@@ -12,6 +12,7 @@ MACRO figtox_nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 0.655 2.28 0.915 2.93 ;
@@ -20,6 +21,7 @@ MACRO figtox_nor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 1.25 ;
     PORT
       LAYER Metal1 ;
         RECT 1.485 2.28 1.745 2.93 ;
@@ -28,6 +30,7 @@ MACRO figtox_nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.06 ;
     PORT
       LAYER Metal1 ;
         RECT 1.12 0.82 1.28 2.1 ;

@@ -12,6 +12,7 @@ MACRO figtox_therm2_1
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 3.75 ;
     PORT
       LAYER Metal1 ;
         RECT 2.69 1.94 3.78 2.23 ;
@@ -23,6 +24,7 @@ MACRO figtox_therm2_1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.5 ;
     PORT
       LAYER Metal1 ;
         RECT 1.86 2.41 4.56 2.57 ;
@@ -31,6 +33,7 @@ MACRO figtox_therm2_1
   PIN R1
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.02 ;
     PORT
       LAYER Metal1 ;
         RECT 0.205 0.82 0.39 5.07 ;
@@ -39,6 +42,7 @@ MACRO figtox_therm2_1
   PIN R2
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.02 ;
     PORT
       LAYER Metal1 ;
         RECT 8.25 0.82 8.435 5.07 ;
@@ -47,6 +51,7 @@ MACRO figtox_therm2_1
   PIN R3
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.02 ;
     PORT
       LAYER Metal1 ;
         RECT 6.08 0.82 6.265 5.07 ;

@@ -12,6 +12,7 @@ MACRO figtox_tie_1
   PIN HI
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.68 ;
     PORT
       LAYER Metal1 ;
         RECT 0.25 1.94 0.85 2.1 ;
@@ -21,6 +22,7 @@ MACRO figtox_tie_1
   PIN LO
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 0.34 ;
     PORT
       LAYER Metal1 ;
         RECT 0.59 2.77 1.215 2.93 ;

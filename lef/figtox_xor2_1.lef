@@ -12,6 +12,7 @@ MACRO figtox_xor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.5 ;
     PORT
       LAYER Metal1 ;
         RECT 1.465 2.28 3.385 2.57 ;
@@ -20,6 +21,7 @@ MACRO figtox_xor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
+    ANTENNAGATEAREA 2.5 ;
     PORT
       LAYER Metal1 ;
         RECT 0.635 1.94 0.895 2.57 ;
@@ -31,6 +33,7 @@ MACRO figtox_xor2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
+    ANTENNADIFFAREA 1.14 ;
     PORT
       LAYER Metal1 ;
         RECT 2.76 0.82 2.92 2.1 ;
