@@ -92,6 +92,31 @@ if {[detailed_route_num_drvs] > 0} {
   error "detailed_route left [detailed_route_num_drvs] violations, listed in $out/route_drc.rpt"
 }
 
+# antennas
+# check_antennas passes a net that has no rule or no gate area, so both are required first
+set ruled 0
+foreach layer [[ord::get_db_tech] getLayers] {
+  incr ruled [$layer hasDefaultAntennaRule]
+}
+if {$ruled == 0} {
+  error "the technology LEF carries no antenna rules"
+}
+foreach inst [[ord::get_db_block] getInsts] {
+  foreach mterm [[$inst getMaster] getMTerms] {
+    if {[$mterm getIoType] eq "INPUT" && ![$mterm hasDefaultAntennaModel]} {
+      error "[[$inst getMaster] getName] pin [$mterm getName] has no ANTENNAGATEAREA"
+    }
+  }
+}
+set antenna_nets [check_antennas -report_file $out/antenna.rpt]
+if {![string is integer -strict $antenna_nets]} {
+  error "check_antennas returned '$antenna_nets', not a count of nets"
+}
+puts "antennas: $antenna_nets nets"
+if {$antenna_nets > 0} {
+  error "$antenna_nets nets break the antenna rules, listed in $out/antenna.rpt"
+}
+
 # results
 write_db $out/6_final.odb
 write_def $out/6_final.def
