@@ -110,6 +110,27 @@ figtox_therm2_1 is one slice of the thermometer decoder of Table 1 of the refere
 
 Every pin other than these Metal2 jumpers is Metal1. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
 
+Antenna figures
+---------------
+
+figtox/lef.py gives every input pin an ANTENNAGATEAREA and every output pin an ANTENNADIFFAREA, in um2, ahead of its PORT. Both are traced in the layout by KLayout's netlist extraction, from the pin's Metal1 and Metal2 through Via1 and Cont. The gate area is the GatPoly over Activ of every gate so reached, and the diffusion area is the Activ outside GatPoly that the pin's contacts land on. The writer stops when an input reaches no gate or an output no diffusion, and supply pins carry no figure. Pin B of figtox_xor2_1 counts the gates on both sides of its Metal2 jumper, 2.5 um2 in all. The figures of figtox_inv_1 below come from ``make gds lef`` of 2026-12-20. Each drain runs 0.34 um from its gate, the sum of Cnt.f, Cnt.a and Cnt.c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - LEF figure
+     - Area (um2)
+     - Drawn
+   * - A
+     - ANTENNAGATEAREA
+     - 1.25
+     - nFET channel 1.0 x 0.45 um and pFET channel 2.0 x 0.40 um
+   * - Y
+     - ANTENNADIFFAREA
+     - 1.02
+     - nFET drain 0.34 x 1.0 um and pFET drain 0.34 x 2.0 um
+
 Characterisation
 ----------------
 
@@ -217,7 +238,7 @@ block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and
    * - Utilisation
      - 52%
 
-The figures come from ``make block`` of 2026-12-19 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. Timing, antennas and metal density of the block are not checked yet.
+The figures come from ``make block`` of 2026-12-19 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. ``make block`` of 2026-12-20 found no violating net. Timing and metal density of the block are not checked yet.
 
 Benches
 -------
