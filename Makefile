@@ -3,10 +3,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 export PDK := ihp-sg13g2
 
+# synthesis inputs, which a trial may replace
+SYNTH_LIB ?= lib/figtox_typ_3p3V_25C.lib
+SYNTH_MODELS ?= cells
+
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block extract lib verilog views test unit signoff clean
+.PHONY: all gds lef block extract lib verilog views test unit synth signoff clean
 
 all: verilog lef block
 
@@ -46,11 +50,14 @@ views: all
 unit: $(VENV)/.installed
 	@$(call timed,$(PY) -m pytest -q,unit tests)
 
+synth: $(VENV)/.installed
+	@$(call timed,$(PY) -m figtox.synth --lib $(SYNTH_LIB) --models $(SYNTH_MODELS) --out build/synth,synthesis)
+
 signoff:
 	@$(call timed,signoff run signoff/figtox.toml,signoff cells)
 	@$(call timed,signoff run signoff/structures.toml,signoff structures)
 
-test: unit all signoff
+test: unit all synth signoff
 
 clean:
 	rm -rf build

@@ -241,6 +241,66 @@ The decoder bench holds each phase word for 5 ns with 0.1 ns edges, caps the tim
 
 Both benches gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 2 unconnected and routes the block again. Its floating gate settles near 0 V, so bit 2 is never complemented, and the decoder bench counted 124 wrong outputs at each corner, every one of them at a clean rail (the first at W = 16).
 
+Synthesis
+---------
+
+``make synth`` runs ``python -m figtox.synth``, which maps a small design of the project's own onto the typical Liberty file with Yosys' standard script and then checks the netlist. The design, tests/cases/dds_complement_sync.v, is the complementor and SYNC logic of the DDS front end written as behavioural RTL, with two constant outputs that give hilomap work.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - W
+     - in
+     - 6
+     - phase word
+   * - K
+     - out
+     - 4
+     - W[3:0], complemented when W[4] is high
+   * - SYNC
+     - out
+     - 1
+     - high while W[4:0] are zero
+   * - HIGH
+     - out
+     - 1
+     - constant 1
+   * - LOW
+     - out
+     - 1
+     - constant 0
+
+The script is written to build/synth/map.ys and run as it stands.
+
+.. code-block:: text
+
+   read_verilog tests/cases/dds_complement_sync.v
+   synth -top dds_complement_sync
+   abc -liberty lib/figtox_typ_3p3V_25C.lib
+   hilomap -hicell figtox_tie_1 HI -locell figtox_tie_1 LO
+   opt_clean
+   write_verilog -noattr -noexpr build/synth/dds_complement_sync.v
+
+ABC runs its default script. It skips figtox_therm2_1, which has three outputs. hilomap drives each constant bit from a figtox_tie_1 of its own, through HI for a 1 and through LO for a 0. The Liberty file and the model folders can be replaced for a trial with ``make synth SYNTH_LIB=... SYNTH_MODELS="cells ..."``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Fails when
+   * - Cells
+     - the netlist is missing or holds no cells, an instance is of any type that is not a figtox cell of the Liberty file (a Yosys internal cell such as $_AND_ included), or a port or pin is tied to a constant rather than to a tie cell
+   * - Equivalence
+     - Yosys cannot prove that the netlist, flattened through the models in cells/, gives the outputs of the RTL for every input word. A cell without a model, a counterexample or a log without a proof result fails it
+
+The equivalence is a miter of RTL and netlist proven with Yosys' SAT solver, so it covers all 64 input words at once. tests/test_synth.py runs both checks on hand-made netlists in tests/cases. The mapped netlist passes. A copy with the XOR2 of K[2] replaced by a NOR2 and a copy with the B pins of two XOR2 cells swapped fail the proof. A copy with a kit cell and a Yosys internal cell, and one with a constant output that bypasses the tie cell, fail the cell check, and so do a missing and an empty netlist.
+
+ABC's default script needs a buffer in the library. With the committed Liberty, which has none, ABC reports that it cannot detect the buffer gate and its &nf mapper stops with a segmentation fault, which Yosys reports as "ABC failed with status B". ``make synth`` therefore fails until figtox_buf_1 is in the library. tests/cases/dds_complement_sync_mapped.v is the netlist that the script wrote with a trial copy of the typical Liberty, to which a figtox_buf_1 group (the inverter's tables with function A) had been added. ABC used no buffer in it. It holds 4 figtox_xor2_1, 3 figtox_nor2_1, 1 figtox_nand2_1 and 2 figtox_tie_1, and Yosys proved it equivalent to the RTL.
+
 Sign-off
 --------
 
