@@ -10,7 +10,7 @@ SYNTH_MODELS ?= cells
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block extract lib verilog views test unit synth signoff clean
+.PHONY: all gds lef block extract lib midpoint verilog views test unit synth signoff clean
 
 all: verilog lef block
 
@@ -38,6 +38,10 @@ extract: gds
 lib: extract
 	@$(call timed,$(PY) -m figtox.characterise --netlists build/extracted --out build/lib,characterisation)
 
+# the tables between grid points, at the typical corner
+midpoint: lib
+	@$(call timed,$(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check)
+
 verilog: lib
 	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog)
 
@@ -57,7 +61,7 @@ signoff:
 	@$(call timed,signoff run signoff/figtox.toml,signoff cells)
 	@$(call timed,signoff run signoff/structures.toml,signoff structures)
 
-test: unit all synth signoff
+test: unit all midpoint synth signoff
 
 clean:
 	rm -rf build

@@ -12,9 +12,8 @@ module figtox_dds_frontend (W, SA, SB, SYNC);
   wire low01_zero;
   wire low23_zero;
   wire low_nonzero;
-  wire low_zero;
-  wire quadrant_low;
-  wire sync_low;
+  wire sign;
+  wire sync_high;
 
   // low bits complemented by the quadrant
   figtox_xor2_1 complement0 (.A(W[0]), .B(W[4]), .X(K[0]));
@@ -29,32 +28,33 @@ module figtox_dds_frontend (W, SA, SB, SYNC);
   // row 0 and column 0 are always on, row 4 never
   figtox_tie_1 constants (.HI(high), .LO(low));
 
+  // the sign reaches fourteen cell-control gates and both pairs of cell 0
+  figtox_buf_4 sign_buffer (.A(W[5]), .X(sign));
+
   // cell k = 4 r + c is on when row r + 1 is, or row r and column c are
-  figtox_cellctl_1 control1 (.M(W[5]), .N(ROW[1]), .R(high), .C(COLUMN[1]), .SA(SA[1]), .SB(SB[1]));
-  figtox_cellctl_1 control2 (.M(W[5]), .N(ROW[1]), .R(high), .C(COLUMN[2]), .SA(SA[2]), .SB(SB[2]));
-  figtox_cellctl_1 control3 (.M(W[5]), .N(ROW[1]), .R(high), .C(COLUMN[3]), .SA(SA[3]), .SB(SB[3]));
-  figtox_cellctl_1 control4 (.M(W[5]), .N(ROW[2]), .R(ROW[1]), .C(high), .SA(SA[4]), .SB(SB[4]));
-  figtox_cellctl_1 control5 (.M(W[5]), .N(ROW[2]), .R(ROW[1]), .C(COLUMN[1]), .SA(SA[5]), .SB(SB[5]));
-  figtox_cellctl_1 control6 (.M(W[5]), .N(ROW[2]), .R(ROW[1]), .C(COLUMN[2]), .SA(SA[6]), .SB(SB[6]));
-  figtox_cellctl_1 control7 (.M(W[5]), .N(ROW[2]), .R(ROW[1]), .C(COLUMN[3]), .SA(SA[7]), .SB(SB[7]));
-  figtox_cellctl_1 control8 (.M(W[5]), .N(ROW[3]), .R(ROW[2]), .C(high), .SA(SA[8]), .SB(SB[8]));
-  figtox_cellctl_1 control9 (.M(W[5]), .N(ROW[3]), .R(ROW[2]), .C(COLUMN[1]), .SA(SA[9]), .SB(SB[9]));
-  figtox_cellctl_1 control10 (.M(W[5]), .N(ROW[3]), .R(ROW[2]), .C(COLUMN[2]), .SA(SA[10]), .SB(SB[10]));
-  figtox_cellctl_1 control11 (.M(W[5]), .N(ROW[3]), .R(ROW[2]), .C(COLUMN[3]), .SA(SA[11]), .SB(SB[11]));
-  figtox_cellctl_1 control12 (.M(W[5]), .N(low), .R(ROW[3]), .C(high), .SA(SA[12]), .SB(SB[12]));
-  figtox_cellctl_1 control13 (.M(W[5]), .N(low), .R(ROW[3]), .C(COLUMN[1]), .SA(SA[13]), .SB(SB[13]));
-  figtox_cellctl_1 control14 (.M(W[5]), .N(low), .R(ROW[3]), .C(COLUMN[2]), .SA(SA[14]), .SB(SB[14]));
+  figtox_cellctl_1 control1 (.M(sign), .N(ROW[1]), .R(high), .C(COLUMN[1]), .SA(SA[1]), .SB(SB[1]));
+  figtox_cellctl_1 control2 (.M(sign), .N(ROW[1]), .R(high), .C(COLUMN[2]), .SA(SA[2]), .SB(SB[2]));
+  figtox_cellctl_1 control3 (.M(sign), .N(ROW[1]), .R(high), .C(COLUMN[3]), .SA(SA[3]), .SB(SB[3]));
+  figtox_cellctl_1 control4 (.M(sign), .N(ROW[2]), .R(ROW[1]), .C(high), .SA(SA[4]), .SB(SB[4]));
+  figtox_cellctl_1 control5 (.M(sign), .N(ROW[2]), .R(ROW[1]), .C(COLUMN[1]), .SA(SA[5]), .SB(SB[5]));
+  figtox_cellctl_1 control6 (.M(sign), .N(ROW[2]), .R(ROW[1]), .C(COLUMN[2]), .SA(SA[6]), .SB(SB[6]));
+  figtox_cellctl_1 control7 (.M(sign), .N(ROW[2]), .R(ROW[1]), .C(COLUMN[3]), .SA(SA[7]), .SB(SB[7]));
+  figtox_cellctl_1 control8 (.M(sign), .N(ROW[3]), .R(ROW[2]), .C(high), .SA(SA[8]), .SB(SB[8]));
+  figtox_cellctl_1 control9 (.M(sign), .N(ROW[3]), .R(ROW[2]), .C(COLUMN[1]), .SA(SA[9]), .SB(SB[9]));
+  figtox_cellctl_1 control10 (.M(sign), .N(ROW[3]), .R(ROW[2]), .C(COLUMN[2]), .SA(SA[10]), .SB(SB[10]));
+  figtox_cellctl_1 control11 (.M(sign), .N(ROW[3]), .R(ROW[2]), .C(COLUMN[3]), .SA(SA[11]), .SB(SB[11]));
+  figtox_cellctl_1 control12 (.M(sign), .N(low), .R(ROW[3]), .C(high), .SA(SA[12]), .SB(SB[12]));
+  figtox_cellctl_1 control13 (.M(sign), .N(low), .R(ROW[3]), .C(COLUMN[1]), .SA(SA[13]), .SB(SB[13]));
+  figtox_cellctl_1 control14 (.M(sign), .N(low), .R(ROW[3]), .C(COLUMN[2]), .SA(SA[14]), .SB(SB[14]));
 
   // cell 0 follows the sign alone
-  figtox_inv_1 cell0_pair_a (.A(W[5]), .Y(SA[0]));
-  figtox_inv_1 cell0_pair_b (.A(W[5]), .Y(SB[0]));
+  figtox_inv_1 cell0_pair_a (.A(sign), .Y(SA[0]));
+  figtox_inv_1 cell0_pair_b (.A(sign), .Y(SB[0]));
 
   // sync while W[4:0] is zero
   figtox_nor2_1 sync_nor01 (.A(W[0]), .B(W[1]), .Y(low01_zero));
   figtox_nor2_1 sync_nor23 (.A(W[2]), .B(W[3]), .Y(low23_zero));
   figtox_nand2_1 sync_nand_low (.A(low01_zero), .B(low23_zero), .Y(low_nonzero));
-  figtox_inv_1 sync_inv_low (.A(low_nonzero), .Y(low_zero));
-  figtox_inv_1 sync_inv_quadrant (.A(W[4]), .Y(quadrant_low));
-  figtox_nand2_1 sync_nand (.A(low_zero), .B(quadrant_low), .Y(sync_low));
-  figtox_inv_1 sync_out (.A(sync_low), .Y(SYNC));
+  figtox_nor2_1 sync_nor (.A(low_nonzero), .B(W[4]), .Y(sync_high));
+  figtox_buf_1 sync_buffer (.A(sync_high), .X(SYNC));
 endmodule
