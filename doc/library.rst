@@ -93,6 +93,16 @@ Cells
      - 3
      - 1.44 x 5.88
      - 8.467
+   * - figtox_buf_1
+     - X = A
+     - 5
+     - 2.40 x 5.88
+     - 14.112
+   * - figtox_buf_4
+     - X = A
+     - 10
+     - 4.80 x 5.88
+     - 28.224
    * - figtox_fill_1
      - row fill
      - 1
@@ -107,6 +117,8 @@ Cells
 Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the two devices (Gat.a3, Gat.a4). figtox_xor2_1 is a NOR2 feeding an AOI21, X = !((A & B) | !(A | B)), in ten devices on unbroken diffusions. Its output cuts the space between the device rows in two, so the two B gates are joined on Metal2, which the LEF gives as part of pin B.
 
 figtox_therm2_1 is one slice of the thermometer decoder of Table 1 of the reference paper, A1 being the more significant bit. R1 and R3 come from a NOR2 and a NAND2 through inverters, and R2 from A1 through two inverters. Its A1 pin reaches the first of those inverters on Metal2. figtox_cellctl_1 controls the switch pairs of one current cell: R is the row's thermometer bit, N the next row's bit, C the column's bit and M the sign of the phase word. The cell is selected when N | (R & C). With M low, pair A is on and pair B follows the selection. With M high, pair B is off and pair A is the complement of the selection, so the negative half of the sine mirrors the positive half (section III of the reference paper). An AOI21 forms the inverse of the selection, which reaches the NOR2 of SB on Metal2. figtox_tie_1 holds HI and LO through a split gate, each output driving the other device's gate.
+
+figtox_buf_1 is two single-finger inverters in series that share the supply column of each device row. Its internal node crosses above the input pad to the second gate. figtox_buf_4 is an input inverter of one finger driving an output inverter of four parallel fingers, with the five gates on one unbroken diffusion in each device row. The single input finger keeps the input capacitance at that of figtox_inv_1, and the internal node has a fanout of four. The internal node reaches the four output gates on a track between the output's drain tracks, which meet beyond the last gate, so the cell needs no Metal2. In both buffers the A pin reaches down between the first inverter's contact columns to meet the Metal1 area rule (M1.d).
 
 Every pin other than these Metal2 jumpers is Metal1. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
 

@@ -27,6 +27,8 @@ CELLS = {cell.name: cell for cell in (
     Cell("figtox_therm2_1", 18, ("A1", "A2"), ("R1", "R2", "R3"), {"R1": "A1|A2", "R2": "A1", "R3": "A1&A2"}),
     Cell("figtox_cellctl_1", 18, ("M", "N", "R", "C"), ("SA", "SB"), {"SA": "!(M&(N|(R&C)))", "SB": "!M&(N|(R&C))"}),
     Cell("figtox_tie_1", 3, (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
+    Cell("figtox_buf_1", 5, ("A",), ("X",), {"X": "A"}),
+    Cell("figtox_buf_4", 10, ("A",), ("X",), {"X": "A"}),
     Cell("figtox_fill_1", 1),
     Cell("figtox_fill_2", 2),
 )}

@@ -11,6 +11,8 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_therm2_1 | R1 = A1 \| A2, R2 = A1, R3 = A1 & A2 | 18 | 8.64 x 5.88 |
 | figtox_cellctl_1 | SA = !(M & (N \| (R & C))), SB = !M & (N \| (R & C)) | 18 | 8.64 x 5.88 |
 | figtox_tie_1 | HI = 1, LO = 0 | 3 | 1.44 x 5.88 |
+| figtox_buf_1 | X = A | 5 | 2.40 x 5.88 |
+| figtox_buf_4 | X = A | 10 | 4.80 x 5.88 |
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
