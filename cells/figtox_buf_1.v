@@ -9,7 +9,7 @@ module figtox_buf_1 (A, X, VDD, VSS);
   buf (X, A);
 
   specify
-    (A => X) = (0.1, 0.1);
+    (A => X) = (0.198, 0.281);
   endspecify
 endmodule
 `endcelldefine

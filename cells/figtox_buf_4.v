@@ -9,7 +9,7 @@ module figtox_buf_4 (A, X, VDD, VSS);
   buf (X, A);
 
   specify
-    (A => X) = (0.1, 0.1);
+    (A => X) = (0.277, 0.356);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module figtox_inv_1 (A, Y, VDD, VSS);
   not (Y, A);
 
   specify
-    (A => Y) = (0.155, 0.127);
+    (A => Y) = (0.287, 0.191);
   endspecify
 endmodule
 `endcelldefine

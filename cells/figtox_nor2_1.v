@@ -10,8 +10,8 @@ module figtox_nor2_1 (A, B, Y, VDD, VSS);
   nor (Y, A, B);
 
   specify
-    (A => Y) = (0.206, 0.139);
-    (B => Y) = (0.224, 0.127);
+    (A => Y) = (0.337, 0.200);
+    (B => Y) = (0.408, 0.169);
   endspecify
 endmodule
 `endcelldefine

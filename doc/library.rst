@@ -172,9 +172,64 @@ The Liberty files are written by figtox/characterise.py from ngspice runs on the
      - -40
      - bcs
 
-Delay, output slew and energy tables are 7 x 7, indexed by input slew (20 ps to 3 ns) and load (1 fF to 300 fF). Delays are measured from 50% of the input to 50% of the output, and slews between 20% and 80%, with a straight input ramp. Energy is taken from the supplies, less the load's CV2 where the output charges it. Where other inputs can take several states, each state is first simulated at five probe points (the four corners of the table and its middle), and the whole grid is then run for every state that is slowest at one of them. Each table entry is the slowest of those states. Pin capacitance is the charge over the swing, the greater of both edges and every side state, and leakage is given for every input state.
+Delay, output slew and energy tables are 8 x 8, indexed by input slew and output load. Delays are measured from 50% of the input to 50% of the output, and slews between 20% and 80%, with a straight input ramp. Energy is taken from the supplies, less the load's CV2 where the output charges it. Pin capacitance is the charge over the swing, the greater of both edges and every side state, and leakage is given for every input state.
 
-Each job is one cell, corner and table, and one ngspice process runs the whole grid of a job. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread. The flip-flop's setup, hold, recovery and removal tables will be 4 x 4 and bisected to 0.1 ps inside a 100 ps bracket that starts at the neighbouring grid point's result. Before bisecting, both ends of the bracket must be simulated and give one pass and one failure. The bracket is widened until they do, and the job fails if it never does.
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Points
+   * - Input slew (ns)
+     - 0.02, 0.06, 0.16, 0.4, 0.8, 1.4, 2.2, 3.0
+   * - Load (fF)
+     - 1, 2.2, 4.5, 9, 20, 50, 130, 300
+
+The points lie closer at slow inputs and light loads, because the delay bends there. With a slow input and a light load the output switches while the input is still far from its threshold, so the falling delay of the inverter first rises with the input slew and then falls, and turns negative past about 1.5 ns at 1 fF.
+
+Most arcs are switched from one state of the other inputs. An arc that several states can switch, such as B to X of figtox_xor2_1 with A low or high, has a timing group and an internal_power group for each state, with its ``when`` and its own sense (positive_unate or negative_unate), as the kit's XOR2 has. Every state is simulated over the whole grid. A default group without ``when`` follows them, with the arc's overall sense. Entry by entry, it holds the greatest delay, the greatest slew and the greatest energy over the states, each taken on its own, so a tool that does not read ``when`` is never optimistic. At 3 ns and 2.2 fF, for example, the falling X of figtox_xor2_1 from B has a slew of 90 ps with A low and 379 ps with A high, and a delay of 738 ps with A low and -159 ps with A high. Its default group gives 738 ps and 379 ps.
+
+Each job is one cell, corner, arc edge and side state, or one pin's capacitance, or the leakage of one cell. One ngspice process runs the whole grid of a job, so the models are loaded once. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread.
+
+Tables between grid points
+--------------------------
+
+``python -m figtox.midpoint`` simulates every delay and slew table of the typical Liberty at the middle of each square of its grid (49 points a table), with the characteriser's own bench, and compares the simulation with the table's bilinear interpolation. A table passes when every midpoint lies within 5% or 2 ps of ngspice, the tolerance of signoff's arcs check at grid points. A default group is compared with the greatest of its states. ``make test`` runs the check, which fails when a table misses and is not listed in lib/midpoint_misses.txt, and when a listed table passes or does not exist. The 7 x 7 grid of earlier builds missed by 13% on the inverter's falling delay at 2.15 ns and 4.64 fF.
+
+In the run of 2026-12-20 on the ``make`` build of that day, 170 of 176 tables passed. The six that miss are listed below with their worst midpoint.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Midpoint
+     - Table (ps)
+     - ngspice (ps)
+   * - figtox_nor2_1 B to Y, A low, cell_fall
+     - 2.6 ns, 14.5 fF
+     - 23.1
+     - 29.4
+   * - figtox_xor2_1 B to X, A high, cell_fall
+     - 2.6 ns, 14.5 fF
+     - 73.3
+     - 79.4
+   * - figtox_therm2_1 A2 to R1, A1 low, cell_rise
+     - 2.6 ns, 14.5 fF
+     - 33.8
+     - 36.1
+   * - figtox_xor2_1 A to X, default, fall_transition
+     - 0.11 ns, 6.75 fF
+     - 78.3
+     - 73.8
+   * - figtox_xor2_1 B to X, default, cell_rise
+     - 0.28 ns, 1.6 fF
+     - 142.4
+     - 133.6
+   * - figtox_xor2_1 B to X, default, fall_transition
+     - 0.11 ns, 6.75 fF
+     - 76.6
+     - 72.5
+
+The first three lie in the bend at slow inputs and light loads. In the last three the slowest state changes between grid points, and the default table lies above both states, so it is pessimistic there.
 
 Inverter figures
 ----------------
@@ -228,7 +283,7 @@ The cells are proven in a real block, the combinational decoder of the DDS front
      - 1
      - high while W[4:0] are zero
 
-Four figtox_xor2_1 cells complement W[3:0] with W[4]. Two figtox_therm2_1 slices turn the upper and lower halves of the result into row bits R1 to R3 and column bits C1 to C3, and a figtox_tie_1 gives R0 = C0 = 1 and R4 = 0. The cell k = 4r + c of cells 1 to 14 is driven by a figtox_cellctl_1 with N = R(r+1), R = R(r), C = C(c) and M = W[5]. Cell 0 stands outside the matrix, and both of its pairs are driven by !M through inverters. SYNC is built from NOR2, NAND2 and INV cells.
+Four figtox_xor2_1 cells complement W[3:0] with W[4]. Two figtox_therm2_1 slices turn the upper and lower halves of the result into row bits R1 to R3 and column bits C1 to C3, and a figtox_tie_1 gives R0 = C0 = 1 and R4 = 0. The cell k = 4r + c of cells 1 to 14 is driven by a figtox_cellctl_1 with N = R(r+1), R = R(r), C = C(c) and M = W[5]. W[5] reaches those fourteen gates and the two inverters of cell 0 through a figtox_buf_4. Cell 0 stands outside the matrix, and both of its pairs are driven by !M through inverters. SYNC is built from NOR2 and NAND2 cells and leaves the block through a figtox_buf_1.
 
 With the unit sources of the cells (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1), the sum of the weights of the pairs that are on runs from 132 units at W = 0 up to 252 and down to 0 at W = 47, and every word W and W + 32 add up to 252. The sum lies within 5 units of 126 + 126 sin(2 pi (W + 0.5) / 64) over all 64 words, as tests/test_decoder.py requires.
 
@@ -240,17 +295,17 @@ block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and
    * - Figure of the routed block
      - Value
    * - Die
-     - 53.76 x 52.92 um
+     - 54.24 x 52.92 um
    * - Core
-     - 48.00 x 41.16 um, seven rows of 100 sites
+     - 48.48 x 41.16 um, seven rows of 101 sites
    * - Logic cells
-     - 14 cellctl, 2 therm2, 4 XOR2, 2 NOR2, 2 NAND2, 5 INV, 1 tie
+     - 14 cellctl, 2 therm2, 4 XOR2, 3 NOR2, 1 NAND2, 2 INV, 1 buf_4, 1 buf_1, 1 tie
    * - Fills
-     - 6 figtox_fill_1, 164 figtox_fill_2 (14 of them at row ends)
+     - 13 figtox_fill_1, 161 figtox_fill_2 (14 of them at row ends)
    * - Utilisation
-     - 52%
+     - 53%
 
-The figures come from ``make block`` of 2026-12-19 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. ``make block`` of 2026-12-20 found no violating net. Timing and metal density of the block are not checked yet.
+The figures come from ``make block`` of 2026-12-20 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. Timing and metal density of the block are not checked yet.
 
 Benches
 -------
@@ -332,7 +387,7 @@ ABC runs its default script. It skips figtox_therm2_1, which has three outputs. 
 
 The equivalence is a miter of RTL and netlist proven with Yosys' SAT solver, so it covers all 64 input words at once. tests/test_synth.py runs both checks on hand-made netlists in tests/cases. The mapped netlist passes. A copy with the XOR2 of K[2] replaced by a NOR2 and a copy with the B pins of two XOR2 cells swapped fail the proof. A copy with a kit cell and a Yosys internal cell, and one with a constant output that bypasses the tie cell, fail the cell check, and so do a missing and an empty netlist.
 
-ABC's default script needs a buffer in the library. With the committed Liberty, which has none, ABC reports that it cannot detect the buffer gate and its &nf mapper stops with a segmentation fault, which Yosys reports as "ABC failed with status B". ``make synth`` therefore fails until figtox_buf_1 is in the library. tests/cases/dds_complement_sync_mapped.v is the netlist that the script wrote with a trial copy of the typical Liberty, to which a figtox_buf_1 group (the inverter's tables with function A) had been added. ABC used no buffer in it. It holds 4 figtox_xor2_1, 3 figtox_nor2_1, 1 figtox_nand2_1 and 2 figtox_tie_1, and Yosys proved it equivalent to the RTL.
+ABC's default script needs a buffer in the library. Without figtox_buf_1 it reports that it cannot detect the buffer gate, and its &nf mapper stops with a segmentation fault, which Yosys reports as "ABC failed with status B". In ``make synth`` of 2026-12-20 the netlist held 4 figtox_xor2_1, 3 figtox_nor2_1, 1 figtox_nand2_1 and 2 figtox_tie_1, and no buffer, and Yosys proved it equivalent to the RTL. tests/cases/dds_complement_sync_mapped.v is that netlist without its header line.
 
 Sign-off
 --------
