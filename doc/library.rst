@@ -188,6 +188,8 @@ The points lie closer at slow inputs and light loads, because the delay bends th
 
 Most arcs are switched from one state of the other inputs. An arc that several states can switch, such as B to X of figtox_xor2_1 with A low or high, has a timing group and an internal_power group for each state, with its ``when`` and its own sense (positive_unate or negative_unate), as the kit's XOR2 has. Every state is simulated over the whole grid. A default group without ``when`` follows them, with the arc's overall sense. Entry by entry, it holds the greatest delay, the greatest slew and the greatest energy over the states, each taken on its own, so a tool that does not read ``when`` is never optimistic. At 3 ns and 2.2 fF, for example, the falling X of figtox_xor2_1 from B has a slew of 90 ps with A low and 379 ps with A high, and a delay of 738 ps with A low and -159 ps with A high. Its default group gives 738 ps and 379 ps.
 
+figtox_fill_1 and figtox_fill_2 are in every Liberty file with their area and supply pins, marked as fill cells that synthesis must not use and that no tool may resize, as the kit's fills are.
+
 Each job is one cell, corner, arc edge and side state, or one pin's capacitance, or the leakage of one cell. One ngspice process runs the whole grid of a job, so the models are loaded once. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread.
 
 Tables between grid points
@@ -234,7 +236,7 @@ The first three lie in the bend at slow inputs and light loads. In the last thre
 Inverter figures
 ----------------
 
-The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3V_25C``, run on lib/figtox_typ_3p3V_25C.lib and the extracted netlist of the ``make`` build of 2026-12-19. FO4 is the inverter driving four copies of its own input capacitance, at the slew that it makes itself, interpolated in the Liberty tables. The same point was simulated again in ngspice by the command's ``--simulate`` option.
+The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3V_25C``, run on lib/figtox_typ_3p3V_25C.lib and the extracted netlist of the ``make`` build of 2026-12-20. FO4 is the inverter driving four copies of its own input capacitance, at the slew that it makes itself, interpolated in the Liberty tables. The same point was simulated again in ngspice by the command's ``--simulate`` option.
 
 .. list-table::
    :header-rows: 1
@@ -244,11 +246,11 @@ The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3
    * - Input capacitance (A)
      - 5.60 fF
    * - FO4 load and slew
-     - 22.4 fF, 119.9 ps
+     - 22.4 fF, 121.9 ps
    * - FO4 delay, rising output
-     - 134.2 ps (134.5 ps simulated again)
+     - 135.7 ps (135.2 ps simulated again)
    * - FO4 delay, falling output
-     - 117.9 ps (118.7 ps simulated again)
+     - 119.2 ps (119.1 ps simulated again)
    * - Leakage, A low
      - 0.393 pW
    * - Leakage, A high
@@ -385,7 +387,7 @@ ABC runs its default script. It skips figtox_therm2_1, which has three outputs. 
    * - Equivalence
      - Yosys cannot prove that the netlist, flattened through the models in cells/, gives the outputs of the RTL for every input word. A cell without a model, a counterexample or a log without a proof result fails it
 
-The equivalence is a miter of RTL and netlist proven with Yosys' SAT solver, so it covers all 64 input words at once. tests/test_synth.py runs both checks on hand-made netlists in tests/cases. The mapped netlist passes. A copy with the XOR2 of K[2] replaced by a NOR2 and a copy with the B pins of two XOR2 cells swapped fail the proof. A copy with a kit cell and a Yosys internal cell, and one with a constant output that bypasses the tie cell, fail the cell check, and so do a missing and an empty netlist.
+The equivalence is a miter of RTL and netlist proven with Yosys' SAT solver, so it covers all 64 input words at once. tests/test_synth.py runs both checks on the mapped netlist in tests/cases, which passes, and on copies of it that the test edits. A copy with the XOR2 of K[2] replaced by a NOR2 and a copy with the B pins of two XOR2 cells swapped fail the proof. A copy with a kit cell and a Yosys internal cell, and one with a constant output that bypasses the tie cell, fail the cell check, and so do a missing and an empty netlist.
 
 ABC's default script needs a buffer in the library. Without figtox_buf_1 it reports that it cannot detect the buffer gate, and its &nf mapper stops with a segmentation fault, which Yosys reports as "ABC failed with status B". In ``make synth`` of 2026-12-20 the netlist held 4 figtox_xor2_1, 3 figtox_nor2_1, 1 figtox_nand2_1 and 2 figtox_tie_1, and no buffer, and Yosys proved it equivalent to the RTL. tests/cases/dds_complement_sync_mapped.v is that netlist without its header line.
 

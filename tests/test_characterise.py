@@ -159,3 +159,10 @@ def test_corners_come_from_the_limits():
     assert found["fast_3p6V_m40C"].res == "bcs"
 
 
+
+
+def test_fills_carry_area_and_supplies():
+    lines = characterise.fill_group(Cell("figtox_fill_2", 2), 2 * 0.48 * 5.88)
+    text = "\n".join(lines)
+    assert "area : 5.6448;" in text and "is_filler_cell : true;" in text and "dont_use : true;" in text
+    assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text and "pin (" not in text.replace("pg_pin", "")
