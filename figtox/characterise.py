@@ -286,7 +286,7 @@ def ports(job):
     return [spelt[port.lower()] for port in found]
 
 
-def circuit(job, inputs):
+def circuit(job, inputs, options=OPTIONS):
     """The deck's lines ahead of its control block. inputs is the form of each input source."""
     corner = job.corner
     lines = [f"* {job.name}", *job.models, ".include cell.spice", f".temp {corner.temp:g}",
@@ -294,7 +294,7 @@ def circuit(job, inputs):
     lines += [f"v{node(port)} {node(port)} 0 {number(volts)}" for port, volts in corner.supplies.items()]
     lines += [f"v{node(pin)} {node(pin)} 0 {inputs}" for pin in job.cell.inputs]
     lines += [f"cload_{node(pin)} {node(pin)} 0 1f" for pin in job.cell.outputs]
-    return lines + [f".option {OPTIONS}"]
+    return lines + [f".option {options}"]
 
 
 def probes(job):
@@ -368,10 +368,11 @@ class Wave:
                 found.append(self.time[k] + (self.time[k + 1] - self.time[k]) * before / (before - after))
         return found
 
-    def charge(self, name):
-        """What a source delivered, less its standing current at the end."""
+    def charge(self, name, start=None):
+        """What a source delivered from the start time on, less its standing current at the end."""
         current, time, rest = self.values[name], self.time, self.values[name][-1]
-        return sum((current[k] + current[k + 1] - 2 * rest) / 2 * (time[k + 1] - time[k]) for k in range(len(time) - 1))
+        first = 0 if start is None else next((k for k, at in enumerate(time) if at >= start), len(time) - 1)
+        return sum((current[k] + current[k + 1] - 2 * rest) / 2 * (time[k + 1] - time[k]) for k in range(first, len(time) - 1))
 
 
 def read_wave(path, names, end=None):
@@ -516,11 +517,11 @@ def run(job):
     return {"arc": characterise_arc, "capacitance": characterise_capacitance, "leakage": characterise_leakage}[job.kind](job)
 
 
-def run_all(jobs, workers):
+def run_all(jobs, workers, work=run):
     """{job name: result}. The first failure stops the jobs that have not started and is raised."""
     results = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job): job for job in jobs}
+        futures = {pool.submit(work, job): job for job in jobs}
         for future in concurrent.futures.as_completed(futures):
             if error := future.exception():
                 pool.shutdown(cancel_futures=True)
@@ -625,7 +626,7 @@ def fill_group(cell, area):
             "  dont_touch : true;", "  dont_use : true;", "  is_filler_cell : true;", *supplies(), "}"]
 
 
-def liberty(corner, cells, results, site, height, fills=()):
+def liberty(corner, cells, results, site, height, fills=(), templates=(), groups=()):
     """The text of the corner's Liberty file. Units: ns, fF, V, fJ (fF V2) and pW."""
     name = f"figtox_{corner.name}"
     sections = " ".join(dict.fromkeys(model.split()[-1] for model in corner.models() if model.startswith(".lib")))
@@ -646,8 +647,11 @@ def liberty(corner, cells, results, site, height, fills=()):
               "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
     lines += [f"  power_lut_template ({TEMPLATES['energy']}) {{", "    variable_1 : input_transition_time;",
               "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
+    lines += list(templates)
     for cell in cells:
         lines += indented(cell_group(cell, results[cell.name], cell.sites * site * height), 1)
+    for group in groups:
+        lines += indented(group, 1)
     for cell in fills:
         lines += indented(fill_group(cell, cell.sites * site * height), 1)
     return "\n".join(lines + ["}"]) + "\n"
@@ -680,11 +684,16 @@ def main(argv=None):
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked limits that hold the corners")
     options = parser.parse_args(argv)
 
+    # the flip-flop's searches import the combinational machinery, so they are imported here
+    from figtox import sequential
+
     try:
         logic = {cell.name: cell for cell in library.LOGIC}
-        if unknown := [name for name in options.cells or [] if name not in logic]:
+        registers = {cell.name: cell for cell in library.REGISTERS}
+        if unknown := [name for name in options.cells or [] if name not in logic | registers]:
             raise CharacterisationError(f"no cell with outputs is named {', '.join(unknown)}")
-        cells = [logic[name] for name in options.cells] if options.cells else list(logic.values())
+        cells = [logic[name] for name in options.cells or logic if name in logic]
+        clocked = [registers[name] for name in options.cells or registers if name in registers]
         every = {corner.name: corner for corner in corners(options.limits)}
         if unknown := [name for name in options.corners or [] if name not in every]:
             raise CharacterisationError(f"{options.limits} has no corner {', '.join(unknown)}")
@@ -692,16 +701,23 @@ def main(argv=None):
         if options.jobs < 1:
             raise CharacterisationError("--jobs takes one or more")
 
+        # the flip-flop's searches are the longest jobs, so they start first
         row = template.row()
         started = time.monotonic()
+        register_jobs = sequential.plan(clocked, chosen, options.netlists, options.work)
         jobs = plan(cells, chosen, options.netlists, options.work)
-        found = gather(jobs, run_all(jobs, options.jobs))
+        clocked_names = {job.name for job in register_jobs}
+        results = run_all(register_jobs + jobs, options.jobs, lambda job: (sequential.run if job.name in clocked_names else run)(job))
+        found, register_found = gather(jobs, results), sequential.gather(register_jobs, results)
         options.out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:
+            groups = [sequential.register_group(cell, register_found[corner.name][cell.name], cell.sites * row.site * row.height)
+                      for cell in clocked]
             path = options.out / f"figtox_{corner.name}.lib"
-            path.write_text(liberty(corner, cells, found[corner.name], row.site, row.height, library.FILLS))
+            path.write_text(liberty(corner, cells, found.get(corner.name, {}), row.site, row.height, library.FILLS,
+                                    sequential.templates() if clocked else (), groups))
             print(f"wrote {path}")
-        print(f"{len(jobs)} jobs on {options.jobs} workers in {time.monotonic() - started:.1f} s")
+        print(f"{len(jobs) + len(register_jobs)} jobs on {options.jobs} workers in {time.monotonic() - started:.1f} s")
     except CharacterisationError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -2,12 +2,23 @@ import dataclasses
 
 
 @dataclasses.dataclass(frozen=True)
+class Register:
+    """A rising-edge flip-flop whose active-low clear sets Q low."""
+    output: str
+    data: str
+    clock: str
+    clear: str
+    storage: tuple = ()  # (net, Liberty expression of the inputs and Q), the levels that hold a state
+
+
+@dataclasses.dataclass(frozen=True)
 class Cell:
     name: str
     sites: int
     inputs: tuple = ()
     outputs: tuple = ()
     functions: dict = dataclasses.field(default_factory=dict)
+    register: Register = None
 
     @property
     def pins(self):
@@ -33,5 +44,6 @@ CELLS = {cell.name: cell for cell in (
     Cell("figtox_fill_2", 2),
 )}
 
-LOGIC = [cell for cell in CELLS.values() if cell.outputs]
+LOGIC = [cell for cell in CELLS.values() if cell.outputs and not cell.register]
+REGISTERS = [cell for cell in CELLS.values() if cell.register]
 FILLS = [cell for cell in CELLS.values() if not cell.pins]

@@ -46,6 +46,51 @@ def paths(cell, group, seconds, unit, precision):
     return lines
 
 
+def checks(cell, group, seconds, unit, precision):
+    """The specify lines of a flip-flop: its two paths and its timing checks, from the middle of each table."""
+    register = cell.register
+    places = max(0, round(math.log10(unit / precision)))
+
+    def value(number):
+        return f"{number * seconds / unit:.{places}f}"
+
+    def timing(pin, timing_type):
+        found = group.first("pin", pin)
+        for candidate in found.all("timing") if found else []:
+            if candidate.attributes.get("timing_type") == timing_type:
+                return candidate
+        raise LibertyError(f"{cell.name}: the Liberty file has no {timing_type} group on {pin}")
+
+    def constraint(pin, timing_type):
+        found = [middle(timing(pin, timing_type), f"{edge}_constraint") for edge in ("rise", "fall")]
+        if found == [None, None]:
+            raise LibertyError(f"{cell.name}: the {timing_type} group on {pin} has no table")
+        return max(number for number in found if number is not None)
+
+    def attribute(pin, name):
+        found = group.first("pin", pin)
+        try:
+            return float(found.attributes[name])
+        except (AttributeError, KeyError, ValueError):
+            raise LibertyError(f"{cell.name}: pin {pin} has no {name} that can be read") from None
+
+    clocked = timing(register.output, "rising_edge")
+    rise, fall = (middle(clocked, f"cell_{edge}") for edge in ("rise", "fall"))
+    cleared = middle(timing(register.output, "clear"), "cell_fall")
+    if None in (rise, fall, cleared):
+        raise LibertyError(f"{cell.name}: a delay table of {register.output} is missing")
+    clock, data, clear, output = register.clock, register.data, register.clear, register.output
+    return [f"(posedge {clock} => ({output} +: {data})) = ({value(rise)}, {value(fall)});",
+            f"(negedge {clear} => ({output} +: 1'b0)) = ({value(cleared)}, {value(cleared)});",
+            f"$setuphold(posedge {clock}, {data}, {value(constraint(data, 'setup_rising'))}, "
+            f"{value(constraint(data, 'hold_rising'))});",
+            f"$recrem(posedge {clear}, posedge {clock}, {value(constraint(clear, 'recovery_rising'))}, "
+            f"{value(constraint(clear, 'removal_rising'))});",
+            f"$width(posedge {clock}, {value(attribute(clock, 'min_pulse_width_high'))});",
+            f"$width(negedge {clock}, {value(attribute(clock, 'min_pulse_width_low'))});",
+            f"$width(negedge {clear}, {value(attribute(clear, 'min_pulse_width_low'))});"]
+
+
 def rewrite(cell, text, group, seconds):
     """The model with its specify block written anew from the Liberty cell group."""
     blocks = list(re.finditer(r"(?ms)^([ \t]*)specify[ \t]*\n.*?^[ \t]*endspecify\b", text))
@@ -53,7 +98,8 @@ def rewrite(cell, text, group, seconds):
         raise LibertyError(f"the model of {cell.name} has {len(blocks)} specify blocks, and needs exactly one")
     block = blocks[0]
     indent = block[1]
-    lines = [f"{indent}specify", *(f"{indent}  {line}" for line in paths(cell, group, seconds, *timescale(text, cell.name))),
+    written = checks if cell.register else paths
+    lines = [f"{indent}specify", *(f"{indent}  {line}" for line in written(cell, group, seconds, *timescale(text, cell.name))),
              f"{indent}endspecify"]
     return text[:block.start()] + "\n".join(lines) + text[block.end():]
 

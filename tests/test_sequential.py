@@ -1,0 +1,145 @@
+import pytest
+
+from figtox import characterise, sequential
+from figtox.characterise import Wave
+from figtox.library import Register
+from figtox.sequential import SearchError
+
+REGISTER = Register("Q", "D", "CLK", "RESET_B")
+
+
+def boundary_at(limits, calls=None):
+    """A batch evaluation that passes every value at or above each point's limit."""
+    def evaluate(trials):
+        if calls is not None:
+            calls.append(len(trials))
+        return {key: value >= limits[key[0]] for key, value in trials.items()}
+    return evaluate
+
+
+def test_search_ends_within_resolution_above_the_limit():
+    found = sequential.search(boundary_at({"a": 2.03e-12}), {"a": 0.0})
+    assert 2.03e-12 <= found["a"] <= 2.03e-12 + sequential.RESOLUTION
+
+
+def test_limit_outside_the_first_bracket_is_found_by_widening():
+    limits = {"late": 370e-12, "early": -420e-12}
+    found = sequential.search(boundary_at(limits), {"late": 0.0, "early": 0.0})
+    for point, limit in limits.items():
+        assert limit <= found[point] <= limit + sequential.RESOLUTION
+
+
+def test_points_are_simulated_together():
+    calls = []
+    sequential.search(boundary_at({"a": 10e-12, "b": 30e-12}, calls), {"a": 0.0, "b": 0.0})
+    assert calls[0] == 4 and max(calls) == 4
+
+
+def test_a_search_that_never_fails_or_never_passes_fails():
+    with pytest.raises(SearchError, match="no pass and failure"):
+        sequential.search(lambda trials: {key: True for key in trials}, {"a": 0.0}, widenings=3)
+    with pytest.raises(SearchError, match="no pass and failure"):
+        sequential.search(lambda trials: {key: False for key in trials}, {"a": 0.0}, widenings=3)
+
+
+def test_a_bracket_whose_lower_end_alone_passes_fails():
+    with pytest.raises(SearchError, match="passes and"):
+        sequential.search(lambda trials: {key: key[1] == 0 for key in trials}, {"a": 0.0})
+
+
+def test_overlapping_edges_fail():
+    stimulus = sequential.Stimulus((("CLK", 0),), (("CLK", 1e-9, 1e-10, 1), ("CLK", 1.05e-9, 1e-10, 0)), 1e-15, 3e-9, 0.0)
+    with pytest.raises(characterise.CharacterisationError, match="overlap"):
+        sequential.pwl(stimulus, "CLK", 3.3)
+
+
+def test_edges_are_ramps_centred_on_their_crossing():
+    stimulus = sequential.Stimulus((("D", 0),), (("D", 1e-9, 60e-12, 1),), 1e-15, 3e-9, 0.0)
+    assert sequential.pwl(stimulus, "D", 3.3) == pytest.approx([0, 0, 0.95e-9, 0, 1.05e-9, 3.3])
+
+
+def wave(values):
+    time = tuple(k * 1e-10 for k in range(len(values)))
+    return Wave(time, {"v(q)": tuple(values)})
+
+
+def test_reached_takes_the_last_crossing_and_refuses_one_that_turns_back():
+    assert sequential.reached(wave((0, 0, 3.3, 0, 3.3, 3.3)), "Q", 1, 3.3, 0.0) == pytest.approx(3.5e-10)
+    assert sequential.reached(wave((0, 0, 3.3, 3.3, 0, 0)), "Q", 1, 3.3, 0.0) is None
+    assert sequential.reached(wave((0, 0, 0, 0, 0, 0)), "Q", 1, 3.3, 0.0) is None
+
+
+def test_stayed_refuses_a_glitch():
+    assert sequential.stayed(wave((0, 0, 0.5, 0, 0, 0)), "Q", 0, 3.3, 0.0)
+    assert not sequential.stayed(wave((0, 0, 2.0, 0, 0, 0)), "Q", 0, 3.3, 0.0)
+
+
+def test_constraint_runs_place_the_data_edge_on_the_right_side_of_the_clock():
+    for kind, sign in (("setup_rise", -1), ("hold_rise", 1), ("recovery", -1), ("removal", 1)):
+        stimulus, reference, wanted, keeps = sequential.constraint_run(REGISTER, kind, 50e-12, 20e-12, 20e-12)
+        pin = REGISTER.clear if kind in ("recovery", "removal") else REGISTER.data
+        tested = [edge for edge in stimulus.edges if edge[0] == pin and edge[1] > stimulus.levels]
+        clock = [edge for edge in stimulus.edges if edge[0] == REGISTER.clock and edge[1] > stimulus.levels]
+        assert clock[0][1] == pytest.approx(reference)
+        assert tested[0][1] - reference == pytest.approx(sign * 50e-12)
+        assert keeps == (kind == "removal")
+
+
+def made_up_register():
+    delay = [[(1 + slew) * 1e-10 + load * 1e-12 for load in range(len(characterise.LOADS))]
+             for slew in range(len(characterise.SLEWS))]
+    tables = {"delay": delay, "transition": delay, "energy": delay}
+    constraint = [[(10 * row - column) * 1e-12 for column in range(4)] for row in range(4)]
+    found = {kind: constraint for kind in sequential.CONSTRAINTS}
+    found |= {"clock_rise": tables, "clock_fall": tables, "clear": tables,
+              "clock_power": {"rise": [1e-14] * len(characterise.SLEWS), "fall": [2e-14] * len(characterise.SLEWS)},
+              "pulse": {"clock_high": 2e-10, "clock_low": 1.5e-10, "clear_low": 1.7e-10},
+              "leakage_register": {(("D", 0), ("CLK", 0), ("RESET_B", 1), ("Q", 1)): 1e-11,
+                                   (("D", 1), ("CLK", 1), ("RESET_B", 0), ("Q", 0)): 2e-11}}
+    found |= {pin: {"rise": 3e-15, "fall": 4e-15} for pin in ("D", "CLK", "RESET_B")}
+    return found
+
+
+def register_liberty(tmp_path, found):
+    from figtox.library import Cell
+    cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
+    group = sequential.register_group(cell, found, 30 * 0.48 * 5.88)
+    path = tmp_path / "figtox_typ_3p3V_25C.lib"
+    corner = characterise.Corner("typ_3p3V_25C", "tt", 3.3, 25)
+    path.write_text(characterise.liberty(corner, [], {}, 0.48, 5.88, (), sequential.templates(), [group]))
+    return cell, path
+
+
+def test_register_liberty_holds_the_flip_flop_and_its_checks(tmp_path):
+    from figtox.liberty import read_liberty
+    cell, path = register_liberty(tmp_path, made_up_register())
+    group = read_liberty(path).first("cell", "figtox_dff_1")
+    assert group.first("ff").attributes == {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
+    kinds = {timing.attributes["timing_type"] for pin in group.all("pin") for timing in pin.all("timing")}
+    assert kinds == {"rising_edge", "clear", "setup_rising", "hold_rising", "recovery_rising", "removal_rising"}
+    clock = group.first("pin", "CLK")
+    assert clock.attributes["clock"] == "true" and float(clock.attributes["min_pulse_width_high"]) == pytest.approx(0.2)
+    leakage = {item.attributes["when"] for item in group.all("leakage_power")}
+    assert leakage == {"!D & !CLK & RESET_B & Q", "D & CLK & !RESET_B & !Q"}
+
+
+def test_register_specify_is_written_from_the_middle_of_each_table(tmp_path):
+    from figtox import verilog
+    from figtox.liberty import read_liberty
+    cell, path = register_liberty(tmp_path, made_up_register())
+    model = ("`timescale 1ns/1ps\nmodule figtox_dff_1 (D, CLK, RESET_B, Q, VDD, VSS);\n  specify\n"
+             "    (posedge CLK => (Q +: D)) = (0.1, 0.1);\n  endspecify\nendmodule\n")
+    whole = read_liberty(path)
+    text = verilog.rewrite(cell, model, whole.first("cell", cell.name), 1e-9)
+    assert "$setuphold(posedge CLK, D, 0.018, 0.018);" in text
+    assert "$recrem(posedge RESET_B, posedge CLK, 0.018, 0.018);" in text
+    assert "$width(negedge CLK, 0.150);" in text and "$width(negedge RESET_B, 0.170);" in text
+
+
+def test_missing_register_result_fails():
+    from figtox.library import Cell
+    cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
+    found = made_up_register()
+    del found["hold_fall"]
+    with pytest.raises(characterise.CharacterisationError, match="missing for hold_fall"):
+        sequential.register_group(cell, found, 1.0)

@@ -24,11 +24,14 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
     make          # layout, LEF, extraction, Liberty at three corners, Verilog models, routed block
     make synth    # the test design mapped onto the library by Yosys, and its netlist checked
+    make midpoint # every delay and slew table simulated between its grid points
     make test     # unit tests, the whole build, synthesis, and signoff run on every configuration
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
 `make block` places and routes the combinational DDS front end (block/dds_frontend.v) with block/flow.tcl, merges the cells' GDS into the routed layout with block/merge.py, and writes the block's schematic with `python -m figtox.blocknet`. Its results land in build/block, and signoff judges them as the [routed] entry of signoff/figtox.toml.
+
+`make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
 `make synth` maps tests/cases/dds_complement_sync.v onto lib/figtox_typ_3p3V_25C.lib with Yosys' standard script and writes the netlist to build/synth. It fails when the netlist holds any cell that is not a FIGTOX cell of that Liberty, or when Yosys cannot prove it equivalent to the RTL through the cells' models in cells/. `SYNTH_LIB` and `SYNTH_MODELS` name another Liberty file and other model folders for a trial.
 
