@@ -679,7 +679,7 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=Path("build/extracted"), help="folder of NAME.spice")
     parser.add_argument("--cells", nargs="+", help="cell names (default: every cell with an output)")
     parser.add_argument("--corners", nargs="+", help=f"corner names of {LIMITS} (default: all)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice processes at once (default: one a core)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice processes at once (default: one a core)")
     parser.add_argument("--work", type=Path, default=WORK, help="folder of the jobs' decks and logs")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked limits that hold the corners")
     options = parser.parse_args(argv)

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from figtox import characterise, library
+from figtox import characterise, library, sequential
 from figtox.characterise import EDGES, CharacterisationError, Job, Run
 from figtox.datasheet import interpolate, lookup
 from figtox.liberty import LibertyError, read_liberty, time_unit
@@ -128,6 +128,61 @@ def check(cell, cell_group, templates, unit, simulated):
     return found
 
 
+@dataclasses.dataclass(frozen=True)
+class RegisterTable:
+    """One delay or slew table of a flip-flop's clock-to-Q or clear group."""
+    cell: str
+    pin: str
+    timing_type: str
+    job: str
+    edge: int
+    kind: str
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin}/{self.timing_type}/{KINDS[self.kind].format(edge=EDGES[self.edge])}"
+
+
+def register_tables(cell):
+    register = cell.register
+    found = []
+    for job, pin, timing_type, edge in (("clock_rise", register.clock, "rising_edge", 1),
+                                        ("clock_fall", register.clock, "rising_edge", 0),
+                                        ("clear", register.clear, "clear", 0)):
+        found += [RegisterTable(cell.name, pin, timing_type, job, edge, kind) for kind in KINDS]
+    return found
+
+
+def simulate_register(cell, corner, netlists, work, points, workers):
+    """{job kind: {(clock, slew, load): (delay, transition, energy)}} with points in ns and fF."""
+    jobs = [Job(kind, cell, corner, netlists / f"{cell.name}.spice", work / corner.name / cell.name / kind, corner.models())
+            for kind in ("clock_rise", "clock_fall", "clear")]
+    scaled = [(slew * 1e-9, load * 1e-15) for slew, load in points]
+    found = characterise.run_all(jobs, workers, lambda job: sequential.measure_delays(job, scaled))
+    return {job.kind: {(clock, round(slew * 1e9, 9), round(load * 1e15, 9)): value
+                       for (clock, slew, load), value in found[job.name].items()} for job in jobs}
+
+
+def check_register(cell, cell_group, templates, unit, simulated):
+    """[(table, worst point, table value, simulated value, passed)] of a flip-flop's delay tables."""
+    found = []
+    for table in register_tables(cell):
+        pin = cell_group.first("pin", cell.register.output)
+        group = next((timing for timing in pin.all("timing") if timing.attributes.get("related_pin") == table.pin
+                      and timing.attributes.get("timing_type") == table.timing_type), None) if pin else None
+        if group is None:
+            raise LibertyError(f"{table.name}: the Liberty file has no such timing group")
+        grid = lookup(group, KINDS[table.kind].format(edge=EDGES[table.edge]), templates)
+        at = 0 if table.kind == "delay" else 1
+        points = midpoints(grid[0], grid[1])
+        runs = simulated[table.job]
+        measured = {point: max(value[at] for (clock, slew, load), value in runs.items()
+                               if (slew, load) == (round(point[0], 9), round(point[1], 9))) for point in points}
+        values = {point: interpolate(grid, *point) * unit for point in points}
+        found.append((table, *judge(values, measured)))
+    return found
+
+
 def read_misses(path):
     """The table names that are listed as missing the tolerance, one a line, # for comments."""
     if not path.exists():
@@ -156,7 +211,7 @@ def main(argv=None):
     parser.add_argument("--misses", type=Path, default=Path("lib/midpoint_misses.txt"), help="tables known to miss")
     parser.add_argument("--report", type=Path, default=Path("build/midpoint/report.txt"))
     parser.add_argument("--work", type=Path, default=Path("build/midpoint"))
-    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     options = parser.parse_args(argv)
 
     try:
@@ -164,7 +219,7 @@ def main(argv=None):
         corner = next((corner for corner in characterise.corners() if corner.name == options.corner), None)
         if corner is None:
             raise CharacterisationError(f"no corner {options.corner}")
-        logic = {cell.name: cell for cell in library.LOGIC if cell.inputs}
+        logic = {cell.name: cell for cell in library.LOGIC + library.REGISTERS if cell.inputs}
         if unknown := [name for name in options.cells or [] if name not in logic]:
             raise CharacterisationError(f"no cell with inputs is named {', '.join(unknown)}")
         cells = [logic[name] for name in options.cells] if options.cells else list(logic.values())
@@ -172,17 +227,22 @@ def main(argv=None):
         whole = read_liberty(options.lib)
         unit = time_unit(whole)
         templates = {group.names[0]: group for group in whole.all("lu_table_template")}
-        if len(templates) != 1:
-            raise LibertyError(f"{options.lib} has {len(templates)} delay templates, and the check reads one")
-        points = midpoints(*index(next(iter(templates.values()))))
+        delay = templates.get(characterise.TEMPLATES["delay"])
+        if delay is None:
+            raise LibertyError(f"{options.lib} has no template {characterise.TEMPLATES['delay']}")
+        points = midpoints(*index(delay))
 
         results = []
         for cell in cells:
             cell_group = whole.first("cell", cell.name)
             if cell_group is None:
                 raise LibertyError(f"{options.lib} has no cell {cell.name}")
-            simulated = simulate(cell, corner, options.netlists, options.work, points, options.jobs)
-            results += check(cell, cell_group, templates, unit, simulated)
+            if cell.register:
+                simulated = simulate_register(cell, corner, options.netlists, options.work, points, options.jobs)
+                results += check_register(cell, cell_group, templates, unit, simulated)
+            else:
+                simulated = simulate(cell, corner, options.netlists, options.work, points, options.jobs)
+                results += check(cell, cell_group, templates, unit, simulated)
         if options.cells:
             listed = {name for name in listed if name.split("/")[0] in options.cells}
     except (CharacterisationError, LibertyError) as error:

@@ -331,12 +331,15 @@ def windowed_energy(wave, job, start, load, charged):
     return drawn - (load * vdd ** 2 if charged else 0.0)
 
 
-def characterise_delay(job):
-    """Tables of delay, transition and energy over the delay index: the clock edge that makes Q rise
-    or fall, or the clear, whose table keeps the greater of CLK low and CLK high."""
+def clocks(kind):
+    """The clock levels of the side states: the clear is measured with CLK low and high."""
+    return (0, 1) if kind == "clear" else (0,)
+
+
+def measure_delays(job, points):
+    """{(clock, slew, load): (delay, transition, energy)} of the job's edge at each (slew, load) point."""
     register, vdd = job.cell.register, job.corner.vdd
-    clocks = (0, 1) if job.kind == "clear" else (0,)
-    keys = list(itertools.product(clocks, job.slews, job.loads))
+    keys = [(clock, slew, load) for clock in clocks(job.kind) for slew, load in points]
     runs = [delay_run(register, job.kind, slew, load, clock) for clock, slew, load in keys]
     found = {}
     for key, (stimulus, reference, pin, level), wave in zip(keys, runs, transients(job, [run[0] for run in runs]), strict=True):
@@ -352,8 +355,15 @@ def characterise_delay(job):
             raise CharacterisationError(f"{where}: the edges cannot be measured")
         start = moved[0] - ramp(key[1]) / 2 - characterise.LEAD
         found[key] = (at - moved[0], abs(upper - lower), windowed_energy(wave, job, start, key[2], level == 1))
+    return found
+
+
+def characterise_delay(job):
+    """Tables of delay, transition and energy over the delay index: the clock edge that makes Q rise
+    or fall, or the clear, whose table keeps the greater of CLK low and CLK high."""
+    found = measure_delays(job, list(itertools.product(job.slews, job.loads)))
     tables = []
-    for clock in clocks:
+    for clock in clocks(job.kind):
         tables.append({kind: [[found[clock, slew, load][at] for load in job.loads] for slew in job.slews]
                        for at, kind in enumerate(("delay", "transition", "energy"))})
     return characterise.greatest(tables)

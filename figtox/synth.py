@@ -10,9 +10,9 @@ from pathlib import Path
 
 from figtox.liberty import LibertyError, read_liberty
 
-TOP = "dds_complement_sync"
+TOP = "dds_accumulator"
 TIMEOUT = 300
-PROVEN = "SAT proof finished - no model found: SUCCESS!"
+PROVEN = "Induction step proven: SUCCESS!"
 
 
 class SynthError(Exception):
@@ -56,6 +56,7 @@ def map_design(design, top, lib, work):
     netlist.unlink(missing_ok=True)
     yosys([f"read_verilog {design}",
            f"synth -top {top}",
+           f"dfflibmap -liberty {lib}",
            f"abc -liberty {lib}",
            "hilomap -hicell figtox_tie_1 HI -locell figtox_tie_1 LO",
            "opt_clean",
@@ -110,7 +111,8 @@ def model_files(folders):
 
 
 def check_equivalent(design, netlist, top, models, work):
-    """Prove with Yosys' SAT solver that the netlist, flattened through the cells' models, equals the RTL for every input."""
+    """Prove with Yosys' SAT solver, by induction from the reset state, that the netlist, flattened through the
+    cells' models, gives the outputs of the RTL for every input sequence."""
     needed(design, "design")
     needed(netlist, "netlist")
 
@@ -128,10 +130,11 @@ def check_equivalent(design, netlist, top, models, work):
                   "design -copy-from gate -as gate gate",
                   "miter -equiv -flatten -make_assert -make_outputs gold gate miter",
                   "hierarchy -top miter",
-                  "sat -prove-asserts -show-ports miter"], "equivalence", work)
+                  "async2sync",
+                  "sat -tempinduct -maxsteps 16 -prove-asserts -set-init-zero -show-ports miter"], "equivalence", work)
     if PROVEN in text:
         return
-    failed = re.search(r"model found: FAIL!.*?(Signal Name.*?)(?:\n\s*\n|\Z)", text, re.S)
+    failed = re.search(r"model found for base case: FAIL!.*?(Signal Name.*?)(?:\n\s*\n|\Z)", text, re.S)
     if failed:
         raise SynthError(f"{netlist} is not equivalent to {design}, for example at\n{failed[1]}")
     raise SynthError(f"yosys gave no proof result for {netlist}")

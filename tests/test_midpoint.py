@@ -117,3 +117,42 @@ def test_missing_list_fails(tmp_path):
     listed = tmp_path / "misses.txt"
     listed.write_text("# known\nfigtox_xor2_1/A-X/B/cell_rise  # slow input\n\n")
     assert midpoint.read_misses(listed) == {"figtox_xor2_1/A-X/B/cell_rise"}
+
+
+def test_register_tables_are_checked_with_the_slower_clock_state(tmp_path):
+    from figtox import sequential
+    from figtox.library import Register
+    register = Register("Q", "D", "CLK", "RESET_B")
+    cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, register)
+    rows = [[plane(slew, load) for load in characterise.LOADS] for slew in characterise.SLEWS]
+    tables = {"delay": rows, "transition": rows, "energy": rows}
+    constraint = [[1e-11] * 4] * 4
+    found = {kind: constraint for kind in sequential.CONSTRAINTS}
+    found |= {"clock_rise": tables, "clock_fall": tables, "clear": tables,
+              "clock_power": {"rise": [1e-14] * len(characterise.SLEWS), "fall": [1e-14] * len(characterise.SLEWS)},
+              "pulse": {"clock_high": 2e-10, "clock_low": 2e-10, "clear_low": 2e-10},
+              "leakage_register": {(("D", 0), ("CLK", 0), ("RESET_B", 1), ("Q", 0)): 1e-11}}
+    found |= {pin: {"rise": 3e-15, "fall": 3e-15} for pin in cell.inputs}
+    text = characterise.liberty(CORNER, [], {}, 0.48, 5.88, (), sequential.templates(),
+                                [sequential.register_group(cell, found, 1.0)])
+    path = tmp_path / "figtox_typ_3p3V_25C.lib"
+    path.write_text(text)
+    whole = read_liberty(path)
+    group = whole.first("cell", cell.name)
+    templates = {item.names[0]: item for item in whole.all("lu_table_template")}
+    points = midpoint.midpoints(characterise.SLEWS, characterise.LOADS)
+
+    def simulated(slower_clock=None):
+        runs = {}
+        for kind in ("clock_rise", "clock_fall", "clear"):
+            runs[kind] = {}
+            for clock in sequential.clocks(kind):
+                factor = 1.2 if clock == slower_clock and kind == "clear" else 1.0
+                for slew, load in points:
+                    runs[kind][clock, round(slew, 9), round(load, 9)] = (plane(slew, load) * factor,) * 3
+        return runs
+
+    assert all(passed for *_, passed in midpoint.check_register(cell, group, templates, 1e-9, simulated()))
+    missed = {table.name for table, *_, passed in midpoint.check_register(cell, group, templates, 1e-9, simulated(1))
+              if not passed}
+    assert missed == {"figtox_dff_1/RESET_B/clear/cell_fall", "figtox_dff_1/RESET_B/clear/fall_transition"}

@@ -7,21 +7,22 @@ from figtox.synth import SynthError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
-DESIGN = CASES / "dds_complement_sync.v"
+DESIGN = CASES / "dds_accumulator.v"
 LIB = ROOT / "lib/figtox_typ_3p3V_25C.lib"
 MODELS = [ROOT / "cells"]
 TOP = synth.TOP
 
 
-MAPPED = CASES / "dds_complement_sync_mapped.v"
+MAPPED = CASES / "dds_accumulator_mapped.v"
 
 # edits of the mapped netlist, each (text, replacement)
 VARIANTS = {
-    "nor": [("figtox_xor2_1 _07_ (", "figtox_nor2_1 _07_ ("), (".X(K[2])", ".Y(K[2])")],
-    "swapped": [(".B(W[3]),\n    .X(K[3])", ".B(W[2]),\n    .X(K[3])"), (".B(W[2]),\n    .X(K[2])", ".B(W[3]),\n    .X(K[2])")],
-    "foreign": [("figtox_xor2_1 _06_ (", "sg13g2_xor2_1 _06_ ("), ("figtox_xor2_1 _10_ (", "\\$_XOR_ _10_ ("),
-                (".X(K[0])", ".Y(K[0])")],
-    "untied": [("  figtox_tie_1 _11_ (\n    .HI(HIGH)\n  );", "  assign HIGH = 1'h1;")],
+    "nor": [("figtox_xor2_1 _56_ (", "figtox_nor2_1 _56_ ("), (".X(K[2])", ".Y(K[2])")],
+    "swapped": [(".B(PHASE[2]),\n    .X(K[2])", ".B(PHASE[1]),\n    .X(K[2])"), (".B(PHASE[1]),\n    .X(K[1])", ".B(PHASE[2]),\n    .X(K[1])")],
+    "unreset": [(".Q(PHASE[5]),\n    .RESET_B(RESET_B)", ".Q(PHASE[5]),\n    .RESET_B(HIGH)")],
+    "foreign": [("figtox_xor2_1 _58_ (", "sg13g2_xor2_1 _58_ ("), ("figtox_xor2_1 _57_ (", "\\$_XOR_ _57_ ("),
+                (".X(K[1])", ".Y(K[1])")],
+    "untied": [("  figtox_tie_1 _69_ (\n    .HI(HIGH)\n  );", "  assign HIGH = 1'h1;")],
 }
 
 
@@ -32,27 +33,29 @@ def netlist(variant, folder):
     for old, new in VARIANTS[variant]:
         assert text.count(old) == 1, old
         text = text.replace(old, new)
-    path = folder / f"dds_complement_sync_{variant}.v"
+    path = folder / f"dds_accumulator_{variant}.v"
     path.write_text(text)
     return path
 
 
 def test_mapped_netlist_passes(tmp_path):
     counts = synth.check_cells(netlist("mapped", tmp_path), TOP, LIB, tmp_path)
-    assert counts == {"figtox_xor2_1": 4, "figtox_nor2_1": 3, "figtox_nand2_1": 1, "figtox_tie_1": 2}
+    assert counts == {"figtox_dff_1": 6, "figtox_inv_1": 3, "figtox_nand2_1": 13, "figtox_nor2_1": 5, "figtox_tie_1": 2,
+                      "figtox_xor2_1": 15}
     synth.check_equivalent(DESIGN, netlist("mapped", tmp_path), TOP, MODELS, tmp_path)
 
 
-@pytest.mark.parametrize("variant", ["nor", "swapped"])
-def test_wrong_cell_or_swapped_pins_fail_equivalence(tmp_path, variant):
-    # the NOR2 stands in for the XOR2 of K[2], or the XOR2s of K[2] and K[3] have their B pins swapped
+@pytest.mark.parametrize("variant", ["nor", "swapped", "unreset"])
+def test_wrong_cell_swapped_pins_or_lost_reset_fail_equivalence(tmp_path, variant):
+    # a NOR2 stands in for the XOR2 of K[2], the XOR2s of K[2] and K[1] have their B pins swapped,
+    # or the flip-flop of PHASE[5] is never cleared
     synth.check_cells(netlist(variant, tmp_path), TOP, LIB, tmp_path)
-    with pytest.raises(SynthError, match=r"not equivalent(.|\n)*in_W"):
+    with pytest.raises(SynthError, match=r"not equivalent(.|\n)*in_FCW"):
         synth.check_equivalent(DESIGN, netlist(variant, tmp_path), TOP, MODELS, tmp_path)
 
 
 def test_foreign_and_internal_cells_fail(tmp_path):
-    with pytest.raises(SynthError, match=r"not FIGTOX cells: _06_ \(sg13g2_xor2_1\), _10_ \(.*\$_XOR_\)"):
+    with pytest.raises(SynthError, match=r"not FIGTOX cells: _57_ \(.*\$_XOR_\), _58_ \(sg13g2_xor2_1\)"):
         synth.check_cells(netlist("foreign", tmp_path), TOP, LIB, tmp_path)
 
 
