@@ -11,9 +11,14 @@ foreach lef [lsort [glob lef/figtox_*.lef]] {
     read_lef $lef
   }
 }
-read_liberty lib/figtox_typ_3p3V_25C.lib
+define_corners typ slow fast
+read_liberty -corner typ lib/figtox_typ_3p3V_25C.lib
+read_liberty -corner slow lib/figtox_slow_3p0V_125C.lib
+read_liberty -corner fast lib/figtox_fast_3p6V_m40C.lib
 read_verilog $netlist
 link_design $design
+read_sdc block/dds_frontend.sdc
+source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
 
 # floorplan
 foreach lib [[ord::get_db] getLibs] {
@@ -62,6 +67,11 @@ pdngen
 global_placement -skip_io -density 0.7
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement -density 0.7
+detailed_placement
+
+# clock tree of figtox_buf_4
+clock_tree_synthesis -root_buf figtox_buf_4 -buf_list figtox_buf_4
+set_propagated_clock [all_clocks]
 detailed_placement
 optimize_mirroring
 check_placement -verbose
@@ -115,6 +125,21 @@ if {![string is integer -strict $antenna_nets]} {
 puts "antennas: $antenna_nets nets"
 if {$antenna_nets > 0} {
   error "$antenna_nets nets break the antenna rules, listed in $out/antenna.rpt"
+}
+
+# timing at every corner, with parasitics estimated from the routed layers
+estimate_parasitics -global_routing
+foreach corner {typ slow fast} {
+  set setup [sta::worst_slack -max -corner $corner]
+  set hold [sta::worst_slack -min -corner $corner]
+  if {![string is double -strict $setup] || ![string is double -strict $hold]} {
+    error "the $corner corner gives no slack that can be read: '$setup' and '$hold'"
+  }
+  puts [format "slack: %s setup %.3f ns, hold %.3f ns" $corner $setup $hold]
+  if {$setup < 0 || $hold < 0} {
+    report_checks -path_delay min_max -corner $corner
+    error "the $corner corner has a negative slack"
+  }
 }
 
 # results

@@ -303,8 +303,9 @@ def probes(job):
             + [f"i(v{node(pin)})" for pin in cell.inputs])
 
 
-def simulate(job, lines):
-    """Run the deck in the job's own folder, emptied first so that nothing from an earlier run is read."""
+def prepare(job, lines):
+    """The job's own folder, emptied first so that nothing from an earlier run is read, with the deck,
+    the netlist and the kit's .spiceinit; returns ngspice's environment."""
     if "PDK_ROOT" not in os.environ:
         raise CharacterisationError("PDK_ROOT is not set")
     startup = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech/ngspice/.spiceinit"
@@ -315,8 +316,71 @@ def simulate(job, lines):
     shutil.copy(startup, job.folder / ".spiceinit")
     shutil.copy(job.netlist, job.folder / "cell.spice")
     (job.folder / "deck.sp").write_text("\n".join(lines) + "\n.end\n")
+    return os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
 
-    environment = os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"}
+
+class Session:
+    """One ngspice process that takes commands step by step, so that a search whose next step depends on
+    the last one loads the models once. Each step's output goes to the log and is checked as a batch run's is."""
+
+    def __init__(self, job, lines):
+        self.job, self.steps = job, 0
+        environment = prepare(job, lines)
+        self.log = open(job.folder / "ngspice.log", "w")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=job.folder, env=environment, text=True,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        except OSError as error:
+            self.log.close()
+            raise CharacterisationError(f"{job.name}: cannot run ngspice: {error}") from None
+
+    def run(self, commands):
+        """Send the commands and wait for them to finish; returns what ngspice printed meanwhile."""
+        self.steps += 1
+        marker = f"figtox step {self.steps} done"
+        self.process.stdin.write("\n".join(commands + ["set num_threads=1", f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        printed = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise CharacterisationError(f"{self.job.name}: ngspice stopped during step {self.steps}; "
+                                            f"see {self.job.folder / 'ngspice.log'}")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            printed.append(line)
+        if problems := [line.strip() for line in printed if ERRORS.search(line)]:
+            raise CharacterisationError(f"{self.job.name}: ngspice said {problems[0][:160]!r}; "
+                                        f"see {self.job.folder / 'ngspice.log'}")
+        return "".join(printed)
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.log.write(self.process.stdout.read())
+            status = self.process.wait()
+        finally:
+            self.log.close()
+        if status:
+            raise CharacterisationError(f"{self.job.name}: ngspice exited with status {status}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+
+
+def simulate(job, lines):
+    """Run the deck in the job's own folder."""
+    environment = prepare(job, lines)
     log = job.folder / "ngspice.log"
     try:
         with open(log, "w") as stream:

@@ -108,21 +108,42 @@ def pwl(stimulus, pin, vdd):
     return points
 
 
-def transients(job, stimuli, options=characterise.OPTIONS):
-    """[Wave] of each stimulus, from one ngspice process."""
+def commands(job, stimuli, tag):
     cell, corner = job.cell, job.corner
     names = characterise.probes(job)
-    lines = characterise.circuit(job, "pwl(0 0)", options) + [".control", "set num_threads=1", "set wr_singlescale",
-                                                     "set wr_vecnames", "set numdgt=10", f"save {' '.join(names)}"]
+    lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", f"save {' '.join(names)}"]
     for k, stimulus in enumerate(stimuli):
         for pin in cell.inputs:
             lines.append(f"alter @v{node(pin)}[pwl] = [ {' '.join(map(number, pwl(stimulus, pin, corner.vdd)))} ]")
         lines += [f"alter cload_{node(pin)} = {number(stimulus.load)}" for pin in cell.outputs]
         step = stimulus.end / characterise.STEPS
         lines += [f"tran {number(step / 10)} {number(stimulus.end)} 0 {number(step)}",
-                  f"wrdata run{k}.txt {' '.join(names)}", "destroy all"]
-    characterise.simulate(job, lines + ["quit", ".endc"])
-    return [characterise.read_wave(job.folder / f"run{k}.txt", names, stimulus.end) for k, stimulus in enumerate(stimuli)]
+                  f"wrdata {tag}{k}.txt {' '.join(names)}", "destroy all"]
+    return lines
+
+
+def waves(job, stimuli, tag):
+    names = characterise.probes(job)
+    return [characterise.read_wave(job.folder / f"{tag}{k}.txt", names, stimulus.end) for k, stimulus in enumerate(stimuli)]
+
+
+def transients(job, stimuli, options=characterise.OPTIONS):
+    """[Wave] of each stimulus, from one ngspice process."""
+    lines = characterise.circuit(job, "pwl(0 0)", options)
+    characterise.simulate(job, lines + [".control", *commands(job, stimuli, "run"), "quit", ".endc"])
+    return waves(job, stimuli, "run")
+
+
+def session(job, options=characterise.OPTIONS):
+    """An ngspice process holding the job's circuit, for searches whose steps depend on each other."""
+    return characterise.Session(job, characterise.circuit(job, "pwl(0 0)", options))
+
+
+def stepped(active, job, stimuli):
+    """[Wave] of each stimulus, from the session's next step."""
+    tag = f"step{active.steps + 1}_run"
+    active.run(commands(job, stimuli, tag))
+    return waves(job, stimuli, tag)
 
 
 def prepared(register, before, data, clock=0, cleared=False, load=CONSTRAINT_LOAD):
@@ -208,7 +229,7 @@ def judge(wave, stimulus, register, vdd, reference, wanted, keeps, limit):
     return at is not None and at - reference <= limit
 
 
-def capture_delays(job, register, clock_slews):
+def capture_delays(active, job, register, clock_slews):
     """{(Q level, clock slew): unconstrained clock-to-Q delay} at the constraint load."""
     stimuli, keys = [], []
     for level, slew in itertools.product((0, 1), clock_slews):
@@ -217,7 +238,7 @@ def capture_delays(job, register, clock_slews):
         stimuli.append(stimulus)
         keys.append((level, slew, reference, stimulus.levels))
     found = {}
-    for (level, slew, reference, levels), wave in zip(keys, transients(job, stimuli, SEARCH_OPTIONS), strict=True):
+    for (level, slew, reference, levels), wave in zip(keys, stepped(active, job, stimuli), strict=True):
         at = reached(wave, register.output, level, job.corner.vdd, levels)
         if at is None:
             raise CharacterisationError(f"{job.name}: Q does not take {level} at a clock edge with ample set-up")
@@ -229,28 +250,27 @@ def characterise_constraint(job):
     """[[seconds]] of the constrained pin's slew (rows) against the clock's slew (columns)."""
     register, kind = job.cell.register, job.kind
     slews = [slew * 1e-9 for slew in CONSTRAINT_SLEWS]
-    reference_delays = capture_delays(dataclasses.replace(job, folder=job.folder / "reference"), register, slews)
     wanted = constraint_run(register, kind, 0.0, slews[0], slews[0])[2]
-    steps = itertools.count()
+    with session(job, SEARCH_OPTIONS) as active:
+        reference_delays = capture_delays(active, job, register, slews)
 
-    def evaluate_batch(trials):
-        order = sorted(trials)
-        runs = [constraint_run(register, kind, trials[key], slews[key[0][0]], slews[key[0][1]]) for key in order]
-        folder = job.folder / f"step{next(steps)}"
-        waves = transients(dataclasses.replace(job, folder=folder), [run[0] for run in runs], SEARCH_OPTIONS)
-        passed = {}
-        for key, (stimulus, reference, level, keeps), wave in zip(order, runs, waves, strict=True):
-            limit = PUSHOUT * reference_delays[level, slews[key[0][1]]]
-            passed[key] = judge(wave, stimulus, register, job.corner.vdd, reference, level, keeps, limit)
-        return passed
+        def evaluate_batch(trials):
+            order = sorted(trials)
+            runs = [constraint_run(register, kind, trials[key], slews[key[0][0]], slews[key[0][1]]) for key in order]
+            passed = {}
+            for key, (stimulus, reference, level, keeps), wave in zip(order, runs, stepped(active, job, [run[0] for run in runs]),
+                                                                      strict=True):
+                limit = PUSHOUT * reference_delays[level, slews[key[0][1]]]
+                passed[key] = judge(wave, stimulus, register, job.corner.vdd, reference, level, keeps, limit)
+            return passed
 
-    # each row starts from the row above, point by point
-    rows, centres = [], {column: 0.0 for column in range(len(slews))}
-    for row in range(len(slews)):
-        found = search(evaluate_batch, {(row, column): centre for column, centre in centres.items()},
-                       where=f"{job.name} (Q {wanted})")
-        rows.append([found[row, column] for column in range(len(slews))])
-        centres = dict(enumerate(rows[-1]))
+        # each row starts from the row above, point by point
+        rows, centres = [], {column: 0.0 for column in range(len(slews))}
+        for row in range(len(slews)):
+            found = search(evaluate_batch, {(row, column): centre for column, centre in centres.items()},
+                           where=f"{job.name} (Q {wanted})")
+            rows.append([found[row, column] for column in range(len(slews))])
+            centres = dict(enumerate(rows[-1]))
     return rows
 
 
@@ -278,35 +298,33 @@ def characterise_pulse(job):
     register, vdd = job.cell.register, job.corner.vdd
     variants = [("clock_high", 0), ("clock_low", 0), ("clear_low", 0), ("clear_low", 1)]
     narrowest = ramp(PULSE_SLEW)
+    with session(job, SEARCH_OPTIONS) as active:
 
-    # the unconstrained delay of each capture, from a wide pulse
-    runs = [pulse_run(register, kind, AMPLE, clock) for kind, clock in variants[:2]]
-    waves = transients(dataclasses.replace(job, folder=job.folder / "reference"), [run[0] for run in runs], SEARCH_OPTIONS)
-    delays = {}
-    for (kind, _), (stimulus, reference, level), wave in zip(variants, runs, waves):
-        at = reached(wave, register.output, level, vdd, stimulus.levels)
-        if at is None:
-            raise CharacterisationError(f"{job.name}: Q does not take {level} after a wide {kind} pulse")
-        delays[kind] = at - reference
-    steps = itertools.count()
+        # the unconstrained delay of each capture, from a wide pulse
+        runs = [pulse_run(register, kind, AMPLE, clock) for kind, clock in variants[:2]]
+        delays = {}
+        for (kind, _), (stimulus, reference, level), wave in zip(variants, runs, stepped(active, job, [run[0] for run in runs])):
+            at = reached(wave, register.output, level, vdd, stimulus.levels)
+            if at is None:
+                raise CharacterisationError(f"{job.name}: Q does not take {level} after a wide {kind} pulse")
+            delays[kind] = at - reference
 
-    # a pulse narrower than its own edges never reaches the other rail, so it fails unsimulated
-    def evaluate_batch(trials):
-        order = [key for key in sorted(trials) if trials[key] > narrowest]
-        runs = [pulse_run(register, variants[key[0][0]][0], trials[key], variants[key[0][0]][1]) for key in order]
-        folder = job.folder / f"step{next(steps)}"
-        waves = transients(dataclasses.replace(job, folder=folder), [run[0] for run in runs], SEARCH_OPTIONS) if runs else []
-        passed = {key: False for key in trials}
-        for key, (stimulus, reference, level), wave in zip(order, runs, waves, strict=True):
-            kind = variants[key[0][0]][0]
-            if kind == "clear_low":
-                passed[key] = reached(wave, register.output, 0, vdd, stimulus.levels) is not None
-            else:
-                at = reached(wave, register.output, level, vdd, stimulus.levels)
-                passed[key] = at is not None and at - reference <= PUSHOUT * delays[kind]
-        return passed
+        # a pulse narrower than its own edges never reaches the other rail, so it fails unsimulated
+        def evaluate_batch(trials):
+            order = [key for key in sorted(trials) if trials[key] > narrowest]
+            runs = [pulse_run(register, variants[key[0][0]][0], trials[key], variants[key[0][0]][1]) for key in order]
+            found = stepped(active, job, [run[0] for run in runs]) if runs else []
+            passed = {key: False for key in trials}
+            for key, (stimulus, reference, level), wave in zip(order, runs, found, strict=True):
+                kind = variants[key[0][0]][0]
+                if kind == "clear_low":
+                    passed[key] = reached(wave, register.output, 0, vdd, stimulus.levels) is not None
+                else:
+                    at = reached(wave, register.output, level, vdd, stimulus.levels)
+                    passed[key] = at is not None and at - reference <= PUSHOUT * delays[kind]
+            return passed
 
-    found = search(evaluate_batch, {(k,): 2 * BRACKET for k in range(len(variants))}, where=job.name)
+        found = search(evaluate_batch, {(k,): 2 * BRACKET for k in range(len(variants))}, where=job.name)
     return {"clock_high": found[0,], "clock_low": found[1,], "clear_low": max(found[2,], found[3,])}
 
 

@@ -1,0 +1,8 @@
+create_clock -name clk -period 5.0 [get_ports CLK]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# ports meet the chip top's registers, which share the clock
+set_input_delay 0.5 -clock clk [get_ports {FCW[*] RESET_B}]
+set_output_delay 0.5 -clock clk [get_ports {SA[*] SB[*] SYNC}]
+set_driving_cell -lib_cell figtox_buf_1 -pin X [get_ports {FCW[*] RESET_B}]
+set_load 0.02 [all_outputs]
