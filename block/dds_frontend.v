@@ -1,9 +1,18 @@
-module figtox_dds_frontend (W, SA, SB, SYNC);
-  input [5:0] W;
+// ports in OpenROAD's order, so that one xdut line fits this netlist and the routed one
+module figtox_dds_frontend (CLK, RESET_B, FCW, SYNC, SA, SB);
+  input CLK;
+  input RESET_B;
+  input [5:0] FCW;
+  output SYNC;
   output [14:0] SA;
   output [14:0] SB;
-  output SYNC;
 
+  wire [5:0] W;
+  wire [5:0] SUM;
+  wire [5:1] PROPAGATE;
+  wire [4:0] GENERATE_B;
+  wire [4:1] PASS_B;
+  wire [5:1] CARRY;
   wire [3:0] K;
   wire [3:1] ROW;
   wire [3:1] COLUMN;
@@ -14,6 +23,46 @@ module figtox_dds_frontend (W, SA, SB, SYNC);
   wire low_nonzero;
   wire sign;
   wire sync_high;
+
+  // phase register, cleared by RESET_B
+  figtox_dff_1 phase0 (.D(SUM[0]), .CLK(CLK), .RESET_B(RESET_B), .Q(W[0]));
+  figtox_dff_1 phase1 (.D(SUM[1]), .CLK(CLK), .RESET_B(RESET_B), .Q(W[1]));
+  figtox_dff_1 phase2 (.D(SUM[2]), .CLK(CLK), .RESET_B(RESET_B), .Q(W[2]));
+  figtox_dff_1 phase3 (.D(SUM[3]), .CLK(CLK), .RESET_B(RESET_B), .Q(W[3]));
+  figtox_dff_1 phase4 (.D(SUM[4]), .CLK(CLK), .RESET_B(RESET_B), .Q(W[4]));
+  figtox_dff_1 phase5 (.D(SUM[5]), .CLK(CLK), .RESET_B(RESET_B), .Q(W[5]));
+
+  // ripple-carry adder of FCW and W
+  figtox_xor2_1 sum0 (.A(W[0]), .B(FCW[0]), .X(SUM[0]));
+  figtox_nand2_1 generate0 (.A(W[0]), .B(FCW[0]), .Y(GENERATE_B[0]));
+  figtox_inv_1 carry1 (.A(GENERATE_B[0]), .Y(CARRY[1]));
+
+  figtox_xor2_1 propagate1 (.A(W[1]), .B(FCW[1]), .X(PROPAGATE[1]));
+  figtox_xor2_1 sum1 (.A(PROPAGATE[1]), .B(CARRY[1]), .X(SUM[1]));
+  figtox_nand2_1 generate1 (.A(W[1]), .B(FCW[1]), .Y(GENERATE_B[1]));
+  figtox_nand2_1 pass1 (.A(PROPAGATE[1]), .B(CARRY[1]), .Y(PASS_B[1]));
+  figtox_nand2_1 carry2 (.A(GENERATE_B[1]), .B(PASS_B[1]), .Y(CARRY[2]));
+
+  figtox_xor2_1 propagate2 (.A(W[2]), .B(FCW[2]), .X(PROPAGATE[2]));
+  figtox_xor2_1 sum2 (.A(PROPAGATE[2]), .B(CARRY[2]), .X(SUM[2]));
+  figtox_nand2_1 generate2 (.A(W[2]), .B(FCW[2]), .Y(GENERATE_B[2]));
+  figtox_nand2_1 pass2 (.A(PROPAGATE[2]), .B(CARRY[2]), .Y(PASS_B[2]));
+  figtox_nand2_1 carry3 (.A(GENERATE_B[2]), .B(PASS_B[2]), .Y(CARRY[3]));
+
+  figtox_xor2_1 propagate3 (.A(W[3]), .B(FCW[3]), .X(PROPAGATE[3]));
+  figtox_xor2_1 sum3 (.A(PROPAGATE[3]), .B(CARRY[3]), .X(SUM[3]));
+  figtox_nand2_1 generate3 (.A(W[3]), .B(FCW[3]), .Y(GENERATE_B[3]));
+  figtox_nand2_1 pass3 (.A(PROPAGATE[3]), .B(CARRY[3]), .Y(PASS_B[3]));
+  figtox_nand2_1 carry4 (.A(GENERATE_B[3]), .B(PASS_B[3]), .Y(CARRY[4]));
+
+  figtox_xor2_1 propagate4 (.A(W[4]), .B(FCW[4]), .X(PROPAGATE[4]));
+  figtox_xor2_1 sum4 (.A(PROPAGATE[4]), .B(CARRY[4]), .X(SUM[4]));
+  figtox_nand2_1 generate4 (.A(W[4]), .B(FCW[4]), .Y(GENERATE_B[4]));
+  figtox_nand2_1 pass4 (.A(PROPAGATE[4]), .B(CARRY[4]), .Y(PASS_B[4]));
+  figtox_nand2_1 carry5 (.A(GENERATE_B[4]), .B(PASS_B[4]), .Y(CARRY[5]));
+
+  figtox_xor2_1 propagate5 (.A(W[5]), .B(FCW[5]), .X(PROPAGATE[5]));
+  figtox_xor2_1 sum5 (.A(PROPAGATE[5]), .B(CARRY[5]), .X(SUM[5]));
 
   // low bits complemented by the quadrant
   figtox_xor2_1 complement0 (.A(W[0]), .B(W[4]), .X(K[0]));

@@ -8,9 +8,13 @@ WORDS = 64
 # unit sources of cells 0 to 14, from section III of the reference paper
 WEIGHTS = (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3, 1)
 
-# bench timing, in ns: one word a period, outputs sampled late in the period
+# frequency control words of the bench, one for each clock after reset
+SCHEDULE = (21,) * 64 + (38,) * 16 + (56,) * 16
+
+# bench timing, in ns: rising clock edges at FIRST_EDGE + k PERIOD, outputs sampled LEAD before each
+FIRST_EDGE = 5.0
 PERIOD = 5.0
-SAMPLE = 0.8
+LEAD = 0.5
 OUTPUTS = [f"sa{k}" for k in range(CELLS)] + [f"sb{k}" for k in range(CELLS)] + ["sync"]
 
 
@@ -47,6 +51,39 @@ def output_units(word):
     return sum(weight * (found[f"sa{cell}"] + found[f"sb{cell}"]) for cell, weight in enumerate(WEIGHTS))
 
 
+def phases(schedule):
+    """The phase word before each rising edge after reset, and after the last edge.
+    The register starts at 0, and each edge adds that clock's frequency control word modulo 64."""
+    word, found = 0, [0]
+    for code in schedule:
+        if not 0 <= code < WORDS:
+            raise DecoderError(f"frequency control word {code} is not 6 bits")
+        word = (word + code) % WORDS
+        found.append(word)
+    return found
+
+
+def segments(schedule):
+    """The codes of the schedule in the order that they are applied, each once."""
+    return [code for k, code in enumerate(schedule) if k == 0 or code != schedule[k - 1]]
+
+
+def bit_codes(codes):
+    """(value in each segment) of every FCW bit, bit 0 first."""
+    if not all(0 <= code < WORDS for code in codes):
+        raise DecoderError(f"the codes {codes} are not all 6 bits")
+    return [tuple(code >> bit & 1 for code in codes) for bit in range(6)]
+
+
+def weak_bits(codes):
+    """FCW bits that keep one value in every segment, and pairs of bits with the same code.
+    A schedule with either can pass a block whose adder drops or swaps those bits."""
+    found = bit_codes(codes)
+    constant = [bit for bit, code in enumerate(found) if len(set(code)) < 2]
+    shared = [(low, high) for high in range(6) for low in range(high) if found[low] == found[high]]
+    return constant, shared
+
+
 def level(volts, vdd):
     """1 or 0 within 10% of a rail, None between."""
     if volts >= 0.9 * vdd:
@@ -57,7 +94,7 @@ def level(volts, vdd):
 
 
 def read_samples(path, vdd):
-    """[{output: volts}] of each word, sampled late in its period from the bench's wrdata file."""
+    """[{output: volts}] before each rising clock edge, from the bench's wrdata file."""
     path = Path(path)
     if not path.exists():
         raise DecoderError(f"the bench wrote no {path}")
@@ -74,10 +111,10 @@ def read_samples(path, vdd):
         raise DecoderError(f"{path} is garbled: a row has the wrong number of values")
     times = [row[0] for row in rows]
     samples = []
-    for word in range(WORDS):
-        at = (word + SAMPLE) * PERIOD * 1e-9
+    for edge in range(len(SCHEDULE) + 1):
+        at = (FIRST_EDGE + edge * PERIOD - LEAD) * 1e-9
         if at > times[-1]:
-            raise DecoderError(f"{path} ends at {times[-1]:.4g} s, before the sample of word {word}")
+            raise DecoderError(f"{path} ends at {times[-1]:.4g} s, before the sample after {edge} clocks")
         index = next(k for k, time in enumerate(times) if time >= at)
         before, after = rows[max(index - 1, 0)], rows[index]
         share = 0 if after[0] == before[0] else (at - before[0]) / (after[0] - before[0])
@@ -87,11 +124,14 @@ def read_samples(path, vdd):
 
 def errors(samples, vdd):
     """Outputs that are not within 10% of the rail that the reference model gives, and the first of them."""
+    words = phases(SCHEDULE)
+    if len(samples) != len(words):
+        raise DecoderError(f"{len(samples)} samples for the {len(words)} phase words of the schedule")
     wrong = []
-    for word, found in enumerate(samples):
+    for edge, (word, found) in enumerate(zip(words, samples)):
         for name, want in expected(word).items():
             if level(found[name], vdd) != want:
-                wrong.append(f"word {word} {name} at {found[name]:.3f} V")
+                wrong.append(f"after {edge} clocks word {word} {name} at {found[name]:.3f} V")
     return wrong
 
 

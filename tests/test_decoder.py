@@ -1,9 +1,13 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
 from figtox import decoder
 from figtox.decoder import DecoderError
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def cells(found, side):
@@ -57,16 +61,82 @@ def test_out_of_range_word_fails():
         decoder.expected(64)
 
 
+def test_phase_adds_the_code_at_each_edge_and_wraps():
+    assert decoder.phases([21, 21, 38]) == [0, 21, 42, 16]
+    assert decoder.phases([63, 1]) == [0, 63, 0]
+
+
+def test_first_64_clocks_visit_every_phase_word_once():
+    words = decoder.phases(decoder.SCHEDULE)
+    assert sorted(words[:64]) == list(range(64))
+    assert len(words) == 97 and (words[64], words[80], words[96]) == (0, 32, 32)
+
+
+def test_schedule_gives_every_fcw_bit_its_own_code():
+    codes = decoder.segments(decoder.SCHEDULE)
+    assert codes == [21, 38, 56]
+    found = decoder.bit_codes(codes)
+    assert found == [(1, 0, 0), (0, 1, 0), (1, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 1)]
+    assert all(set(code) == {0, 1} for code in found) and len(set(found)) == 6
+    assert decoder.weak_bits(codes) == ([], [])
+
+
+def test_weak_schedules_are_found():
+    # FCW = 1 alone holds every bit, and 21 then 42 gives bits of one parity one code
+    assert decoder.weak_bits([1])[0] == [0, 1, 2, 3, 4, 5]
+    assert (1, 3) in decoder.weak_bits([21, 42])[1]
+    assert decoder.weak_bits([21, 38, 57]) == ([], [(0, 4)])
+    assert decoder.weak_bits([21, 38, 60]) == ([2], [])
+
+
+def test_code_beyond_6_bits_fails():
+    with pytest.raises(DecoderError):
+        decoder.phases([21, 64])
+    with pytest.raises(DecoderError):
+        decoder.bit_codes([21, -1])
+
+
+def source_level(source, time):
+    """The level of a PULSE or PWL source at a time in ns, with {vdd} read as 1."""
+    kind, values = re.fullmatch(r"v\w+ \w+ 0 (pulse|pwl)\((.*)\)", source).groups()
+    numbers = [float(value[:-1]) if value.endswith("n") else float(value.replace("{vdd}", "1")) for value in values.split()]
+    if kind == "pulse":
+        low, high, delay, rise, fall, width, period = numbers
+        phase = (time - delay) % period if time >= delay else -1
+        return low if phase < rise / 2 or phase > rise + width + fall / 2 else high
+    points = list(zip(numbers[::2], numbers[1::2]))
+    return next(level for at, level in reversed(points) if at <= time)
+
+
+def test_bench_follows_the_schedule():
+    deck = (ROOT / "benches/decoder.sp").read_text()
+    sources = {line.split()[1]: line for line in deck.splitlines() if re.match(r"v\w+ \w+ 0 p", line)}
+    edges = [decoder.FIRST_EDGE + k * decoder.PERIOD for k in range(len(decoder.SCHEDULE))]
+
+    # reset is released ahead of the first edge, and each edge rises from low
+    assert source_level(sources["reset_b"], 0) == 0 and source_level(sources["reset_b"], edges[0] - 1) == 1
+    assert all(source_level(sources["clk"], edge - 0.2) == 0 and source_level(sources["clk"], edge + 0.2) == 1 for edge in edges)
+    assert source_level(sources["clk"], edges[0] - decoder.PERIOD + 0.2) == 0
+
+    # FCW holds each clock's code from 1 ns before its edge to 0.5 ns after
+    for edge, code in zip(edges, decoder.SCHEDULE):
+        for moment in (edge - 1, edge + 0.5):
+            assert sum(int(source_level(sources[f"fcw{bit}"], moment)) << bit for bit in range(6)) == code
+    stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M)[1])
+    assert stop >= edges[-1] + decoder.PERIOD - decoder.LEAD
+
+
 def samples_file(tmp_path, change=None):
+    """A wrdata file of a working block, two points a period, with one value changed if asked."""
     names = ["time"] + [f"v({name})" for name in decoder.OUTPUTS]
     lines = [" ".join(names)]
-    for word in range(decoder.WORDS):
+    for edge, word in enumerate(decoder.phases(decoder.SCHEDULE)):
         found = decoder.expected(word)
-        for moment in (0.1, 0.9):
+        for moment in (0.8, 0.02):
             volts = [3.3 * found[name] for name in decoder.OUTPUTS]
-            if change and change[0] == word:
+            if change and change[0] == edge:
                 volts[decoder.OUTPUTS.index(change[1])] = change[2]
-            lines.append(" ".join(f"{value:g}" for value in [(word + moment) * decoder.PERIOD * 1e-9] + volts))
+            lines.append(" ".join(f"{value:g}" for value in [(decoder.FIRST_EDGE + (edge - moment) * decoder.PERIOD) * 1e-9] + volts))
     path = tmp_path / "samples.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -78,9 +148,22 @@ def test_right_outputs_give_no_error(tmp_path):
 
 def test_output_just_outside_its_rail_is_an_error(tmp_path):
     # 0.9 VDD counts as high, 0.2 V above 0.1 VDD does not count as low
-    assert decoder.errors(decoder.read_samples(samples_file(tmp_path, (5, "sa9", 0.9 * 3.3)), 3.3), 3.3) == []
-    wrong = decoder.errors(decoder.read_samples(samples_file(tmp_path, (37, "sb3", 0.53)), 3.3), 3.3)
+    words = decoder.phases(decoder.SCHEDULE)
+    assert decoder.errors(decoder.read_samples(samples_file(tmp_path, (words.index(5), "sa9", 0.9 * 3.3)), 3.3), 3.3) == []
+    wrong = decoder.errors(decoder.read_samples(samples_file(tmp_path, (words.index(37), "sb3", 0.53)), 3.3), 3.3)
     assert len(wrong) == 1 and "word 37 sb3" in wrong[0]
+
+
+def test_last_sample_is_compared(tmp_path):
+    # after clock 96 the phase is 32, where SYNC is high
+    wrong = decoder.errors(decoder.read_samples(samples_file(tmp_path, (96, "sync", 0.0)), 3.3), 3.3)
+    assert wrong == ["after 96 clocks word 32 sync at 0.000 V"]
+
+
+def test_too_few_samples_fail(tmp_path):
+    samples = decoder.read_samples(samples_file(tmp_path), 3.3)
+    with pytest.raises(DecoderError, match="samples"):
+        decoder.errors(samples[:-1], 3.3)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
