@@ -243,9 +243,13 @@ release rows of the pending list.
        FCW = 1 never drives FCW[5:1]. decoder.errors would then pass with five
        of the six FCW bits dead.
      - The outputs are compared at every clock with a model of the
-       accumulator and decoder, with FCW = 21 for 64 clocks and then FCW = 42.
-       The two words set alternate bits, so every FCW bit is driven both ways.
-     - Not built yet: the accumulator and the registered front end.
+       accumulator and decoder, with FCW = 21 for 64 clocks and then 38 and 56
+       for 16 clocks each. Every FCW bit is driven both ways, and no two bits
+       carry the same values, which FCW = 21 then 42 would not give.
+     - tests/test_decoder.py checks both properties of the schedule and that
+       the deck follows the model. The decoder bench gave 0 errors on the
+       block's schematic at the typical corner. Not built yet: the extracted
+       registered front end, which needs the layout of figtox_dff_1.
    * - 3
      - The constraint bracket can miss the true value
      - moderate

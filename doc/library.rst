@@ -259,7 +259,7 @@ The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3
 DDS front end
 -------------
 
-The cells are proven in a real block, the combinational decoder of the DDS front end (block/dds_frontend.v). Every instance is named in the Verilog, so each survives the flow.
+The cells are proven in a real block, the DDS front end (block/dds_frontend.v). It contains a 6-bit phase accumulator and the decoder that turns the phase word W into the switch signals of the current cells. Every instance is named in the Verilog, so each survives the flow.
 
 .. list-table::
    :header-rows: 1
@@ -268,10 +268,18 @@ The cells are proven in a real block, the combinational decoder of the DDS front
      - Direction
      - Width
      - Meaning
-   * - W
+   * - CLK
+     - in
+     - 1
+     - sample clock, active on the rising edge
+   * - RESET_B
+     - in
+     - 1
+     - clears the phase word while low
+   * - FCW
      - in
      - 6
-     - phase word, W[5] the sign M and W[4] the quadrant
+     - frequency control word, added to the phase word at every rising edge of CLK
    * - SA
      - out
      - 15
@@ -285,7 +293,44 @@ The cells are proven in a real block, the combinational decoder of the DDS front
      - 1
      - high while W[4:0] are zero
 
-Four figtox_xor2_1 cells complement W[3:0] with W[4]. Two figtox_therm2_1 slices turn the upper and lower halves of the result into row bits R1 to R3 and column bits C1 to C3, and a figtox_tie_1 gives R0 = C0 = 1 and R4 = 0. The cell k = 4r + c of cells 1 to 14 is driven by a figtox_cellctl_1 with N = R(r+1), R = R(r), C = C(c) and M = W[5]. W[5] reaches those fourteen gates and the two inverters of cell 0 through a figtox_buf_4. Cell 0 stands outside the matrix, and both of its pairs are driven by !M through inverters. SYNC is built from NOR2 and NAND2 cells and leaves the block through a figtox_buf_1.
+The ports are listed in the Verilog in the order that OpenROAD writes them, so the schematic written from block/dds_frontend.v and the one written from the routed netlist have the same port order.
+
+Six figtox_dff_1 hold the phase word W. At each rising edge of CLK they load W + FCW modulo 64, and RESET_B clears them. The adder is a ripple-carry adder of library cells. In bits 1 to 5 one figtox_xor2_1 forms the propagate signal W ^ FCW and a second one adds the carry in. The carry out of bits 1 to 4 is formed by three figtox_nand2_1 as !(!(W & FCW) & !(propagate & carry in)). Bit 0 has no carry in, so its sum is one XOR2 and its carry out a NAND2 and an inverter. Bit 5 has no carry out. The decoder's outputs are not registered in the block, to keep its bench short. The capture register of the chip top samples them.
+
+The clock tree is not written in the Verilog. It is built from figtox_buf_4 by OpenROAD's clock-tree synthesis.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Count in block/dds_frontend.v
+     - Use
+   * - figtox_dff_1
+     - 6
+     - phase register
+   * - figtox_xor2_1
+     - 15
+     - 11 in the adder, 4 complementors
+   * - figtox_nand2_1
+     - 14
+     - 13 in the adder, 1 in SYNC
+   * - figtox_inv_1
+     - 3
+     - carry of bit 0, both pairs of cell 0
+   * - figtox_cellctl_1
+     - 14
+     - cells 1 to 14
+   * - figtox_therm2_1
+     - 2
+     - row and column slices
+   * - figtox_nor2_1
+     - 3
+     - SYNC
+   * - figtox_tie_1, figtox_buf_4, figtox_buf_1
+     - 1 each
+     - constants, sign, SYNC output
+
+W[5] is the sign M and W[4] the quadrant. Four figtox_xor2_1 cells complement W[3:0] with W[4]. Two figtox_therm2_1 slices turn the upper and lower halves of the result into row bits R1 to R3 and column bits C1 to C3, and a figtox_tie_1 gives R0 = C0 = 1 and R4 = 0. The cell k = 4r + c of cells 1 to 14 is driven by a figtox_cellctl_1 with N = R(r+1), R = R(r), C = C(c) and M = W[5]. W[5] reaches those fourteen gates and the two inverters of cell 0 through a figtox_buf_4. Cell 0 stands outside the matrix, and both of its pairs are driven by !M through inverters. SYNC is built from NOR2 and NAND2 cells and leaves the block through a figtox_buf_1.
 
 With the unit sources of the cells (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1), the sum of the weights of the pairs that are on runs from 132 units at W = 0 up to 252 and down to 0 at W = 47, and every word W and W + 32 add up to 252. The sum lies within 5 units of 126 + 126 sin(2 pi (W + 0.5) / 64) over all 64 words, as tests/test_decoder.py requires.
 
@@ -307,7 +352,7 @@ block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and
    * - Utilisation
      - 53%
 
-The figures come from ``make block`` of 2026-12-20 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. Timing and metal density of the block are not checked yet.
+The figures come from ``make block`` of 2026-12-20 (build/block/flow.log and build/block/6_final.def). They are of the combinational decoder that the block held before the phase accumulator. The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. Timing and metal density of the block are not checked yet.
 
 Benches
 -------
@@ -325,11 +370,46 @@ Two benches of the specification run on extracted netlists at every corner.
      - table1.errors, the outputs R1 to R3 that are not within 10% of the rail given by Table 1 of the reference paper, over the four codes of A1 and A2
    * - benches/decoder.sp
      - figtox_dds_frontend, extracted from the routed layout
-     - decoder.errors, the values of SA, SB and SYNC that are not within 10% of the rail given by the reference model, over all 64 phase words
+     - decoder.errors, the values of SA, SB and SYNC that are not within 10% of the rail given by the reference model, sampled after reset and after each of 96 clocks
 
-The decoder bench holds each phase word for 5 ns with 0.1 ns edges, caps the time step at 100 ps and writes every output. ``python -m figtox.decoder`` then samples each word 4 ns after it starts and compares it with the reference model in figtox/decoder.py, which is written from the cell-control rules above. The model's test checks it at four phase words, one in each quadrant.
+The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) through the schedule below. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 485 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 97 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
 
-Both benches gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 2 unconnected and routes the block again. Its floating gate settles near 0 V, so bit 2 is never complemented, and the decoder bench counted 124 wrong outputs at each corner, every one of them at a clean rail (the first at W = 16).
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - FCW
+     - Phase words
+   * - 1 to 64
+     - 21 (010101)
+     - all 64, each once
+   * - 65 to 80
+     - 38 (100110)
+     - 16
+   * - 81 to 96
+     - 56 (111000)
+     - 16
+
+Over the three codes every FCW bit takes both values, and no two bits have the same sequence of values, so an adder that drops, shorts or swaps FCW bits gives wrong phase words (cases 16 and 19 of the design review). tests/test_decoder.py checks both properties, the model at four phase words, one in each quadrant, and that the deck's sources follow the model's schedule and timing.
+
+The bench was timed on the block's schematic before any layout of the accumulator existed. The schematic was written by ``python -m figtox.blocknet --netlist block/dds_frontend.v`` from the cells' schematics and a development schematic of figtox_dff_1. The runs of 2026-12-20 used the typical corner, ngspice-45 with one thread, and a shared machine under load, so the wall times are approximate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver
+     - Wall time
+     - decoder.errors
+   * - default
+     - 357 s
+     - 0
+   * - KLU (``.options klu``)
+     - 307 s
+     - 0
+
+The schematic holds 60 cells with 658 MOSFETs, and each run simulated 485 ns in 8340 time points with 4957 circuit equations. In the default run every output had settled within 1.41 ns of its clock edge. Loading the device equations took 277 s of the default run and 261 s of the KLU run, and KLU cut factoring and solving from 63 s to 27 s.
+
+The table1 bench, and the earlier decoder bench of the combinational block, which stepped W through its 64 words, gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 2 unconnected and routes the block again. Its floating gate settles near 0 V, so bit 2 is never complemented. On the combinational block the decoder bench counted 124 wrong outputs at each corner, every one of them at a clean rail (the first at W = 16). On the schematic of the block with the accumulator, in one KLU run at the typical corner, it counted 182, also at clean rails (the first after clock 1, at W = 21).
 
 Synthesis
 ---------
