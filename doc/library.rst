@@ -192,6 +192,43 @@ figtox_fill_1 and figtox_fill_2 are in every Liberty file with their area and su
 
 Each job is one cell, corner, arc edge and side state, or one pin's capacitance, or the leakage of one cell. One ngspice process runs the whole grid of a job, so the models are loaded once. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread.
 
+Flip-flop characterisation
+--------------------------
+
+figtox_dff_1 is characterised by figtox/sequential.py at the same three corners, on the netlist that ``signoff extract`` writes. Every run first sets the state that it needs. RESET_B is released at 0.2 ns, a clock pulse captures a high D where Q must start high, and the other pins then take their levels for the test. Edges of this set-up are 20 ps long, and the tested edges follow once Q has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Index
+     - How it is measured
+   * - CLK to Q, rising_edge (delay, slew and energy)
+     - clock slew and load, 8 x 8
+     - D changed long before the clock edge
+   * - RESET_B to Q, clear
+     - reset slew and load, 8 x 8
+     - the greater of CLK low and CLK high, entry by entry
+   * - setup_rising and hold_rising of D, rise and fall
+     - D slew and clock slew, 4 x 4
+     - searched as below
+   * - recovery_rising and removal_rising of RESET_B
+     - RESET_B slew and clock slew, 4 x 4
+     - searched as below
+   * - min_pulse_width_high and _low of CLK, min_pulse_width_low of RESET_B
+     - scalar, 20 ps edges
+     - searched as below, the clear pulse with CLK low and high
+   * - internal power of CLK
+     - clock slew, 8 points
+     - both edges with Q still, the greater of Q low and Q high
+   * - leakage
+     - every state of D, CLK, RESET_B and Q
+     - one copy of the cell for each state, its storage nets set by .nodeset
+
+The constraint index is 0.02, 0.16, 0.8 and 3.0 ns for both pins, four points of the delay index. Constraint runs drive a load of 4.5 fF. A setup, hold or recovery value passes when Q takes the value that the tested clock edge must capture no later than 1.1 times the clock-to-Q delay of an unconstrained capture after the clock crosses 50%, and stays there. A removal value passes when Q never crosses 50% after the tested clock edge. A pulse width passes when the capture of a high pulse, or of the rising edge after a low pulse, meets the same 10% limit, and a clear pulse passes when Q falls and stays low. A pulse narrower than its own edges fails without being simulated.
+
+Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and after ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
+
 Tables between grid points
 --------------------------
 
