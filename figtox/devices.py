@@ -14,11 +14,13 @@ def contact_offset(canvas, length):
 
 def pitches(canvas):
     """Least gate centre spacings with an nFET or a pFET contact column between ("n", "p"),
-    and across a break in the nFET or pFET diffusion ("broken_n", "broken_p")."""
-    r = canvas.rules
-    n, p = 2 * contact_offset(canvas, canvas.row.ln), 2 * contact_offset(canvas, canvas.row.lp)
+    across a break in the nFET or pFET diffusion ("broken_n", "broken_p"), and with no
+    contact column between in either row ("series")."""
+    r, row = canvas.rules, canvas.row
+    n, p = 2 * contact_offset(canvas, row.ln), 2 * contact_offset(canvas, row.lp)
     gap = r["Act.b"] + 2 * (r["Cnt.a"] / 2 + r["Cnt.c"])
-    return {"n": n, "p": p, "broken_n": n + gap, "broken_p": p + gap}
+    series = snap(canvas, max(row.ln, row.lp) + r["Gat.b1"])
+    return {"n": n, "p": p, "broken_n": n + gap, "broken_p": p + gap, "series": series}
 
 
 def gate_row(canvas, steps):
@@ -132,3 +134,91 @@ def split_gate(canvas, x, low, high):
     canvas.rect("GatPoly", snap(canvas, x - row.lp / 2), bottom, snap(canvas, x + row.lp / 2), row.pmos[0])
     canvas.contact(x, low)
     canvas.contact(x, high)
+
+
+def through(canvas, x):
+    """Poly joining the nFET and pFET gates at x, with no contact."""
+    row = canvas.row
+    canvas.rect("GatPoly", snap(canvas, x - row.lp / 2), row.nmos[1], snap(canvas, x + row.lp / 2), row.pmos[0])
+
+
+def gate_contact(canvas, x, y):
+    """A contact on poly that is already drawn at x, with its enclosure."""
+    r = canvas.rules
+    cap = r["Cnt.a"] / 2 + r["Cnt.d"]
+    canvas.rect("GatPoly", snap(canvas, x - cap), snap(canvas, y - cap), snap(canvas, x + cap), snap(canvas, y + cap))
+    canvas.contact(x, y)
+
+
+def bridge(canvas, low, high):
+    """Poly from the nFET gate at `low` across the space between the device rows to the pFET gate at `high`.
+
+    The crossing band keeps Gat.b from the end caps of the two other gate halves, which stop at Gat.c.
+    """
+    r, row = canvas.rules, canvas.row
+    bottom = round(row.nmos[1] + r["Gat.c"] + r["Gat.b"], 4)
+    top = round(row.pmos[0] - r["Gat.c"] - r["Gat.b"], 4)
+    if top - bottom < r["Gat.a"] - 1e-9:
+        raise ValueError(f"{canvas.name}: no room for a poly bridge between the device rows")
+    canvas.rect("GatPoly", snap(canvas, low - row.ln / 2), row.nmos[1], snap(canvas, low + row.ln / 2), top)
+    canvas.rect("GatPoly", snap(canvas, high - row.lp / 2), bottom, snap(canvas, high + row.lp / 2), row.pmos[0])
+    left = min(low - row.ln / 2, high - row.lp / 2)
+    right = max(low + row.ln / 2, high + row.lp / 2)
+    canvas.rect("GatPoly", snap(canvas, left), bottom, snap(canvas, right), top)
+
+
+def lane_span(canvas, polarity):
+    """Bottom and top of the poly lane between a tie stripe and the gate ends of its device row."""
+    r, row = canvas.rules, canvas.row
+    if polarity == "n":
+        y0, y1 = row.tie / 2 + r["Gat.d"], row.nmos[0] - r["Gat.c"] - r["Gat.b"]
+    else:
+        y0, y1 = row.pmos[1] + r["Gat.c"] + r["Gat.b"], row.height - row.tie / 2 - r["Gat.d"]
+    if y1 - y0 < r["Gat.a"] - 1e-9:
+        raise ValueError(f"{canvas.name}: no room for a poly lane beside the {polarity}FET row")
+    return round(y0, 4), round(y1, 4)
+
+
+def lane(canvas, polarity, x0, x1):
+    """Poly along the lane from x0 to x1. Gates that are not carried on to it stay Gat.b clear of it with their end caps."""
+    y0, y1 = lane_span(canvas, polarity)
+    canvas.rect("GatPoly", snap(canvas, x0), y0, snap(canvas, x1), y1)
+
+
+def reach(canvas, x, polarity):
+    """The gate at x carried on past its end cap to the lane."""
+    row = canvas.row
+    half = (row.ln if polarity == "n" else row.lp) / 2
+    y0, y1 = lane_span(canvas, polarity)
+    if polarity == "n":
+        canvas.rect("GatPoly", snap(canvas, x - half), y0, snap(canvas, x + half), row.nmos[0])
+    else:
+        canvas.rect("GatPoly", snap(canvas, x - half), row.pmos[1], snap(canvas, x + half), y1)
+
+
+def outer_track(canvas, polarity):
+    """Bottom and top of the Metal1 track between a rail and its device row, kept M1.e from the wide rail."""
+    r, row = canvas.rules, canvas.row
+    if polarity == "n":
+        y0 = round(row.rail / 2 + r["M1.e"], 4)
+        return y0, round(y0 + r["M1.a"], 4)
+    y1 = round(row.height - row.rail / 2 - r["M1.e"], 4)
+    return round(y1 - r["M1.a"], 4), y1
+
+
+def tap(canvas, polarity, x):
+    """A contact from the lane up or down to the outer Metal1 track at x; returns the contact's centre."""
+    r, row = canvas.rules, canvas.row
+    y0, y1 = outer_track(canvas, polarity)
+    y = snap(canvas, (y0 + y1) / 2)
+    half = r["Cnt.a"] / 2
+    device = row.nmos[0] - (y + half) if polarity == "n" else (y - half) - row.pmos[1]
+    tie = (y - half) - row.tie / 2 if polarity == "n" else row.height - row.tie / 2 - (y + half)
+    if min(device, tie) < r["Cnt.e"] - 1e-9:
+        raise ValueError(f"{canvas.name}: a lane contact at {x} comes within Cnt.e of Activ")
+    cap = half + r["Cnt.d"]
+    low, high = lane_span(canvas, polarity)
+    if y + cap < low or y - cap > high:
+        raise ValueError(f"{canvas.name}: a lane contact at {x} does not reach its lane")
+    gate_contact(canvas, x, y)
+    return y
