@@ -35,3 +35,11 @@ CELLS = {cell.name: cell for cell in (
 
 LOGIC = [cell for cell in CELLS.values() if cell.outputs]
 FILLS = [cell for cell in CELLS.values() if not cell.pins]
+
+# sequential cells are drawn and get a LEF view, but have no function that the
+# characteriser or the Verilog writer can read, so they stay out of CELLS
+SEQUENTIAL = {cell.name: cell for cell in (
+    Cell("figtox_dff_1", 29, ("D", "CLK", "RESET_B"), ("Q",)),
+)}
+
+DRAWN = CELLS | SEQUENTIAL

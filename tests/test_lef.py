@@ -28,6 +28,15 @@ def test_xor2_pin_b_holds_its_metal2_jumper(tmp_path):
     assert "LAYER Metal2" in pin_b and "Metal2" not in obstructions
 
 
+def test_dff_reset_pin_holds_its_metal2_and_four_gates(tmp_path):
+    rules = load()
+    text = lef.macro("figtox_dff_1", written(tmp_path, "figtox_dff_1"), rules)
+    pin = text[text.index("PIN RESET_B"):text.index("END RESET_B")]
+    assert "LAYER Metal2" in pin and "Metal2" not in text[text.index("OBS"):]
+    gates = rules["mos.wn"] * rules["mos.ln"] + rules["mos.wp"] * rules["mos.lp"]
+    assert antenna(text, "RESET_B", "ANTENNAGATEAREA") == pytest.approx(2 * gates)
+
+
 def test_inverter_has_no_metal2(tmp_path):
     text = lef.macro("figtox_inv_1", written(tmp_path, "figtox_inv_1"), load())
     assert "Metal2" not in text and "SIZE 1.44 BY 5.88" in text
