@@ -103,6 +103,11 @@ Cells
      - 10
      - 4.80 x 5.88
      - 28.224
+   * - figtox_dff_1
+     - Q = D at the rising edge of CLK, RESET_B low clears Q
+     - 29
+     - 13.92 x 5.88
+     - 81.850
    * - figtox_fill_1
      - row fill
      - 1
@@ -119,6 +124,10 @@ Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the t
 figtox_therm2_1 is one slice of the thermometer decoder of Table 1 of the reference paper, A1 being the more significant bit. R1 and R3 come from a NOR2 and a NAND2 through inverters, and R2 from A1 through two inverters. Its A1 pin reaches the first of those inverters on Metal2. figtox_cellctl_1 controls the switch pairs of one current cell: R is the row's thermometer bit, N the next row's bit, C the column's bit and M the sign of the phase word. The cell is selected when N | (R & C). With M low, pair A is on and pair B follows the selection. With M high, pair B is off and pair A is the complement of the selection, so the negative half of the sine mirrors the positive half (section III of the reference paper). An AOI21 forms the inverse of the selection, which reaches the NOR2 of SB on Metal2. figtox_tie_1 holds HI and LO through a split gate, each output driving the other device's gate.
 
 figtox_buf_1 is two single-finger inverters in series that share the supply column of each device row. Its internal node crosses above the input pad to the second gate. figtox_buf_4 is an input inverter of one finger driving an output inverter of four parallel fingers, with the five gates on one unbroken diffusion in each device row. The single input finger keeps the input capacitance at that of figtox_inv_1, and the internal node has a fanout of four. The internal node reaches the four output gates on a track between the output's drain tracks, which meet beyond the last gate, so the cell needs no Metal2. In both buffers the A pin reaches down between the first inverter's contact columns to meet the Metal1 area rule (M1.d).
+
+figtox_dff_1 is a static flip-flop with an asynchronous clear, in 28 devices. Two inverters make CLKB and CLKI from CLK. The master is a clocked inverter from D that is on while CLK is low, an inverter from its node A to B, and a clocked inverter from B back to A that is on while CLK is high. The slave is a transmission gate from B to C that is on while CLK is high, a NAND2 of C and RESET_B, and a clocked inverter from the NAND2's output back to C that is on while CLK is low. Q is the inverse of the NAND2's output. RESET_B acts on both latches without an inverter. In the master a pFET pulls A high while an nFET in series with the pull-downs of both clocked inverters cuts them off, and in the slave the NAND2 holds its output high. D drives only gates, so its load does not depend on the clock and the master's node never reaches the pin.
+
+The four clocked gates are split gates. CLKB reaches them on poly lanes that run between each tie stripe and the end caps of the gates beside it, and enters both lanes through a contact next to the CLK inverter. The gates that the lanes pass keep their end caps Gat.b clear of them. CLKI reaches the master's input clock gate on Metal1 and crosses A and C on poly bridges between the device rows, and from the master to the transmission gate on the lower lane. The two RESET_B gates lie on either side of B and C and are joined on Metal2, which the LEF gives as part of pin RESET_B. The cell has no Liberty view yet, and the specify block of its model holds placeholder values.
 
 Every pin other than these Metal2 jumpers is Metal1. Inputs are 0.26 um wide for a Via1 landing and the output runs the height of the device rows. Each cell has a layout module (figtox/cells), a schematic with its ptap1 and ntap1 ties (cells/NAME.spice), a Verilog model (cells/NAME.v), a LEF view (lef/) and a Liberty view at each corner (lib/).
 

@@ -13,6 +13,7 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_tie_1 | HI = 1, LO = 0 | 3 | 1.44 x 5.88 |
 | figtox_buf_1 | X = A | 5 | 2.40 x 5.88 |
 | figtox_buf_4 | X = A | 10 | 4.80 x 5.88 |
+| figtox_dff_1 | Q = D at the rising edge of CLK, RESET_B low clears Q | 29 | 13.92 x 5.88 |
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
