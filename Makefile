@@ -10,7 +10,7 @@ SYNTH_MODELS ?= cells
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block extract lib midpoint verilog views test unit synth signoff clean
+.PHONY: all gds lef block extract lib midpoint pulses verilog views test unit synth signoff clean
 
 all: verilog lef block
 
@@ -42,6 +42,10 @@ lib: extract
 midpoint: lib
 	@$(call timed,$(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check)
 
+# the flip-flop's pulse widths, simulated again with a plain bench
+pulses: lib
+	@$(call timed,$(PY) -m figtox.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check)
+
 verilog: lib
 	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog)
 
@@ -61,7 +65,7 @@ signoff:
 	@$(call timed,signoff run signoff/figtox.toml,signoff cells)
 	@$(call timed,signoff run signoff/structures.toml,signoff structures)
 
-test: unit all midpoint synth signoff
+test: unit all midpoint pulses synth signoff
 
 clean:
 	rm -rf build

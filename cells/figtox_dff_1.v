@@ -15,13 +15,13 @@ module figtox_dff_1 (D, CLK, RESET_B, Q, VDD, VSS);
       Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.1, 0.1);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.1, 0.1);
-    $setuphold(posedge CLK, D, 0.1, 0.1);
-    $recrem(posedge RESET_B, posedge CLK, 0.1, 0.1);
-    $width(posedge CLK, 0.1);
-    $width(negedge CLK, 0.1);
-    $width(negedge RESET_B, 0.1);
+    (posedge CLK => (Q +: D)) = (0.498, 0.483);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.355, 0.355);
+    $setuphold(posedge CLK, D, 0.157, 0.068);
+    $recrem(posedge RESET_B, posedge CLK, 0.149, -0.141);
+    $width(posedge CLK, 0.157);
+    $width(negedge CLK, 0.176);
+    $width(negedge RESET_B, 0.110);
   endspecify
 endmodule
 `endcelldefine

@@ -460,7 +460,7 @@ The table1 bench, and the earlier decoder bench of the combinational block, whic
 Synthesis
 ---------
 
-``make synth`` runs ``python -m figtox.synth``, which maps a small design of the project's own onto the typical Liberty file with Yosys' standard script and then checks the netlist. The design, tests/cases/dds_complement_sync.v, is the complementor and SYNC logic of the DDS front end written as behavioural RTL, with two constant outputs that give hilomap work.
+``make synth`` runs ``python -m figtox.synth``, which maps a small design of the project's own onto the typical Liberty file with Yosys' standard script and then checks the netlist. The design, tests/cases/dds_accumulator.v, is the phase accumulator of the DDS front end with its complementor and SYNC logic, written as behavioural RTL, with two constant outputs that give hilomap work.
 
 .. list-table::
    :header-rows: 1
@@ -469,18 +469,30 @@ Synthesis
      - Direction
      - Width
      - Meaning
-   * - W
+   * - CLK
+     - in
+     - 1
+     - clock, rising edge
+   * - RESET_B
+     - in
+     - 1
+     - clears PHASE while low
+   * - FCW
      - in
      - 6
-     - phase word
+     - frequency control word, added to PHASE at every clock
+   * - PHASE
+     - out
+     - 6
+     - the accumulator's register
    * - K
      - out
      - 4
-     - W[3:0], complemented when W[4] is high
+     - PHASE[3:0], complemented when PHASE[4] is high
    * - SYNC
      - out
      - 1
-     - high while W[4:0] are zero
+     - high while PHASE[4:0] are zero
    * - HIGH
      - out
      - 1
@@ -494,14 +506,15 @@ The script is written to build/synth/map.ys and run as it stands.
 
 .. code-block:: text
 
-   read_verilog tests/cases/dds_complement_sync.v
-   synth -top dds_complement_sync
+   read_verilog tests/cases/dds_accumulator.v
+   synth -top dds_accumulator
+   dfflibmap -liberty lib/figtox_typ_3p3V_25C.lib
    abc -liberty lib/figtox_typ_3p3V_25C.lib
    hilomap -hicell figtox_tie_1 HI -locell figtox_tie_1 LO
    opt_clean
-   write_verilog -noattr -noexpr build/synth/dds_complement_sync.v
+   write_verilog -noattr -noexpr build/synth/dds_accumulator.v
 
-ABC runs its default script. It skips figtox_therm2_1, which has three outputs. hilomap drives each constant bit from a figtox_tie_1 of its own, through HI for a 1 and through LO for a 0. The Liberty file and the model folders can be replaced for a trial with ``make synth SYNTH_LIB=... SYNTH_MODELS="cells ..."``.
+dfflibmap maps the register, whose reset is asynchronous and active low, onto figtox_dff_1. ABC runs its default script. It skips figtox_therm2_1, which has three outputs. hilomap drives each constant bit from a figtox_tie_1 of its own, through HI for a 1 and through LO for a 0. The Liberty file and the model folders can be replaced for a trial with ``make synth SYNTH_LIB=... SYNTH_MODELS="cells ..."``.
 
 .. list-table::
    :header-rows: 1
@@ -511,11 +524,11 @@ ABC runs its default script. It skips figtox_therm2_1, which has three outputs. 
    * - Cells
      - the netlist is missing or holds no cells, an instance is of any type that is not a figtox cell of the Liberty file (a Yosys internal cell such as $_AND_ included), or a port or pin is tied to a constant rather than to a tie cell
    * - Equivalence
-     - Yosys cannot prove that the netlist, flattened through the models in cells/, gives the outputs of the RTL for every input word. A cell without a model, a counterexample or a log without a proof result fails it
+     - Yosys cannot prove that the netlist, flattened through the models in cells/, gives the outputs of the RTL for every input sequence. A cell without a model, a counterexample or a log without a proof result fails it
 
-The equivalence is a miter of RTL and netlist proven with Yosys' SAT solver, so it covers all 64 input words at once. tests/test_synth.py runs both checks on the mapped netlist in tests/cases, which passes, and on copies of it that the test edits. A copy with the XOR2 of K[2] replaced by a NOR2 and a copy with the B pins of two XOR2 cells swapped fail the proof. A copy with a kit cell and a Yosys internal cell, and one with a constant output that bypasses the tie cell, fail the cell check, and so do a missing and an empty netlist.
+The equivalence is a miter of RTL and netlist. Its asynchronous resets are made synchronous by async2sync, and Yosys' SAT solver proves it by temporal induction from the all-zero state, giving up after 16 steps. PHASE is an output, so the induction closes at length 1. tests/test_synth.py runs both checks on the mapped netlist in tests/cases, which passes, and on copies of it that the test edits. A copy with the XOR2 of K[2] replaced by a NOR2, a copy with the B pins of two XOR2 cells swapped and a copy whose flip-flop of PHASE[5] is never cleared fail the proof. A copy with a kit cell and a Yosys internal cell, and one with a constant output that bypasses the tie cell, fail the cell check, and so do a missing and an empty netlist.
 
-ABC's default script needs a buffer in the library. Without figtox_buf_1 it reports that it cannot detect the buffer gate, and its &nf mapper stops with a segmentation fault, which Yosys reports as "ABC failed with status B". In ``make synth`` of 2026-12-20 the netlist held 4 figtox_xor2_1, 3 figtox_nor2_1, 1 figtox_nand2_1 and 2 figtox_tie_1, and no buffer, and Yosys proved it equivalent to the RTL. tests/cases/dds_complement_sync_mapped.v is that netlist without its header line.
+ABC's default script needs a buffer in the library. Without figtox_buf_1 it reports that it cannot detect the buffer gate, and its &nf mapper stops with a segmentation fault, which Yosys reports as "ABC failed with status B". tests/cases/dds_accumulator_mapped.v is the netlist of ``make synth`` without its header line.
 
 Sign-off
 --------

@@ -5,7 +5,7 @@ import pathlib
 import gdstk
 
 from figtox import cells
-from figtox.library import DRAWN
+from figtox.library import CELLS
 from figtox.rules import load
 
 # fixed stamp, so that a rebuilt GDS is equal byte for byte
@@ -28,7 +28,7 @@ def main():
     args = parser.parse_args()
     rules = load()
     pathlib.Path(args.out).mkdir(parents=True, exist_ok=True)
-    for name in args.cells or DRAWN:
+    for name in args.cells or CELLS:
         print(write(name, args.out, rules))
 
 

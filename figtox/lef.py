@@ -3,7 +3,7 @@ import pathlib
 
 import klayout.db as db
 
-from figtox.library import DRAWN
+from figtox.library import CELLS
 from figtox.rules import load
 from figtox.template import row
 
@@ -83,7 +83,7 @@ def nets(layout, cell, rules):
 
 def antennas(layout, cell, rules):
     """{pin: (keyword, um2)}, the gate area on each input's net and the source and drain area on each output's."""
-    name, spec = cell.name, DRAWN[cell.name]
+    name, spec = cell.name, CELLS[cell.name]
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def layer(key):
@@ -123,7 +123,7 @@ def antennas(layout, cell, rules):
 
 
 def macro(name, gds, rules):
-    cell = DRAWN[name]
+    cell = CELLS[name]
     template = row(rules)
     layout, drawn = read(gds, name)
     found, unit = nets(layout, drawn, rules), layout.dbu
@@ -177,7 +177,7 @@ def main():
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     (out / "figtox_site.lef").write_text(site(rules))
-    for name in DRAWN:
+    for name in CELLS:
         (out / f"{name}.lef").write_text(HEADER + macro(name, pathlib.Path(args.gds) / f"{name}.gds", rules) + "\nEND LIBRARY\n")
         print(out / f"{name}.lef")
 

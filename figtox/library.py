@@ -29,6 +29,11 @@ class Cell:
         return self.pins + ("VDD", "VSS")
 
 
+# the flip-flop's storage nets in each state, by the schematic's names: A is the master's node, which reset
+# pulls high, B = !A, C the slave's node and E = !(C & RESET_B)
+STORAGE = (("A", "!RESET_B | (!CLK & !D) | (CLK & !Q)"), ("B", "RESET_B & ((!CLK & D) | (CLK & Q))"),
+           ("C", "Q"), ("E", "!Q"))
+
 # functions are Liberty expressions
 CELLS = {cell.name: cell for cell in (
     Cell("figtox_inv_1", 3, ("A",), ("Y",), {"Y": "!A"}),
@@ -40,6 +45,8 @@ CELLS = {cell.name: cell for cell in (
     Cell("figtox_tie_1", 3, (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
     Cell("figtox_buf_1", 5, ("A",), ("X",), {"X": "A"}),
     Cell("figtox_buf_4", 10, ("A",), ("X",), {"X": "A"}),
+    Cell("figtox_dff_1", 29, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"},
+         Register("Q", "D", "CLK", "RESET_B", STORAGE)),
     Cell("figtox_fill_1", 1),
     Cell("figtox_fill_2", 2),
 )}
@@ -47,11 +54,3 @@ CELLS = {cell.name: cell for cell in (
 LOGIC = [cell for cell in CELLS.values() if cell.outputs and not cell.register]
 REGISTERS = [cell for cell in CELLS.values() if cell.register]
 FILLS = [cell for cell in CELLS.values() if not cell.pins]
-
-# sequential cells are drawn and get a LEF view, but have no function that the
-# characteriser or the Verilog writer can read, so they stay out of CELLS
-SEQUENTIAL = {cell.name: cell for cell in (
-    Cell("figtox_dff_1", 29, ("D", "CLK", "RESET_B"), ("Q",)),
-)}
-
-DRAWN = CELLS | SEQUENTIAL

@@ -33,6 +33,10 @@ GAP = 0.5e-9
 AMPLE = 2e-9
 CLOCK_HIGH = 2e-9
 
+# The operating point of the leakage states gets more Newton steps before ngspice turns to gmin stepping,
+# which would lose the .nodeset levels and with them the state (seen at the fast corner).
+LEAKAGE_OPTIONS = f"{characterise.OPTIONS} itl1=1000"
+
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
 PULSES = ("clock_high", "clock_low", "clear_low")
 
@@ -438,7 +442,7 @@ def characterise_leakage(job):
         levels = " ".join(f"v(xcell{k}.{net})={number(evaluate(expression, state) * corner.vdd)}"
                           for net, expression in register.storage)
         lines.append(f".nodeset {levels}")
-    lines += [f".option {characterise.OPTIONS}", ".control", "set num_threads=1", "set numdgt=10", "op"]
+    lines += [f".option {LEAKAGE_OPTIONS}", ".control", "set num_threads=1", "set numdgt=10", "op"]
     for k in range(len(held)):
         lines.append(f"print v({node(register.output)}{k})")
         lines += [f"print i(v{node(port)}{k})" for port in corner.supplies]

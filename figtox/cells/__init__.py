@@ -1,11 +1,11 @@
 import importlib
 
-from figtox.library import DRAWN
+from figtox.library import CELLS
 from figtox.template import Canvas
 
 
 def draw(name, rules=None):
-    canvas = Canvas(name, DRAWN[name].sites, rules)
+    canvas = Canvas(name, CELLS[name].sites, rules)
     canvas.base()
     module = importlib.import_module(f"figtox.cells.{name}")
     module.draw(canvas)
