@@ -4,20 +4,22 @@ Design reviews
 FIGTOX is a library of 3.3 V thick-oxide cells for IHP SG13G2 and a set of
 shuttle test structures for the front end of a direct digital synthesiser, whose
 DAC follows *A 10 GHz SiGe cosine-weighted nonlinear DAC for ROM-less direct
-digital synthesis* (the reference paper). Its architecture has had two design
-reviews. The review of the plan was held once, before work began, by three
-reviewers who had only the requirements and the architecture. One worked cases
-of ordinary operation, one worked limits, errors and mode changes, and one
+digital synthesis* (the reference paper). Its architecture has had three
+design reviews. The review of the plan was held once, before work began, by
+three reviewers who had only the requirements and the architecture. One worked
+cases of ordinary operation, one worked limits, errors and mode changes, and one
 recomputed the CI budgets. The second review is a set of three cases found by
-reading the architecture together with the specification.
+reading the architecture together with the specification. The third review
+worked the parts not built at the time and timed one long transient.
 
 Every finding is listed with the case that failed, the fix that was adopted, and
 the test or run that covers it. Where the part that will carry a case is not
 built yet, that part is named instead. The rule table and its loader, the row
-template, the nine row cells of the combinational decoder, the characteriser,
-the routed combinational DDS front end with its table1 and decoder benches, the
-cut_complementor_input fault and the two signoff configurations exist, and
-``signoff run`` judges both configurations in CI.
+template, the twelve row cells (the combinational cells, both buffers and the
+flip-flop), the characteriser, the routed DDS front end with its phase
+accumulator, its table1 and decoder benches, the cut_complementor_input fault
+and the two signoff configurations exist, and ``signoff run`` judges both
+configurations in CI.
 
 Review of the plan
 ------------------
@@ -99,8 +101,9 @@ Review of the plan
        and table, and jobs are spread over all cores. Each bisection starts
        from the result at the neighbouring grid point inside a 100 ps bracket
        and ends at 0.1 ps.
-     - The characterisation stage time that CI prints, for the combinational
-       cells. Not built yet: figtox_dff_1 and its constraint tables.
+     - The characterisation stage time that CI prints. figtox_dff_1 has its
+       4 x 4 tables, one job for each corner and table, searched as the manual
+       describes. The whole characterisation took 480 s on 8 cores.
    * - 6
      - Transient benches exceed the CI limit
      - serious
@@ -200,9 +203,10 @@ Review of the plan
        which still works when shortened by 30 %. A value can also move by more
        than 0.5 ps between builds.
      - Bisection ends at 0.1 ps.
-     - Not built yet: figtox_dff_1 and its constraint tables, with a
-       characteriser test whose boundary lies below 3 ps and the arcs and
-       rebuilt checks on its Liberty.
+     - tests/test_sequential.py finds a boundary at 2.03 ps within 0.1 ps
+       above it. The arcs check of ``signoff run`` found each constraint of
+       figtox_dff_1 working at its table value and disturbed 30% short of it,
+       and the rebuilt check compares the Liberty with a fresh build.
 
 Second review
 -------------
@@ -248,8 +252,9 @@ release rows of the pending list.
        carry the same values, which FCW = 21 then 42 would not give.
      - tests/test_decoder.py checks both properties of the schedule and that
        the deck follows the model. The decoder bench gave 0 errors on the
-       block's schematic at the typical corner. Not built yet: the extracted
-       registered front end, which needs the layout of figtox_dff_1.
+       block's schematic at the typical corner, and on the extracted block at
+       the typical and slow corners. Open: the fast corner, where ngspice
+       stops at 47.96 ns.
    * - 3
      - The constraint bracket can miss the true value
      - moderate
@@ -259,7 +264,59 @@ release rows of the pending list.
      - Both ends of the bracket are simulated first and must give one pass
        and one failure. The bracket is widened until they do, and the job fails
        if they never do.
-     - Not built yet: the constraint tables of figtox_dff_1.
+     - tests/test_sequential.py finds limits outside the first bracket on
+       both sides, and fails a search that never fails, one that never passes
+       and one whose lower end alone passes.
+
+Third review
+------------
+
+One reviewer worked the flip-flop, the registered front end, the chain, the
+array, the ring oscillator and the chip top, and timed one chain transient on a
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 9 30 30 25
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - Long transients break the CI limit on 2 cores
+     - serious
+     - A 64-flop chain ran at 0.6 ns of simulated time a second on one core,
+       about 1,200 s a corner for 144 clocks, and the registered decoder bench
+       about 1,000 s a run at six runs with its fault copy.
+     - Every long bench is timed at one corner on its schematic before it is
+       drawn, and CI's budget is written from the measured rates. The
+       decoder's outputs are not registered in the front end, and the later
+       FCW segments are 16 clocks each.
+     - The decoder bench took 357 s on the block's schematic at the typical
+       corner, and 307 s with KLU, and 8 to 9 minutes a corner on the
+       extracted block. The stage times that CI prints. Open: the fast corner
+       of the extracted block, where ngspice stops. Not built yet: the chain.
+   * - 2
+     - FCW = 21 then 42 cannot tell bits of the same parity apart
+     - moderate
+     - 21 and 42 give FCW[1] and FCW[3] equal values in both segments, so a
+       block that swaps or shorts them scores no error.
+     - FCW = 21 for 64 clocks, then 38 and 56 for 16 clocks each.
+     - tests/test_decoder.py requires every bit to have its own three-segment
+       code with both values in it, and the decoder bench of the extracted
+       front end runs that schedule. It gave 0 errors at the typical and slow
+       corners. The fast corner is open.
+   * - 3
+     - A 1.2 mm die cannot hold the pads
+     - serious
+     - sg13g2_io pads of 80 x 180 um and corners of 180 x 180 um leave room for
+       40 pads, and the front end alone with every port bonded needs 39.
+     - The chip top captures SA, SB and SYNC in a register and shifts them
+       out, and loads the array's enables serially.
+     - Not built yet: figtox_testchip.
 
 Points found sound
 ------------------

@@ -343,7 +343,7 @@ The ports are listed in the Verilog in the order that OpenROAD writes them, so t
 
 Six figtox_dff_1 hold the phase word W. At each rising edge of CLK they load W + FCW modulo 64, and RESET_B clears them. The adder is a ripple-carry adder of library cells. In bits 1 to 5 one figtox_xor2_1 forms the propagate signal W ^ FCW and a second one adds the carry in. The carry out of bits 1 to 4 is formed by three figtox_nand2_1 as !(!(W & FCW) & !(propagate & carry in)). Bit 0 has no carry in, so its sum is one XOR2 and its carry out a NAND2 and an inverter. Bit 5 has no carry out. The decoder's outputs are not registered in the block, to keep its bench short. The capture register of the chip top samples them.
 
-The clock tree is not written in the Verilog. It is built from figtox_buf_4 by OpenROAD's clock-tree synthesis.
+The clock tree is not written in the Verilog. It is built from figtox_buf_4 by OpenROAD's clock-tree synthesis after placement, and the flow then legalises the placement again.
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +380,7 @@ W[5] is the sign M and W[4] the quadrant. Four figtox_xor2_1 cells complement W[
 
 With the unit sources of the cells (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1), the sum of the weights of the pairs that are on runs from 132 units at W = 0 up to 252 and down to 0 at W = 47, and every word W and W + 32 add up to 252. The sum lies within 5 units of 126 + 126 sin(2 pi (W + 0.5) / 64) over all 64 words, as tests/test_decoder.py requires.
 
-block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and the library's LEF, builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
+block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF, the library's LEF and its Liberty files at the three corners, with block/dds_frontend.sdc (a 200 MHz clock on CLK, 0.1 ns of uncertainty, 0.5 ns of input and output delay at the ports, figtox_buf_1 driving the inputs and 20 fF on the outputs), and the wire RC of the platform's setRC.tcl. It builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
 
 .. list-table::
    :header-rows: 1
@@ -388,17 +388,21 @@ block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF and
    * - Figure of the routed block
      - Value
    * - Die
-     - 54.24 x 52.92 um
+     - 71.04 x 70.56 um
    * - Core
-     - 48.48 x 41.16 um, seven rows of 101 sites
+     - 65.28 x 58.80 um, ten rows of 136 sites
    * - Logic cells
-     - 14 cellctl, 2 therm2, 4 XOR2, 3 NOR2, 1 NAND2, 2 INV, 1 buf_4, 1 buf_1, 1 tie
+     - 6 dff, 14 cellctl, 2 therm2, 15 XOR2, 3 NOR2, 14 NAND2, 3 INV, 1 buf_1, 1 buf_4, 1 tie
+   * - Clock tree
+     - 3 figtox_buf_4 for the 6 flip-flops
    * - Fills
-     - 13 figtox_fill_1, 161 figtox_fill_2 (14 of them at row ends)
+     - 22 figtox_fill_1, 292 figtox_fill_2 (20 of them at row ends)
    * - Utilisation
-     - 53%
+     - 55%
+   * - Worst slack, setup and hold
+     - 2.805 and 0.239 ns typical, 2.053 and 0.194 ns slow, 3.209 and 0.255 ns fast
 
-The figures come from ``make block`` of 2026-12-20 (build/block/flow.log and build/block/6_final.def). They are of the combinational decoder that the block held before the phase accumulator. The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. Timing and metal density of the block are not checked yet.
+The figures come from ``make block`` of 2026-12-20 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. The flow then estimates the parasitics from the global routes, prints the worst setup and hold slack at each corner's Liberty, and stops when one is negative. Metal density of the block is not checked.
 
 Benches
 -------
@@ -454,6 +458,8 @@ The bench was timed on the block's schematic before any layout of the accumulato
      - 0
 
 The schematic holds 60 cells with 658 MOSFETs, and each run simulated 485 ns in 8340 time points with 4957 circuit equations. In the default run every output had settled within 1.41 ns of its clock edge. Loading the device equations took 277 s of the default run and 261 s of the KLU run, and KLU cut factoring and solving from 63 s to 27 s.
+
+On the extracted routed block, ``signoff run`` of 2026-12-20 gave decoder.errors = 0 at the typical and slow corners, each run taking 8 to 9 minutes of one core. At the fast corner ngspice stops at 47.96 ns, 0.46 ns after the fifth falling clock edge, with a time step too small on the net of the tie cell's HI output. KLU, a larger gmin, rshunt and a larger itl4 stop at the same point. With the trapezoidal rule damped (xmu 0.3) the run passes it, but crawls for the next 10 ns and takes more than 40 minutes in all, which the CI budget cannot hold. The fast corner of decoder_errors and the fault run that needs it are therefore open in signoff/pending.
 
 The table1 bench, and the earlier decoder bench of the combinational block, which stepped W through its 64 words, gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 2 unconnected and routes the block again. Its floating gate settles near 0 V, so bit 2 is never complemented. On the combinational block the decoder bench counted 124 wrong outputs at each corner, every one of them at a clean rail (the first at W = 16). On the schematic of the block with the accumulator, in one KLU run at the typical corner, it counted 182, also at clean rails (the first after clock 1, at W = 21).
 
