@@ -296,7 +296,7 @@ schematic.
        decoder's outputs are not registered in the front end, and the later
        FCW segments are 16 clocks each.
      - The decoder bench took 357 s on the block's schematic at the typical
-       corner, and 307 s with KLU, and 8 to 9 minutes a corner on the
+       corner, and 307 s with KLU, and about 10 minutes a corner on the
        extracted block. The stage times that CI prints. Open: the fast corner
        of the extracted block, where ngspice stops. Not built yet: the chain.
    * - 2
