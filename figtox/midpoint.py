@@ -1,5 +1,4 @@
 import argparse
-import concurrent.futures
 import dataclasses
 import os
 import sys
@@ -99,16 +98,8 @@ def simulate(cell, corner, netlists, work, points, workers):
         measured = characterise.measure(job, runs)
         return {point: measured[found][:2] for point, found in zip(points, runs)}
 
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, job): job for job in jobs}
-        for future in concurrent.futures.as_completed(futures):
-            if error := future.exception():
-                pool.shutdown(cancel_futures=True)
-                raise error
-            job = futures[future]
-            results[job.arc, job.arc.side(cell.inputs, job.start), job.edge] = future.result()
-    return results
+    found = characterise.run_all(jobs, workers, run)
+    return {(job.arc, job.arc.side(cell.inputs, job.start), job.edge): found[job.name] for job in jobs}
 
 
 def check(cell, cell_group, templates, unit, simulated):
