@@ -3,7 +3,7 @@ import itertools
 import re
 
 from figtox import characterise
-from figtox.characterise import (EDGES, LOADS, SLEWS, CharacterisationError, Job, evaluate, figure, indented, node,
+from figtox.characterise import (LOADS, SLEWS, CharacterisationError, Job, evaluate, figure, indented, node,
                                  number, ramp, table)
 
 # constraint index, in ns, four points of the delay index
@@ -38,7 +38,6 @@ CLOCK_HIGH = 2e-9
 LEAKAGE_OPTIONS = f"{characterise.OPTIONS} itl1=1000"
 
 CONSTRAINTS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery", "removal")
-PULSES = ("clock_high", "clock_low", "clear_low")
 
 
 class SearchError(CharacterisationError):
