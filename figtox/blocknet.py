@@ -31,6 +31,7 @@ class Module:
     name: str
     ports: list
     instances: list
+    directions: dict = dataclasses.field(default_factory=dict)  # port bit: input, output or inout
 
 
 def tokens(text):
@@ -159,7 +160,9 @@ def read_verilog(path):
                 raise BlockNetError(f"{source}:{line}: ports {', '.join(missing)} of {module.name} are not declared")
             rank = {"input": 0, "output": 1, "inout": 2}
             order = sorted(module.ports, key=lambda port: rank[widths[port][0]])
-            module.ports = [port if bit is None else f"{port}[{bit}]" for port in order for bit in widths[port][1]]
+            module.directions = {port if bit is None else f"{port}[{bit}]": widths[port][0]
+                                 for port in order for bit in widths[port][1]}
+            module.ports = list(module.directions)
             modules.append(module)
             module = None
         elif not module:
