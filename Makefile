@@ -10,7 +10,7 @@ SYNTH_MODELS ?= cells
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block extract lib midpoint pulses verilog views test unit synth signoff clean
+.PHONY: all gds lef block design extract lib midpoint pulses verilog views test unit synth signoff clean
 
 all: verilog lef block
 
@@ -25,11 +25,27 @@ gds: $(VENV)/.installed
 lef: gds
 	@$(call timed,$(PY) -m figtox.lef --gds build/gds --out build/lef,lef)
 
-# the router's log goes to build/block/flow.log, and its tail is shown when the flow fails
+# every folder of block/ with a config.mk is a routed design
+DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
+
 block: gds lef
-	@mkdir -p build/block
-	@$(call timed,{ openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || { tail -n 20 build/block/flow.log; false; }; } \
-	  && $(PY) block/merge.py && $(PY) -m figtox.blocknet,block)
+	@for design in $(DESIGNS); do $(MAKE) --no-print-directory design DESIGN=$$design || exit 1; done
+
+ifdef DESIGN
+export DESIGN_DIR := block/$(DESIGN)
+export RESULTS_DIR := build/block/$(DESIGN)
+include $(DESIGN_DIR)/config.mk
+endif
+
+# one design, by make design DESIGN=name once the layouts and LEF are built
+# the router's log goes to the design's flow.log, and its tail is shown when the flow fails
+design:
+	@test -n "$(DESIGN)" || { echo "name a folder of block/: make design DESIGN=dds_frontend"; false; }
+	@mkdir -p $(RESULTS_DIR)
+	@$(call timed,{ openroad -exit -no_init block/flow.tcl > $(RESULTS_DIR)/flow.log 2>&1 || { tail -n 20 $(RESULTS_DIR)/flow.log; false; }; } \
+	  && $(PY) -m figtox.netcompare --source $(VERILOG_FILE) --final $(RESULTS_DIR)/6_final.v $(if $(filter 1,$(CLOCK_TREE)),--clock $(CLOCK_PORT)) \
+	  && $(PY) block/merge.py --def $(RESULTS_DIR)/6_final.def --out $(RESULTS_DIR)/6_final.gds \
+	  && $(PY) -m figtox.blocknet --netlist $(RESULTS_DIR)/6_final.v,block $(DESIGN))
 
 # the netlist that signoff re-simulates is the one characterised
 extract: gds

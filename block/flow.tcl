@@ -1,6 +1,25 @@
-set design figtox_dds_frontend
-set netlist [expr {[info exists ::env(BLOCK_NETLIST)] ? $::env(BLOCK_NETLIST) : "block/dds_frontend.v"}]
-set out [expr {[info exists ::env(BLOCK_OUT)] ? $::env(BLOCK_OUT) : "build/block"}]
+# design configuration, exported by make from block/<design>/config.mk
+proc setting {name} {
+  if {![info exists ::env($name)]} {
+    error "$name is not set; every design's config.mk must set it, empty if unused"
+  }
+  return $::env($name)
+}
+set design [setting DESIGN_NAME]
+set netlist [setting VERILOG_FILE]
+set constraints [setting SDC_FILE]
+set utilisation [setting CORE_UTILIZATION]
+set density [setting PLACE_DENSITY]
+set clock_port [setting CLOCK_PORT]
+set clock_tree [setting CLOCK_TREE]
+set dont_touch [setting DONT_TOUCH]
+set out [setting RESULTS_DIR]
+if {$clock_tree ni {0 1}} {
+  error "CLOCK_TREE is '$clock_tree', not 0 or 1"
+}
+if {$clock_tree && $clock_port eq ""} {
+  error "CLOCK_TREE is 1 but CLOCK_PORT names no port to build the tree from"
+}
 file mkdir $out
 
 # libraries
@@ -17,8 +36,20 @@ read_liberty -corner slow lib/figtox_slow_3p0V_125C.lib
 read_liberty -corner fast lib/figtox_fast_3p6V_m40C.lib
 read_verilog $netlist
 link_design $design
-read_sdc block/dds_frontend.sdc
+if {$clock_port ne "" && [get_ports -quiet $clock_port] eq ""} {
+  error "$design has no port $clock_port, which CLOCK_PORT names"
+}
+read_sdc $constraints
 source $::env(FLOW_HOME)/platforms/ihp-sg13g2/setRC.tcl
+
+# instances and nets that the flow must leave as written, such as a clock chain drawn in the Verilog
+foreach pattern $dont_touch {
+  set objects [concat [get_cells -quiet $pattern] [get_nets -quiet $pattern]]
+  if {[llength $objects] == 0} {
+    error "DONT_TOUCH names $pattern, which matches no instance or net of $design"
+  }
+  set_dont_touch $objects
+}
 
 # floorplan
 foreach lib [[ord::get_db] getLibs] {
@@ -33,7 +64,6 @@ foreach inst [[ord::get_db_block] getInsts] {
   set master [$inst getMaster]
   set cell_area [expr {$cell_area + [ord::dbu_to_microns [$master getWidth]] * [ord::dbu_to_microns [$master getHeight]]}]
 }
-set utilisation 0.55
 set rows [expr {max(2, round(sqrt($cell_area / $utilisation) / $row_height))}]
 set end_fill_sites 4
 set sites [expr {int(ceil($cell_area / $utilisation / $rows / $row_height / $site_width)) + $end_fill_sites}]
@@ -64,15 +94,20 @@ add_pdn_connect -grid core -layers {Metal1 Metal2}
 pdngen
 
 # placement at a density above the utilisation, so that legalising leaves one- and two-site gaps for both fills
-global_placement -skip_io -density 0.7
+global_placement -skip_io -density $density
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density 0.7
+global_placement -density $density
 detailed_placement
 
 # clock tree of figtox_buf_4
-clock_tree_synthesis -root_buf figtox_buf_4 -buf_list figtox_buf_4
-set_propagated_clock [all_clocks]
-detailed_placement
+# a design without a clock, or with its clock buffers written in the Verilog, is given no tree
+if {$clock_tree} {
+  clock_tree_synthesis -root_buf figtox_buf_4 -buf_list figtox_buf_4
+  set_propagated_clock [all_clocks]
+  detailed_placement
+} elseif {[llength [all_clocks]] > 0} {
+  set_propagated_clock [all_clocks]
+}
 optimize_mirroring
 check_placement -verbose
 report_design_area
@@ -128,12 +163,22 @@ if {$antenna_nets > 0} {
 }
 
 # timing at every corner, with parasitics estimated from the routed layers
+# without a clock no path is constrained, and OpenSTA reports a slack of about 1e39
 estimate_parasitics -global_routing
+set clocked [expr {[llength [all_clocks]] > 0}]
 foreach corner {typ slow fast} {
   set setup [sta::worst_slack -max -corner $corner]
   set hold [sta::worst_slack -min -corner $corner]
   if {![string is double -strict $setup] || ![string is double -strict $hold]} {
     error "the $corner corner gives no slack that can be read: '$setup' and '$hold'"
+  }
+  set unconstrained [expr {$setup > 1e30 || $hold > 1e30}]
+  if {!$clocked && $unconstrained} {
+    puts "slack: $corner none, $design has no clock"
+    continue
+  }
+  if {$unconstrained} {
+    error "the $corner corner has no constrained setup or hold path, though $design has a clock"
   }
   puts [format "slack: %s setup %.3f ns, hold %.3f ns" $corner $setup $hold]
   if {$setup < 0 || $hold < 0} {

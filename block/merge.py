@@ -71,9 +71,9 @@ def merge(def_path, lefs, gds, out):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="block/merge.py", description="Write the routed block's GDS with the cells' own layouts.")
-    parser.add_argument("--def", dest="def_path", type=Path, default=Path("build/block/6_final.def"))
+    parser.add_argument("--def", dest="def_path", type=Path, required=True, help="routed DEF, such as build/block/dds_frontend/6_final.def")
     parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder of the cells' GDS")
-    parser.add_argument("--out", type=Path, default=Path("build/block/6_final.gds"))
+    parser.add_argument("--out", type=Path, required=True, help="routed GDS to write")
     parser.add_argument("lefs", nargs="*", type=Path, help="site and cell LEF, by default lef/figtox_*.lef")
     options = parser.parse_args(argv)
     lefs = options.lefs or sorted(Path("lef").glob("figtox_*.lef"), key=lambda path: path.name != "figtox_site.lef")

@@ -221,27 +221,29 @@ def netlist(module, cells, source):
     return "\n".join(lines)
 
 
-def write(source, cells, out):
+def write(source, cells, out=None):
+    """The schematic, by default beside the netlist under the module's name."""
     module = read_verilog(source)
     text = netlist(module, cells, source)
-    Path(out).parent.mkdir(parents=True, exist_ok=True)
-    Path(out).write_text(text)
-    return module
+    out = Path(out) if out else Path(source).parent / f"{module.name}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return module, out
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m figtox.blocknet",
                                      description="Write the routed block's schematic from OpenROAD's final netlist and the cells' schematics.")
-    parser.add_argument("--netlist", type=Path, default=Path("build/block/6_final.v"))
+    parser.add_argument("--netlist", type=Path, required=True, help="final netlist, such as build/block/dds_frontend/6_final.v")
     parser.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the cells' schematics")
-    parser.add_argument("--out", type=Path, default=Path("build/block/figtox_dds_frontend.spice"))
+    parser.add_argument("--out", type=Path, help="schematic to write, by default TOP.spice beside the netlist")
     options = parser.parse_args(argv)
     try:
-        module = write(options.netlist, options.cells, options.out)
+        module, out = write(options.netlist, options.cells, options.out)
     except BlockNetError as error:
         print(f"blocknet: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {options.out} with {len(module.instances)} instances")
+    print(f"wrote {out} with {len(module.instances)} instances")
     return 0
 
 

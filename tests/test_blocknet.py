@@ -82,3 +82,11 @@ def test_garbled_line_fails(tmp_path):
 def test_unknown_pin_fails(tmp_path):
     with pytest.raises(BlockNetError, match="connects X, which figtox_inv_1 does not have"):
         written(tmp_path, TINY.replace(".Y(Y));", ".X(Y));"))
+
+
+def test_schematic_named_after_the_module(tmp_path):
+    source = tmp_path / "6_final.v"
+    source.write_text(TINY)
+    module, out = blocknet.write(source, SCHEMATICS)
+    assert out == tmp_path / "tiny.spice"
+    assert f".subckt {module.name} D[1] D[0] Y VDD VSS" in out.read_text()

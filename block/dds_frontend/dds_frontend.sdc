@@ -1,4 +1,4 @@
-create_clock -name clk -period 5.0 [get_ports CLK]
+create_clock -name clk -period $::env(CLOCK_PERIOD) [get_ports $::env(CLOCK_PORT)]
 set_clock_uncertainty 0.1 [get_clocks clk]
 
 # ports meet the chip top's registers, which share the clock
