@@ -305,7 +305,7 @@ The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3
 DDS front end
 -------------
 
-The cells are proven in a real block, the DDS front end (block/dds_frontend.v). It contains a 6-bit phase accumulator and the decoder that turns the phase word W into the switch signals of the current cells. Every instance is named in the Verilog, so each survives the flow.
+The cells are proven in a real block, the DDS front end (block/dds_frontend/dds_frontend.v). It contains a 6-bit phase accumulator and the decoder that turns the phase word W into the switch signals of the current cells. Every instance is named in the Verilog, so each survives the flow.
 
 .. list-table::
    :header-rows: 1
@@ -339,7 +339,7 @@ The cells are proven in a real block, the DDS front end (block/dds_frontend.v). 
      - 1
      - high while W[4:0] are zero
 
-The ports are listed in the Verilog in the order that OpenROAD writes them, so the schematic written from block/dds_frontend.v and the one written from the routed netlist have the same port order.
+The ports are listed in the Verilog in the order that OpenROAD writes them, so the schematic written from the source Verilog and the one written from the routed netlist have the same port order.
 
 Six figtox_dff_1 hold the phase word W. At each rising edge of CLK they load W + FCW modulo 64, and RESET_B clears them. The adder is a ripple-carry adder of library cells. In bits 1 to 5 one figtox_xor2_1 forms the propagate signal W ^ FCW and a second one adds the carry in. The carry out of bits 1 to 4 is formed by three figtox_nand2_1 as !(!(W & FCW) & !(propagate & carry in)). Bit 0 has no carry in, so its sum is one XOR2 and its carry out a NAND2 and an inverter. Bit 5 has no carry out. The decoder's outputs are not registered in the block, to keep its bench short. The capture register of the chip top samples them.
 
@@ -349,7 +349,7 @@ The clock tree is not written in the Verilog. It is built from figtox_buf_4 by O
    :header-rows: 1
 
    * - Cell
-     - Count in block/dds_frontend.v
+     - Count in the Verilog
      - Use
    * - figtox_dff_1
      - 6
@@ -380,7 +380,7 @@ W[5] is the sign M and W[4] the quadrant. Four figtox_xor2_1 cells complement W[
 
 With the unit sources of the cells (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1), the sum of the weights of the pairs that are on runs from 132 units at W = 0 up to 252 and down to 0 at W = 47, and every word W and W + 32 add up to 252. The sum lies within 5 units of 126 + 126 sin(2 pi (W + 0.5) / 64) over all 64 words, as tests/test_decoder.py requires.
 
-block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF, the library's LEF and its Liberty files at the three corners, with block/dds_frontend.sdc (a 200 MHz clock on CLK, 0.1 ns of uncertainty, 0.5 ns of input and output delay at the ports, figtox_buf_1 driving the inputs and 20 fF on the outputs), and the wire RC of the platform's setRC.tcl. It builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
+The front end is routed by block/flow.tcl as described under Routed designs below. Its constraints (block/dds_frontend/dds_frontend.sdc) set a 200 MHz clock on CLK, 0.1 ns of uncertainty, 0.5 ns of input and output delay at the ports, figtox_buf_1 driving the inputs and 20 fF on the outputs. The flow reads them with the kit's technology LEF, the library's LEF, its Liberty files at the three corners and the wire RC of the platform's setRC.tcl. It builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
 
 .. list-table::
    :header-rows: 1
@@ -402,7 +402,81 @@ block/flow.tcl is a plain OpenROAD script. It reads the kit's technology LEF, th
    * - Worst slack, setup and hold
      - 2.805 and 0.239 ns typical, 2.053 and 0.194 ns slow, 3.209 and 0.255 ns fast
 
-The figures come from ``make block`` of 2026-12-20 (build/block/flow.log and build/block/6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. The flow then estimates the parasitics from the global routes, prints the worst setup and hold slack at each corner's Liberty, and stops when one is negative. Metal density of the block is not checked.
+The figures come from ``make block`` of 2026-12-20 (build/block/dds_frontend/flow.log and 6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. The flow then estimates the parasitics from the global routes, prints the worst setup and hold slack at each corner's Liberty, and stops when one is negative. Metal density of the block is not checked.
+
+Routed designs
+--------------
+
+Every routed design has a folder of its own in block/, which holds its Verilog, its SDC and a config.mk. One OpenROAD script, block/flow.tcl, and one merge script, block/merge.py, serve all of them. ``make block`` builds every folder that contains a config.mk, and ``make design DESIGN=dds_frontend`` builds one once the layouts and LEF exist. The results of a design land in build/block/<design>/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key of config.mk
+     - Front end
+     - Meaning
+   * - DESIGN_NAME
+     - figtox_dds_frontend
+     - top module, also the name of the layout's top cell and of the schematic
+   * - VERILOG_FILE
+     - $(DESIGN_DIR)/dds_frontend.v
+     - flat structural Verilog of library cells
+   * - SDC_FILE
+     - $(DESIGN_DIR)/dds_frontend.sdc
+     - constraints, which may read CLOCK_PORT and CLOCK_PERIOD from the environment
+   * - CORE_UTILIZATION
+     - 0.55
+     - cell area over core area
+   * - PLACE_DENSITY
+     - 0.7
+     - target density of global placement
+   * - CLOCK_PORT
+     - CLK
+     - clock input, empty for a design without one
+   * - CLOCK_PERIOD
+     - 5.0
+     - clock period in ns, empty without a clock
+   * - CLOCK_TREE
+     - 1
+     - 1 builds a clock tree of figtox_buf_4 from CLOCK_PORT, 0 builds none
+   * - DONT_TOUCH
+     - (empty)
+     - instance and net patterns that the flow must leave as written
+
+Every key must be set, and an unused one is left empty. DESIGN_DIR (block/<design>) and RESULTS_DIR (build/block/<design>) are set by the Makefile.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result in build/block/<design>/
+     - Written by
+   * - 6_final.odb, 6_final.def, 6_final.v
+     - block/flow.tcl
+   * - flow.log, route_drc.rpt, antenna.rpt
+     - block/flow.tcl
+   * - 6_final.gds
+     - block/merge.py
+   * - <DESIGN_NAME>.spice
+     - ``python -m figtox.blocknet``
+
+A design is added by creating a folder in block/ with its Verilog, its SDC and a config.mk of the keys above. Its instances must be named and connected by name, because the schematic and the netlist comparison read them so. A design that enters sign-off also needs its own entry in signoff/structures.toml.
+
+With CLOCK_TREE = 0 no clock tree is built. When the SDC still defines a clock, as for a clock chain written in the Verilog, the clock is propagated through that chain for timing, and DONT_TOUCH should name the chain's buffers and nets so that no later step resizes or buffers them. A design without any clock leaves CLOCK_PORT empty. Its slacks are then printed as none at each corner and do not stop the flow, whereas a design with a clock and no constrained path stops it.
+
+Netlist comparison
+~~~~~~~~~~~~~~~~~~
+
+The schematic of a routed design is written from OpenROAD's final netlist, and ``python -m figtox.blocknet`` gives an unconnected pin a net of its own. An open or a swap made by the flow would therefore pass LVS. Before the layout is merged, ``make block`` runs ``python -m figtox.netcompare`` on each design, which compares the final netlist (6_final.v) with the source Verilog and stops the build on any difference. It prints one line for each design with the number of source instances compared and the count of each kind of cell that the flow added.
+
+The comparison passes only when all of the following hold:
+
+* The module has the same name and the same ports with the same directions. The supply ports VDD and VSS that the flow adds are not compared.
+* Every source instance is in the final netlist under its name, with the same cell and the same net on every pin. A pin left open must be open in both.
+* A supply pin that the source leaves out is open or on the supply of its own name.
+* Every instance that the flow added is a fill (figtox_fill_1, figtox_fill_2), a tie cell (figtox_tie_1) or, when the design has a clock tree, a clock buffer (figtox_buf_4). An added cell may touch a source net only at the input of a clock buffer, and only on the clock net.
+* A pin whose source net is the clock may sit on a net that a chain of added clock buffers drives from that clock net. This allows the nets that clock-tree synthesis renames (clknet_*).
+
+The Makefile passes CLOCK_PORT as the clock when CLOCK_TREE is 1. A design without a tree therefore allows no added buffer at all.
 
 Benches
 -------
@@ -442,7 +516,7 @@ The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns
 
 Over the three codes every FCW bit takes both values, and no two bits have the same sequence of values, so an adder that drops, shorts or swaps FCW bits gives wrong phase words (cases 16 and 19 of the design review). tests/test_decoder.py checks both properties, the model at four phase words, one in each quadrant, and that the deck's sources follow the model's schedule and timing.
 
-The bench was timed on the block's schematic before any layout of the accumulator existed. The schematic was written by ``python -m figtox.blocknet --netlist block/dds_frontend.v`` from the cells' schematics and a development schematic of figtox_dff_1. The runs of 2026-12-20 used the typical corner, ngspice-45 with one thread, and a shared machine under load, so the wall times are approximate.
+The bench was timed on the block's schematic before any layout of the accumulator existed. The schematic was written by ``python -m figtox.blocknet`` from the block's source Verilog, the cells' schematics and a development schematic of figtox_dff_1. The runs of 2026-12-20 used the typical corner, ngspice-45 with one thread, and a shared machine under load, so the wall times are approximate.
 
 .. list-table::
    :header-rows: 1
