@@ -1,0 +1,8 @@
+# the ring has no clock port, so its clock is declared on the ring node that clocks the divider
+# 2.0 ns lies below the ring's shortest period, about 2.2 ns at the fast corner
+create_clock -name ring -period 2.0 [get_pins stage30/Y]
+set_propagated_clock [all_clocks]
+
+# STA breaks the ring's own loop and leaves its frequency to the bench, so the one path timed is the first
+# stage's toggle (divide0/Q through toggle0 to divide0/D). The later stages are clocked from register outputs,
+# which STA treats as data, and repeat the same path at 2, 4 and 8 times the period.

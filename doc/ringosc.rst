@@ -1,0 +1,146 @@
+Ring oscillator
+===============
+
+figtox_ringosc measures the speed of the library's inverter on silicon. A NAND2 enable stage (enable) and 30 inverters (stage1 to stage30) form a ring of 31 inversions. The output of stage30 returns to input A of the NAND2, whose input B is EN, so the ring runs while EN is high and rests with every node at a rail while EN is low. The same node clocks a ripple divider of four figtox_dff_1 (divide0 to divide3). Each flip-flop toggles through its own inverter (toggle0 to toggle3), and that inverter's output also clocks the next flip-flop, so a stage advances when the one before it falls. A figtox_buf_4 (driver) drives OUT from divide3, at the ring frequency divided by 16.
+
+The design is written structurally in block/ringosc/ringosc.v, and every instance is named so that it survives placement and routing.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - EN
+     - in
+     - high runs the ring, low holds it
+   * - RESET_B
+     - in
+     - low clears the divider
+   * - OUT
+     - out
+     - ring frequency divided by 16
+   * - VDD, VSS
+     - supply
+     -
+
+The netlist ports follow the Verilog in this order, so one instance line in the testbench fits both the schematic and the routed netlist.
+
+Timing constraints
+------------------
+
+The ring has no clock port. block/ringosc/ringosc.sdc declares a clock of 2.0 ns on stage30/Y, below the shortest ring period (about 2.2 ns at the fast corner). STA breaks the ring's loop at enable/A, so the one path it times is the toggle of divide0 (Q through toggle0 to D). divide1 to divide3 are clocked from register outputs, which STA treats as data. Their toggle paths are the same as that of divide0 at 2, 4 and 8 times the period, and they are not timed. The ring frequency is checked by the testbench alone.
+
+Testbench
+---------
+
+benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 290 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (cshunt), the project's setting since trapezoidal steps stalled in the front end's testbench at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc ringosc.txt --vdd VDD`` prints the figures.
+
+An edge is counted when a signal passes from within 10% of one rail to within 10% of the other, and is timed where it crosses VDD / 2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - en_low_edges
+     - edges of OUT before EN rises, which must be 0
+   * - periods
+     - whole periods of OUT between the first and the last rising edge after EN rises
+   * - divided_mhz
+     - periods divided by the time between those two edges, in MHz, which must lie between 1 and 50 MHz at every corner
+
+After EN rises, OUT first rises 8 ring periods later and then every 16. At least three rising edges (two periods) are required, and 290 ns gives three down to a divided frequency of about 10.5 MHz. A ring that ran while EN was low would raise OUT 8 of its periods after RESET_B rises, about 42 ns later at the slow corner, so the 48 ns between RESET_B and EN show whether EN holds the ring. The script fails when OUT moves while EN is low, when EN never rises, when fewer than three rising edges follow, and on a missing or garbled file.
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (MHz)
+     - Extracted cells (MHz)
+     - Liberty estimate (MHz)
+     - en_low_edges
+   * - typ_3p3V_25C
+     - 19.464
+     - 20.353
+     - 21.86
+     - 0
+   * - slow_3p0V_125C
+     - 12.814
+     - 13.302
+     - 14.85
+     - 0
+   * - fast_3p6V_m40C
+     - 26.322
+     - 28.673
+     - 29.72
+     - 0
+
+The simulated figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc --estimate`` on each corner's Liberty file.
+
+The machine was shared with other simulations, so the wall times below are approximate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Schematic (s)
+     - Extracted cells (s)
+   * - typ_3p3V_25C
+     - 115
+     - 88
+   * - slow_3p0V_125C
+     - 60
+     - 59
+   * - fast_3p6V_m40C
+     - 133
+     - 118
+
+Hand estimate
+-------------
+
+A ring period holds one rising and one falling edge of every stage, so it is the sum of 62 delays. Each delay is read from the typical Liberty file (``python -m figtox.ringosc --estimate lib/figtox_typ_3p3V_25C.lib``), from the cell_rise and cell_fall tables of the inverter's A to Y arc and of the NAND2's A to Y arc, at the stage's load and input slew. A stage's output transition is the next stage's input slew, and the walk goes round the ring until the slews settle. Loads are the input capacitances of the Liberty file, without wiring. Every stage drives one inverter input (5.60 fF), except stage30, which drives input A of the NAND2 and the clock of divide0 (5.59 fF + 5.48 fF = 11.07 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Load (fF)
+     - Rise (ps)
+     - Fall (ps)
+     - Sum (ps)
+   * - enable
+     - 5.60
+     - 55.4
+     - 66.6
+     - 121.9
+   * - stage1
+     - 5.60
+     - 54.0
+     - 44.0
+     - 98.0
+   * - stage2 to stage29, 28 stages
+     - 5.60
+     - 46.3
+     - 43.4
+     - 2511.3
+   * - stage30
+     - 11.07
+     - 66.3
+     - 61.6
+     - 128.0
+   * - Ring period
+     -
+     -
+     -
+     - 2859.2
+
+In the middle of the ring the input slews settle at 35.0 ps (falling) and 41.0 ps (rising), and each inverter takes 89.7 ps for a rise and a fall. The NAND2's slower edges lengthen stage1 and stage2 a little (98.0 and 90.3 ps). The ring then runs at 1 / 2859.2 ps = 349.7 MHz, and the divided output at 349.7 / 16 = 21.86 MHz.
+
+The estimate lies 12% above the simulated 19.464 MHz of the schematic. tests/test_ringosc.py computes it again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2.
