@@ -21,9 +21,9 @@ vfcw3 fcw3 0 pwl(0 0 400.95n 0 401.05n {vdd})
 vfcw4 fcw4 0 pwl(0 {vdd} 320.95n {vdd} 321.05n 0 400.95n 0 401.05n {vdd})
 vfcw5 fcw5 0 pwl(0 0 320.95n 0 321.05n {vdd})
 
-* trapezoidal steps stall at the fast corner ("timestep too small" at 47.96 ns) unless every node
-* carries some capacitance, so 0.01 fF goes on each; KLU runs the deck about a quarter faster
-.option klu cshunt=1e-17
+* trapezoidal steps stall at the fast corner with "timestep too small" on the tie cell's HI net,
+* so the deck integrates by Gear's method; KLU is the faster solver here
+.option klu method=gear
 
 .control
 set num_threads=1
