@@ -100,7 +100,8 @@ global_placement -density $density
 detailed_placement
 
 # clock tree of figtox_buf_4
-# a design without a clock, or with its clock buffers written in the Verilog, is given no tree
+# a design without a clock, with its clock buffers written in the Verilog, or with its clock on an inner pin is given
+# no tree, but a clock that the SDC declares is still propagated and its slacks are checked below
 if {$clock_tree} {
   clock_tree_synthesis -root_buf figtox_buf_4 -buf_list figtox_buf_4
   set_propagated_clock [all_clocks]

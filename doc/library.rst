@@ -414,32 +414,42 @@ Every routed design has a folder of its own in block/, which holds its Verilog, 
 
    * - Key of config.mk
      - Front end
+     - Ring oscillator
      - Meaning
    * - DESIGN_NAME
      - figtox_dds_frontend
+     - figtox_ringosc
      - top module, also the name of the layout's top cell and of the schematic
    * - VERILOG_FILE
      - $(DESIGN_DIR)/dds_frontend.v
+     - $(DESIGN_DIR)/ringosc.v
      - flat structural Verilog of library cells
    * - SDC_FILE
      - $(DESIGN_DIR)/dds_frontend.sdc
+     - $(DESIGN_DIR)/ringosc.sdc
      - constraints, which may read CLOCK_PORT and CLOCK_PERIOD from the environment
    * - CORE_UTILIZATION
+     - 0.55
      - 0.55
      - cell area over core area
    * - PLACE_DENSITY
      - 0.7
+     - 0.7
      - target density of global placement
    * - CLOCK_PORT
      - CLK
+     - (empty)
      - clock input, empty for a design without one
    * - CLOCK_PERIOD
      - 5.0
+     - 2.0
      - clock period in ns, empty without a clock
    * - CLOCK_TREE
      - 1
+     - 0
      - 1 builds a clock tree of figtox_buf_4 from CLOCK_PORT, 0 builds none
    * - DONT_TOUCH
+     - (empty)
      - (empty)
      - instance and net patterns that the flow must leave as written
 
@@ -461,7 +471,7 @@ Every key must be set, and an unused one is left empty. DESIGN_DIR (block/<desig
 
 A design is added by creating a folder in block/ with its Verilog, its SDC and a config.mk of the keys above. Its instances must be named and connected by name, because the schematic and the netlist comparison read them so. A design that enters sign-off also needs its own entry in signoff/structures.toml.
 
-With CLOCK_TREE = 0 no clock tree is built. When the SDC still defines a clock, as for a clock chain written in the Verilog, the clock is propagated through that chain for timing, and DONT_TOUCH should name the chain's buffers and nets so that no later step resizes or buffers them. A design without any clock leaves CLOCK_PORT empty. Its slacks are then printed as none at each corner and do not stop the flow, whereas a design with a clock and no constrained path stops it.
+With CLOCK_TREE = 0 no clock tree is built. When the SDC still defines a clock, as for a clock chain written in the Verilog, the clock is propagated through that chain for timing, and DONT_TOUCH should name the chain's buffers and nets so that no later step resizes or buffers them. A clock may also be declared by the SDC on an inner pin, as the ring oscillator's is on stage30/Y. CLOCK_PORT is then empty, and the flow still propagates the clock and checks its slacks at every corner. Whether a design is clocked is taken from the clocks that the SDC declares, not from CLOCK_PORT. A design without any clock leaves CLOCK_PORT empty. Its slacks are then printed as none at each corner and do not stop the flow, whereas a design with a clock and no constrained path stops it.
 
 Netlist comparison
 ~~~~~~~~~~~~~~~~~~
@@ -481,7 +491,7 @@ The Makefile passes CLOCK_PORT as the clock when CLOCK_TREE is 1. A design witho
 Benches
 -------
 
-Two benches of the specification run on extracted netlists at every corner.
+Three benches of the specification run on extracted netlists at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -495,6 +505,9 @@ Two benches of the specification run on extracted netlists at every corner.
    * - benches/decoder.sp
      - figtox_dds_frontend, extracted from the routed layout
      - decoder.errors, the values of SA, SB and SYNC that are not within 10% of the rail given by the reference model, sampled after reset and after each of 96 clocks
+   * - benches/ringosc.sp
+     - figtox_ringosc, extracted from the routed layout
+     - ringosc.divided_mhz, the ring frequency divided by 16 at OUT, described in the manual page Ring oscillator, section Testbench
 
 The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) through the schedule below. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 485 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 97 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
 

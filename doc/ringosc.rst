@@ -32,7 +32,34 @@ The netlist ports follow the Verilog in this order, so one instance line in the 
 Timing constraints
 ------------------
 
-The ring has no clock port. block/ringosc/ringosc.sdc declares a clock of 2.0 ns on stage30/Y, below the shortest ring period (about 2.2 ns at the fast corner). STA breaks the ring's loop at enable/A, so the one path it times is the toggle of divide0 (Q through toggle0 to D). divide1 to divide3 are clocked from register outputs, which STA treats as data. Their toggle paths are the same as that of divide0 at 2, 4 and 8 times the period, and they are not timed. The ring frequency is checked by the testbench alone.
+The ring has no clock port. block/ringosc/ringosc.sdc declares a clock on stage30/Y whose period is CLOCK_PERIOD of block/ringosc/config.mk, 2.0 ns, below the shortest ring period (about 2.2 ns at the fast corner). STA breaks the ring's loop at enable/A, so the one path it times is the toggle of divide0 (Q through toggle0 to D). divide1 to divide3 are clocked from register outputs, which STA treats as data. Their toggle paths are the same as that of divide0 at 2, 4 and 8 times the period, and they are not timed. The ring frequency is checked by the testbench alone.
+
+Layout
+------
+
+The ring oscillator is placed and routed by block/flow.tcl like the DDS front end, at 0.55 utilisation and 0.7 placement density (block/ringosc/config.mk). CLOCK_PORT is empty and CLOCK_TREE is 0, so no clock tree is built. The clock that the SDC declares on stage30/Y is still propagated, and the flow prints and checks its slacks at every corner. The netlist comparison found all 40 source instances pin by pin in the final netlist, and the flow added fills only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of the routed block
+     - Value
+   * - Die
+     - 41.76 x 47.04 um (1964.4 um2)
+   * - Core
+     - 36.00 x 35.28 um, six rows of 75 sites
+   * - Logic cells
+     - 34 INV, 1 NAND2, 4 dff, 1 buf_4 (658 um2)
+   * - Fills
+     - 5 figtox_fill_1, 106 figtox_fill_2 (12 of them at row ends)
+   * - Utilisation
+     - 52%
+   * - Antenna violations
+     - 0 nets
+   * - Worst slack, setup and hold
+     - 1.498 and 0.367 ns typical, 1.233 and 0.552 ns slow, 1.637 and 0.268 ns fast
+
+The figures come from ``make design DESIGN=ringosc`` of 2026-12-20 (build/block/ringosc/flow.log and 6_final.def). The core falls below 55% because the flow adds four sites to every row for the fills at the row ends. The slacks belong to the toggle path of divide0, estimated from the global routes.
 
 Testbench
 ---------
@@ -62,43 +89,51 @@ Results
    :header-rows: 1
 
    * - Corner
+     - Routed layout (MHz)
      - Schematic (MHz)
      - Extracted cells (MHz)
      - Liberty estimate (MHz)
-     - en_low_edges
    * - typ_3p3V_25C
+     - 17.077
      - 19.464
      - 20.353
      - 21.86
-     - 0
    * - slow_3p0V_125C
+     - 11.196
      - 12.814
      - 13.302
      - 14.85
-     - 0
    * - fast_3p6V_m40C
+     - 24.073
      - 26.322
      - 28.673
      - 29.72
-     - 0
 
-The simulated figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc --estimate`` on each corner's Liberty file.
+Every simulation gave en_low_edges = 0, and ringosc_divided passed at the three corners on the routed layout.
 
-The machine was shared with other simulations, so the wall times below are approximate.
+The routed figures come from ``signoff run signoff/structures.toml`` of 2026-12-20, on the layout and schematic of ``make design DESIGN=ringosc`` of the same day. Signoff extracts build/block/ringosc/6_final.gds with its wiring capacitance (157.5 fF, no resistance) and runs benches/ringosc.sp on it at each corner. The same run passed DRC, and LVS matched 188 devices and 5 ports. The wiring between the cells lowers the frequency by 16% at every corner against the extracted cells. At the slow corner OUT gave two whole periods, and its third rising edge came at 275.8 ns, 14 ns before the run ends. The run measures no lower than about 10.5 MHz, so a layout 6% slower at that corner would make the testbench fail with too few edges rather than report a figure.
+
+The other figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc --estimate`` on each corner's Liberty file.
+
+The machine was shared with other simulations, so the wall times below are approximate. The routed times run from the writing of each corner's deck to the last write of its log and wave file (build/signoff/structures/spec/ringosc/<corner>/), while the three corners of both structure testbenches ran at once.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Routed layout (s)
      - Schematic (s)
      - Extracted cells (s)
    * - typ_3p3V_25C
+     - 271
      - 115
      - 88
    * - slow_3p0V_125C
+     - 232
      - 60
      - 59
    * - fast_3p6V_m40C
+     - 328
      - 133
      - 118
 
@@ -143,4 +178,4 @@ A ring period holds one rising and one falling edge of every stage, so it is the
 
 In the middle of the ring the input slews settle at 35.0 ps (falling) and 41.0 ps (rising), and each inverter takes 89.7 ps for a rise and a fall. The NAND2's slower edges lengthen stage1 and stage2 a little (98.0 and 90.3 ps). The ring then runs at 1 / 2859.2 ps = 349.7 MHz, and the divided output at 349.7 / 16 = 21.86 MHz.
 
-The estimate lies 12% above the simulated 19.464 MHz of the schematic. tests/test_ringosc.py computes it again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2.
+The estimate lies 12% above the simulated 19.464 MHz of the schematic. tests/test_ringosc.py computes it again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2. The routed layout runs at 17.077 MHz, 28% below the estimate, because the estimate leaves out the wiring. The schematic figure is kept as the reference because, like the estimate, it has no wiring.

@@ -1,6 +1,6 @@
 # the ring has no clock port, so its clock is declared on the ring node that clocks the divider
-# 2.0 ns lies below the ring's shortest period, about 2.2 ns at the fast corner
-create_clock -name ring -period 2.0 [get_pins stage30/Y]
+# CLOCK_PERIOD of config.mk lies below the shortest ring period, about 2.2 ns at the fast corner
+create_clock -name ring -period $::env(CLOCK_PERIOD) [get_pins stage30/Y]
 set_propagated_clock [all_clocks]
 
 # STA breaks the ring's own loop and leaves its frequency to the bench, so the one path timed is the first
