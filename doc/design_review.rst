@@ -253,8 +253,7 @@ release rows of the pending list.
      - tests/test_decoder.py checks both properties of the schedule and that
        the deck follows the model. The decoder bench gave 0 errors on the
        block's schematic at the typical corner, and on the extracted block at
-       the typical and slow corners. Open: the fast corner, where ngspice
-       stops at 47.96 ns.
+       all three corners.
    * - 3
      - The constraint bracket can miss the true value
      - moderate
@@ -296,9 +295,10 @@ schematic.
        decoder's outputs are not registered in the front end, and the later
        FCW segments are 16 clocks each.
      - The decoder bench took 357 s on the block's schematic at the typical
-       corner, and 307 s with KLU, and about 10 minutes a corner on the
-       extracted block. The stage times that CI prints. Open: the fast corner
-       of the extracted block, where ngspice stops. Not built yet: the chain.
+       corner, and 307 s with KLU. On the extracted block, with Gear's method
+       and KLU, it took 468 s to 577 s a corner on a loaded machine. The ring
+       oscillator's bench took 60 s to 133 s a corner on its schematic. The
+       stage times that CI prints. Not built yet: the chain.
    * - 2
      - FCW = 21 then 42 cannot tell bits of the same parity apart
      - moderate
@@ -307,8 +307,7 @@ schematic.
      - FCW = 21 for 64 clocks, then 38 and 56 for 16 clocks each.
      - tests/test_decoder.py requires every bit to have its own three-segment
        code with both values in it, and the decoder bench of the extracted
-       front end runs that schedule. It gave 0 errors at the typical and slow
-       corners. The fast corner is open.
+       front end runs that schedule. It gave 0 errors at all three corners.
    * - 3
      - A 1.2 mm die cannot hold the pads
      - serious

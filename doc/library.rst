@@ -546,9 +546,25 @@ The bench was timed on the block's schematic before any layout of the accumulato
 
 The schematic holds 60 cells with 658 MOSFETs, and each run simulated 485 ns in 8340 time points with 4957 circuit equations. In the default run every output had settled within 1.41 ns of its clock edge. Loading the device equations took 277 s of the default run and 261 s of the KLU run, and KLU cut factoring and solving from 63 s to 27 s.
 
-On the extracted routed block, ``signoff run`` of 2026-12-20 gave decoder.errors = 0 at the typical and slow corners, each run taking about 10 minutes of one core. At the fast corner ngspice stops at 47.96 ns, 0.46 ns after the ninth falling clock edge, with a time step too small on the net of the tie cell's HI output. KLU, a larger gmin and rshunt stop at the same point, and a larger itl4 made no progress past it before that run was stopped. With the trapezoidal rule damped (xmu 0.3) the run passes that point, but on a loaded machine it had covered only 223 ns of the 485 ns after 30 minutes, when it was stopped, which the CI budget cannot hold. The fast corner of decoder_errors and the fault run that needs it are therefore open in signoff/pending.
+On the extracted routed block, ``signoff run signoff/structures.toml`` of 2026-12-20 gave decoder.errors = 0 at all three corners. The deck integrates by Gear's method with the KLU solver. With the default trapezoidal rule, ngspice stopped at the fast corner at 47.96 ns, 0.46 ns after the ninth falling clock edge, with a time step too small on the net of the tie cell's HI output. KLU, a larger gmin and rshunt stopped at the same point. With the tie cell's two devices replaced by sources, the run stopped at the same time on the inner node of a cellctl gate whose C input is HI. A shunt capacitance of 0.01 fF on every node (``cshunt=1e-17``) carried the routed block through, but a routed copy that cut the complementor input of bit 2 then stopped at 407.95 ns on the HI net, and with 0.1 fF at 467.8 ns. Gear's method ran every corner of both layouts to the end. The table gives the wall times of the deck run outside signoff on the extracted block, with one ngspice thread, on a machine that ran about eight simulations at once.
 
-The table1 bench, and the earlier decoder bench of the combinational block, which stepped W through its 64 words, gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 2 unconnected and routes the block again. Its floating gate settles near 0 V, so bit 2 is never complemented. On the combinational block the decoder bench counted 124 wrong outputs at each corner, every one of them at a clean rail (the first at W = 16). On the schematic of the block with the accumulator, in one KLU run at the typical corner, it counted 182, also at clean rails (the first after clock 1, at W = 21).
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trapezoidal, KLU, 0.01 fF a node
+     - Gear, KLU
+   * - typ_3p3V_25C
+     - 392 s
+     - 526 s
+   * - slow_3p0V_125C
+     - 308 s
+     - 468 s
+   * - fast_3p6V_m40C
+     - 415 s
+     - 577 s
+
+The table1 bench, and the earlier decoder bench of the combinational block, which stepped W through its 64 words, gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 0 unconnected, and its build routes the front end again with ``make design DESIGN=dds_frontend``. The floating gate settles near 0 V, so bit 0 is never complemented. In ``signoff run signoff/structures.toml`` of 2026-12-20 the decoder bench of the fault's copy counted 39 wrong outputs at each corner, the first after clock 1 at W = 21, and every listed one lay at a clean rail. An earlier form of the fault cut the complementor of bit 2. Its routed copy kept one violation through several minutes of detailed routing, and its bench counted 124 wrong outputs on the combinational block and 182 on the schematic of the registered block.
 
 Synthesis
 ---------
