@@ -1,5 +1,5 @@
 * shiftreg: an 80-bit pattern clocked through the 64-stage chain at 200 MHz after reset
-xdut d clk reset_b q vdd vss figtox_shiftreg
+xdut clk d reset_b q vdd vss figtox_shiftreg
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

@@ -132,7 +132,7 @@ def test_bench_drives_the_pattern_away_from_the_clock():
 def ideal_chain(stages):
     """A chain of XSPICE flip-flops behind the block's ports, cleared while RESET_B is low."""
     lines = [
-        ".subckt figtox_shiftreg d clk reset_b q vdd vss",
+        ".subckt figtox_shiftreg clk d reset_b q vdd vss",
         "aadc [d clk reset_b] [data clock reset_b_digital] bridge_in",
         "areset reset_b_digital clear inverter",
         "aground low pulldown",
@@ -176,14 +176,16 @@ def test_committed_verilog_is_the_written_chain():
 
 def test_chain_runs_from_d_to_q_with_the_clock_against_it():
     module = blocknet.read_verilog(VERILOG)
-    assert module.name == "figtox_shiftreg" and module.ports == ["D", "CLK", "RESET_B", "Q"]
+    assert module.name == "figtox_shiftreg" and module.ports == ["CLK", "D", "RESET_B", "Q"]
     stages = {one.name: one for one in module.instances if one.cell == "figtox_dff_1"}
     buffers = {one.pins["X"]: one for one in module.instances if one.cell != "figtox_dff_1"}
     assert sorted(stages) == sorted(f"stage{k}" for k in range(64))
     assert stages["stage0"].pins["D"] == "D" and stages["stage63"].pins["Q"] == "Q"
     for k in range(1, 64):
         assert stages[f"stage{k}"].pins["D"] == stages[f"stage{k - 1}"].pins["Q"]
-    assert all(one.pins["RESET_B"] == "RESET_B" for one in stages.values())
+    resets = {one.pins["X"]: one.pins["A"] for one in module.instances if one.name.startswith("reset_buffer")}
+    assert all(resets[one.pins["RESET_B"]] == "RESET_B" for one in stages.values())
+    assert len(set(resets)) == 4
 
     # buffers between CLK and each stage's clock
     def depth(net):

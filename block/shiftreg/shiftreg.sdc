@@ -1,0 +1,10 @@
+create_clock -name clk -period $::env(CLOCK_PERIOD) [get_ports $::env(CLOCK_PORT)]
+set_clock_uncertainty 0.1 [get_clocks clk]
+
+# the clock reaches stage 0 last, about 1 ns after CLK, so the bench moves D 3.5 ns after each edge
+# and releases RESET_B 3 ns after an edge, 2 ns before the first rising edge it clocks
+set_input_delay 3.5 -clock clk [get_ports D]
+set_input_delay 3.0 -clock clk [get_ports RESET_B]
+set_output_delay 0.5 -clock clk [get_ports Q]
+set_driving_cell -lib_cell figtox_buf_1 -pin X [get_ports {D RESET_B}]
+set_load 0.02 [all_outputs]
