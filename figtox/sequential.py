@@ -52,13 +52,17 @@ def search(evaluate_batch, centres, bracket=BRACKET, resolution=RESOLUTION, wide
     evaluate_batch takes {(point, end): value} and returns {(point, end): passed}, so one simulation
     serves every point of a step. Both ends of each bracket are simulated first. A bracket whose ends
     agree is widened, to double its width on the side that needs it, and a point that has no pass and
-    no failure after the last widening fails the search.
+    no failure after the last widening fails the search. The end that a widened bracket keeps from the
+    last one is not simulated again.
     """
     brackets = {point: [centre - bracket / 2, centre + bracket / 2] for point, centre in centres.items()}
     unsettled = set(brackets)
+    known = {}
     for _ in range(widenings + 1):
-        trials = {(point, end): brackets[point][end] for point in sorted(unsettled) for end in (0, 1)}
-        passed = evaluate_batch(trials)
+        ends = {(point, end): brackets[point][end] for point in sorted(unsettled) for end in (0, 1)}
+        trials = {key: value for key, value in ends.items() if (key[0], value) not in known}
+        known |= {(key[0], trials[key]): passed for key, passed in evaluate_batch(trials).items()}
+        passed = {key: known[key[0], value] for key, value in ends.items()}
         for point in sorted(unsettled):
             low, high = brackets[point]
             if passed[point, 0] and not passed[point, 1]:

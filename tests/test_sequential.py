@@ -29,6 +29,19 @@ def test_limit_outside_the_first_bracket_is_found_by_widening():
         assert limit <= found[point] <= limit + sequential.RESOLUTION
 
 
+def test_a_widened_bracket_simulates_only_its_new_end():
+    simulated = []
+
+    def evaluate(trials):
+        simulated.extend((key[0], value) for key, value in trials.items())
+        return {key: value >= 370e-12 for key, value in trials.items()}
+
+    found = sequential.search(evaluate, {"a": 0.0})
+    assert 370e-12 <= found["a"] <= 370e-12 + sequential.RESOLUTION
+    assert len(simulated) == len(set(simulated))
+    assert simulated[:4] == [("a", -50e-12), ("a", 50e-12), ("a", 250e-12), ("a", 650e-12)]
+
+
 def test_points_are_simulated_together():
     calls = []
     sequential.search(boundary_at({"a": 10e-12, "b": 30e-12}, calls), {"a": 0.0, "b": 0.0})
