@@ -199,7 +199,7 @@ Most arcs are switched from one state of the other inputs. An arc that several s
 
 figtox_fill_1 and figtox_fill_2 are in every Liberty file with their area and supply pins, marked as fill cells that synthesis must not use and that no tool may resize, as the kit's fills are.
 
-Each job is one cell, corner, arc edge and side state, or one pin's capacitance, or the leakage of one cell. One ngspice process runs the whole grid of a job, so the models are loaded once. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread.
+Each job is one cell, corner, arc edge and side state, or one pin's capacitance, or the leakage of one cell. One ngspice process runs the whole grid of a job, so the models are loaded once. Jobs are spread over as many workers as there are cores, each in its own folder with one ngspice thread. The longest jobs start first, so that no worker is left alone with a long job at the end. A job's length is estimated as the transistors of its netlist times its runs, and a run of the flip-flop counts twice for the set-up ahead of its test.
 
 Flip-flop characterisation
 --------------------------
@@ -236,7 +236,7 @@ figtox_dff_1 is characterised by figtox/sequential.py at the same three corners,
 
 The constraint index is 0.02, 0.16, 0.8 and 3.0 ns for both pins, four points of the delay index. Constraint runs drive a load of 4.5 fF. A setup, hold or recovery value passes when Q takes the value that the tested clock edge must capture no later than 1.1 times the clock-to-Q delay of an unconstrained capture after the clock crosses 50%, and stays there. A removal value passes when Q never crosses 50% after the tested clock edge. A pulse width passes when the capture of a high pulse, or of the rising edge after a low pulse, meets the same 10% limit, and a clear pulse passes when Q falls and stays low. A pulse narrower than its own edges fails without being simulated.
 
-Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and after ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
+Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
 
 Tables between grid points
 --------------------------

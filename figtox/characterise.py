@@ -577,6 +577,33 @@ def characterise_leakage(job):
     return found
 
 
+# job order
+
+def devices(netlist):
+    """Transistors of the netlist, counted from its X and M lines; none when the file is missing, which the job
+    itself will report."""
+    if not netlist.exists():
+        return 0
+    return len(re.findall(r"(?im)^\s*[xm]\S*\s", netlist.read_text()))
+
+
+def expected(job):
+    """The job's simulation work in transistor-runs, to order jobs by."""
+    if job.kind == "arc":
+        runs = len(job.slews) * len(job.loads)
+    elif job.kind == "capacitance":
+        runs = 2 ** len(job.cell.inputs)
+    else:
+        runs = 1
+    return devices(job.netlist) * runs
+
+
+def longest_first(jobs, estimate=expected):
+    """The jobs by estimated work, longest first, so that a worker is never left alone with a long job at the end.
+    Jobs of equal estimate keep their order."""
+    return sorted(jobs, key=estimate, reverse=True)
+
+
 def run(job):
     return {"arc": characterise_arc, "capacitance": characterise_capacitance, "leakage": characterise_leakage}[job.kind](job)
 
@@ -765,13 +792,14 @@ def main(argv=None):
         if options.jobs < 1:
             raise CharacterisationError("--jobs takes one or more")
 
-        # the flip-flop's searches are the longest jobs, so they start first
         row = template.row()
         started = time.monotonic()
         register_jobs = sequential.plan(clocked, chosen, options.netlists, options.work)
         jobs = plan(cells, chosen, options.netlists, options.work)
         clocked_names = {job.name for job in register_jobs}
-        results = run_all(register_jobs + jobs, options.jobs, lambda job: (sequential.run if job.name in clocked_names else run)(job))
+        ordered = longest_first(register_jobs + jobs,
+                                lambda job: (sequential.expected if job.name in clocked_names else expected)(job))
+        results = run_all(ordered, options.jobs, lambda job: (sequential.run if job.name in clocked_names else run)(job))
         found, register_found = gather(jobs, results), sequential.gather(register_jobs, results)
         options.out.mkdir(parents=True, exist_ok=True)
         for corner in chosen:

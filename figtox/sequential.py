@@ -1,5 +1,6 @@
 import dataclasses
 import itertools
+import math
 import re
 
 from figtox import characterise
@@ -480,6 +481,18 @@ def plan(cells, corners, netlists, work=characterise.WORK):
         jobs += [Job(kind, folder=folder / kind, **common) for kind in KINDS]
         jobs += [Job("capacitance", folder=folder / f"{pin}.capacitance", pin=pin, **common) for pin in cell.inputs]
     return jobs
+
+
+def expected(job):
+    """The job's simulation work in transistor-runs, as characterise.expected counts it, with each run counted
+    twice for the set-up ahead of its test."""
+    trials = 2 + math.ceil(math.log2(BRACKET / RESOLUTION))
+    grid = len(SLEWS) * len(LOADS)
+    runs = {"clock_rise": grid, "clock_fall": grid, "clear": 2 * grid, "clock_power": 2 * len(SLEWS), "pulse": 4 * trials}
+    runs |= {kind: len(CONSTRAINT_SLEWS) ** 2 * trials + 2 * len(CONSTRAINT_SLEWS) for kind in CONSTRAINTS}
+    if job.kind not in runs:
+        return characterise.expected(job)
+    return 2 * characterise.devices(job.netlist) * runs[job.kind]
 
 
 def run(job):

@@ -161,6 +161,20 @@ def test_corners_come_from_the_limits():
 
 
 
+def test_jobs_are_ordered_by_transistor_runs(tmp_path):
+    netlist = tmp_path / "ideal_inv.spice"
+    netlist.write_text("X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\nX1 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u\nCw0 A Y 1f\n")
+    assert characterise.devices(netlist) == 2
+    assert characterise.devices(tmp_path / "missing.spice") == 0
+    arc = characterise.arcs(INVERTER)[0]
+    grid = Job("arc", INVERTER, CORNER, netlist, tmp_path / "grid", models=(), arc=arc)
+    point = Job("arc", INVERTER, CORNER, netlist, tmp_path / "point", models=(), arc=arc, slews=(1e-10,), loads=(1e-15,))
+    pin = Job("capacitance", INVERTER, CORNER, netlist, tmp_path / "pin", models=(), pin="A")
+    leakage = Job("leakage", INVERTER, CORNER, netlist, tmp_path / "leakage", models=())
+    assert characterise.expected(grid) == 2 * len(characterise.SLEWS) * len(characterise.LOADS)
+    assert characterise.longest_first([leakage, point, grid, pin]) == [grid, pin, leakage, point]
+
+
 def test_fills_carry_area_and_supplies():
     lines = characterise.fill_group(Cell("figtox_fill_2", 2), 2 * 0.48 * 5.88)
     text = "\n".join(lines)

@@ -149,6 +149,19 @@ def test_register_specify_is_written_from_the_middle_of_each_table(tmp_path):
     assert "$width(negedge CLK, 0.150);" in text and "$width(negedge RESET_B, 0.170);" in text
 
 
+def test_searches_start_ahead_of_the_tables(tmp_path):
+    from figtox.library import Cell
+    cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
+    netlist = tmp_path / "figtox_dff_1.spice"
+    netlist.write_text("".join(f"X{k} A B VSS VSS sg13_hv_nmos w=1u l=0.45u\n" for k in range(28)))
+    corner = characterise.Corner("typ_3p3V_25C", "tt", 3.3, 25)
+    jobs = sequential.plan([cell], [corner], tmp_path, tmp_path)
+    order = [job.kind for job in characterise.longest_first(jobs, sequential.expected)]
+    assert order[:6] == list(sequential.CONSTRAINTS)
+    assert order[6:9] == ["clear", "clock_rise", "clock_fall"]
+    assert order.index("pulse") < order.index("clock_power") < order.index("leakage_register")
+
+
 def test_missing_register_result_fails():
     from figtox.library import Cell
     cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
