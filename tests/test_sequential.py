@@ -29,6 +29,19 @@ def test_limit_outside_the_first_bracket_is_found_by_widening():
         assert limit <= found[point] <= limit + sequential.RESOLUTION
 
 
+def test_a_widened_bracket_simulates_only_its_new_end():
+    simulated = []
+
+    def evaluate(trials):
+        simulated.extend((key[0], value) for key, value in trials.items())
+        return {key: value >= 370e-12 for key, value in trials.items()}
+
+    found = sequential.search(evaluate, {"a": 0.0})
+    assert 370e-12 <= found["a"] <= 370e-12 + sequential.RESOLUTION
+    assert len(simulated) == len(set(simulated))
+    assert simulated[:4] == [("a", -50e-12), ("a", 50e-12), ("a", 250e-12), ("a", 650e-12)]
+
+
 def test_points_are_simulated_together():
     calls = []
     sequential.search(boundary_at({"a": 10e-12, "b": 30e-12}, calls), {"a": 0.0, "b": 0.0})
@@ -134,6 +147,19 @@ def test_register_specify_is_written_from_the_middle_of_each_table(tmp_path):
     assert "$setuphold(posedge CLK, D, 0.018, 0.018);" in text
     assert "$recrem(posedge RESET_B, posedge CLK, 0.018, 0.018);" in text
     assert "$width(negedge CLK, 0.150);" in text and "$width(negedge RESET_B, 0.170);" in text
+
+
+def test_searches_start_ahead_of_the_tables(tmp_path):
+    from figtox.library import Cell
+    cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
+    netlist = tmp_path / "figtox_dff_1.spice"
+    netlist.write_text("".join(f"X{k} A B VSS VSS sg13_hv_nmos w=1u l=0.45u\n" for k in range(28)))
+    corner = characterise.Corner("typ_3p3V_25C", "tt", 3.3, 25)
+    jobs = sequential.plan([cell], [corner], tmp_path, tmp_path)
+    order = [job.kind for job in characterise.longest_first(jobs, sequential.expected)]
+    assert order[:6] == list(sequential.CONSTRAINTS)
+    assert order[6:9] == ["clear", "clock_rise", "clock_fall"]
+    assert order.index("pulse") < order.index("clock_power") < order.index("leakage_register")
 
 
 def test_missing_register_result_fails():
