@@ -81,7 +81,7 @@ def margins(netlist, lib, period=PERIOD):
         for pin, net in one.pins.items():
             if pin in ("Q", "X"):
                 drivers[net] = one
-            elif net is not None:
+            elif net is not None and cells[one.cell].first("pin", pin) is not None:
                 loads[net] = loads.get(net, 0.0) + capacitance(cells[one.cell], pin)
 
     def tables(cell, output, related, kinds):
