@@ -488,10 +488,72 @@ The comparison passes only when all of the following hold:
 
 The Makefile passes CLOCK_PORT as the clock when CLOCK_TREE is 1. A design without a tree therefore allows no added buffer at all.
 
+Test structures
+---------------
+
+Two test structures are placed and routed as designs of their own, in block/ringosc/ and block/shiftreg/, and signed off in signoff/structures.toml beside the DDS front end. Their manual pages Ring oscillator and Shift register describe their testbenches and run times.
+
+figtox_ringosc is a ring of a NAND2 enable stage and 30 inverters, whose output is divided by 16 in a ripple counter of four figtox_dff_1 and driven off the block by a figtox_buf_4. It measures the inverter's delay on silicon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - EN
+     - in
+     - high runs the ring, low holds it
+   * - RESET_B
+     - in
+     - low clears the divider
+   * - OUT
+     - out
+     - ring frequency divided by 16
+
+figtox_shiftreg is a chain of 64 figtox_dff_1, stage0 at D to stage63 at Q. The clock enters at the Q end and passes through four figtox_buf_4 in series, each of which clocks a group of 16 stages and the next buffer, so every group is clocked before the group that feeds it and the skew between groups adds to the hold margin. Four more figtox_buf_4, one a group, drive the clears from RESET_B, because the pin alone left the recovery check of the slow corner 0.36 ns short. The flow builds no clock tree for it (CLOCK_TREE = 0) and leaves both buffer chains untouched.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - CLK
+     - in
+     - shift clock
+   * - D
+     - in
+     - serial data into stage0
+   * - RESET_B
+     - in
+     - low clears every stage
+   * - Q
+     - out
+     - stage63
+
+The flow printed these slacks (``make design``, 2026-12-20). The ring's figures belong to the toggle path of divide0 under the 2.0 ns clock that its SDC declares on stage30/Y, and the chain's to the 200 MHz clock on CLK, with D moved 3.5 ns and RESET_B released 3 ns after a clock edge, as the testbench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - figtox_ringosc
+     - typ / slow / fast
+     - 1.498 / 1.233 / 1.637
+     - 0.367 / 0.552 / 0.268
+   * - figtox_shiftreg
+     - typ / slow / fast
+     - 1.568 / 1.376 / 1.663
+     - 0.194 / 0.353 / 0.110
+
 Benches
 -------
 
-Three benches of the specification run on extracted netlists at every corner.
+Four benches of the specification run on extracted netlists at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -508,6 +570,9 @@ Three benches of the specification run on extracted netlists at every corner.
    * - benches/ringosc.sp
      - figtox_ringosc, extracted from the routed layout
      - ringosc.divided_mhz, the ring frequency divided by 16 at OUT, described in the manual page Ring oscillator, section Testbench
+   * - benches/shiftreg.sp
+     - figtox_shiftreg, extracted from the routed layout
+     - shiftreg.errors, the bits of an 80-bit pattern that leave the chain wrong at 200 MHz, described in the manual page Shift register, section Testbench
 
 The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) through the schedule below. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 485 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 97 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
 
