@@ -1,7 +1,7 @@
-Shift-register chain
-====================
+Shift register
+==============
 
-figtox_shiftreg contains 64 figtox_dff_1 in series, stage0 at D to stage63 at Q, all cleared by RESET_B. The clock enters at the Q end and runs against the data. Four figtox_buf_4 in series (clock_buffer3 to clock_buffer0) each drive a group of 16 stages and the next buffer, so every group is clocked before the group that feeds it and the skew between groups adds to the hold margin. RESET_B reaches all 64 stages unbuffered (about 740 fF of gate load).
+figtox_shiftreg contains 64 figtox_dff_1 in series, stage0 at D to stage63 at Q, all cleared by RESET_B. The clock enters at the Q end and runs against the data. Four figtox_buf_4 in series (clock_buffer3 to clock_buffer0) each drive a group of 16 stages and the next buffer, so every group is clocked before the group that feeds it and the skew between groups adds to the hold margin. RESET_B reaches each group through a figtox_buf_4 of its own (reset_buffer3 to reset_buffer0). With RESET_B driving all 64 clears directly (about 740 fF of gate load), the routed chain failed its recovery check at the slow corner by 0.36 ns.
 
 .. list-table::
    :header-rows: 1
@@ -9,12 +9,12 @@ figtox_shiftreg contains 64 figtox_dff_1 in series, stage0 at D to stage63 at Q,
    * - Port
      - Direction
      - Use
-   * - D
-     - input
-     - serial data into stage0
    * - CLK
      - input
      - clock, into clock_buffer3
+   * - D
+     - input
+     - serial data into stage0
    * - RESET_B
      - input
      - asynchronous clear of every stage, active low
@@ -160,7 +160,7 @@ benches/shiftreg.sp clears the chain, then clocks an 80-bit pattern through it a
 
 D changes 3.5 ns after an edge of CLK, which is 1.85 to 2.65 ns after stage0's own edge over the three corners and 2.35 to 3.15 ns before its next one. ``python -m figtox.shiftreg`` reads the wrdata file of Q, interpolates it at the 80 sample times, and counts as errors the bits that are not within 10% of the rail that the pattern gives. A missing file, a file with other columns or values that cannot be read, and a file that ends before the last sample all fail the run. tests/test_shiftreg.py runs the bench on a chain of XSPICE flip-flops, where 64 stages give no error and 63 stages count each change of level in the pattern.
 
-The bench runs with KLU and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns.
+The bench runs with KLU and Gear's integration method and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns. With the trapezoidal rule the deck ran through on the schematic and on the netlist of extracted cells, but on the extracted routed chain ngspice stopped with a time step too small on node G of stage27 (the foot of its master latch) at 365.9 ns at the typical corner and 251.0 ns at the fast corner. The decoder bench met the same stop, and Gear's method carried it through at every corner. The run times below were measured with the trapezoidal rule, and Gear's method takes about a third more.
 
 Run time
 --------

@@ -30,7 +30,7 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder) and the ring oscillator (block/ringosc/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and both layouts as test structures in signoff/structures.toml.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and all three layouts as test structures in signoff/structures.toml.
 
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
