@@ -47,5 +47,5 @@ def test_times_with_units():
 
 def test_own_options_can_be_left_out(tmp_path):
     bench = ROOT / "benches/shiftreg.sp"
-    assert ".option klu" in benchtime.standalone(bench, tmp_path / "chain.spice", FAST).splitlines()
-    assert ".option klu" not in benchtime.standalone(bench, tmp_path / "chain.spice", FAST, own_options=False).splitlines()
+    assert ".option klu method=gear" in benchtime.standalone(bench, tmp_path / "chain.spice", FAST).splitlines()
+    assert ".option klu method=gear" not in benchtime.standalone(bench, tmp_path / "chain.spice", FAST, own_options=False).splitlines()
