@@ -298,7 +298,13 @@ schematic.
        corner, and 307 s with KLU. On the extracted block, with Gear's method
        and KLU, it took 468 s to 577 s a corner on a loaded machine. The ring
        oscillator's bench took 60 s to 133 s a corner on its schematic. The
-       stage times that CI prints. Not built yet: the chain.
+       chain's bench ran at 0.42, 0.57 and 0.37 ns of simulated time a second
+       of processor time on its schematic with KLU (typical, slow and fast),
+       83 core-minutes for three corners, and Gear's method, which the
+       extracted chain needs, adds about a third. The manual page Shift
+       register, section Run time, gives the runs. The stage times that CI
+       prints. Open: the chain alone takes more than the 45 core-minutes of
+       its budget, so CI on 2 cores runs past 60 minutes.
    * - 2
      - FCW = 21 then 42 cannot tell bits of the same parity apart
      - moderate
