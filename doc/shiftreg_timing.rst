@@ -165,7 +165,7 @@ The bench runs with KLU and saves only Q. The time step is capped at 100 ps, and
 Run time
 --------
 
-Every run below was made with ngspice-45 on one thread, on a shared machine of 8 cores that other jobs kept loaded with 3 to 15 runnable processes. Rates are simulated nanoseconds per second, of processor time and of wall time. Wall times were longer by up to 1.5 times, so processor time is the measure that is compared, and an idle core can be expected to run somewhat faster than either. The command of each run is ``python -m figtox.benchtime benches/shiftreg.sp --netlist NETLIST --work build/timing/NAME`` followed by the arguments in the table.
+Every run below was made with ngspice-45 on one thread, on a shared machine of 8 cores that other jobs kept loaded with 3 to 15 runnable processes. Rates are simulated nanoseconds per second, of processor time and of wall time. Wall times were longer by up to 1.5 times, so processor time is the measure that is compared. The command of each run is ``python -m figtox.benchtime benches/shiftreg.sp --netlist NETLIST --work build/timing/NAME`` followed by the arguments in the table.
 
 The first set compares solver and step settings over the first 150 ns at the typical corner, on build/shiftreg_schematic.spice.
 
@@ -243,9 +243,9 @@ The first set compares solver and step settings over the first 150 ns at the typ
      - 0.46
      - 0.45
 
-Time points and iterations do not depend on the load and show the effect of each setting. Processor time does, and the KLU row took 314, 360 and 379 s in three runs. KLU leaves time points and iterations unchanged and cuts factoring and solving from 217 s to 48 s. The default and KLU runs were made side by side, and KLU was 1.56 times faster in all. cshunt=1e-17 changes nothing. Gear integration takes 48% more time points and 33% more iterations. The print step has no effect once the maximum step is given, and the 1 ps run took as long as the KLU run made beside it. A 50 ps maximum step adds 13% more time points but fewer iterations, and costs the same. A 25 ps step costs 60% more. Saving only Q makes little difference in time, but it keeps the process at 142 MB, where saving every node took 401 MB over 150 ns and would take about 1.4 GB over the whole run.
+Time points and iterations do not depend on the load and show the effect of each setting. Processor time does, and the KLU row took 311 to 379 s in four runs. KLU leaves time points and iterations unchanged and cuts factoring and solving from 217 s to 48 s. The default and KLU runs were made side by side, and KLU was 1.56 times faster in all. cshunt=1e-17 changes nothing. Gear integration takes 48% more time points and 33% more iterations. The print step has no effect once the maximum step is given, and the 1 ps run took as long as the KLU run made beside it. A 50 ps maximum step adds 13% more time points but fewer iterations, and costs the same. A 25 ps step costs 60% more. Saving only Q makes little difference in time, but it keeps the process at 142 MB, where saving every node took 401 MB over 150 ns and would take about 1.4 GB over the whole run.
 
-The second set scales the chain, with the KLU settings of the bench. The 16- and 32-stage chains were written with ``python -m figtox.chain write --stages N --out build/chain/shiftregN.v`` (one and two groups) and turned into schematics with ``python -m figtox.blocknet``.
+The second set scales the chain over the same 150 ns (``--tran "10p 150n 0 100p"``), with the KLU settings of the bench. The 16- and 32-stage chains were written with ``python -m figtox.chain write --stages N --out build/chain/shiftregN.v`` (one and two groups) and turned into schematics with ``python -m figtox.blocknet``.
 
 .. list-table::
    :header-rows: 1
@@ -261,27 +261,27 @@ The second set scales the chain, with the KLU settings of the bench. The 16- and
      - 426
      - 2740
      - 10651
-     - 60
-     - 66
-     - 5.6
+     - 57
+     - 57
+     - 5.4
    * - 32 stages
      - 852
      - 2811
      - 11445
-     - 123
-     - 123
-     - 10.7
+     - 136
+     - 137
+     - 11.9
    * - 64 stages
      - 1704
      - 3043
      - 13440
-     - 301 to 323
-     - 330 to 347
-     - 22.4 to 24.0
+     - 311
+     - 311
+     - 23.1
 
-For 64 stages the ranges cover the runs of the first set with a 50 or 100 ps step and KLU that were made under a load like that of the smaller chains. The cost of an iteration is close to 13 us for each MOSFET at every size, and loading the device equations takes 85% of the run. The PSP models of the thick-oxide devices make each device expensive, so the run time follows the device count. figtox_dff_1 has 26 MOSFETs, which are 98% of the chain's. A flip-flop with 20 would cut the run by about a fifth, and one with 24 by about 7%, if the time points stayed the same.
+The three runs were made side by side. An iteration costs 13 to 14 us for each MOSFET at every size, and loading the device equations takes 85% of the run. The PSP models of the thick-oxide devices make each device expensive, so the run time follows the device count. figtox_dff_1 has 26 MOSFETs, which are 98% of the chain's. A flip-flop with 20 would cut the run by about a fifth, and one with 24 by about 7%, if the time points stayed the same.
 
-The extracted chain (build/shiftreg_extracted.spice, written by ``python -m figtox.blocknet --netlist block/shiftreg/shiftreg.v --cells build/extracted --out build/shiftreg_extracted.spice``) took 2537 time points, 11809 iterations and 312 s over the same 150 ns. Its parasitic capacitance slows the internal edges, so it needs 17% fewer time points, and each iteration costs 13% more. The two effects cancel.
+The extracted chain (build/shiftreg_extracted.spice, written by ``python -m figtox.blocknet --netlist block/shiftreg/shiftreg.v --cells build/extracted --out build/shiftreg_extracted.spice``) took 2537 time points, 11809 iterations and 312 s over the same 150 ns. It needs 17% fewer time points than the schematic, and each iteration costs about 13% more, so the two nearly cancel.
 
 Whole runs
 ----------
@@ -345,7 +345,16 @@ The full bench, with its own settings and the post script, was run once at each 
      - 0.41
      - 0.39
      - 0
+   * - extracted cells
+     - slow_3p0V_125C
+     - 9701
+     - 50767
+     - 1426
+     - 1502
+     - 0.50
+     - 0.48
+     - 0
 
 The fast corner ran through on both netlists with KLU and the trapezoidal rule, without the stop that the decoder bench meets. The whole typical run on the schematic took the same number of time points per nanosecond as its first 150 ns and 5% more iterations, and each iteration cost more on the loaded machine.
 
-On the schematic the three corners take 4960 s of processor time, 83 core-minutes against the 45 that the CI budget holds for this bench. On 2 cores the fast corner runs beside the typical and slow corners in turn, so the bench alone needs about 50 minutes of wall time.
+The three corners take 4960 s of processor time on the schematic and 4766 s on the extracted cells, about 80 core-minutes against the 45 that the CI budget holds for this bench. Three runs of 21 to 33 minutes cannot be split evenly over 2 cores. The fast corner runs beside the typical and slow corners in turn, so the bench alone needs about 50 minutes of wall time. The fast corner took 31 minutes of wall time on the extracted cells, more than the 30 minutes that signoff allows a run unless the bench's entry sets a longer time.
