@@ -162,6 +162,33 @@ D changes 3.5 ns after an edge of CLK, which is 1.85 to 2.65 ns after stage0's o
 
 The bench runs with KLU and Gear's integration method and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns. With the trapezoidal rule the deck ran through on the schematic and on the netlist of extracted cells, but on the extracted routed chain ngspice stopped with a time step too small on node G of stage27 (the foot of its master latch) at 365.9 ns at the typical corner and 251.0 ns at the fast corner. The decoder bench met the same stop, and Gear's method carried it through at every corner. The run times below were measured with the trapezoidal rule, and Gear's method takes about a third more.
 
+Results
+-------
+
+On the extracted routed chain, ``signoff run signoff/structures.toml`` of 2026-12-20 (the CI run of commit ae9c6f0, on 6 cores) gave shiftreg.errors = 0 at all three corners, and the chain passed DRC, LVS and extraction. Each corner's bench took 29 to 40 minutes of wall time, with the nine runs of the three structure testbenches sharing the 6 cores.
+
+The hold margin that the chain leans on is thinnest at the fast corner. ``python -m figtox.chain margins --netlist block/shiftreg/shiftreg.v --lib lib/figtox_fast_3p6V_m40C.lib`` reads it from the fast Liberty file, wiring left out, beside the bench's result there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at fast_3p6V_m40C
+     - Value
+   * - clock to Q of figtox_dff_1 into the next stage
+     - 0.247 to 0.250 ns
+   * - hold time of D
+     - 0.033 ns
+   * - least hold slack inside a group (stage0 to stage1)
+     - 0.214 ns
+   * - least setup slack at 200 MHz (stage31 to stage32, across a group boundary)
+     - 4.490 ns
+   * - clock arrival at clock[3] and clock[0]
+     - 0.164 and 0.728 ns
+   * - shiftreg.errors on the extracted routed chain
+     - 0
+
+The routed flow's own figure at that corner, with wiring estimated from the global routes and 0.1 ns of clock uncertainty, is a hold slack of 0.110 ns.
+
 Run time
 --------
 
