@@ -532,6 +532,27 @@ figtox_shiftreg is a chain of 64 figtox_dff_1, stage0 at D to stage63 at Q. The 
      - out
      - stage63
 
+On the extracted routed layouts, ``signoff run signoff/structures.toml`` of 2026-12-20 (the CI run of commit ae9c6f0) gave the figures below, and both structures passed DRC, LVS and extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+     - fast_3p6V_m40C
+     - Limit
+   * - ringosc.divided_mhz
+     - 17.077
+     - 11.196
+     - 24.073
+     - 1 to 50 MHz
+   * - shiftreg.errors
+     - 0
+     - 0
+     - 0
+     - 0
+
 The flow printed these slacks (``make design``, 2026-12-20). The ring's figures belong to the toggle path of divide0 under the 2.0 ns clock that its SDC declares on stage30/Y, and the chain's to the 200 MHz clock on CLK, with D moved 3.5 ns and RESET_B released 3 ns after a clock edge, as the testbench does.
 
 .. list-table::
