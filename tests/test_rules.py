@@ -65,7 +65,7 @@ def test_layer_off_the_kit_fails(tmp_path):
 
 def test_missing_entry_fails():
     with pytest.raises(RuleError, match="not in the rule table"):
-        rules.load()["GR.gap"]
+        rules.load()["GR.moat"]
 
 
 def test_rests_on_missing_rule_fails(tmp_path):
@@ -93,3 +93,27 @@ def test_missing_kit_fails(tmp_path):
 def test_off_grid_value_fails(tmp_path):
     with pytest.raises(RuleError, match="off the"):
         rules.load(edited(tmp_path, "policy", "mos.wn", "value", "1.002"))
+
+
+def test_guard_ring_gap_at_its_largest_rule_passes_and_one_step_below_fails(tmp_path):
+    rules.load(edited(tmp_path, "policy", "GR.gap", "value", "0.62"))
+    with pytest.raises(RuleError, match="GR.gap = 0.615 is less than NW.f1"):
+        rules.load(edited(tmp_path, "policy", "GR.gap", "value", "0.615"))
+
+
+def test_guard_ring_pitch_at_latch_up_rule_passes_and_one_step_above_fails(tmp_path):
+    rules.load(edited(tmp_path, "policy", "GR.pitch", "value", "6.0"))
+    with pytest.raises(RuleError, match="GR.pitch = 6.005 is more than LU.c1"):
+        rules.load(edited(tmp_path, "policy", "GR.pitch", "value", "6.005"))
+
+
+def test_guard_ring_width_below_activ_width_fails(tmp_path):
+    with pytest.raises(RuleError, match="GR.width = 0.145 is less than Act.a"):
+        rules.load(edited(tmp_path, "policy", "GR.width", "value", "0.145"))
+
+
+def test_guard_ring_entries_are_in_the_table():
+    table = rules.load()
+    for name in ("GR.width", "GR.gap", "GR.well", "GR.pitch", "GR.closed", "GR.isolation"):
+        assert table.entries[name].kind == "policy"
+    assert table.entries["GR.pitch"].sense == "greatest"
