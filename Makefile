@@ -42,10 +42,13 @@ endif
 design:
 	@test -n "$(DESIGN)" || { echo "name a folder of block/: make design DESIGN=dds_frontend"; false; }
 	@mkdir -p $(RESULTS_DIR)
-	@$(call timed,{ openroad -exit -no_init block/flow.tcl > $(RESULTS_DIR)/flow.log 2>&1 || { tail -n 20 $(RESULTS_DIR)/flow.log; false; }; } \
+	@$(call timed,export GUARD_RING_MARGIN=$$($(PY) -m figtox.guardring margin) \
+	  && { openroad -exit -no_init block/flow.tcl > $(RESULTS_DIR)/flow.log 2>&1 || { tail -n 20 $(RESULTS_DIR)/flow.log; false; }; } \
 	  && $(PY) -m figtox.netcompare --source $(VERILOG_FILE) --final $(RESULTS_DIR)/6_final.v $(if $(filter 1,$(CLOCK_TREE)),--clock $(CLOCK_PORT)) \
-	  && $(PY) block/merge.py --def $(RESULTS_DIR)/6_final.def --out $(RESULTS_DIR)/6_final.gds \
-	  && $(PY) -m figtox.blocknet --netlist $(RESULTS_DIR)/6_final.v,block $(DESIGN))
+	  && $(PY) block/merge.py --def $(RESULTS_DIR)/6_final.def --out $(RESULTS_DIR)/merged.gds \
+	  && $(PY) -m figtox.guardring draw --def $(RESULTS_DIR)/6_final.def --gds $(RESULTS_DIR)/merged.gds \
+	       --out $(RESULTS_DIR)/6_final.gds --ties $(RESULTS_DIR)/guard_ring_ties.json \
+	  && $(PY) -m figtox.blocknet --netlist $(RESULTS_DIR)/6_final.v --ties $(RESULTS_DIR)/guard_ring_ties.json,block $(DESIGN))
 
 # the netlist that signoff re-simulates is the one characterised
 extract: gds

@@ -68,9 +68,11 @@ set rows [expr {max(2, round(sqrt($cell_area / $utilisation) / $row_height))}]
 set end_fill_sites 4
 set sites [expr {int(ceil($cell_area / $utilisation / $rows / $row_height / $site_width)) + $end_fill_sites}]
 
-# the die is one row taller at each side because the floorplan snaps the core to whole rows
-set margin_x [expr {6 * $site_width}]
-set margin_y $row_height
+# the die leaves room for the guard rings around the rows, and at least one row at top and bottom
+# because the floorplan snaps the core to whole rows
+set ring_margin [setting GUARD_RING_MARGIN]
+set margin_x [expr {max(6, int(ceil($ring_margin / $site_width - 1e-6))) * $site_width}]
+set margin_y [expr {max(1, int(ceil($ring_margin / $row_height - 1e-6))) * $row_height}]
 set core_width [expr {$sites * $site_width}]
 set core_height [expr {$rows * $row_height}]
 initialize_floorplan -site FigtoxHvSite \

@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import json
 import re
 import sys
 from pathlib import Path
@@ -194,8 +195,9 @@ def subckt(path, cell):
     raise BlockNetError(f"{path} has no .subckt {cell}")
 
 
-def netlist(module, cells, source):
-    """The block as a SPICE subcircuit, with the subcircuits of its cells in front of it."""
+def netlist(module, cells, source, ties=()):
+    """The block as a SPICE subcircuit, with the subcircuits of its cells in front of it and the
+    guard rings' ties inside it."""
     ports = module.ports + [net for net in SUPPLIES if net not in module.ports]
     views = {}
     for cell in sorted({one.cell for one in module.instances}):
@@ -217,14 +219,31 @@ def netlist(module, cells, source):
         # supplies left out of the netlist are the block's rails, and any other open pin gets a net of its own
         nets = [one.pins.get(pin) or (pin if pin in SUPPLIES else f"{one.name}_{pin}") for pin in order]
         lines.append(f"X{one.name} {' '.join(nets)} {one.cell}")
+    for tie in ties:
+        try:
+            lines.append(f"{tie['name']} {' '.join(tie['nets'])} {tie['device']} w={tie['w']:g}u l={tie['l']:g}u")
+        except (KeyError, TypeError, ValueError):
+            raise BlockNetError(f"cannot read the guard-ring tie {tie!r}") from None
     lines += [f".ends {module.name}", ""]
     return "\n".join(lines)
 
 
-def write(source, cells, out=None):
+def read_ties(path):
+    try:
+        found = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise BlockNetError(f"{path} does not exist") from None
+    except json.JSONDecodeError as error:
+        raise BlockNetError(f"{path} is not readable: {error}") from None
+    if not isinstance(found, list) or not found:
+        raise BlockNetError(f"{path} lists no ties")
+    return found
+
+
+def write(source, cells, out=None, ties=None):
     """The schematic, by default beside the netlist under the module's name."""
     module = read_verilog(source)
-    text = netlist(module, cells, source)
+    text = netlist(module, cells, source, read_ties(ties) if ties else ())
     out = Path(out) if out else Path(source).parent / f"{module.name}.spice"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -237,9 +256,10 @@ def main(argv=None):
     parser.add_argument("--netlist", type=Path, required=True, help="final netlist, such as build/block/dds_frontend/6_final.v")
     parser.add_argument("--cells", type=Path, default=Path("cells"), help="folder of the cells' schematics")
     parser.add_argument("--out", type=Path, help="schematic to write, by default TOP.spice beside the netlist")
+    parser.add_argument("--ties", type=Path, help="JSON of the guard rings' ties from python -m figtox.guardring draw")
     options = parser.parse_args(argv)
     try:
-        module, out = write(options.netlist, options.cells, options.out)
+        module, out = write(options.netlist, options.cells, options.out, options.ties)
     except BlockNetError as error:
         print(f"blocknet: {error}", file=sys.stderr)
         return 1
