@@ -7,10 +7,13 @@ export PDK := ihp-sg13g2
 SYNTH_LIB ?= lib/figtox_typ_3p3V_25C.lib
 SYNTH_MODELS ?= cells
 
+# the library's lane of make test runs below the structures' benches, which are the longest part of it
+NICE ?=
+
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block design extract lib midpoint pulses verilog views test unit synth signoff clean
+.PHONY: all gds lef block design extract lib midpoint pulses verilog views test unit synth signoff signoff-cells signoff-structures check-library check-structures clean
 
 all: verilog lef block
 
@@ -55,15 +58,15 @@ extract: gds
 	@$(call timed,signoff extract signoff/figtox.toml,extraction)
 
 lib: extract
-	@$(call timed,$(PY) -m figtox.characterise --netlists build/extracted --out build/lib,characterisation)
+	@$(call timed,$(NICE) $(PY) -m figtox.characterise --netlists build/extracted --out build/lib,characterisation)
 
 # the tables between grid points, at the typical corner
 midpoint: lib
-	@$(call timed,$(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check)
+	@$(call timed,$(NICE) $(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check)
 
 # the flip-flop's pulse widths, simulated again with a plain bench
 pulses: lib
-	@$(call timed,$(PY) -m figtox.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check)
+	@$(call timed,$(NICE) $(PY) -m figtox.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check)
 
 verilog: lib
 	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog)
@@ -80,11 +83,23 @@ unit: $(VENV)/.installed
 synth: $(VENV)/.installed
 	@$(call timed,$(PY) -m figtox.synth --lib $(SYNTH_LIB) --models $(SYNTH_MODELS) --out build/synth,synthesis)
 
-signoff:
-	@$(call timed,signoff run signoff/figtox.toml,signoff cells)
+signoff: signoff-cells signoff-structures
+
+signoff-cells:
+	@$(call timed,$(NICE) signoff run signoff/figtox.toml,signoff cells)
+
+signoff-structures:
 	@$(call timed,signoff run signoff/structures.toml,signoff structures)
 
-test: unit all midpoint pulses synth signoff
+# two lanes, so that the structures' benches start as soon as the blocks are routed
+check-structures: block
+	@$(MAKE) --no-print-directory signoff-structures
+
+check-library: verilog midpoint pulses synth block
+	@$(MAKE) --no-print-directory signoff-cells
+
+test: unit
+	@$(MAKE) --no-print-directory -j2 --output-sync=line NICE="nice -n 10" check-structures check-library
 
 clean:
 	rm -rf build

@@ -50,7 +50,10 @@ Review of the plan
        tests/test_template.py requires the site plus both overhangs to equal
        TGO.f. The routed check of ``signoff run signoff/figtox.toml`` passes
        DRC on the routed DDS front end, whose rows hold one- and two-site gaps
-       filled by both fills.
+       filled by both fills. The guard-ring deck, rules/guard_ring.drc, holds
+       the p+ ring GR.gap from the oxide band as well as from Activ and NWell,
+       and the kit's DRC of all three routed designs in
+       ``signoff run signoff/structures.toml`` passes with the rings drawn.
    * - 2
      - The build order could not be carried out
      - serious
@@ -129,7 +132,9 @@ Review of the plan
      - tests/test_rules.py. A kit value one grid step off fails, as does a
        policy one step below a least rule or above a greatest rule. LU.c1 cites
        the SG13G2 Layout Rules, section 7.2.2, and Seal.f gives 3.0. A missing
-       entry, a garbled table and a missing kit folder fail.
+       entry, a garbled table and a missing kit folder fail. GR.pitch, a
+       greatest value, passes at 6.0 um and fails one grid step above, and
+       GR.gap passes at NW.f1 and fails one grid step below it.
    * - 8
      - The block schematic misses the cells that the flow adds
      - moderate
@@ -163,7 +168,10 @@ Review of the plan
      - Every schematic that holds more than one of them joins them as one net
        with several pins. The library manual states that the isolation given
        by the rings is resistive.
-     - Not built yet: figtox_testchip, with its lvs.
+     - The library manual's section on guard rings states it. Each routed
+       design's schematic ties its p+ ring to VSS and its n+ ring to VDD, and
+       the lvs check of ``signoff run signoff/structures.toml`` matches them.
+       Not built yet: figtox_testchip, with its lvs of the joined grounds.
    * - 11
      - The slow corner breaks the sum limit with one switch a cell
      - moderate

@@ -464,8 +464,10 @@ Every key must be set, and an unused one is left empty. DESIGN_DIR (block/<desig
      - block/flow.tcl
    * - flow.log, route_drc.rpt, antenna.rpt
      - block/flow.tcl
-   * - 6_final.gds
+   * - merged.gds
      - block/merge.py
+   * - 6_final.gds, guard_ring_ties.json
+     - ``python -m figtox.guardring draw``
    * - <DESIGN_NAME>.spice
      - ``python -m figtox.blocknet``
 
@@ -487,6 +489,64 @@ The comparison passes only when all of the following hold:
 * A pin whose source net is the clock may sit on a net that a chain of added clock buffers drives from that clock net. This allows the nets that clock-tree synthesis renames (clknet_*).
 
 The Makefile passes CLOCK_PORT as the clock when CLOCK_TREE is 1. A design without a tree therefore allows no added buffer at all.
+
+Guard rings
+-----------
+
+Thick-oxide logic injects substrate current that the current-cell array must not see, so FIGTOX isolates its logic at three levels.
+
+#. Every row cell carries unbroken p+ and n+ tie stripes, so an abutted row is tied along its whole length.
+#. Every routed design is enclosed in its top cell by a closed p+ ring tied to VSS and, outside it, by a closed NWell ring with an n+ ring tied to VDD. The current-cell array will have a closed p+ ring of its own.
+#. On the test chip the logic's outer ring and the array's ring are kept GR.isolation apart.
+
+All grounds tap one substrate, so the isolation that the rings give is resistive. The rings collect carriers near the logic and lower the substrate resistance to the logic's own supplies, but they do not separate the array's ground from VSS.
+
+The ring rules are project policy in rules/sg13g2_hv.toml. Each value lies on the safe side of the kit rules it rests on, and the loader stops when it does not. A ring that breaks them can therefore still be clean in the kit's DRC, which is why the project checks them with a deck of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Value (um)
+     - Sense
+     - Rests on
+     - Meaning
+   * - GR.width
+     - 0.48
+     - least
+     - Act.a, Cnt.a, Cnt.c
+     - Activ width of a ring
+   * - GR.gap
+     - 1.0
+     - least
+     - NW.f1, NW.e1, TGO.b, Act.b
+     - space from a ring's Activ to any Activ, NWell or ThickGateOx that it encloses
+   * - GR.well
+     - 1.0
+     - least
+     - NW.a, NW.f1
+     - NWell width of the outer ring, and its space to the p+ ring
+   * - GR.pitch
+     - 1.44
+     - greatest
+     - LU.c1, LU.d1
+     - contact pitch along a ring
+   * - GR.closed
+     - 0.0
+     - greatest
+     -
+     - widest opening in a ring
+   * - GR.isolation
+     - 20.0
+     - least
+     -
+     - space from the logic's outer ring to the array's ring
+
+``python -m figtox.guardring draw`` adds the rings to the merged layout of each routed design, after the flow has placed and routed the rows. The p+ ring is drawn exactly GR.gap outside the outermost Activ, NWell and ThickGateOx of the rows, GR.width wide, with pSD past it by pSD.c1. The NWell ring follows GR.well further out. It is 1.0 um wide, the larger of GR.well and GR.width + 2 NW.e, and holds an n+ ring of GR.width in its middle. Both rings carry Metal1 of their own width and contacts along their centre lines at no more than the tie pitch (0.48 um). The VSS rails are extended at both row ends onto the p+ ring. The VDD rails are extended across the p+ ring on Metal1 onto the n+ ring, and the p+ ring's Metal1 and contacts stop M1.e short of each crossing, which leaves a contact pitch of 1.14 um there.
+
+The die must leave room for the rings. ``python -m figtox.guardring margin`` gives 4.175 um, the rings' width of 3.48 um plus the 0.695 um by which the rows' NWell reaches past the core. The Makefile passes it to block/flow.tcl as GUARD_RING_MARGIN, which rounds the margin up to whole sites (9 sites, 4.32 um) at the sides and to whole rows (one row, 5.88 um) at the top and bottom. The generator stops when the rings would leave the die.
+
+The rings' ties enter the design's schematic as XGUARD_RING_P (ptap1, VSS) and XGUARD_RING_N (ntap1, VDD), with the length of each ring's centre line as the width. The kit's DRC and LVS pass on all three routed designs with the rings, and the front end passes the library's routed check.
 
 Test structures
 ---------------
