@@ -199,21 +199,30 @@ def main(argv=None):
         stems = [gds.stem for gds in options.gds]
         for index, gds in enumerate(options.gds):
             name = gds.stem if stems.count(gds.stem) == 1 else f"{gds.stem}-{index}"
+            report = work / f"{name}.lyrdb"
             try:
-                result = check(gds, table, work / f"{name}.lyrdb", options.measure)
+                run_deck(gds, report, table, options.measure)
+                found = read_report(report)
+                markers = count_markers(found, report)
             except CheckError as error:
                 print(f"ringcheck: {error}", file=sys.stderr)
                 failed = True
                 continue
+
             for rule in RULES:
-                print(f"{gds}  {rule:<13} {result.markers[rule]}")
-            if options.measure:
-                print(f"{gds}  least gap {result.least_gap:.3f} um")
-            if not result.passed:
-                bad = ", ".join(rule for rule in RULES if result.markers[rule])
-                where = f", see {result.report}" if options.work else ""
+                print(f"{gds}  {rule:<13} {markers[rule]}")
+            if any(markers.values()):
+                bad = ", ".join(rule for rule in RULES if markers[rule])
+                where = f", see {report}" if options.work else ""
                 print(f"ringcheck: {gds} has markers on {bad}{where}", file=sys.stderr)
                 failed = True
+
+            if options.measure:
+                try:
+                    print(f"{gds}  least gap {least_gap(found, report):.3f} um")
+                except CheckError as error:
+                    print(f"ringcheck: {error}", file=sys.stderr)
+                    failed = True
     return 1 if failed else 0
 
 

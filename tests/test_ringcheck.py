@@ -32,6 +32,7 @@ def cases(table):
         "pitch_past": ({"pitch": above(table, "GR.pitch")}, False),
         "pitch_at_corners": ({"pitch": table["GR.pitch"], "corner_contacts": False}, False),
         "narrow_ring": ({"width": below(table, "GR.width")}, False),
+        "narrow_n_ring": ({"n_width": below(table, "GR.width")}, False),
         "narrow_well": ({"well_width": below(table, "GR.well")}, False),
         "ring_space_below": ({"well_space": below(table, "GR.well")}, False),
         "isolation_at": ({"isolation": table["GR.isolation"]}, False),
@@ -130,8 +131,9 @@ def test_pitch_at_rule_around_a_corner_passes(runs):
     assert failing(runs, "pitch_at_corners") == set()
 
 
-def test_ring_one_step_narrow_fails_width(runs):
-    assert failing(runs, "narrow_ring") == {"GR.width"}
+@pytest.mark.parametrize("name", ["narrow_ring", "narrow_n_ring"])
+def test_ring_one_step_narrow_fails_width(runs, name):
+    assert failing(runs, name) == {"GR.width"}
 
 
 def test_nwell_ring_one_step_narrow_fails_well(runs):
