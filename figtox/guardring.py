@@ -137,29 +137,43 @@ def frame(inner, outer, layer):
 
 
 def centre_line(inner, outer):
-    """Corners of the frame's centre line, counter-clockwise from the lower left."""
-    x0, y0 = (inner.x0 + outer.x0) / 2, (inner.y0 + outer.y0) / 2
-    x1, y1 = (inner.x1 + outer.x1) / 2, (inner.y1 + outer.y1) / 2
-    return [(x0, y0), (x1, y0), (x1, y1), (x0, y1)]
+    """The frame's centre line, as a box."""
+    return Box((inner.x0 + outer.x0) / 2, (inner.y0 + outer.y0) / 2, (inner.x1 + outer.x1) / 2, (inner.y1 + outer.y1) / 2)
 
 
-def contacts(rules, inner, outer, keep=lambda x, y: True):
-    """Cont squares along the frame's centre line, evenly spaced at no more than the tie pitch."""
-    size, pitch = rules["Cnt.a"], rules["tie.pitch"]
-    corners = centre_line(inner, outer)
-    centres = []
-    for index, (start, end) in enumerate(zip(corners, corners[1:] + corners[:1])):
-        length = math.dist(start, end)
-        count = math.ceil(round(length / pitch, 6))
-        for step in range(count):
-            share = step / count
-            x = start[0] + share * (end[0] - start[0])
-            y = start[1] + share * (end[1] - start[1])
-            centres.append((round(round(x / rules.grid) * rules.grid, 4), round(round(y / rules.grid) * rules.grid, 4)))
-    half = size / 2
+def spread(rules, low, high):
+    """Contact centres from low to high, both ends included, evenly at no more than the tie pitch."""
+    length = high - low
+    if length < rules["Cnt.a"] + rules["Cnt.b"] - 1e-9:
+        return [(low + high) / 2]
+    count = math.ceil(round(length / rules["tie.pitch"], 6))
+    return [low + step * length / count for step in range(count + 1)]
+
+
+def contacts(rules, inner, outer, blocked=()):
+    """Cont squares along the frame's centre line. Blocked spans of y hold none on the upright sides,
+    and the contacts on either side of a span sit at its ends."""
+    line = centre_line(inner, outer)
+    x0, y0, x1, y1 = line.x0, line.y0, line.x1, line.y1
+    spans, start = [], y0
+    for low, high in sorted(blocked):
+        if low > start:
+            spans.append((start, low))
+        start = max(start, high)
+    if start < y1:
+        spans.append((start, y1))
+
+    centres = set()
+    for low, high in spans:
+        for y in spread(rules, low, high):
+            centres |= {(x0, y), (x1, y)}
+    for x in spread(rules, x0, x1):
+        centres |= {(x, y0), (x, y1)}
+
+    half = rules["Cnt.a"] / 2
     layer, datatype = rules.layer("Cont")
-    return [gdstk.rectangle((x - half, y - half), (x + half, y + half), layer=layer, datatype=datatype)
-            for x, y in centres if keep(x, y)]
+    snapped = sorted({(round(round(x / rules.grid) * rules.grid, 4), round(round(y / rules.grid) * rules.grid, 4)) for x, y in centres})
+    return [gdstk.rectangle((x - half, y - half), (x + half, y + half), layer=layer, datatype=datatype) for x, y in snapped]
 
 
 def draw(rules, rings, rails):
@@ -181,11 +195,7 @@ def draw(rules, rings, rails):
     p_metal = gdstk.boolean(frame(rings.p_inner, rings.p_outer, metal), cuts, "not", layer=metal[0], datatype=metal[1])
     shapes += p_metal
     reach = rules["Cnt.a"] / 2 + rules["M1.c1"]
-
-    def clear_of_crossings(x, y):
-        return all(y + reach <= low + 1e-9 or y - reach >= high - 1e-9 for low, high in crossings)
-
-    shapes += contacts(rules, rings.p_inner, rings.p_outer, clear_of_crossings)
+    shapes += contacts(rules, rings.p_inner, rings.p_outer, [(low - reach, high + reach) for low, high in crossings])
 
     # NWell ring with its n+ ring to VDD
     shapes += frame(rings.well_inner, rings.well_outer, rules.layer("NWell"))
