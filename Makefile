@@ -13,7 +13,7 @@ NICE ?=
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block design extract lib midpoint pulses verilog views test unit synth signoff signoff-cells signoff-structures check-library check-structures clean
+.PHONY: all gds lef block rings design extract lib midpoint pulses verilog views test unit synth signoff signoff-cells signoff-structures check-library check-structures clean
 
 all: verilog lef block
 
@@ -91,8 +91,14 @@ signoff-cells:
 signoff-structures:
 	@$(call timed,signoff run signoff/structures.toml,signoff structures)
 
+# the project's guard-ring deck on every routed design, and the front end's least gap against the
+# GR.gap that the generator draws
+rings: block
+	@$(call timed,$(PY) -m figtox.ringcheck $(foreach design,$(DESIGNS),build/block/$(design)/6_final.gds) \
+	  && $(PY) -m figtox.ringcheck --measure --expect-gap 1.0 build/block/dds_frontend/6_final.gds,guard rings)
+
 # two lanes, so that the structures' benches start as soon as the blocks are routed
-check-structures: block
+check-structures: rings
 	@$(MAKE) --no-print-directory signoff-structures
 
 check-library: verilog midpoint pulses synth block

@@ -548,6 +548,37 @@ The die must leave room for the rings. ``python -m figtox.guardring margin`` giv
 
 The rings' ties enter the design's schematic as XGUARD_RING_P (ptap1, VSS) and XGUARD_RING_N (ntap1, VDD), with the length of each ring's centre line as the width. The kit's DRC and LVS pass on all three routed designs with the rings, and the front end passes the library's routed check.
 
+Guard-ring deck
+~~~~~~~~~~~~~~~
+
+rules/guard_ring.drc is the project's KLayout DRC deck for the ring rules. ``python -m figtox.ringcheck GDS ...`` loads the rule table (which the loader compares with the kit), passes every value to the deck as a -rd variable, runs ``klayout -b`` on each layout and reads its report. It prints one line for each rule with its count of markers, and fails on any marker, on a missing or unreadable table, layout or report, on a report that lacks one of the six rule categories, and when KLayout is missing or fails. ``make test`` runs it on every routed design after the flow.
+
+The deck flattens the top cell and recognises rings by shape. A merged Activ polygon with a hole is a ring, a p+ ring when it lies inside pSD and an n+ ring otherwise, and a merged NWell polygon with a hole is an NWell ring.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Category
+     - Marked
+   * - GR.width
+     - a p+ or n+ ring narrower than GR.width
+   * - GR.gap
+     - Activ, NWell or ThickGateOx inside a ring's hole closer than GR.gap to the ring, or overlapping it (for the n+ ring, its own NWell is left out)
+   * - GR.well
+     - an NWell ring narrower than GR.well, or a p+ ring closer than GR.well to the NWell ring around it
+   * - GR.pitch
+     - any part of a ring that the ring's contacts, each grown by (GR.pitch - Cnt.a) / 2, leave bare
+   * - GR.closed
+     - Activ, NWell or ThickGateOx that is not part of a ring and lies outside every p+ ring's hole, and an n+ ring outside every NWell ring
+   * - GR.isolation
+     - an NWell ring closer than GR.isolation to a p+ ring outside it
+
+An opening of one grid step turns a ring into an open shape, which then lies outside every p+ ring's hole, so it is marked under GR.closed, as is a layout with no ring at all. With ``--measure`` the deck also reports the gaps up to GR.gap + 2 um, and the runner prints the least of them. Since the generator draws the p+ ring exactly GR.gap from the rows, ``make test`` requires the front end's least gap to be 1.000 um, within 1 nm.
+
+The deck's cases are drawn at test time by tests/cases/guard_ring_cases.py, directly with gdstk from the table's values, and tests/test_ringcheck.py runs them. A gap at GR.gap passes and one 5 nm below fails GR.gap. A one-grid opening in the p+ ring, the n+ ring or the NWell ring fails GR.closed. A contact pitch at GR.pitch passes and one grid step past fails GR.pitch. Rings one step narrower than GR.width, an NWell ring one step narrower than GR.well and a ring-to-ring space one step below GR.well fail their rules. GR.isolation passes at its value and fails one step below. A missing or garbled table, a missing or truncated layout, a missing KLayout and a report without a category fail.
+
+The deck has known limits. A ring that has no contact at a corner fails GR.pitch even when the pitch measured along its centre line is within GR.pitch, because the grown contacts cover the ring's full width and leave the outer corner bare. tests/test_ringcheck.py keeps this case as an expected failure. The generator puts a contact on every corner. A ring wider than GR.pitch with one row of contacts would fail GR.pitch in the same way. The deck does not check that a ring is covered by Metal1 or tied to a supply, which LVS covers, and it does not handle two p+ rings inside one NWell ring. As written, GR.isolation also holds two logic blocks 20 um apart, since each block's NWell ring is checked against the other's p+ ring.
+
 Test structures
 ---------------
 

@@ -178,13 +178,22 @@ def check(gds, table, report, measure=False):
     return result
 
 
+def compare_gap(gap, expected, source):
+    if abs(gap - expected) > 0.001 + 1e-9:
+        raise CheckError(f"{source} has a least gap of {gap:.3f} um, not the {expected:.3f} um expected")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m figtox.ringcheck", description="Guard-ring DRC of FIGTOX layouts")
     parser.add_argument("gds", nargs="+", type=pathlib.Path)
     parser.add_argument("--table", type=pathlib.Path, default=rules.TABLE)
     parser.add_argument("--work", type=pathlib.Path, help="folder for the reports and logs, kept after the run")
     parser.add_argument("--measure", action="store_true", help="also print the least gap from a ring to what it encloses")
+    parser.add_argument("--expect-gap", type=float, metavar="UM",
+                        help="with --measure, fail unless every least gap is this, within 1 nm")
     options = parser.parse_args(argv)
+    if options.expect_gap is not None and not options.measure:
+        parser.error("--expect-gap needs --measure")
 
     try:
         table = rules.load(options.table)
@@ -219,10 +228,18 @@ def main(argv=None):
 
             if options.measure:
                 try:
-                    print(f"{gds}  least gap {least_gap(found, report):.3f} um")
+                    gap = least_gap(found, report)
                 except CheckError as error:
                     print(f"ringcheck: {error}", file=sys.stderr)
                     failed = True
+                    continue
+                print(f"{gds}  least gap {gap:.3f} um")
+                if options.expect_gap is not None:
+                    try:
+                        compare_gap(gap, options.expect_gap, gds)
+                    except CheckError as error:
+                        print(f"ringcheck: {error}", file=sys.stderr)
+                        failed = True
     return 1 if failed else 0
 
 

@@ -58,7 +58,7 @@ def table():
 
 @pytest.fixture(scope="module")
 def runs(table, tmp_path_factory):
-    """Every deck run of this file, two klayout processes at a time since each spends seconds starting."""
+    """Every deck run of this file, several klayout processes at a time since each spends seconds starting."""
     folder = tmp_path_factory.mktemp("rings")
     drawn = {name: guard_ring_cases.draw(folder / f"{name}.gds", table, **parameters)
              for name, (parameters, _) in cases(table).items()}
@@ -84,9 +84,10 @@ def runs(table, tmp_path_factory):
     jobs = {name: (check, name, measure) for name, (_, measure) in cases(table).items()}
     jobs["empty"] = (check, "empty", False)
     jobs["without_gap"] = (without_gap,)
-    jobs["command_pass"] = (command_line, drawn["nominal"], "--measure", "--work", folder / "command")
+    jobs["command_pass"] = (command_line, drawn["nominal"], "--measure", "--expect-gap", table["GR.gap"], "--work", folder / "command")
+    jobs["command_other_gap"] = (command_line, drawn["left_narrower"], "--measure", "--expect-gap", table["GR.gap"])
     jobs["command_fail"] = (command_line, drawn["gap_below"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(2, min(6, os.cpu_count() or 2))) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
     return {name: future.result() for name, future in futures.items()} | {"folder": folder, "drawn": drawn}
 
@@ -260,3 +261,20 @@ def test_unreadable_report_fails(tmp_path):
     broken.write_text("<report-database><categories>")
     with pytest.raises(CheckError, match="broken.lyrdb: the report is not readable"):
         ringcheck.read_report(broken)
+
+
+def test_command_line_fails_when_the_gap_is_not_the_expected_one(runs):
+    run = runs["command_other_gap"]
+    assert run.returncode == 1
+    assert "least gap of 1.100 um, not the 1.000 um expected" in run.stderr
+
+
+@pytest.mark.parametrize("gap, expected", [(1.0, 1.001), (1.001, 1.0)])
+def test_gap_within_one_nanometre_passes(gap, expected):
+    ringcheck.compare_gap(gap, expected, "block.gds")
+
+
+@pytest.mark.parametrize("gap, expected", [(1.0, 1.002), (1.002, 1.0)])
+def test_gap_two_nanometres_off_fails(gap, expected):
+    with pytest.raises(CheckError, match="not the"):
+        ringcheck.compare_gap(gap, expected, "block.gds")
