@@ -17,9 +17,11 @@ the test or run that covers it. Where the part that will carry a case is not
 built yet, that part is named instead. The rule table and its loader, the row
 template, the twelve row cells (the combinational cells, both buffers and the
 flip-flop), the characteriser, the routed DDS front end with its phase
-accumulator, its table1 and decoder benches, the cut_complementor_input fault
-and the two signoff configurations exist, and ``signoff run`` judges both
-configurations in CI.
+accumulator, its table1 and decoder benches, the ring oscillator and the
+shift-register chain with their benches, the guard rings around all three
+routed designs with the project's guard-ring deck, the cut_complementor_input
+and guard_ring_gap faults, and the two signoff configurations exist, and
+``signoff run`` judges both configurations in CI.
 
 Review of the plan
 ------------------
