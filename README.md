@@ -26,11 +26,11 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
     make          # layout, LEF, extraction, Liberty at three corners, Verilog models, routed block
     make synth    # the test design mapped onto the library by Yosys, and its netlist checked
     make midpoint # every delay and slew table simulated between its grid points
-    make test     # unit tests, the whole build, synthesis, and signoff run on every configuration
+    make test     # unit tests, the whole build, synthesis, the guard-ring deck, and signoff run on every configuration
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and all three layouts as test structures in signoff/structures.toml.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.guardring draw`, and writes the schematic with `python -m figtox.blocknet`. `make rings` then runs the project's guard-ring deck, rules/guard_ring.drc, on every routed layout with `python -m figtox.ringcheck`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and all three layouts as test structures in signoff/structures.toml.
 
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
@@ -38,4 +38,4 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. `make test` runs `signoff run signoff/figtox.toml` (the cell library) and `signoff run signoff/structures.toml` (the test structures). Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
+The project needs `signoff`, the sign-off command of this machine. `make test` runs `signoff run signoff/figtox.toml` (the cell library) and `signoff run signoff/structures.toml` (the test structures) in two lanes: the structures' benches start as soon as the blocks are routed, while the library is characterised beside them at a lower priority. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
