@@ -101,10 +101,10 @@ rings: block
 check-structures: rings
 	@$(MAKE) --no-print-directory signoff-structures
 
-check-library: verilog midpoint pulses synth block
+check-library: unit verilog midpoint pulses synth block
 	@$(MAKE) --no-print-directory signoff-cells
 
-test: unit
+test:
 	@$(MAKE) --no-print-directory -j2 --output-sync=line NICE="nice -n 10" check-structures check-library
 
 clean:
