@@ -13,9 +13,9 @@ NICE ?=
 # run a recipe and print its wall time
 timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
 
-.PHONY: all gds lef block rings design extract lib midpoint pulses verilog views test unit synth signoff signoff-cells signoff-structures check-library check-structures clean
+.PHONY: all gds lef block array rings design extract lib midpoint pulses verilog views test unit synth signoff signoff-cells signoff-structures check-library check-structures clean
 
-all: verilog lef block
+all: verilog lef block array
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv --system-site-packages $(VENV)
@@ -91,14 +91,20 @@ signoff-cells:
 signoff-structures:
 	@$(call timed,signoff run signoff/structures.toml,signoff structures)
 
-# the project's guard-ring deck on every routed design, and the front end's least gap against the
-# GR.gap that the generator draws
-rings: block
-	@$(call timed,$(PY) -m figtox.ringcheck $(foreach design,$(DESIGNS),build/block/$(design)/6_final.gds) \
-	  && $(PY) -m figtox.ringcheck --measure --expect-gap 1.0 build/block/dds_frontend/6_final.gds,guard rings)
+# the current-cell array, drawn from the rule table; its schematic is committed as cells/figtox_dac_array.spice
+ARRAY_GDS := build/array/figtox_dac_array.gds
+
+array: $(VENV)/.installed
+	@$(call timed,$(PY) -m figtox.arraylayout --out build/array,array layout)
+
+# the project's guard-ring deck on every routed design and on the array, and the least gap of the front
+# end and of the array against the GR.gap that the generators draw
+rings: block array
+	@$(call timed,$(PY) -m figtox.ringcheck $(foreach design,$(DESIGNS),build/block/$(design)/6_final.gds) $(ARRAY_GDS) \
+	  && $(PY) -m figtox.ringcheck --measure --expect-gap 1.0 build/block/dds_frontend/6_final.gds $(ARRAY_GDS),guard rings)
 
 # two lanes, so that the structures' benches start as soon as the blocks are routed
-check-structures: rings
+check-structures: rings array
 	@$(MAKE) --no-print-directory signoff-structures
 
 check-library: unit verilog midpoint pulses synth block
