@@ -23,8 +23,10 @@ from figtox import rules as rule_table
 from figtox import template
 from figtox.cells import figtox_inv_1
 from figtox.layout import EPOCH
+from figtox.library import CELLS
 
 NAME = "figtox_dac_array"
+INVERTER = "figtox_inv_1"
 PIN_LAYERS = ("Metal1.pin", "Metal1.text", "prBoundary")
 
 
@@ -237,15 +239,20 @@ def floorplan(rules=None, weights=arr.WEIGHTS):
                 for column in range(columns)}
     slots_needed = 2 * max(len(found) for found in cells_in.values())
     match, capacity = _anchor(cells_in, range(columns))
-    slots_needed = max(slots_needed, 3 * capacity + 1)
+    # the i-th inverter of a column stands under as many slots as it has sites, from slot i * span, with its
+    # input and output under slots i * span + 1 and + 2; that many tracks must hold it
+    span = CELLS[INVERTER].sites
+    slots_needed = max(slots_needed, span * capacity + 1)
+    if span < 3 or span * r["array.track"] < span * r["site.width"] - 1e-9:
+        raise LayoutError(f"{span} tracks do not hold {INVERTER}")
     shape = tile(r, slots_needed)
     slots, anchors = {}, {}
     for column in range(columns):
         found = {}
         anchored = sorted(cell for cell, at in match.items() if at == column)
         for index, cell in enumerate(anchored):
-            found[net_name(cell, False)], found[net_name(cell, True)] = 3 * index + 1, 3 * index + 2
-            anchors[cell] = (column, 3 * index + 1)
+            found[net_name(cell, False)], found[net_name(cell, True)] = span * index + 1, span * index + 2
+            anchors[cell] = (column, span * index + 1)
         free = [slot for slot in range(slots_needed) if slot not in found.values()]
         for cell in cells_in[column]:
             for inverted in (False, True):
@@ -492,7 +499,7 @@ def draw(rules=None, weights=arr.WEIGHTS):
     via_cap = r["V1.a"] / 2 + r["V1.c1"]
     reach = max(r["V1.a"] / 2 + r["Mn.c1"], reach2)
     for cell, middle in sorted(inverters.items()):
-        inverter = template.Canvas("figtox_inv_1", 3, r)
+        inverter = template.Canvas(INVERTER, CELLS[INVERTER].sites, r)
         figtox_inv_1.draw(inverter)
         dx = round(middle - inverter.width / 2, 4)
         move = d.copy(inverter.cell, dx, plan.inverter_top)
@@ -535,6 +542,8 @@ def draw(rules=None, weights=arr.WEIGHTS):
     vdd_y = round(plan.inverter_top - row.height, 4)
     strap = r["array.collector"]
     vx0, vx1 = plan.inverter_x, round(plan.inverter_x + strap, 4)
+    if row.site - r["V1.a"] < r["V1.b"] - 1e-9:
+        raise LayoutError("Via1 on the VDD rail, one to a site, would come within V1.b")
     k = 1
     while plan.inverter_x + k * row.site + r["V1.a"] / 2 + r["Mn.c"] <= vx1 + 1e-9:
         d.via1(round(plan.inverter_x + k * row.site, 4), vdd_y)
@@ -545,8 +554,11 @@ def draw(rules=None, weights=arr.WEIGHTS):
     # lines along each row of units and the collectors at the sides
     unit_rows = range(1, plan.rows - 1)
     pitch = r["Vn.a"] + r["Vn.b"]
+    # IREF and IOUTB share the left dummy column, a quarter of it from either side; IOUT has the right one
     collectors = {"IREF": snap(r, t.width / 4), "IOUTB": snap(r, 3 * t.width / 4),
                   "IOUT": snap(r, (plan.columns - 0.5) * t.width)}
+    if t.width / 2 - strap < r["Mn.b"] - 1e-9 or t.width / 4 - strap / 2 < r["Mn.b"] / 2 - 1e-9:
+        raise LayoutError(f"two collectors of {strap} um do not fit side by side over a dummy column")
     tops = {}
     for net, centre in collectors.items():
         cx0, cx1 = round(centre - strap / 2, 4), round(centre + strap / 2, 4)
