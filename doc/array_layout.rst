@@ -176,7 +176,8 @@ Sign-off
 ``signoff run signoff/structures.toml --only drc,lvs,pex`` passes on figtox_dac_array: no DRC violation, 591
 devices and 20 ports matched in the port order of the configuration, and an extraction with 2832 fF of wiring
 capacitance. ``python -m figtox.ringcheck`` finds no marker and a least gap of 1.000 um, which ``make test``
-requires. A unit wired to another cell's tracks fails LVS.
+requires. The fault array_miswired_unit of signoff/structures.toml wires one unit of cell 8 to another cell's
+tracks, and the sign-off requires LVS of the array to catch it.
 
 Known limits
 ------------
