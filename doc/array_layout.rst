@@ -90,7 +90,7 @@ centroid. Heights are from the tile's lower edge, where the substrate tie stripe
    * - Metal2
      - IREF line at 2.905 um, IOUTB at 5.495 um, IOUT at 6.145 um (along the whole tile row), EN stub at
        6.775 um and ENB stub at 7.255 um from the gate risers to the cell's tracks
-     - Mn.a, Mn.b, array.track, array.pad
+     - Mn.a, Mn.b, Mn.d, array.track
    * - ThickGateOx
      - one rectangle over the whole tile grid and its stripes, TGO.a past the outermost Activ
      - TGO.a

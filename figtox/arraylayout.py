@@ -316,10 +316,10 @@ class Drawing:
         self.rect("Via2", x - half, y - half, x + half, y + half)
 
     def wire(self, x0, x1, y):
-        """A horizontal Metal2 piece from x0 to x1 at y, stretched about its middle to array.pad."""
+        """A horizontal Metal2 piece from x0 to x1 at y, stretched about its middle to meet Mn.d."""
         r = self.rules
         half = max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"], r["Vn.a"] + 2 * r["Vn.c"]) / 2
-        least = r["array.pad"]
+        least = r.snap_up(r["Mn.d"] / (2 * half))
         if x1 - x0 < least:
             middle = (x0 + x1) / 2
             x0, x1 = middle - least / 2, middle + least / 2

@@ -22,6 +22,7 @@ class Entry:
     sense: str
     kind: str
     source: str
+    area: bool = False
 
 
 class Rules:
@@ -103,6 +104,13 @@ def _number(name, spec):
     return float(value), sense
 
 
+def _area(name, spec):
+    unit = spec.get("unit", "um")
+    if unit not in ("um", "um2"):
+        raise RuleError(f"{name}: unit {unit!r} is neither um nor um2")
+    return unit == "um2"
+
+
 def _beyond(value, bound, sense):
     """True when value lies on the wrong side of a rule of this sense."""
     tolerance = 1e-9
@@ -134,7 +142,7 @@ def load(table=TABLE, pdk_root=None):
         if "layout_rules" in rule:
             # the deck's value is drawn, the document's is kept beside it
             source += f"; the SG13G2 Layout Rules give {rule['layout_rules']}"
-        entries[name] = Entry(name, value, sense, "kit", source)
+        entries[name] = Entry(name, value, sense, "kit", source, _area(name, rule))
 
     # layers
     for name, layer in spec.get("layer", {}).items():
@@ -161,12 +169,16 @@ def load(table=TABLE, pdk_root=None):
             if _beyond(value, entries[rule].value, entries[rule].sense):
                 side = "less" if entries[rule].sense == "least" else "more"
                 raise RuleError(f"{name} = {value} is {side} than {rule} = {entries[rule].value}")
-        entries[name] = Entry(name, value, sense, "policy", policy["reason"])
+        entries[name] = Entry(name, value, sense, "policy", policy["reason"], _area(name, policy))
 
     if "grid" not in entries:
         raise RuleError(f"{table}: the grid is missing")
     grid = entries["grid"].value
+
+    # areas are not lengths, and the kit's Mn.d (0.144 um2) lies off the length grid
     for entry in entries.values():
+        if entry.area:
+            continue
         if not math.isclose(entry.value / grid, round(entry.value / grid), abs_tol=1e-6):
             raise RuleError(f"{entry.name} = {entry.value} is off the {grid} um grid")
     return Rules(entries, layers, grid)

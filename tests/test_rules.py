@@ -117,3 +117,20 @@ def test_guard_ring_entries_are_in_the_table():
     for name in ("GR.width", "GR.gap", "GR.well", "GR.pitch", "GR.closed", "GR.isolation"):
         assert table.entries[name].kind == "policy"
     assert table.entries["GR.pitch"].sense == "greatest"
+
+
+def test_area_entry_may_lie_off_the_length_grid():
+    table = rules.load()
+    assert table.entries["Mn.d"].area
+    assert table["Mn.d"] == pytest.approx(0.144)
+    assert not table.entries["Mn.a"].area
+
+
+def test_area_entry_off_the_kit_fails(tmp_path):
+    with pytest.raises(RuleError, match="Mn.d"):
+        rules.load(edited(tmp_path, "rule", "Mn.d", "value", "0.145"))
+
+
+def test_unknown_unit_fails(tmp_path):
+    with pytest.raises(RuleError, match="neither um nor um2"):
+        rules.load(edited(tmp_path, "rule", "Mn.d", "unit", '"mm"'))
