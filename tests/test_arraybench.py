@@ -1,0 +1,45 @@
+import re
+from pathlib import Path
+
+from figtox import arraybench
+from figtox.array import WEIGHTS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def test_committed_benches_are_the_generators():
+    for name, make in arraybench.DECKS.items():
+        assert (ROOT / "benches" / name).read_text() == make(), f"benches/{name} differs; run python -m figtox.arraybench"
+
+
+def test_check_fails_on_a_stale_bench(tmp_path):
+    arraybench.main(["--out", str(tmp_path)])
+    assert arraybench.main(["--out", str(tmp_path), "--check"]) == 0
+    path = tmp_path / "array_sum.sp"
+    path.write_text(path.read_text().replace("10u", "20u"))
+    assert arraybench.main(["--out", str(tmp_path), "--check"]) == 1
+
+
+def test_tails_are_every_unit_once():
+    deck = arraybench.array_sum()
+    tails = re.findall(r"v\(xdut\.tail_(\d+)_(\d+)\)", deck)
+    assert len(tails) == sum(WEIGHTS) == len(set(tails)) == 126
+    assert sorted((int(cell), int(unit)) for cell, unit in tails) == [(cell, unit) for cell, count in enumerate(WEIGHTS) for unit in range(count)]
+
+
+def enabled_at_each_op(deck):
+    on, found = set(), []
+    for line in deck.splitlines():
+        if match := re.fullmatch(r"alter ven(\d+) dc = (\S+)", line):
+            (on.add if match[2] == "$&const.supply" else on.discard)(int(match[1]))
+        elif line == "op":
+            found.append(sorted(on))
+    return found
+
+
+def test_sum_bench_enables_cells_0_to_k():
+    assert enabled_at_each_op(arraybench.array_sum()) == [list(range(cell + 1)) for cell in range(15)]
+
+
+def test_mc_bench_enables_each_cell_alone_then_all():
+    assert enabled_at_each_op(arraybench.array_mc()) == [[cell] for cell in range(15)] + [list(range(15))]
