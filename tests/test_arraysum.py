@@ -1,8 +1,15 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from figtox import arraysum
 from figtox.arraysum import ArrayError
 from tests.arraycases import VDD, cell_currents, sum_file, tails_file
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_equal_units_give_the_weights(tmp_path):
@@ -111,3 +118,24 @@ def test_main_prints_the_figures(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert "full_scale_ua = 1260.0000" in printed and "tail_vds_min_v = 1.60000" in printed
     assert arraysum.main([str(tmp_path / "none.txt"), str(tails_file(tmp_path)), "--vdd", str(VDD)]) == 1
+
+
+def test_bench_against_one_unit(tmp_path):
+    # the typical corner on the core of the schematic, against one unit simulated beside the reference:
+    # cells 0 to 3 hold 45 units, the full scale 126, each within 0.01% of 45 and 126 units
+    from figtox import array, arraybench, pelgrom
+    from figtox.characterise import corners
+
+    typical = next(corner for corner in corners(ROOT / pelgrom.LIMITS) if corner.name == "typ_3p3V_25C")
+    unit = pelgrom.measure_unit(array.SOURCE["w"], array.SOURCE["l"], typical, array.SWITCH, tmp_path / "unit")
+    (tmp_path / "array.spice").write_text(f".subckt figtox_dac_array {' '.join(array.PORTS)}\n" + "\n".join(array.core_lines()) + "\n.ends\n")
+    title, body = arraybench.array_sum().split("\n", 1)
+    (tmp_path / "bench.sp").write_text("\n".join([title, *typical.models(), f".temp {typical.temp:g}", f".param vdd={typical.vdd:g}", ".include array.spice", body]))
+    shutil.copy(pelgrom.kit_models().parent / ".spiceinit", tmp_path)
+    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, capture_output=True, text=True, env=os.environ | {"PDK": "ihp-sg13g2"})
+    assert done.returncode == 0 and not [line for line in done.stdout.splitlines() if pelgrom.ERRORS.search(line)], done.stdout[-2000:]
+    found = arraysum.measure(tmp_path / "array_sum.txt", tmp_path / "array_tails.txt", typical.vdd)
+    assert found["sums"][3] == pytest.approx(45 * unit["current"], rel=1e-4)
+    assert found["sums"][-1] == pytest.approx(126 * unit["current"], rel=1e-4)
+    assert found["sums"][-1] == pytest.approx(1260e-6, rel=0.01)
+    assert found["least"][1] == pytest.approx(unit["tail"], abs=1e-3)
