@@ -212,7 +212,8 @@ def main(argv=None):
             sigma, parts = unit_sigma(array.SOURCE["w"], array.SOURCE["l"], options.gm_id, mismatch)
             print(f"unit {array.SOURCE['w']:g}/{array.SOURCE['l']:g} um, gm/Id {options.gm_id:.3f} /V, unit sigma {100 * sigma:.3f}%")
             for cell, count, estimate, limit, share in estimates(sigma, array.WEIGHTS, ratio_limits()):
-                print(f"ratio_{cell}: {count} units, estimate {estimate:.5f}, limit {limit:.5f}, {share:.3f} of it")
+                print(f"ratio_{cell}: {count} units, estimate {estimate:.5f}, {MARGIN:g} of the limit {MARGIN * limit:.5f}, "
+                      f"{share:.3f} of the limit")
             return 0
         mismatch, limits, rows = study()
     except PelgromError as error:
