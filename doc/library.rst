@@ -662,10 +662,223 @@ The flow printed these slacks (``make design``, 2026-12-20). The ring's figures 
      - 1.568 / 1.376 / 1.663
      - 0.194 / 0.353 / 0.110
 
+Current-cell array
+------------------
+
+figtox_dac_array is the weight test structure of the DAC. Its 15 current cells hold 6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1 unit sources (cells 0 to 14, 126 units in all), the cosine weights of section III of the reference paper. Every unit is an sg13_hv_nmos source with a switch pair of its own. Switch A passes the unit's current to IOUT while EN[K] is high, and switch B passes it to IOUTB while ENB_K, the output of the cell's inverter, is high. Each source sees the same drain voltage whichever output takes its current, so a cell's current does not depend on the other cells. All sources mirror one diode-connected reference device of their own size, and 10 uA into IREF sets a unit current of 10 uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - EN[0] to EN[14]
+     - in
+     - high steers cell K to IOUT, low to IOUTB
+   * - IOUT
+     - out
+     - current of the enabled cells, into the array
+   * - IOUTB
+     - out
+     - current of the other cells, into the array
+   * - IREF
+     - in
+     - 10 uA into the reference device's drain and gate
+   * - VDD, VSS
+     - supply
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Kind
+     - W / L (um)
+     - Count
+   * - reference
+     - sg13_hv_nmos
+     - 1.0 / 4.0
+     - 1
+   * - unit source
+     - sg13_hv_nmos
+     - 1.0 / 4.0
+     - 126
+   * - switch A, switch B
+     - sg13_hv_nmos
+     - 1.0 / 0.45
+     - 126 each
+   * - inverter
+     - sg13_hv_nmos, sg13_hv_pmos
+     - 1.0 / 0.45, 2.0 / 0.40
+     - 15 each
+
+The layout labels every unit's common node TAIL_K_J (cell K, unit J) and every complement ENB_K in its top cell, so the benches probe them on the extracted netlist as well.
+
+Unit source
+~~~~~~~~~~~
+
+The unit was sized from the kit's mismatch parameters for sg13_hv_nmos, which shift the threshold by 7 mV / sqrt(W L), scale the mobility by 0.5% / sqrt(W L) (W and L in um) and move W and L by 3 nm each, all as one sigma of a Gaussian. A saturated unit's relative current sigma is then the root sum of squares of gm/Id x 7 mV / sqrt(W L), 0.5% / sqrt(W L), 3 nm / W and 3 nm / L. ``python -m figtox.pelgrom`` reads these parameters from the kit, checks that the kit's model applies them in this form, and simulates one unit beside the reference at each corner, with its switches and its output at 1.65 V, for its current, its drain voltage and its gm/Id (from 1 mV either side of its gate voltage).
+
+A ratio I_K / (O_K x FS / 126) moves by the cell's unit errors and, through the full scale, by those of every unit. With independent units of relative sigma s, its sigma is s x sqrt((1 / O_K) (1 - O_K / 126)). The reference's own error scales every unit alike and leaves the ratios unchanged. The limits of the array_ratio rows are 0.03 / sqrt(O_K), so the one-unit cell 14 asks the most of the unit, and a unit sigma below 2.59% keeps every estimate within 0.86 of its limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - W / L (um)
+     - gm/Id (1/V)
+     - Unit sigma
+     - ratio_14 / limit
+     - Drain, slow (V)
+     - Full scale, typ / slow / fast (uA)
+   * - 0.5 / 2.0
+     - 2.288
+     - 1.79%
+     - 0.594
+     - 1.555
+     - 1267 / 1257 / 1276
+   * - 1.0 / 2.0
+     - 3.243
+     - 1.68%
+     - 0.557
+     - 1.554
+     - 1272 / 1266 / 1279
+   * - 0.7 / 2.8
+     - 2.279
+     - 1.27%
+     - 0.423
+     - 1.555
+     - 1263 / 1257 / 1267
+   * - 1.0 / 4.0
+     - 2.277
+     - 0.891%
+     - 0.296
+     - 1.554
+     - 1261 / 1258 / 1264
+   * - 2.0 / 8.0
+     - 2.309
+     - 0.450%
+     - 0.150
+     - 1.554
+     - 1261 / 1259 / 1262
+
+The full scale in this table is 126 times the simulated unit. These figures come from ``python -m figtox.pelgrom`` of 2026-12-20. Every candidate meets the limits, and 1.0 / 4.0 um is kept. Its unit sigma of 0.891% is made of 0.797% from the threshold, 0.25% from the mobility, 0.30% from the width and 0.075% from the length. It puts every ratio at 0.28 to 0.30 of its limit, and so leaves room for gradients across the array, which the kit's mismatch model does not hold. The smaller units would save less than 400 um2 of gate in all. The estimates at gm/Id = 2.277 /V are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Units
+     - Estimate
+     - 0.86 of the limit
+   * - ratio_0
+     - 6
+     - 0.00355
+     - 0.01054
+   * - ratio_1 to ratio_3
+     - 13
+     - 0.00234
+     - 0.00716
+   * - ratio_4, ratio_5
+     - 12
+     - 0.00245
+     - 0.00745
+   * - ratio_6, ratio_7
+     - 10
+     - 0.00270
+     - 0.00816
+   * - ratio_8
+     - 9
+     - 0.00286
+     - 0.00860
+   * - ratio_9
+     - 8
+     - 0.00305
+     - 0.00912
+   * - ratio_10
+     - 7
+     - 0.00327
+     - 0.00975
+   * - ratio_11
+     - 5
+     - 0.00390
+     - 0.01154
+   * - ratio_12
+     - 4
+     - 0.00438
+     - 0.01290
+   * - ratio_13
+     - 3
+     - 0.00508
+     - 0.01490
+   * - ratio_14
+     - 1
+     - 0.00887
+     - 0.02580
+
+The estimate leaves out the switches, whose mismatch moves a unit's drain voltage and so its current only through the source's output conductance.
+
+Array benches
+~~~~~~~~~~~~~
+
+Both benches drive 10 uA from VDD into IREF, hold IOUT and IOUTB at 1.65 V with voltage sources, and set each enable to VDD or 0 with ``alter`` between operating points in one ngspice run. The supply reaches the control block through ``.csparam``, since it cannot read ``.param`` values. ``python -m figtox.arraybench`` writes benches/array_sum.sp and benches/array_mc.sp, which list the 126 tail nets, and tests/test_arraybench.py fails when the committed benches differ from it.
+
+benches/array_sum.sp runs an operating point with EN[0] to EN[K] high for K = 0 to 14, writes each point's enables, complements and output currents to array_sum.txt, and writes the 126 tail voltages and VSS at full scale to array_tails.txt. ``python -m figtox.arraysum`` prints these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Limit
+   * - full_scale_ua
+     - IOUT with every cell enabled
+     - 1134 to 1386 uA
+   * - worst_error_lsb
+     - largest difference between IOUT with cells 0 to K enabled and the cumulative weight, in units of the same run's full scale over 126
+     - at most 0.25
+   * - tail_vds_min_v
+     - least tail voltage against VSS at full scale, the least drain-source voltage of any unit source
+     - at least 0.8 V
+
+benches/array_mc.sp runs one mismatch sample: an operating point with each cell enabled alone, then one with every cell enabled, written to array_mc.txt. ``python -m figtox.arraymc`` prints ratio_0 to ratio_14, each I_K / (O_K x FS / 126) of the same run. The array_ratio rows judge their sigma over 200 samples at the typical corner. The Monte Carlo page gives the latest spread beside these estimates, written by ``python -m figtox.arrayreport build/signoff/structures/report.json --out doc/array.rst``.
+
+Both scripts fail unless every enable and complement lies within 10% of the rail that its step asks for, and unless the holding sources deliver current into the array, which ngspice prints as negative. IOUT + IOUTB must stay within 10 ppm of the first step's sum in array_sum, and the cells alone must add up to the full scale within 10 ppm in array_mc. A sample whose mismatch were drawn again at each operating point would fail the latter. A missing or garbled file fails.
+
+On the schematic, ``signoff sim signoff/structures.toml array_sum --schematic`` of 2026-12-20, on the merge of the array's schematic into the benches (commit 8bcf7da), gave the figures below. All units are alike on the schematic, so the sums differ from the weights only by the solver's tolerance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+     - fast_3p6V_m40C
+     - Limit
+   * - array_sum.full_scale_ua
+     - 1261.3433
+     - 1258.2392
+     - 1263.5209
+     - 1134 to 1386
+   * - array_sum.worst_error_lsb
+     - 8.4e-9
+     - 5.8e-7
+     - 3.5e-9
+     - at most 0.25
+   * - array_sum.tail_vds_min_v
+     - 1.61443
+     - 1.55449
+     - 1.63185
+     - at least 0.8
+
+The one-unit deck of ``python -m figtox.pelgrom`` gives 10.010648 uA and a drain voltage of 1.61443 V at the typical corner. Cells 0 to 3 hold 45 units, so they should give 45 x 10.010648 = 450.4792 uA, and the bench gave 450.4798 uA. The full scale of 1261.3433 uA is 126 x 10.010648 uA to 1.3 ppm, and 0.107% above 126 x 10 uA, since the units' drains sit at 1.61 V and the reference's at its gate voltage of 1.51 V. tests/test_arraysum.py repeats this comparison within 0.01%. Switch A, its gate at VDD, stays in its linear region, so a tail sits some 35 mV below the output at the typical corner and 95 mV below it at the slow corner.
+
+On the schematic one array_sum run, three corners side by side, took 6 to 15 s, and one array_mc sample 11 to 29 s, on a machine shared with other simulations.
+
 Benches
 -------
 
-Four benches of the specification run on extracted netlists at every corner.
+Six benches of the specification run on extracted netlists at every corner, array_mc at the typical corner only.
 
 .. list-table::
    :header-rows: 1
@@ -685,6 +898,12 @@ Four benches of the specification run on extracted netlists at every corner.
    * - benches/shiftreg.sp
      - figtox_shiftreg, extracted from the routed layout
      - shiftreg.errors, the bits of an 80-bit pattern that leave the chain wrong at 200 MHz, described in the manual page Shift register, section Testbench
+   * - benches/array_sum.sp
+     - figtox_dac_array, extracted from its layout
+     - array_sum.full_scale_ua, array_sum.worst_error_lsb and array_sum.tail_vds_min_v, described in section Current-cell array
+   * - benches/array_mc.sp
+     - figtox_dac_array, extracted from its layout
+     - array_mc.ratio_0 to array_mc.ratio_14, one mismatch sample each run, described in section Current-cell array
 
 The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) through the schedule below. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 485 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 97 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
 
