@@ -168,7 +168,7 @@ def measure_unit(width, length, corner, switch, folder):
     except OSError as error:
         raise PelgromError(f"cannot run ngspice: {error}") from None
     (folder / "unit.log").write_text(done.stdout + done.stderr)
-    if done.returncode or (problems := [line for line in done.stdout.splitlines() if ERRORS.search(line)]):
+    if done.returncode or any(ERRORS.search(line) for line in done.stdout.splitlines()):
         raise PelgromError(f"ngspice failed on {folder / 'unit.sp'}; see {folder / 'unit.log'}")
     # rows of index, nudge, current, tail and reference voltage
     rows = [line.split() for line in done.stdout.splitlines() if re.match(r"\s*[0-2]\s+[-+\d.e]+\s+[-+\d.e]+", line)]
