@@ -873,7 +873,11 @@ On the schematic, ``signoff sim signoff/structures.toml array_sum --schematic`` 
 
 The one-unit deck of ``python -m figtox.pelgrom`` gives 10.010648 uA and a drain voltage of 1.61443 V at the typical corner. Cells 0 to 3 hold 45 units, so they should give 45 x 10.010648 = 450.4792 uA, and the bench gave 450.4798 uA. The full scale of 1261.3433 uA is 126 x 10.010648 uA to 1.3 ppm, and 0.107% above 126 x 10 uA, since the units' drains sit at 1.61 V and the reference's at its gate voltage of 1.51 V. tests/test_arraysum.py repeats this comparison within 0.01%. Switch A, its gate at VDD, stays in its linear region, so a tail sits some 35 mV below the output at the typical corner and 95 mV below it at the slow corner.
 
-On the schematic one array_sum run, three corners side by side, took 6 to 15 s, and one array_mc sample 11 to 29 s, on a machine shared with other simulations.
+The layout of ``python -m figtox.arraylayout``, extracted by ``signoff sim signoff/structures.toml array_sum`` of the same day with wiring capacitance only, gave the same full scale and tail voltages to the digits above, and worst errors of 8.0e-9, 5.8e-7 and 8.2e-9 units at the typical, slow and fast corners.
+
+Over 200 samples on the schematic, each ratio's sigma lies between 0.87 and 1.11 of its estimate, and at most 0.321 of its limit (ratio_0). The manual page Current-cell array: Monte Carlo gives every figure. That page was written from a ``signoff run --only spec`` of 2026-12-20 on a configuration named array_schematic, which includes signoff/structures.limits.toml and holds only the array's schematic and its two benches, so its verdict of FAIL counts the rows of the other structures, which it does not run, and the array's rows that have no layout in it.
+
+On a machine shared with other simulations, one array_sum run took 6 to 15 s on the schematic and 13 to 17 s on the extracted array, and one array_mc sample 11 to 29 s (18 s on average) on the schematic and 15 to 17 s on the extracted array. One sample ran in 9 s by itself. The 200 samples of a sign-off thus take some 30 to 60 minutes of processor time, or 4 to 8 minutes of an eight-core machine and 15 to 30 minutes of a two-core one.
 
 Benches
 -------

@@ -95,7 +95,7 @@ def render(report, source, gm_id, mismatch, limits, title="report.json"):
     lines += [f"Each cell's share of the full scale, I_K / (O_K x FS / 126), was simulated over "
               f"{' and '.join(map(str, samples)) or 'no'} mismatch samples of figtox_dac_array at {TYPICAL}"
               + (f", on the {' and '.join(netlists)} netlist" if netlists else "") + ". "
-              f"The estimate is Pelgrom's for independent unit sources of {source['w']:g}/{source['l']:g} um at a gm/Id of "
+              f"The estimate is Pelgrom's for independent unit sources of W/L = {source['w']:.2f}/{source['l']:.2f} um at a gm/Id of "
               f"{gm_id:.3f} /V, whose relative sigma is {100 * unit:.3f}%, scaled by the square root of (1 / O_K) (1 - O_K / 126).", ""]
     lines += ["The run was:", ""] + [f"| {line}" for line in identity(report)] + [""]
     body = []
