@@ -121,14 +121,14 @@ def test_main_prints_the_figures(tmp_path, capsys):
 
 
 def test_bench_against_one_unit(tmp_path):
-    # the typical corner on the core of the schematic, against one unit simulated beside the reference:
+    # the typical corner on the schematic, against one unit simulated beside the reference:
     # cells 0 to 3 hold 45 units, the full scale 126, each within 0.01% of 45 and 126 units
     from figtox import array, arraybench, pelgrom
     from figtox.characterise import corners
 
     typical = next(corner for corner in corners(ROOT / pelgrom.LIMITS) if corner.name == "typ_3p3V_25C")
     unit = pelgrom.measure_unit(array.SOURCE["w"], array.SOURCE["l"], typical, array.SWITCH, tmp_path / "unit")
-    (tmp_path / "array.spice").write_text(f".subckt figtox_dac_array {' '.join(array.PORTS)}\n" + "\n".join(array.core_lines()) + "\n.ends\n")
+    shutil.copy(ROOT / "cells/figtox_dac_array.spice", tmp_path / "array.spice")
     title, body = arraybench.array_sum().split("\n", 1)
     (tmp_path / "bench.sp").write_text("\n".join([title, *typical.models(), f".temp {typical.temp:g}", f".param vdd={typical.vdd:g}", ".include array.spice", body]))
     shutil.copy(pelgrom.kit_models().parent / ".spiceinit", tmp_path)
