@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from figtox.array import CUMULATIVE, UNITS, WEIGHTS
+from figtox.levels import level
 
 CELLS = len(WEIGHTS)
 ENABLES = [f"v(en{cell})" for cell in range(CELLS)]
@@ -39,15 +40,6 @@ def read_table(path, label, columns, count):
     if not all(math.isfinite(value) for row in rows for value in row):
         raise ArrayError(f"{path} holds a value that is not finite")
     return [dict(zip(wanted, row)) for row in rows]
-
-
-def level(volts, vdd):
-    """1 or 0 within 10% of a rail, None between."""
-    if volts >= 0.9 * vdd:
-        return 1
-    if volts <= 0.1 * vdd:
-        return 0
-    return None
 
 
 def check_enables(row, enabled, vdd, what):

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from figtox.levels import level
+
 CELLS = 15
 WORDS = 64
 
@@ -82,15 +84,6 @@ def weak_bits(codes):
     constant = [bit for bit, code in enumerate(found) if len(set(code)) < 2]
     shared = [(low, high) for high in range(6) for low in range(high) if found[low] == found[high]]
     return constant, shared
-
-
-def level(volts, vdd):
-    """1 or 0 within 10% of a rail, None between."""
-    if volts >= 0.9 * vdd:
-        return 1
-    if volts <= 0.1 * vdd:
-        return 0
-    return None
 
 
 def read_samples(path, vdd):

@@ -2,6 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from figtox.levels import level
 from figtox.liberty import LibertyError, read_liberty, time_unit
 
 DIVISION = 16
@@ -12,15 +13,6 @@ COLUMNS = ["time", "v(en)", "v(out)"]
 
 class RingError(Exception):
     pass
-
-
-def level(volts, vdd):
-    """1 or 0 within 10% of a rail, None between."""
-    if volts >= 0.9 * vdd:
-        return 1
-    if volts <= 0.1 * vdd:
-        return 0
-    return None
 
 
 def read_wave(path):

@@ -3,6 +3,8 @@ import itertools
 import sys
 from pathlib import Path
 
+from figtox.levels import level
+
 STAGES = 64
 BITS = 80
 
@@ -57,15 +59,6 @@ def data_source(pattern=PATTERN):
 def sample_times(pattern=PATTERN, stages=STAGES):
     """Times in ns at which each pattern bit is read at Q."""
     return [FIRST_EDGE + (stages + index) * PERIOD - LEAD for index in range(len(pattern))]
-
-
-def level(volts, vdd):
-    """1 or 0 within 10% of a rail, None between."""
-    if volts >= 0.9 * vdd:
-        return 1
-    if volts <= 0.1 * vdd:
-        return 0
-    return None
 
 
 def read_samples(path, times=None):
