@@ -511,36 +511,43 @@ The ring rules are project policy in rules/sg13g2_hv.toml. Each value lies on th
      - Sense
      - Rests on
      - Meaning
+     - Source
    * - GR.width
      - 0.48
      - least
      - Act.a, Cnt.a, Cnt.c
      - Activ width of a ring
+     - project policy
    * - GR.gap
      - 1.0
      - least
      - NW.f1, NW.e1, TGO.b, Act.b
      - space from a ring's Activ to any Activ, NWell or ThickGateOx that it encloses
+     - project policy
    * - GR.well
      - 1.0
      - least
      - NW.a, NW.f1
      - NWell width of the outer ring, and its space to the p+ ring
+     - project policy
    * - GR.pitch
      - 1.44
      - greatest
      - LU.c1, LU.d1
      - contact pitch along a ring
+     - project policy
    * - GR.closed
      - 0.0
      - greatest
      -
      - widest opening in a ring
+     - project policy
    * - GR.isolation
      - 20.0
      - least
      -
      - space from the logic's outer ring to the array's ring
+     - project policy
 
 ``python -m figtox.guardring draw`` adds the rings to the merged layout of each routed design, after the flow has placed and routed the rows. The p+ ring is drawn exactly GR.gap outside the outermost Activ, NWell and ThickGateOx of the rows, GR.width wide, with pSD past it by pSD.c1. The NWell ring follows GR.well further out. It is 1.0 um wide, the larger of GR.well and GR.width + 2 NW.e, and holds an n+ ring of GR.width in its middle. Both rings carry Metal1 of their own width and contacts along their centre lines at no more than the tie pitch (0.48 um). The VSS rails are extended at both row ends onto the p+ ring. The VDD rails are extended across the p+ ring on Metal1 onto the n+ ring, and the p+ ring's Metal1 and contacts stop M1.e short of each crossing, which leaves a contact pitch of 1.14 um there.
 
