@@ -19,8 +19,9 @@ template, the twelve row cells (the combinational cells, both buffers and the
 flip-flop), the characteriser, the routed DDS front end with its phase
 accumulator, its table1 and decoder benches, the ring oscillator and the
 shift-register chain with their benches, the guard rings around all three
-routed designs with the project's guard-ring deck, the cut_complementor_input
-and guard_ring_gap faults, and the two signoff configurations exist, and
+routed designs with the project's guard-ring deck, the current-cell array with
+its array_sum and array_mc benches, the cut_complementor_input, guard_ring_gap
+and array_miswired_unit faults, and the two signoff configurations exist, and
 ``signoff run`` judges both configurations in CI.
 
 Review of the plan
@@ -173,7 +174,9 @@ Review of the plan
      - The library manual's section on guard rings states it. Each routed
        design's schematic ties its p+ ring to VSS and its n+ ring to VDD, and
        the lvs check of ``signoff run signoff/structures.toml`` matches them.
-       Not built yet: figtox_testchip, with its lvs of the joined grounds.
+       figtox_dac_array joins its p+ ring's tie to VSS in its schematic, and
+       its lvs passes. Not built yet: figtox_testchip, with its lvs of the
+       joined grounds.
    * - 11
      - The slow corner breaks the sum limit with one switch a cell
      - moderate
@@ -183,8 +186,11 @@ Review of the plan
      - Each cell has O_K unit switches, one for every unit source, so all
        common nodes sit at the same voltage. The least tail drain-source
        voltage is a specification row (array_sum.tail_vds_min_v).
-     - Not built yet: figtox_dac_array, with array_sum.worst_error_lsb and
-       array_sum.tail_vds_min_v at slow_3p0V_125C.
+     - figtox_dac_array gives every unit a switch pair of its own.
+       array_sum.worst_error_lsb and array_sum.tail_vds_min_v of
+       ``signoff run signoff/structures.toml`` at slow_3p0V_125C, on the
+       extracted array. The least tail voltage there was 1.554 V against the
+       limit of 0.8 V.
    * - 12
      - The Monte Carlo ratio depends on how the unit is defined
      - moderate
@@ -194,8 +200,14 @@ Review of the plan
      - The unit is the full scale of the same sample over 126. The Pelgrom
        estimate uses the same definition and must be at most 0.86 of each
        limit, because 200 samples leave a 5 % uncertainty on a sigma.
-     - Not built yet: figtox_dac_array with the array_mc rows, and the array
-       report with its Pelgrom comparison.
+     - benches/array_mc.sp divides each cell's current by the same run's
+       full scale over 126, and the array_mc rows judge its sigma over 200
+       samples of the extracted array. ``python -m figtox.pelgrom`` gives the
+       estimate by the same definition, 0.28 to 0.30 of every limit for the
+       1.0/4.0 um unit, and tests/test_pelgrom.py works one ratio by hand. The
+       manual page Current-cell array: Monte Carlo, written by
+       ``python -m figtox.arrayreport`` from signoff's report, sets each sigma
+       beside its limit and its estimate.
    * - 13
      - Verilog delays were typed by hand
      - moderate
