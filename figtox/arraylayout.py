@@ -66,7 +66,7 @@ class Tile:
 def tile(rules, slots):
     r = rules
     track = r["array.track"]
-    (wu, lu), (ws, ls) = (arr.SOURCE["w"], arr.SOURCE["l"]), (arr.SWITCH["w"], arr.SWITCH["l"])
+    (wu, lu), (ws, length) = (arr.SOURCE["w"], arr.SOURCE["l"]), (arr.SWITCH["w"], arr.SWITCH["l"])
     for name, size in (("unit source", arr.SOURCE), ("switch", arr.SWITCH)):
         if size["l"] < r["Gat.a3"] - 1e-9 or size["w"] < r["Act.a"] - 1e-9:
             raise LayoutError(f"the {name} size {size['w']}/{size['l']} um is below Gat.a3 or Act.a")
@@ -121,7 +121,7 @@ def tile(rules, slots):
     width = round(slots * track, 4)
     xs0 = snap(r, (width - wu) / 2)
     x_tail = snap(r, xs0 + wu / 2)
-    step = devices.contact_offset(canvas, ls)
+    step = devices.contact_offset(canvas, length)
     columns = {"IOUTB": round(x_tail - 2 * step, 4), "TAIL": x_tail, "IOUT": round(x_tail + 2 * step, 4)}
     gates = {"ENB": round(x_tail - step, 4), "EN": round(x_tail + step, 4)}
     edge = half_contact + r["Cnt.c"]
@@ -346,138 +346,138 @@ class Drawing:
         return lambda x, y: (snap(self.rules, x + dx), snap(self.rules, top - y))
 
 
-def draw_devices(d, t, ox, oy):
-    r = d.rules
-    d.rect("Activ", ox + t.source[0], oy + t.source[1], ox + t.source[2], oy + t.source[3])
-    d.rect("GatPoly", ox + t.source_gate[0], oy + t.source_gate[1], ox + t.source_gate[2], oy + t.source_gate[3])
-    for x in t.row_x:
-        d.contact(ox + x, oy + t.vss_y)
-        d.contact(ox + x, oy + t.tail_y)
-    d.contact(ox + t.iref_contact[0], oy + t.iref_contact[1])
-    d.rect("Activ", ox + t.chain[0], oy + t.chain[1], ox + t.chain[2], oy + t.chain[3])
-    ls = arr.SWITCH["l"]
-    pad = max(ls, r["Cnt.a"] + 2 * r["Cnt.d"]) / 2
-    top = t.gate_y + r["Cnt.a"] / 2 + r["Cnt.d"]
-    for x in t.gates.values():
-        d.rect("GatPoly", ox + x - ls / 2, oy + t.chain[1] - r["Gat.c"], ox + x + ls / 2, oy + top)
-        if pad > ls / 2:
-            d.rect("GatPoly", ox + x - pad, oy + t.gate_y - pad, ox + x + pad, oy + top)
-        d.contact(ox + x, oy + t.gate_y)
-    for x in t.columns.values():
-        for y in t.chain_y:
-            d.contact(ox + x, oy + y)
+def draw_devices(drawing, geometry, x_origin, y_origin):
+    r = drawing.rules
+    drawing.rect("Activ", x_origin + geometry.source[0], y_origin + geometry.source[1], x_origin + geometry.source[2], y_origin + geometry.source[3])
+    drawing.rect("GatPoly", x_origin + geometry.source_gate[0], y_origin + geometry.source_gate[1], x_origin + geometry.source_gate[2], y_origin + geometry.source_gate[3])
+    for x in geometry.row_x:
+        drawing.contact(x_origin + x, y_origin + geometry.vss_y)
+        drawing.contact(x_origin + x, y_origin + geometry.tail_y)
+    drawing.contact(x_origin + geometry.iref_contact[0], y_origin + geometry.iref_contact[1])
+    drawing.rect("Activ", x_origin + geometry.chain[0], y_origin + geometry.chain[1], x_origin + geometry.chain[2], y_origin + geometry.chain[3])
+    length = arr.SWITCH["l"]
+    pad = max(length, r["Cnt.a"] + 2 * r["Cnt.d"]) / 2
+    top = geometry.gate_y + r["Cnt.a"] / 2 + r["Cnt.d"]
+    for x in geometry.gates.values():
+        drawing.rect("GatPoly", x_origin + x - length / 2, y_origin + geometry.chain[1] - r["Gat.c"], x_origin + x + length / 2, y_origin + top)
+        if pad > length / 2:
+            drawing.rect("GatPoly", x_origin + x - pad, y_origin + geometry.gate_y - pad, x_origin + x + pad, y_origin + top)
+        drawing.contact(x_origin + x, y_origin + geometry.gate_y)
+    for x in geometry.columns.values():
+        for y in geometry.chain_y:
+            drawing.contact(x_origin + x, y_origin + y)
 
 
-def row_span(r, t):
+def row_span(r, geometry):
     cap = r["Cnt.a"] / 2 + r["M1.c1"]
-    return round(t.row_x[0] - cap, 4), round(t.row_x[-1] + cap, 4)
+    return round(geometry.row_x[0] - cap, 4), round(geometry.row_x[-1] + cap, 4)
 
 
-def draw_unit(d, t, plan, column, ox, oy, cell, index):
-    r = d.rules
+def draw_unit(drawing, geometry, plan, column, x_origin, y_origin, cell, index):
+    r = drawing.rules
     cap = r["Cnt.a"] / 2 + r["M1.c1"]
     via_cap = r["V1.a"] / 2 + r["V1.c1"]
     pad = (r["V1.a"] + 2 * r["V1.c"]) / 2
-    x0, x1 = row_span(r, t)
+    x0, x1 = row_span(r, geometry)
     # VSS row down to the rail, TAIL row, and the strap up the chain's TAIL column
-    d.rect("Metal1", ox + x0, oy, ox + x1, oy + t.vss_y + cap)
-    d.rect("Metal1", ox + x0, oy + t.tail_y - cap, ox + x1, oy + t.tail_y + cap)
+    drawing.rect("Metal1", x_origin + x0, y_origin, x_origin + x1, y_origin + geometry.vss_y + cap)
+    drawing.rect("Metal1", x_origin + x0, y_origin + geometry.tail_y - cap, x_origin + x1, y_origin + geometry.tail_y + cap)
     half = r["M1.a"] / 2
-    xt = t.columns["TAIL"]
-    d.rect("Metal1", ox + xt - half, oy + t.tail_y, ox + xt + half, oy + t.column_span[1])
-    d.label("Metal1.text", f"TAIL_{cell}_{index}", ox + xt, snap(r, oy + (t.tail_y + t.column_span[0]) / 2))
+    xt = geometry.columns["TAIL"]
+    drawing.rect("Metal1", x_origin + xt - half, y_origin + geometry.tail_y, x_origin + xt + half, y_origin + geometry.column_span[1])
+    drawing.label("Metal1.text", f"TAIL_{cell}_{index}", x_origin + xt, snap(r, y_origin + (geometry.tail_y + geometry.column_span[0]) / 2))
     # IOUTB and IOUT columns, each with a Via1 to its line
     for name in ("IOUTB", "IOUT"):
-        x = t.columns[name]
-        d.rect("Metal1", ox + x - pad, oy + t.column_span[0], ox + x + pad, oy + t.column_span[1])
-        d.via1(ox + x, oy + t.lines[name])
+        x = geometry.columns[name]
+        drawing.rect("Metal1", x_origin + x - pad, y_origin + geometry.column_span[0], x_origin + x + pad, y_origin + geometry.column_span[1])
+        drawing.via1(x_origin + x, y_origin + geometry.lines[name])
     # gate risers to the stubs, and the stubs to the cell's tracks
     reach = max(r["V1.a"] / 2 + r["Mn.c1"], r["Vn.a"] / 2 + r["Vn.c1"])
     wire = max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"], r["Vn.a"] + 2 * r["Vn.c"]) / 2
     for name, inverted in (("EN", False), ("ENB", True)):
-        x, y = t.gates[name], t.lines[name]
-        d.rect("Metal1", ox + x - pad, oy + t.gate_y - cap, ox + x + pad, oy + y + via_cap)
-        d.via1(ox + x, oy + y)
+        x, y = geometry.gates[name], geometry.lines[name]
+        drawing.rect("Metal1", x_origin + x - pad, y_origin + geometry.gate_y - cap, x_origin + x + pad, y_origin + y + via_cap)
+        drawing.via1(x_origin + x, y_origin + y)
         track = plan.track_x(column, plan.slots[column][net_name(cell, inverted)])
-        d.wire(min(ox + x, track) - reach, max(ox + x, track) + reach, oy + y)
-        d.via2(track, oy + y)
+        drawing.wire(min(x_origin + x, track) - reach, max(x_origin + x, track) + reach, y_origin + y)
+        drawing.via2(track, y_origin + y)
     # IREF contact to its line
-    x, y = t.iref_contact
-    d.rect("Metal1", ox + x - pad, oy + y - cap, ox + x + pad, oy + t.lines["IREF"] + via_cap)
-    d.via1(ox + x, oy + t.lines["IREF"])
+    x, y = geometry.iref_contact
+    drawing.rect("Metal1", x_origin + x - pad, y_origin + y - cap, x_origin + x + pad, y_origin + geometry.lines["IREF"] + via_cap)
+    drawing.via1(x_origin + x, y_origin + geometry.lines["IREF"])
 
 
-def draw_reference(d, t, ox, oy):
+def draw_reference(drawing, geometry, x_origin, y_origin):
     """The source's drain and gate on IREF, its switch pair tied to VSS."""
-    r = d.rules
+    r = drawing.rules
     cap = r["Cnt.a"] / 2 + r["M1.c1"]
     via_cap = r["V1.a"] / 2 + r["V1.c1"]
     pad = (r["V1.a"] + 2 * r["V1.c"]) / 2
-    x0, x1 = row_span(r, t)
-    d.rect("Metal1", ox + x0, oy, ox + x1, oy + t.vss_y + cap)
-    x, y = t.iref_contact
-    d.rect("Metal1", ox + x - pad, oy + t.tail_y - cap, ox + x1, oy + t.tail_y + cap)
-    d.rect("Metal1", ox + x - pad, oy + y - cap, ox + x + pad, oy + t.tail_y + cap)
-    d.via1(ox + x, oy + t.lines["IREF"])
-    if t.lines["IREF"] + via_cap > t.tail_y - cap:
+    x0, x1 = row_span(r, geometry)
+    drawing.rect("Metal1", x_origin + x0, y_origin, x_origin + x1, y_origin + geometry.vss_y + cap)
+    x, y = geometry.iref_contact
+    drawing.rect("Metal1", x_origin + x - pad, y_origin + geometry.tail_y - cap, x_origin + x1, y_origin + geometry.tail_y + cap)
+    drawing.rect("Metal1", x_origin + x - pad, y_origin + y - cap, x_origin + x + pad, y_origin + geometry.tail_y + cap)
+    drawing.via1(x_origin + x, y_origin + geometry.lines["IREF"])
+    if geometry.lines["IREF"] + via_cap > geometry.tail_y - cap:
         raise LayoutError("the reference's IREF via leaves its riser")
-    d.rect("Metal1", ox + t.columns["IOUTB"] - cap, oy + t.column_span[0], ox + t.columns["IOUT"] + cap, oy + t.height)
+    drawing.rect("Metal1", x_origin + geometry.columns["IOUTB"] - cap, y_origin + geometry.column_span[0], x_origin + geometry.columns["IOUT"] + cap, y_origin + geometry.height)
 
 
-def draw_dummy(d, t, ox, oy):
+def draw_dummy(drawing, geometry, x_origin, y_origin):
     """Every terminal on VSS: one Metal1 plate over the tile's devices, from rail to rail."""
-    r = d.rules
+    r = drawing.rules
     cap = r["Cnt.a"] / 2 + r["M1.c1"]
-    x0, x1 = row_span(r, t)
-    left = min(t.iref_contact[0], t.columns["IOUTB"], x0 + cap) - cap
-    d.rect("Metal1", ox + left, oy, ox + max(x1, t.columns["IOUT"] + cap), oy + t.height)
+    x0, x1 = row_span(r, geometry)
+    left = min(geometry.iref_contact[0], geometry.columns["IOUTB"], x0 + cap) - cap
+    drawing.rect("Metal1", x_origin + left, y_origin, x_origin + max(x1, geometry.columns["IOUT"] + cap), y_origin + geometry.height)
 
 
 def draw(rules=None, weights=arr.WEIGHTS):
     r = rules or rule_table.load()
     plan = floorplan(r, weights)
-    t = plan.tile
-    d = Drawing(r)
+    geometry = plan.tile
+    drawing = Drawing(r)
     track = r["array.track"]
     row = template.row(r)
     half_tie, half_rail = row.tie / 2, row.rail / 2
     wire = max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"], r["Vn.a"] + 2 * r["Vn.c"]) / 2
     reach2 = r["Vn.a"] / 2 + r["Vn.c1"]
     reach3 = r["Vn.a"] / 2 + r["Mn.c1"]
-    width, height = plan.columns * t.width, plan.rows * t.height
+    width, height = plan.columns * geometry.width, plan.rows * geometry.height
 
     # tiles
     for (column, row_index), kind in sorted(plan.kinds.items()):
-        ox, oy = plan.tile_origin(column, row_index)
-        draw_devices(d, t, ox, oy)
+        x_origin, y_origin = plan.tile_origin(column, row_index)
+        draw_devices(drawing, geometry, x_origin, y_origin)
         if kind[0] == "unit":
-            draw_unit(d, t, plan, column, ox, oy, kind[1], kind[2])
+            draw_unit(drawing, geometry, plan, column, x_origin, y_origin, kind[1], kind[2])
         elif kind[0] == "reference":
-            draw_reference(d, t, ox, oy)
+            draw_reference(drawing, geometry, x_origin, y_origin)
         else:
-            draw_dummy(d, t, ox, oy)
+            draw_dummy(drawing, geometry, x_origin, y_origin)
 
     # tie stripes and VSS rails at every tile row edge, all under one ThickGateOx
     implant = half_tie + r["pSD.c1"]
     contacts = round(width / r["tie.pitch"])
     for edge in range(plan.rows + 1):
-        y = edge * t.height
-        d.rect("Activ", 0, y - half_tie, width, y + half_tie)
-        d.rect("pSD", -r["pSD.c1"], y - implant, width + r["pSD.c1"], y + implant)
+        y = edge * geometry.height
+        drawing.rect("Activ", 0, y - half_tie, width, y + half_tie)
+        drawing.rect("pSD", -r["pSD.c1"], y - implant, width + r["pSD.c1"], y + implant)
         for k in range(contacts):
-            d.contact(snap(r, (k + 0.5) * r["tie.pitch"]), y)
-        d.rect("Metal1", plan.p_outer.x0, y - half_rail, plan.p_outer.x1, y + half_rail)
-    d.rect("ThickGateOx", -r["TGO.a"], -half_tie - r["TGO.a"], width + r["TGO.a"], height + half_tie + r["TGO.a"])
+            drawing.contact(snap(r, (k + 0.5) * r["tie.pitch"]), y)
+        drawing.rect("Metal1", plan.p_outer.x0, y - half_rail, plan.p_outer.x1, y + half_rail)
+    drawing.rect("ThickGateOx", -r["TGO.a"], -half_tie - r["TGO.a"], width + r["TGO.a"], height + half_tie + r["TGO.a"])
 
     # EN and ENB tracks down each column to the bus field; an anchored cell's pair goes on to its inverter
     inverters = {}
     for cell, (column, slot) in sorted(plan.anchors.items()):
-        inverters[cell] = round(plan.track_x(column, slot) + t.width / t.slots / 2, 4)
+        inverters[cell] = round(plan.track_x(column, slot) + geometry.width / geometry.slots / 2, 4)
     ends = {}
     for column, found in plan.slots.items():
         for net, slot in found.items():
             x = plan.track_x(column, slot)
-            ys = [plan.tile_origin(column, row_index)[1] + t.lines["ENB" if net.startswith("ENB") else "EN"]
+            ys = [plan.tile_origin(column, row_index)[1] + geometry.lines["ENB" if net.startswith("ENB") else "EN"]
                   for row_index in range(plan.rows)
                   if plan.kinds[(column, row_index)][0] == "unit"
                   and net_name(plan.kinds[(column, row_index)][1], net.startswith("ENB")) == net]
@@ -487,14 +487,14 @@ def draw(rules=None, weights=arr.WEIGHTS):
     bus_span = {}
     for (column, net), (x, top) in ends.items():
         y = plan.bus[net]
-        d.via2(x, y)
+        drawing.via2(x, y)
         bus_span.setdefault(net, []).append(x)
         ends[(column, net)] = (x, top, y - reach3)
 
     # inverter row: the template's base across the unit columns, a figtox_inv_1 under each anchored pair
     base = template.Canvas("inverter_row", plan.inverter_sites, r)
     base.base()
-    d.copy(base.cell, plan.inverter_x, plan.inverter_top)
+    drawing.copy(base.cell, plan.inverter_x, plan.inverter_top)
     pad = (r["V1.a"] + 2 * r["V1.c"]) / 2
     via_cap = r["V1.a"] / 2 + r["V1.c1"]
     reach = max(r["V1.a"] / 2 + r["Mn.c1"], reach2)
@@ -502,24 +502,24 @@ def draw(rules=None, weights=arr.WEIGHTS):
         inverter = template.Canvas(INVERTER, CELLS[INVERTER].sites, r)
         figtox_inv_1.draw(inverter)
         dx = round(middle - inverter.width / 2, 4)
-        move = d.copy(inverter.cell, dx, plan.inverter_top)
+        move = drawing.copy(inverter.cell, dx, plan.inverter_top)
         column, slot = plan.anchors[cell]
         en_x, enb_x = plan.track_x(column, slot), plan.track_x(column, slot + 1)
         # A: Via1 on its pin, a Metal2 pad to the EN track
         ax0, ay0, ax1, ay1 = inverter.pins["A"][0]
         a_x, a_y = move((ax0 + ax1) / 2, (ay0 + ay1) / 2)
-        d.via1(a_x, a_y)
-        d.wire(min(a_x, en_x) - reach, max(a_x, en_x) + reach, a_y)
-        d.via2(en_x, a_y)
+        drawing.via1(a_x, a_y)
+        drawing.wire(min(a_x, en_x) - reach, max(a_x, en_x) + reach, a_y)
+        drawing.via2(en_x, a_y)
         # Y: a Metal1 pad wide enough for a Via1 at the top of its pFET drain, a Metal2 pad to the ENB track
         yx0, yy0, yx1, yy1 = inverter.pins["Y"][0]
         y_local = round(yy1 - via_cap, 4)
         y_x, y_y = move(yx0 + pad, y_local)
         px0, _ = move(yx0, 0)
-        d.rect("Metal1", px0, y_y - via_cap, px0 + 2 * pad, y_y + via_cap)
-        d.via1(y_x, y_y)
-        d.wire(min(y_x, enb_x) - reach, max(y_x, enb_x) + reach, y_y)
-        d.via2(enb_x, y_y)
+        drawing.rect("Metal1", px0, y_y - via_cap, px0 + 2 * pad, y_y + via_cap)
+        drawing.via1(y_x, y_y)
+        drawing.wire(min(y_x, enb_x) - reach, max(y_x, enb_x) + reach, y_y)
+        drawing.via2(enb_x, y_y)
         if abs(a_y - y_y) < 2 * wire + r["Mn.b"] - 1e-9:
             raise LayoutError(f"the Metal2 pads of inverter {cell} are too close")
         x, top, _ = ends[(column, net_name(cell, False))]
@@ -528,17 +528,17 @@ def draw(rules=None, weights=arr.WEIGHTS):
         ends[(column, net_name(cell, True))] = (x, top, y_y - reach3)
         bus_span[net_name(cell, False)].append(en_x)
         bus_span[net_name(cell, True)].append(enb_x)
-        d.pin("Metal3", net_name(cell, False), en_x - wire, plan.pin_bottom, en_x + wire, plan.pin_bottom + r["array.pin"])
+        drawing.pin("Metal3", net_name(cell, False), en_x - wire, plan.pin_bottom, en_x + wire, plan.pin_bottom + r["array.pin"])
     for (column, net), (x, top, bottom) in ends.items():
-        d.rect("Metal3", x - wire, bottom, x + wire, top)
+        drawing.rect("Metal3", x - wire, bottom, x + wire, top)
     for net, xs in bus_span.items():
         y = plan.bus[net]
-        d.wire(min(xs) - reach2, max(xs) + reach2, y)
+        drawing.wire(min(xs) - reach2, max(xs) + reach2, y)
         if net.startswith("ENB"):
-            d.label("Metal2.text", net, snap(r, min(xs)), y)
+            drawing.label("Metal2.text", net, snap(r, min(xs)), y)
 
     # rails of the inverter row: VSS on to the ring, VDD through Via1 to its Metal2 strap and pin
-    d.rect("Metal1", plan.p_outer.x0, plan.inverter_top - half_rail, plan.p_outer.x1, plan.inverter_top + half_rail)
+    drawing.rect("Metal1", plan.p_outer.x0, plan.inverter_top - half_rail, plan.p_outer.x1, plan.inverter_top + half_rail)
     vdd_y = round(plan.inverter_top - row.height, 4)
     strap = r["array.collector"]
     vx0, vx1 = plan.inverter_x, round(plan.inverter_x + strap, 4)
@@ -546,56 +546,56 @@ def draw(rules=None, weights=arr.WEIGHTS):
         raise LayoutError("Via1 on the VDD rail, one to a site, would come within V1.b")
     k = 1
     while plan.inverter_x + k * row.site + r["V1.a"] / 2 + r["Mn.c"] <= vx1 + 1e-9:
-        d.via1(round(plan.inverter_x + k * row.site, 4), vdd_y)
+        drawing.via1(round(plan.inverter_x + k * row.site, 4), vdd_y)
         k += 1
-    d.rect("Metal2", vx0, plan.pin_bottom, vx1, vdd_y + r["V1.a"] / 2 + r["Mn.c1"])
-    d.pin("Metal2", "VDD", vx0, plan.pin_bottom, vx1, plan.pin_bottom + r["array.pin"])
+    drawing.rect("Metal2", vx0, plan.pin_bottom, vx1, vdd_y + r["V1.a"] / 2 + r["Mn.c1"])
+    drawing.pin("Metal2", "VDD", vx0, plan.pin_bottom, vx1, plan.pin_bottom + r["array.pin"])
 
     # lines along each row of units and the collectors at the sides
     unit_rows = range(1, plan.rows - 1)
     pitch = r["Vn.a"] + r["Vn.b"]
     # IREF and IOUTB share the left dummy column, a quarter of it from either side; IOUT has the right one
-    collectors = {"IREF": snap(r, t.width / 4), "IOUTB": snap(r, 3 * t.width / 4),
-                  "IOUT": snap(r, (plan.columns - 0.5) * t.width)}
-    if t.width / 2 - strap < r["Mn.b"] - 1e-9 or t.width / 4 - strap / 2 < r["Mn.b"] / 2 - 1e-9:
+    collectors = {"IREF": snap(r, geometry.width / 4), "IOUTB": snap(r, 3 * geometry.width / 4),
+                  "IOUT": snap(r, (plan.columns - 0.5) * geometry.width)}
+    if geometry.width / 2 - strap < r["Mn.b"] - 1e-9 or geometry.width / 4 - strap / 2 < r["Mn.b"] / 2 - 1e-9:
         raise LayoutError(f"two collectors of {strap} um do not fit side by side over a dummy column")
     tops = {}
     for net, centre in collectors.items():
         cx0, cx1 = round(centre - strap / 2, 4), round(centre + strap / 2, 4)
         for row_index in unit_rows:
-            y = plan.tile_origin(0, row_index)[1] + t.lines[net]
-            xs = [plan.tile_origin(column, row_index)[0] + (t.iref_contact[0] if net == "IREF" else t.columns[net])
+            y = plan.tile_origin(0, row_index)[1] + geometry.lines[net]
+            xs = [plan.tile_origin(column, row_index)[0] + (geometry.iref_contact[0] if net == "IREF" else geometry.columns[net])
                   for column in range(plan.columns)
                   if plan.kinds[(column, row_index)][0] == "unit"
                   or (net == "IREF" and plan.kinds[(column, row_index)][0] == "reference")]
             if not xs:
                 continue
             if net == "IOUT":
-                d.rect("Metal2", min(xs) - reach, y - wire, cx1, y + wire)
+                drawing.rect("Metal2", min(xs) - reach, y - wire, cx1, y + wire)
             else:
-                d.rect("Metal2", cx0, y - wire, max(xs) + reach, y + wire)
+                drawing.rect("Metal2", cx0, y - wire, max(xs) + reach, y + wire)
             x = cx0 + reach2
             while x + r["Vn.a"] / 2 + r["Mn.c"] <= cx1 + 1e-9:
-                d.via2(snap(r, x), y)
+                drawing.via2(snap(r, x), y)
                 x += pitch
             tops[net] = max(tops.get(net, y), y)
-        d.rect("Metal3", cx0, plan.pin_bottom, cx1, tops[net] + reach3)
-        d.pin("Metal3", net, cx0, plan.pin_bottom, cx1, plan.pin_bottom + r["array.pin"])
+        drawing.rect("Metal3", cx0, plan.pin_bottom, cx1, tops[net] + reach3)
+        drawing.pin("Metal3", net, cx0, plan.pin_bottom, cx1, plan.pin_bottom + r["array.pin"])
 
     # the p+ ring to VSS, GR.gap outside everything
-    found = guardring.enclosed_box(d.cell, r)
+    found = guardring.enclosed_box(drawing.cell, r)
     if found != plan.enclosed:
         raise LayoutError(f"the drawn shapes reach {found}, not the {plan.enclosed} that the floorplan gives")
     activ, metal = r.layer("Activ"), r.layer("Metal1")
-    d.cell.add(*guardring.frame(plan.p_inner, plan.p_outer, activ))
-    d.cell.add(*guardring.frame(plan.p_inner.grown(-r["pSD.c1"]), plan.p_outer.grown(r["pSD.c1"]), r.layer("pSD")))
-    d.cell.add(*guardring.frame(plan.p_inner, plan.p_outer, metal))
-    d.cell.add(*guardring.contacts(r, plan.p_inner, plan.p_outer))
-    d.pin("Metal1", "VSS", plan.p_inner.x0, plan.p_outer.y0, plan.p_inner.x0 + r["array.pin"], plan.p_inner.y0)
+    drawing.cell.add(*guardring.frame(plan.p_inner, plan.p_outer, activ))
+    drawing.cell.add(*guardring.frame(plan.p_inner.grown(-r["pSD.c1"]), plan.p_outer.grown(r["pSD.c1"]), r.layer("pSD")))
+    drawing.cell.add(*guardring.frame(plan.p_inner, plan.p_outer, metal))
+    drawing.cell.add(*guardring.contacts(r, plan.p_inner, plan.p_outer))
+    drawing.pin("Metal1", "VSS", plan.p_inner.x0, plan.p_outer.y0, plan.p_inner.x0 + r["array.pin"], plan.p_inner.y0)
 
-    (bx0, by0), (bx1, by1) = d.cell.bounding_box()
-    d.rect("prBoundary", bx0, by0, bx1, by1)
-    return d.cell, plan
+    (bx0, by0), (bx1, by1) = drawing.cell.bounding_box()
+    drawing.rect("prBoundary", bx0, by0, bx1, by1)
+    return drawing.cell, plan
 
 
 def write(folder, rules=None):
@@ -618,8 +618,8 @@ def main(argv=None):
         print(f"arraylayout: {error}", file=sys.stderr)
         return 1
     (x0, y0), (x1, y1) = cell.bounding_box()
-    t = plan.tile
-    print(f"wrote {path}: {plan.columns} x {plan.rows} tiles of {t.width} x {t.height} um, "
+    geometry = plan.tile
+    print(f"wrote {path}: {plan.columns} x {plan.rows} tiles of {geometry.width} x {geometry.height} um, "
           f"{x1 - x0:.3f} x {y1 - y0:.3f} um with the ring and pins")
     for row in plan.placement.grid():
         print("  " + " ".join(f"{item:>2}" for item in row))
