@@ -23,14 +23,16 @@ The library manual is doc/library.rst.
 
 The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the `signoff` command. `.ci/run` installs the distribution packages that the build uses.
 
-    make          # layout, LEF, extraction, Liberty at three corners, Verilog models, routed block
+    make          # layout, LEF, extraction, Liberty at three corners, Verilog models, routed designs, the array
     make synth    # the test design mapped onto the library by Yosys, and its netlist checked
     make midpoint # every delay and slew table simulated between its grid points
     make test     # unit tests, the whole build, synthesis, the guard-ring deck, and signoff run on every configuration
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.guardring draw`, and writes the schematic with `python -m figtox.blocknet`. `make rings` then runs the project's guard-ring deck, rules/guard_ring.drc, on every routed layout with `python -m figtox.ringcheck`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and all three layouts as test structures in signoff/structures.toml.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.guardring draw`, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and all three layouts as test structures in signoff/structures.toml.
+
+`make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.arraylayout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array schematic` and committed. `make rings` runs the project's guard-ring deck, rules/guard_ring.drc, on every routed layout and on the array with `python -m figtox.ringcheck`.
 
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
