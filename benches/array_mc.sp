@@ -9,25 +9,23 @@ ireference vdd iref 10u
 vout iout 0 1.65
 voutb ioutb 0 1.65
 
-* every enable starts low
-ven0 en0 0 0
-ven1 en1 0 0
-ven2 en2 0 0
-ven3 en3 0 0
-ven4 en4 0 0
-ven5 en5 0 0
-ven6 en6 0 0
-ven7 en7 0 0
-ven8 en8 0 0
-ven9 en9 0 0
-ven10 en10 0 0
-ven11 en11 0 0
-ven12 en12 0 0
-ven13 en13 0 0
-ven14 en14 0 0
-
-* the control block sees no .param, so the supply reaches the enables as a vector
-.csparam supply={vdd}
+* code K enables cell K alone for K = 0 to 14, and code 15 every cell
+vcode code 0 0
+ben0 en0 0 v = (abs(v(code) - 0) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben1 en1 0 v = (abs(v(code) - 1) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben2 en2 0 v = (abs(v(code) - 2) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben3 en3 0 v = (abs(v(code) - 3) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben4 en4 0 v = (abs(v(code) - 4) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben5 en5 0 v = (abs(v(code) - 5) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben6 en6 0 v = (abs(v(code) - 6) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben7 en7 0 v = (abs(v(code) - 7) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben8 en8 0 v = (abs(v(code) - 8) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben9 en9 0 v = (abs(v(code) - 9) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben10 en10 0 v = (abs(v(code) - 10) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben11 en11 0 v = (abs(v(code) - 11) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben12 en12 0 v = (abs(v(code) - 12) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben13 en13 0 v = (abs(v(code) - 13) < 0.5 || v(code) > 14.5) ? {vdd} : 0
+ben14 en14 0 v = (abs(v(code) - 14) < 0.5 || v(code) > 14.5) ? {vdd} : 0
 
 .option klu
 
@@ -36,174 +34,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=10
-* cell 0 alone
-alter ven0 dc = $&const.supply
-op
-let cell = 0
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-set appendwrite
-unset wr_vecnames
-* cell 1 alone
-alter ven0 dc = 0
-alter ven1 dc = $&const.supply
-op
-let cell = 1
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 2 alone
-alter ven1 dc = 0
-alter ven2 dc = $&const.supply
-op
-let cell = 2
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 3 alone
-alter ven2 dc = 0
-alter ven3 dc = $&const.supply
-op
-let cell = 3
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 4 alone
-alter ven3 dc = 0
-alter ven4 dc = $&const.supply
-op
-let cell = 4
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 5 alone
-alter ven4 dc = 0
-alter ven5 dc = $&const.supply
-op
-let cell = 5
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 6 alone
-alter ven5 dc = 0
-alter ven6 dc = $&const.supply
-op
-let cell = 6
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 7 alone
-alter ven6 dc = 0
-alter ven7 dc = $&const.supply
-op
-let cell = 7
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 8 alone
-alter ven7 dc = 0
-alter ven8 dc = $&const.supply
-op
-let cell = 8
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 9 alone
-alter ven8 dc = 0
-alter ven9 dc = $&const.supply
-op
-let cell = 9
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 10 alone
-alter ven9 dc = 0
-alter ven10 dc = $&const.supply
-op
-let cell = 10
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 11 alone
-alter ven10 dc = 0
-alter ven11 dc = $&const.supply
-op
-let cell = 11
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 12 alone
-alter ven11 dc = 0
-alter ven12 dc = $&const.supply
-op
-let cell = 12
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 13 alone
-alter ven12 dc = 0
-alter ven13 dc = $&const.supply
-op
-let cell = 13
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* cell 14 alone
-alter ven13 dc = 0
-alter ven14 dc = $&const.supply
-op
-let cell = 14
-setscale cell
-wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
-+ v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)
-+ v(xdut.enb_4) v(xdut.enb_5) v(xdut.enb_6) v(xdut.enb_7) v(xdut.enb_8) v(xdut.enb_9) v(xdut.enb_10)
-+ v(xdut.enb_11) v(xdut.enb_12) v(xdut.enb_13) v(xdut.enb_14) i(vout) i(voutb)
-* all 15 cells, written as cell 15
-alter ven0 dc = $&const.supply
-alter ven1 dc = $&const.supply
-alter ven2 dc = $&const.supply
-alter ven3 dc = $&const.supply
-alter ven4 dc = $&const.supply
-alter ven5 dc = $&const.supply
-alter ven6 dc = $&const.supply
-alter ven7 dc = $&const.supply
-alter ven8 dc = $&const.supply
-alter ven9 dc = $&const.supply
-alter ven10 dc = $&const.supply
-alter ven11 dc = $&const.supply
-alter ven12 dc = $&const.supply
-alter ven13 dc = $&const.supply
-op
-let cell = 15
+dc vcode 0 15 1
+let cell = v(code)
 setscale cell
 wrdata array_mc.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10)
 + v(en11) v(en12) v(en13) v(en14) v(xdut.enb_0) v(xdut.enb_1) v(xdut.enb_2) v(xdut.enb_3)

@@ -1020,7 +1020,7 @@ Array limits
 Array benches
 ~~~~~~~~~~~~~
 
-Both benches drive 10 uA from VDD into IREF, hold IOUT and IOUTB at 1.65 V with voltage sources, and set each enable to VDD or 0 with ``alter`` between operating points in one ngspice run. The supply reaches the control block through ``.csparam``, since it cannot read ``.param`` values. ``python -m figtox.arraybench`` writes benches/array_sum.sp and benches/array_mc.sp, which list the 126 tail nets, and tests/test_arraybench.py fails when the committed benches differ from it.
+Both benches drive 10 uA from VDD into IREF and hold IOUT and IOUTB at 1.65 V with voltage sources. array_sum sets each enable to VDD or 0 with ``alter`` between operating points in one ngspice run, and the supply reaches its control block through ``.csparam``, since that block cannot read ``.param`` values. array_mc drives the enables from behavioural sources of a code, which a dc sweep steps from 0 to 15, so that each point starts from the last one's solution. ``python -m figtox.arraybench`` writes benches/array_sum.sp and benches/array_mc.sp, which list the 126 tail nets, and tests/test_arraybench.py fails when the committed benches differ from it.
 
 benches/array_sum.sp runs an operating point with EN[0] to EN[K] high for K = 0 to 14, writes each point's enables, complements and output currents to array_sum.txt, and writes the 126 tail voltages and VSS at full scale to array_tails.txt. ``python -m figtox.arraysum`` prints these figures.
 
@@ -1040,7 +1040,7 @@ benches/array_sum.sp runs an operating point with EN[0] to EN[K] high for K = 0 
      - least tail voltage against VSS at full scale, the least drain-source voltage of any unit source
      - at least 0.8 V
 
-benches/array_mc.sp runs one mismatch sample: an operating point with each cell enabled alone, then one with every cell enabled, written to array_mc.txt. ``python -m figtox.arraymc`` prints ratio_0 to ratio_14, each I_K / (O_K x FS / 126) of the same run. The array_ratio rows judge their sigma over 200 samples at the typical corner. The Monte Carlo page gives the latest spread beside these estimates, written by ``python -m figtox.arrayreport build/signoff/structures/report.json --out doc/array.rst``.
+benches/array_mc.sp runs one mismatch sample: code K enables cell K alone for K = 0 to 14, and code 15 every cell, written to array_mc.txt. ``python -m figtox.arraymc`` prints ratio_0 to ratio_14, each I_K / (O_K x FS / 126) of the same run. The array_ratio rows judge their sigma over 200 samples at the typical corner. The Monte Carlo page gives the latest spread beside these estimates, written by ``python -m figtox.arrayreport build/signoff/structures/report.json --out doc/array.rst``.
 
 Both scripts fail unless every enable and complement lies within 10% of the rail that its step asks for, and unless the holding sources deliver current into the array, which ngspice prints as negative. IOUT + IOUTB must stay within 10 ppm of the first step's sum in array_sum, and the cells alone must add up to the full scale within 10 ppm in array_mc. A sample whose mismatch were drawn again at each operating point would fail the latter. A missing or garbled file fails.
 
@@ -1076,7 +1076,7 @@ The layout of ``python -m figtox.arraylayout``, extracted by ``signoff sim signo
 
 Over 200 samples on the schematic, each ratio's sigma lies between 0.87 and 1.11 of its estimate, and at most 0.321 of its limit (ratio_0). The manual page Current-cell array: Monte Carlo gives every figure. That page was written from a ``signoff run --only spec`` of 2026-12-20 on a configuration named array_schematic, which includes signoff/structures.limits.toml and holds only the array's schematic and its two benches, so its verdict of FAIL counts the rows of the other structures, which it does not run, and the array's rows that have no layout in it.
 
-On a machine shared with other simulations, one array_sum run took 6 to 15 s on the schematic and 13 to 17 s on the extracted array, and one array_mc sample 11 to 29 s (18 s on average) on the schematic and 15 to 17 s on the extracted array. One sample ran in 9 s by itself. The 200 samples of a sign-off thus take some 30 to 60 minutes of processor time, or 4 to 8 minutes of an eight-core machine and 15 to 30 minutes of a two-core one.
+On a machine shared with other simulations, one array_sum run took 6 to 15 s on the schematic and 13 to 17 s on the extracted array. signoff runs the specification's rows in their order, so the 200 samples of array_mc run ahead of the ring oscillator and the shift register, whose bench is the longest of all. An array_mc sample that stepped through 16 operating points took 12.7 s of processor time on the extracted array (sample 1 of the CI run of commit 1c982fd), 896 Newton iterations in all, since each operating point started from zero. The dc sweep of the code gave the same fifteen ratios to seven digits in 4.4 s and 234 iterations, and so saves about 28 minutes of processor time over the 200 samples.
 
 Benches
 -------

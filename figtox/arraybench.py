@@ -26,7 +26,7 @@ def wrapped(words, first, width=100):
     return lines + [line]
 
 
-def circuit():
+def circuit(enables=None):
     lines = ["xdut " + " ".join(f"en{cell}" for cell in range(CELLS)) + " iout ioutb iref vdd vss figtox_dac_array",
              "vsupply vdd 0 {vdd}",
              "vground vss 0 0",
@@ -35,9 +35,10 @@ def circuit():
              f"ireference vdd iref {REFERENCE}",
              f"vout iout 0 {OUTPUT_VOLTS}",
              f"voutb ioutb 0 {OUTPUT_VOLTS}",
-             "",
-             "* every enable starts low"]
-    lines += [f"ven{cell} en{cell} 0 0" for cell in range(CELLS)]
+             ""]
+    if enables:
+        return lines + enables + ["", ".option klu"]
+    lines += ["* every enable starts low", *(f"ven{cell} en{cell} 0 0" for cell in range(CELLS))]
     lines += ["",
               "* the control block sees no .param, so the supply reaches the enables as a vector",
               ".csparam supply={vdd}",
@@ -80,15 +81,17 @@ def array_sum():
 def array_mc():
     lines = ["* array_mc: one mismatch sample of the current-cell array, each cell alone and then all 15",
              "* written by python -m figtox.arraybench, from the weights of figtox/array.py; do not edit"]
-    lines += circuit()
+    selection = [f"* code K enables cell K alone for K = 0 to {CELLS - 1}, and code {CELLS} every cell",
+                 "vcode code 0 0"]
+    selection += [f"ben{cell} en{cell} 0 v = (abs(v(code) - {cell}) < 0.5 || v(code) > {CELLS - 0.5}) ? {{vdd}} : 0"
+                  for cell in range(CELLS)]
+    lines += circuit(selection)
     lines += ["", *control_start()]
-    for cell in range(CELLS):
-        lines += [f"* cell {cell} alone"]
-        lines += [switch(cell - 1, False)] * (cell > 0) + [switch(cell, True)]
-        lines += write("array_mc.txt", "cell", cell, cell == 0)
-    lines += [f"* all {CELLS} cells, written as cell {CELLS}"]
-    lines += [switch(cell, True) for cell in range(CELLS - 1)]
-    lines += write("array_mc.txt", "cell", CELLS, False)
+
+    # a dc sweep starts each code from the last one's solution, where separate operating points
+    # would each start from zero
+    lines += [f"dc vcode 0 {CELLS} 1", "let cell = v(code)", "setscale cell"]
+    lines += wrapped(ENABLES + COMPLEMENTS + CURRENTS, "wrdata array_mc.txt")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -41,5 +41,20 @@ def test_sum_bench_enables_cells_0_to_k():
     assert enabled_at_each_op(arraybench.array_sum()) == [list(range(cell + 1)) for cell in range(15)]
 
 
+def enabled_at_each_code(deck):
+    """The cells whose enable source is at VDD at each point of the dc sweep of the code."""
+    sweep = re.search(r"^dc vcode (\S+) (\S+) (\S+)$", deck, re.M)
+    start, stop, step = (float(value) for value in sweep.groups())
+    sources = re.findall(r"^ben(\d+) en\1 0 v = \((.*)\) \? \{vdd\} : 0$", deck, re.M)
+    assert len(sources) == 15
+    found = []
+    for index in range(round((stop - start) / step) + 1):
+        code = start + index * step
+        found.append(sorted(int(cell) for cell, condition in sources
+                            if eval(condition.replace("v(code)", repr(code)).replace("||", " or "))))
+    return found
+
+
 def test_mc_bench_enables_each_cell_alone_then_all():
-    assert enabled_at_each_op(arraybench.array_mc()) == [[cell] for cell in range(15)] + [list(range(15))]
+    assert enabled_at_each_op(arraybench.array_mc()) == []
+    assert enabled_at_each_code(arraybench.array_mc()) == [[cell] for cell in range(15)] + [list(range(15))]
