@@ -162,6 +162,8 @@ D changes 3.5 ns after an edge of CLK, which is 1.85 to 2.65 ns after stage0's o
 
 The bench runs with KLU and Gear's integration method and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns. With the trapezoidal rule the deck ran through on the schematic and on the netlist of extracted cells, but on the extracted routed chain ngspice stopped with a time step too small on node G of stage27 (the foot of its master latch) at 365.9 ns at the typical corner and 251.0 ns at the fast corner. The decoder bench met the same stop, and Gear's method carried it through at every corner. The run times below were measured with the trapezoidal rule, and Gear's method takes about a third more.
 
+Looser settings stop on the same node. On the extracted chain of commit ae9c6f0 at the fast corner, the trapezoidal rule with xmu=0.49 stopped at 288.1 ns, Gear's method with trtol=14 at 405.4 ns, and Gear's method with chgtol=1e-13 at 48.5 ns, each with a time step too small on node G of stage27. Over the first 100 ns, trtol=14 and reltol=2e-3 had each cut the run time by about 15%, and abstol=1e-10 and itl4=30 had saved nothing. The bench therefore keeps Gear's method at ngspice's default tolerances.
+
 Results
 -------
 
