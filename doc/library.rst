@@ -388,7 +388,7 @@ The front end is routed by block/flow.tcl as described under Routed designs belo
    * - Figure of the routed block
      - Value
    * - Die
-     - 71.04 x 70.56 um
+     - 73.92 x 70.56 um, with 4.32 um at each side and one row at the top and bottom for the guard rings
    * - Core
      - 65.28 x 58.80 um, ten rows of 136 sites
    * - Logic cells
@@ -396,13 +396,13 @@ The front end is routed by block/flow.tcl as described under Routed designs belo
    * - Clock tree
      - 3 figtox_buf_4 for the 6 flip-flops
    * - Fills
-     - 22 figtox_fill_1, 292 figtox_fill_2 (20 of them at row ends)
+     - 18 figtox_fill_1, 294 figtox_fill_2 (20 of them at row ends)
    * - Utilisation
      - 55%
    * - Worst slack, setup and hold
-     - 2.805 and 0.239 ns typical, 2.053 and 0.194 ns slow, 3.209 and 0.255 ns fast
+     - 2.806 and 0.239 ns typical, 2.054 and 0.194 ns slow, 3.211 and 0.254 ns fast
 
-The figures come from ``make block`` of 2026-12-20 (build/block/dds_frontend/flow.log and 6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. The flow then estimates the parasitics from the global routes, prints the worst setup and hold slack at each corner's Liberty, and stops when one is negative. Metal density of the block is not checked.
+The figures come from ``make block`` of the CI run of commit 93eb02f, 2026-12-20 (build/block/dds_frontend/flow.log and 6_final.def). The routed check of ``signoff run signoff/figtox.toml`` runs the kit's DRC and an LVS on the routed layout and confirms that it holds every row cell as now drawn. After detailed routing, block/flow.tcl runs OpenROAD's check_antennas on the routed nets, with the antenna rules of the kit's technology LEF and the cells' antenna areas. It prints the number of violating nets and stops unless that number is zero. It also stops when the technology LEF has no antenna rules or a placed cell has an input without ANTENNAGATEAREA, since check_antennas would pass such nets unseen. That run found no violating net. The flow then estimates the parasitics from the global routes, prints the worst setup and hold slack at each corner's Liberty, and stops when one is negative. Metal density of the block is not checked.
 
 Routed designs
 --------------
@@ -553,7 +553,7 @@ The ring rules are project policy in rules/sg13g2_hv.toml. Each value lies on th
 
 The die must leave room for the rings. ``python -m figtox.guardring margin`` gives 4.175 um, the rings' width of 3.48 um plus the 0.695 um by which the rows' NWell reaches past the core. The Makefile passes it to block/flow.tcl as GUARD_RING_MARGIN, which rounds the margin up to whole sites (9 sites, 4.32 um) at the sides and to whole rows (one row, 5.88 um) at the top and bottom. The generator stops when the rings would leave the die.
 
-The rings' ties enter the design's schematic as XGUARD_RING_P (ptap1, VSS) and XGUARD_RING_N (ntap1, VDD), with the length of each ring's centre line as the width. The kit's DRC and LVS pass on all three routed designs with the rings, and the front end passes the library's routed check.
+The rings' ties enter the design's schematic as XGUARD_RING_P (ptap1, VSS) and XGUARD_RING_N (ntap1, VDD), with the length of each ring's centre line as the width. In the CI run of commit 93eb02f the kit's DRC and LVS passed on all three routed designs with the rings, and the front end passed the routed check of ``signoff run signoff/figtox.toml``.
 
 Guard-ring deck
 ~~~~~~~~~~~~~~~
@@ -630,7 +630,7 @@ figtox_shiftreg is a chain of 64 figtox_dff_1, stage0 at D to stage63 at Q. The 
      - out
      - stage63
 
-On the extracted routed layouts, ``signoff run signoff/structures.toml`` of 2026-12-20 (the CI run of commit ae9c6f0) gave the figures below, and both structures passed DRC, LVS and extraction.
+On the extracted routed layouts with their guard rings, ``signoff run signoff/structures.toml`` in the CI run of commit 93eb02f (2026-12-20) gave the figures below, and both structures passed DRC, LVS and extraction.
 
 .. list-table::
    :header-rows: 1
@@ -641,9 +641,9 @@ On the extracted routed layouts, ``signoff run signoff/structures.toml`` of 2026
      - fast_3p6V_m40C
      - Limit
    * - ringosc.divided_mhz
-     - 17.077
-     - 11.196
-     - 24.073
+     - 16.989
+     - 11.161
+     - 23.752
      - 1 to 50 MHz
    * - shiftreg.errors
      - 0
@@ -651,7 +651,7 @@ On the extracted routed layouts, ``signoff run signoff/structures.toml`` of 2026
      - 0
      - 0
 
-The flow printed these slacks (``make design``, 2026-12-20). The ring's figures belong to the toggle path of divide0 under the 2.0 ns clock that its SDC declares on stage30/Y, and the chain's to the 200 MHz clock on CLK, with D moved 3.5 ns and RESET_B released 3 ns after a clock edge, as the testbench does.
+The flow printed these slacks in the CI run of commit 93eb02f. The ring's figures belong to the toggle path of divide0 under the 2.0 ns clock that its SDC declares on stage30/Y, and the chain's to the 200 MHz clock on CLK, with D moved 3.5 ns and RESET_B released 3 ns after a clock edge, as the testbench does.
 
 .. list-table::
    :header-rows: 1
@@ -666,8 +666,8 @@ The flow printed these slacks (``make design``, 2026-12-20). The ring's figures 
      - 0.367 / 0.552 / 0.268
    * - figtox_shiftreg
      - typ / slow / fast
-     - 1.568 / 1.376 / 1.663
-     - 0.194 / 0.353 / 0.110
+     - 1.571 / 1.379 / 1.666
+     - 0.187 / 0.346 / 0.102
 
 Current-cell array
 ------------------
@@ -998,7 +998,7 @@ TAIL_K_J (Metal1, on the tail strap of unit J of cell K) and ENB_K (Metal2, on i
 Array sign-off
 ~~~~~~~~~~~~~~
 
-``signoff run signoff/structures.toml --only drc,lvs,pex`` passes on figtox_dac_array: no DRC violation, 591
+In the CI run of commit 93eb02f, ``signoff run signoff/structures.toml`` passed DRC, LVS and extraction of figtox_dac_array. An earlier run of the drawn checks gave no DRC violation, 591
 devices and 20 ports matched in the port order of the configuration, and an extraction with 2832 fF of wiring
 capacitance. ``python -m figtox.ringcheck`` finds no marker and a least gap of 1.000 um, which ``make test``
 requires. The fault array_miswired_unit of signoff/structures.toml wires one unit of cell 8 to another cell's
@@ -1074,7 +1074,9 @@ The one-unit deck of ``python -m figtox.pelgrom`` gives 10.010648 uA and a drain
 
 The layout of ``python -m figtox.arraylayout``, extracted by ``signoff sim signoff/structures.toml array_sum`` of the same day with wiring capacitance only, gave the same full scale and tail voltages to the digits above, and worst errors of 8.0e-9, 5.8e-7 and 8.2e-9 units at the typical, slow and fast corners.
 
-Over 200 samples on the schematic, each ratio's sigma lies between 0.87 and 1.11 of its estimate, and at most 0.321 of its limit (ratio_0). The manual page Current-cell array: Monte Carlo gives every figure. That page was written from a ``signoff run --only spec`` of 2026-12-20 on a configuration named array_schematic, which includes signoff/structures.limits.toml and holds only the array's schematic and its two benches, so its verdict of FAIL counts the rows of the other structures, which it does not run, and the array's rows that have no layout in it.
+Over 200 samples on the schematic, each ratio's sigma lay between 0.87 and 1.11 of its estimate, and at most 0.321 of its limit (ratio_0).
+
+In the CI run of commit 93eb02f (2026-12-20), ``signoff run signoff/structures.toml`` passed every array row on the extracted array. The array_sum figures equal those of the schematic above to the digits given, with worst errors of 8.05e-9, 5.82e-7 and 8.15e-9 units at the typical, slow and fast corners. Over the 200 samples of array_mc, the greatest sigma against its limit is that of ratio_0, 0.00391 or 0.319 of its limit, and ratio_14's is 0.00947, 0.316 of its limit. The manual page Current-cell array: Monte Carlo gives every figure, written by ``python -m figtox.arrayreport`` from that run's report. The run's verdict was FAIL on two fault entries alone: the array_miswired_unit patch no longer applied after the layout generator's names were changed, and the expected text of guard_ring_gap also stood in the clean output. The next commit corrected both.
 
 On a machine shared with other simulations, one array_sum run took 6 to 15 s on the schematic and 13 to 17 s on the extracted array. signoff runs the specification's rows in their order, so the 200 samples of array_mc run ahead of the ring oscillator and the shift register, whose bench is the longest of all. An array_mc sample that stepped through 16 operating points took 12.7 s of processor time on the extracted array (sample 1 of the CI run of commit 1c982fd), 896 Newton iterations in all, since each operating point started from zero. The dc sweep of the code gave the same fifteen ratios to seven digits in 4.4 s and 234 iterations, and so saves about 28 minutes of processor time over the 200 samples.
 

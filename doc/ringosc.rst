@@ -45,13 +45,13 @@ The ring oscillator is placed and routed by block/flow.tcl like the DDS front en
    * - Figure of the routed block
      - Value
    * - Die
-     - 41.76 x 47.04 um (1964.4 um2)
+     - 44.64 x 47.04 um (2099.9 um2), the guard rings included
    * - Core
      - 36.00 x 35.28 um, six rows of 75 sites
    * - Logic cells
      - 34 INV, 1 NAND2, 4 dff, 1 buf_4 (658 um2)
    * - Fills
-     - 5 figtox_fill_1, 106 figtox_fill_2 (12 of them at row ends)
+     - 7 figtox_fill_1, 105 figtox_fill_2 (12 of them at row ends)
    * - Utilisation
      - 52%
    * - Antenna violations
@@ -59,7 +59,7 @@ The ring oscillator is placed and routed by block/flow.tcl like the DDS front en
    * - Worst slack, setup and hold
      - 1.498 and 0.367 ns typical, 1.233 and 0.552 ns slow, 1.637 and 0.268 ns fast
 
-The figures come from ``make design DESIGN=ringosc`` of 2026-12-20 (build/block/ringosc/flow.log and 6_final.def). The core falls below 55% because the flow adds four sites to every row for the fills at the row ends. The slacks belong to the toggle path of divide0, estimated from the global routes.
+The figures come from ``make design DESIGN=ringosc`` in the CI run of commit 93eb02f, 2026-12-20 (build/block/ringosc/flow.log and 6_final.def). The core falls below 55% because the flow adds four sites to every row for the fills at the row ends. The slacks belong to the toggle path of divide0, estimated from the global routes.
 
 Testbench
 ---------
@@ -94,24 +94,24 @@ Results
      - Extracted cells (MHz)
      - Liberty estimate (MHz)
    * - typ_3p3V_25C
-     - 17.077
+     - 16.989
      - 19.464
      - 20.353
      - 21.86
    * - slow_3p0V_125C
-     - 11.196
+     - 11.161
      - 12.814
      - 13.302
      - 14.85
    * - fast_3p6V_m40C
-     - 24.073
+     - 23.752
      - 26.322
      - 28.673
      - 29.72
 
 Every simulation gave en_low_edges = 0, and ringosc_divided passed at the three corners on the routed layout.
 
-The routed figures come from ``signoff run signoff/structures.toml`` of 2026-12-20, on the layout and schematic of ``make design DESIGN=ringosc`` of the same day. Signoff extracts build/block/ringosc/6_final.gds with its wiring capacitance (157.5 fF, no resistance) and runs benches/ringosc.sp on it at each corner. The same run passed DRC, and LVS matched 188 devices and 5 ports. The wiring between the cells lowers the frequency by 16% at every corner against the extracted cells. At the slow corner OUT gave two whole periods, and its third rising edge came at 275.8 ns, 14 ns before the run ends. The run measures no lower than about 10.5 MHz, so a layout 6% slower at that corner would make the testbench fail with too few edges rather than report a figure.
+The routed figures come from ``signoff run signoff/structures.toml`` in the CI run of commit 93eb02f (2026-12-20), on the layout and schematic that its ``make design DESIGN=ringosc`` wrote, the guard rings included. Signoff extracts build/block/ringosc/6_final.gds with its wiring capacitance (no resistance) and runs benches/ringosc.sp on it at each corner, which now stops at 400 ns. The same run passed DRC, LVS and extraction. The wiring between the cells lowers the frequency by 16% to 17% against the extracted cells. At the slow corner OUT gave three whole periods. Before the guard rings, the CI run of commit ae9c6f0 gave 17.077, 11.196 and 24.073 MHz with the 290 ns stop, so the rings and the new placement lowered the figures by 0.3% to 1.3%.
 
 The other figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc --estimate`` on each corner's Liberty file.
 

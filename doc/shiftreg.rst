@@ -167,7 +167,7 @@ Looser settings stop on the same node. On the extracted chain of commit ae9c6f0 
 Results
 -------
 
-On the extracted routed chain, ``signoff run signoff/structures.toml`` of 2026-12-20 (the CI run of commit ae9c6f0, on 6 cores) gave shiftreg.errors = 0 at all three corners, and the chain passed DRC, LVS and extraction. Each corner's bench took 29 to 40 minutes of wall time, with the nine runs of the three structure testbenches sharing the 6 cores.
+On the extracted routed chain with its guard rings, ``signoff run signoff/structures.toml`` in the CI run of commit 93eb02f (2026-12-20, on 6 cores) gave shiftreg.errors = 0 at all three corners, and the chain passed DRC, LVS and extraction. The bench took 36, 31 and 39 minutes of wall time at the typical, slow and fast corners. It ran beside the ring oscillator's bench and the characterisation of the library, which runs at a lower priority. signoff starts the benches in the order of the specification's rows, so the chain's bench starts after the decoder's and the array's, about 12 minutes into that run. The CI run of commit ae9c6f0, before the guard rings, had also given 0 errors at every corner.
 
 The hold margin that the chain leans on is thinnest at the fast corner. ``python -m figtox.chain margins --netlist block/shiftreg/shiftreg.v --lib lib/figtox_fast_3p6V_m40C.lib`` reads it from the fast Liberty file, wiring left out, beside the bench's result there.
 
