@@ -11,7 +11,7 @@ from pathlib import Path
 
 from figtox.characterise import ERRORS, KIT, CharacterisationError, corners
 
-LIMITS = Path("signoff/structures.limits.toml")
+LIMITS = Path("signoff/figtox.limits.toml")
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 FIGURES = {
     "points": r"Transient timepoints = (\d+)",

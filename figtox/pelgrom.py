@@ -11,7 +11,7 @@ from pathlib import Path
 KIT = "ihp-sg13g2"
 DEVICE = "sg13g2_hv_nmos"
 MODELS = Path(KIT, "libs.tech/ngspice/models")
-LIMITS = Path("signoff/structures.limits.toml")
+LIMITS = Path("signoff/dac_array.limits.toml")
 WORK = Path("build/pelgrom")
 
 UNIT_AMPS = 10e-6
