@@ -1,3 +1,4 @@
+SHELL := /bin/bash
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
@@ -7,13 +8,27 @@ export PDK := ihp-sg13g2
 SYNTH_LIB ?= lib/figtox_typ_3p3V_25C.lib
 SYNTH_MODELS ?= cells
 
-# the library's lane of make test runs below the structures' benches, which are the longest part of it
+# make test runs every lane but the chain's at this priority
 NICE ?=
 
-# run a recipe and print its wall time
-timed = s=$$(date +%s); $(1) && echo "stage $(2): $$(( $$(date +%s) - s )) s"
+# run a recipe, print its wall time, and log its wall and processor seconds under a lane
+# (bash's times gives the processor time of every child that the recipe's shell has waited for)
+STAGE_LOG ?= build/lanes/stages.tsv
+timed = mkdir -p $(dir $(STAGE_LOG)); start=$$(date +%s.%N); status=0; { $(1); } || status=$$?; \
+  times > $(STAGE_LOG).$$$$; processor=$$(awk 'NR == 2 { split($$1, u, /[ms]/); split($$2, s, /[ms]/); \
+  print u[1] * 60 + u[2] + s[1] * 60 + s[2] }' $(STAGE_LOG).$$$$); rm -f $(STAGE_LOG).$$$$; \
+  printf '%s\t%s\t%s\t%s\t%s\t%s\n' "$(3)" "$(2)" "$$start" "$$(date +%s.%N)" "$$processor" "$$status" >> $(STAGE_LOG); \
+  echo "stage $(2): $$(awk -v start=$$start -v end=$$(date +%s.%N) 'BEGIN { printf "%.0f", end - start }') s$$( \
+    [ $$status = 0 ] || echo ", failed")"; exit $$status
 
-.PHONY: all gds lef block array rings design extract lib midpoint pulses verilog views test unit synth signoff signoff-cells signoff-structures check-library check-structures clean
+# every folder of block/ with a config.mk is a routed design
+DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
+
+# one signoff configuration a lane, the chain's first because it is the longest
+LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
+
+.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean \
+	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array)
 
 all: verilog lef block array
 
@@ -23,16 +38,16 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 gds: $(VENV)/.installed
-	@$(call timed,$(PY) -m figtox.layout --out build/gds,layout)
+	@$(call timed,$(PY) -m figtox.layout --out build/gds,layout,shared)
 
 lef: gds
-	@$(call timed,$(PY) -m figtox.lef --gds build/gds --out build/lef,lef)
+	@$(call timed,$(PY) -m figtox.lef --gds build/gds --out build/lef,lef,shared)
 
-# every folder of block/ with a config.mk is a routed design
-DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
+# routed designs
+block: $(foreach design,$(DESIGNS),build/block/$(design)/6_final.gds)
 
-block: gds lef
-	@for design in $(DESIGNS); do $(MAKE) --no-print-directory design DESIGN=$$design || exit 1; done
+build/block/%/6_final.gds: gds
+	@$(MAKE) --no-print-directory design DESIGN=$*
 
 ifdef DESIGN
 export DESIGN_DIR := block/$(DESIGN)
@@ -40,7 +55,7 @@ export RESULTS_DIR := build/block/$(DESIGN)
 include $(DESIGN_DIR)/config.mk
 endif
 
-# one design, by make design DESIGN=name once the layouts and LEF are built
+# one design, by make design DESIGN=name once the layouts are built
 # the router's log goes to the design's flow.log, and its tail is shown when the flow fails
 design:
 	@test -n "$(DESIGN)" || { echo "name a folder of block/: make design DESIGN=dds_frontend"; false; }
@@ -51,25 +66,25 @@ design:
 	  && $(PY) block/merge.py --def $(RESULTS_DIR)/6_final.def --out $(RESULTS_DIR)/merged.gds \
 	  && $(PY) -m figtox.guardring draw --def $(RESULTS_DIR)/6_final.def --gds $(RESULTS_DIR)/merged.gds \
 	       --out $(RESULTS_DIR)/6_final.gds --ties $(RESULTS_DIR)/guard_ring_ties.json \
-	  && $(PY) -m figtox.blocknet --netlist $(RESULTS_DIR)/6_final.v --ties $(RESULTS_DIR)/guard_ring_ties.json,block $(DESIGN))
+	  && $(PY) -m figtox.blocknet --netlist $(RESULTS_DIR)/6_final.v --ties $(RESULTS_DIR)/guard_ring_ties.json,block $(DESIGN),$(DESIGN))
 
 # the netlist that signoff re-simulates is the one characterised
 extract: gds
-	@$(call timed,signoff extract signoff/figtox.toml,extraction)
+	@$(call timed,signoff extract signoff/figtox.toml,extraction,figtox)
 
 lib: extract
-	@$(call timed,$(NICE) $(PY) -m figtox.characterise --netlists build/extracted --out build/lib,characterisation)
+	@$(call timed,$(NICE) $(PY) -m figtox.characterise --netlists build/extracted --out build/lib,characterisation,figtox)
 
 # the tables between grid points, at the typical corner
 midpoint: lib
-	@$(call timed,$(NICE) $(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check)
+	@$(call timed,$(NICE) $(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check,figtox)
 
 # the flip-flop's pulse widths, simulated again with a plain bench
 pulses: lib
-	@$(call timed,$(NICE) $(PY) -m figtox.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check)
+	@$(call timed,$(NICE) $(PY) -m figtox.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check,figtox)
 
 verilog: lib
-	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog)
+	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog,figtox)
 
 # copy the rebuilt views over the committed ones
 views: all
@@ -78,40 +93,54 @@ views: all
 	cp build/verilog/*.v cells/
 
 unit: $(VENV)/.installed
-	@$(call timed,$(PY) -m pytest -q,unit tests)
+	@$(call timed,$(NICE) $(PY) -m pytest -q,unit tests,tests)
 
 synth: $(VENV)/.installed
-	@$(call timed,$(PY) -m figtox.synth --lib $(SYNTH_LIB) --models $(SYNTH_MODELS) --out build/synth,synthesis)
-
-signoff: signoff-cells signoff-structures
-
-signoff-cells:
-	@$(call timed,$(NICE) signoff run signoff/figtox.toml,signoff cells)
-
-signoff-structures:
-	@$(call timed,signoff run signoff/structures.toml,signoff structures)
+	@$(call timed,$(NICE) $(PY) -m figtox.synth --lib $(SYNTH_LIB) --models $(SYNTH_MODELS) --out build/synth,synthesis,figtox)
 
 # the current-cell array, drawn from the rule table; its schematic is committed as cells/figtox_dac_array.spice
 ARRAY_GDS := build/array/figtox_dac_array.gds
 
 array: $(VENV)/.installed
-	@$(call timed,$(PY) -m figtox.arraylayout --out build/array,array layout)
+	@$(call timed,$(PY) -m figtox.arraylayout --out build/array,array layout,dac_array)
 
-# the project's guard-ring deck on every routed design and on the array, and the least gap of the front
-# end and of the array against the GR.gap that the generators draw
-rings: block array
-	@$(call timed,$(PY) -m figtox.ringcheck $(foreach design,$(DESIGNS),build/block/$(design)/6_final.gds) $(ARRAY_GDS) \
-	  && $(PY) -m figtox.ringcheck --measure --expect-gap 1.0 build/block/dds_frontend/6_final.gds $(ARRAY_GDS),guard rings)
+# the project's guard-ring deck on one layout; the front end and the array are also measured against GR.gap
+$(addprefix rings-,$(DESIGNS)): rings-%: build/block/%/6_final.gds
+	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck build/block/$*/6_final.gds \
+	  $(if $(filter dds_frontend,$*),--measure --expect-gap),guard rings,$*)
 
-# two lanes, so that the structures' benches start as soon as the blocks are routed
-check-structures: rings array
-	@$(MAKE) --no-print-directory signoff-structures
+rings-dac_array: array
+	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck --measure --expect-gap $(ARRAY_GDS),guard rings,dac_array)
 
-check-library: unit verilog midpoint pulses synth block
-	@$(MAKE) --no-print-directory signoff-cells
+# lanes: what each configuration judges, then signoff run on it
+run_signoff = @$(call timed,$(1) signoff run signoff/$(2).toml,signoff $(2),$(2))
 
+signoff-figtox: unit verilog lef midpoint pulses synth build/block/dds_frontend/6_final.gds
+	$(call run_signoff,$(NICE),figtox)
+
+signoff-shiftreg: rings-shiftreg
+	$(call run_signoff,,shiftreg)
+
+signoff-dds_frontend: rings-dds_frontend
+	$(call run_signoff,$(NICE),dds_frontend)
+
+signoff-ringosc: rings-ringosc
+	$(call run_signoff,$(NICE),ringosc)
+
+signoff-dac_array: rings-dac_array
+	$(call run_signoff,$(NICE),dac_array)
+
+# no layout yet, so these judge their locked rows only
+signoff-capture signoff-enables signoff-testchip: signoff-%:
+	$(call run_signoff,$(NICE),$*)
+
+lanes: $(addprefix signoff-,$(LANES))
+
+# every lane side by side, then the lane table; -k lets the other lanes finish when one fails
 test:
-	@$(MAKE) --no-print-directory -j2 --output-sync=line NICE="nice -n 10" check-structures check-library
+	@rm -f $(STAGE_LOG)
+	@status=0; $(MAKE) --no-print-directory -k -j 16 --output-sync=line NICE="nice -n 10" lanes || status=$$?; \
+	  echo; $(PY) -m figtox.lanes $(STAGE_LOG) || status=1; exit $$status
 
 clean:
 	rm -rf build

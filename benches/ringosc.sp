@@ -16,8 +16,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=6
-* 400 ns leaves three rising edges of OUT down to a divided frequency of about 7.2 MHz
-tran 10p 400n 0 100p
+* 450 ns leaves three rising edges of OUT down to a divided frequency of about 6.3 MHz
+tran 10p 450n 0 100p
 * edges counted and timed by python -m figtox.ringosc, run after the deck
 wrdata ringosc.txt v(en) v(out)
 .endc

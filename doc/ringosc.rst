@@ -64,7 +64,7 @@ The figures come from ``make design DESIGN=ringosc`` in the CI run of commit 93e
 Testbench
 ---------
 
-benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 400 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (cshunt), the project's setting since trapezoidal steps stalled in the front end's testbench at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc ringosc.txt --vdd VDD`` prints the figures.
+benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 450 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (cshunt), the project's setting since trapezoidal steps stalled in the front end's testbench at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc ringosc.txt --vdd VDD`` prints the figures.
 
 An edge is counted when a signal passes from within 10% of one rail to within 10% of the other, and is timed where it crosses VDD / 2.
 
@@ -80,7 +80,7 @@ An edge is counted when a signal passes from within 10% of one rail to within 10
    * - divided_mhz
      - periods divided by the time between those two edges, in MHz, which must lie between 1 and 50 MHz at every corner
 
-After EN rises, OUT first rises 8 ring periods later and then every 16. At least three rising edges (two periods) are required, and 400 ns gives three down to a divided frequency of about 7.2 MHz. An earlier stop of 290 ns gave three edges only down to 10.5 MHz, which left the slow corner (11.2 MHz) about 6% of margin. A ring that ran while EN was low would raise OUT 8 of its periods after RESET_B rises, about 42 ns later at the slow corner, so the 48 ns between RESET_B and EN show whether EN holds the ring. The script fails when OUT moves while EN is low, when EN never rises, when fewer than three rising edges follow, and on a missing or garbled file.
+After EN rises, OUT first rises 8 ring periods later and then every 16. At least three rising edges (two periods) are required, and 450 ns gives three down to a divided frequency of about 6.3 MHz, which is 56% of the routed ring's slow-corner figure. A ring that ran while EN was low would raise OUT 8 of its periods after RESET_B rises, about 42 ns later at the slow corner, so the 48 ns between RESET_B and EN show whether EN holds the ring. The script fails when OUT moves while EN is low, when EN never rises, when fewer than three rising edges follow, and on a missing or garbled file.
 
 Results
 -------

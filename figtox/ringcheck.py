@@ -189,8 +189,9 @@ def main(argv=None):
     parser.add_argument("--table", type=pathlib.Path, default=rules.TABLE)
     parser.add_argument("--work", type=pathlib.Path, help="folder for the reports and logs, kept after the run")
     parser.add_argument("--measure", action="store_true", help="also print the least gap from a ring to what it encloses")
-    parser.add_argument("--expect-gap", type=float, metavar="UM",
-                        help="with --measure, fail unless every least gap is this, within 1 nm")
+    parser.add_argument("--expect-gap", type=float, metavar="UM", nargs="?", const=math.nan,
+                        help="with --measure, fail unless every least gap is this (the table's GR.gap when no value "
+                             "is given), within 1 nm")
     options = parser.parse_args(argv)
     if options.expect_gap is not None and not options.measure:
         parser.error("--expect-gap needs --measure")
@@ -200,6 +201,8 @@ def main(argv=None):
     except rules.RuleError as error:
         print(f"ringcheck: {error}", file=sys.stderr)
         return 1
+    if options.expect_gap is not None and math.isnan(options.expect_gap):
+        options.expect_gap = table["GR.gap"]
 
     with tempfile.TemporaryDirectory(prefix="ringcheck") as scratch:
         work = options.work or pathlib.Path(scratch)

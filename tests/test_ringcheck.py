@@ -87,6 +87,8 @@ def runs(table, tmp_path_factory):
     jobs["command_pass"] = (command_line, drawn["nominal"], "--measure", "--expect-gap", table["GR.gap"], "--work", folder / "command")
     jobs["command_other_gap"] = (command_line, drawn["left_narrower"], "--measure", "--expect-gap", table["GR.gap"])
     jobs["command_fail"] = (command_line, drawn["gap_below"])
+    jobs["command_table_gap"] = (command_line, drawn["nominal"], "--measure", "--expect-gap")
+    jobs["command_table_gap_other"] = (command_line, drawn["left_narrower"], "--measure", "--expect-gap")
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(2, min(6, os.cpu_count() or 2))) as pool:
         futures = {name: pool.submit(*job) for name, job in jobs.items()}
     return {name: future.result() for name, future in futures.items()} | {"folder": folder, "drawn": drawn}
@@ -265,6 +267,13 @@ def test_unreadable_report_fails(tmp_path):
 
 def test_command_line_fails_when_the_gap_is_not_the_expected_one(runs):
     run = runs["command_other_gap"]
+    assert run.returncode == 1
+    assert "least gap of 1.100 um, not the 1.000 um expected" in run.stderr
+
+
+def test_command_line_takes_the_expected_gap_from_the_table(runs):
+    assert runs["command_table_gap"].returncode == 0
+    run = runs["command_table_gap_other"]
     assert run.returncode == 1
     assert "least gap of 1.100 um, not the 1.000 um expected" in run.stderr
 

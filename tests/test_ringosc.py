@@ -11,10 +11,23 @@ ROOT = Path(__file__).resolve().parent.parent
 # divided_mhz of the bench at the typical corner on the schematic, from the run that doc/ringosc.rst names
 SIMULATED_TYPICAL_MHZ = 19.464
 
+# divided_mhz on the extracted routed ring at the slow corner, from the run that doc/ringosc.rst names
+ROUTED_SLOW_MHZ = 11.196
+
 VDD = 3.3
-ENABLE_AT = 50e-9
-STOP = 400e-9
 EDGE = 0.2e-9
+
+
+def bench_times():
+    """(EN's rise, the run's stop) in seconds, from benches/ringosc.sp."""
+    text = (ROOT / "benches/ringosc.sp").read_text()
+    enable = re.search(r"^ven en 0 pwl\(0 0 ([\d.]+)n 0 ([\d.]+)n \{vdd\}\)", text, re.M)
+    stop = re.search(r"^tran \S+ ([\d.]+)n ", text, re.M)
+    assert enable and stop, "benches/ringosc.sp has no EN ramp or tran line of the expected form"
+    return (float(enable[1]) + float(enable[2])) / 2 * 1e-9, float(stop[1]) * 1e-9
+
+
+ENABLE_AT, STOP = bench_times()
 
 
 def ramp(time, start, vdd=VDD):
@@ -46,6 +59,19 @@ def test_square_wave_gives_its_frequency_back(tmp_path):
         found = ringosc.measure(*ringosc.read_wave(path), VDD)
         assert found["divided_mhz"] == pytest.approx(megahertz, rel=1e-3)
         assert found["en_low_edges"] == 0 and found["periods"] >= 2
+
+
+def test_bench_runs_long_enough_for_a_ring_30_percent_slower_than_the_slow_corner(tmp_path):
+    # the divider's output first rises half a divided period after EN, once the ring has run 8 periods
+    megahertz = 0.7 * ROUTED_SLOW_MHZ
+    period = 1e-6 / megahertz
+    path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.5 * period, period))
+    found = ringosc.measure(*ringosc.read_wave(path), VDD)
+    assert found["divided_mhz"] == pytest.approx(megahertz, rel=1e-3)
+    slower = 1e-6 / (0.5 * ROUTED_SLOW_MHZ)
+    path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.5 * slower, slower))
+    with pytest.raises(RingError, match="rises 2 times"):
+        ringosc.measure(*ringosc.read_wave(path), VDD)
 
 
 def test_two_rising_edges_are_too_few(tmp_path):

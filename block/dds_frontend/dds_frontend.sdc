@@ -5,4 +5,6 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 set_input_delay 0.5 -clock clk [get_ports {FCW[*] RESET_B}]
 set_output_delay 0.5 -clock clk [get_ports {SA[*] SB[*] SYNC}]
 set_driving_cell -lib_cell figtox_buf_1 -pin X [get_ports {FCW[*] RESET_B}]
-set_load 0.02 [all_outputs]
+
+# in fF, the Liberty's capacitive_load_unit
+set_load 20 [all_outputs]

@@ -6,3 +6,6 @@ set_propagated_clock [all_clocks]
 # STA breaks the ring's own loop and leaves its frequency to the bench, so the one path timed is the first
 # stage's toggle (divide0/Q through toggle0 to divide0/D). The later stages are clocked from register outputs,
 # which STA treats as data, and repeat the same path at 2, 4 and 8 times the period.
+
+# in fF, the Liberty's capacitive_load_unit
+set_load 20 [all_outputs]

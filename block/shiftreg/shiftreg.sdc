@@ -7,4 +7,6 @@ set_input_delay 3.5 -clock clk [get_ports D]
 set_input_delay 3.0 -clock clk [get_ports RESET_B]
 set_output_delay 0.5 -clock clk [get_ports Q]
 set_driving_cell -lib_cell figtox_buf_1 -pin X [get_ports {D RESET_B}]
-set_load 0.02 [all_outputs]
+
+# in fF, the Liberty's capacitive_load_unit
+set_load 20 [all_outputs]

@@ -21,18 +21,16 @@ The library manual is doc/library.rst.
 
 ## Set-up and build
 
-The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, Magic, Netgen, KLayout, OpenROAD, Yosys and the `signoff` command. `.ci/run` installs the distribution packages that the build uses.
+The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, Magic, Netgen, KLayout, OpenROAD with OpenSTA, Yosys and the `signoff` command. `.ci/run` installs the distribution packages that the build uses.
 
     make          # layout, LEF, extraction, Liberty at three corners, Verilog models, routed designs, the array
-    make synth    # the test design mapped onto the library by Yosys, and its netlist checked
-    make midpoint # every delay and slew table simulated between its grid points
-    make test     # unit tests, the whole build, synthesis, the guard-ring deck, and signoff run on every configuration
+    make test     # unit tests, the whole build, and signoff run on every configuration, one lane each
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/). For each one it runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.guardring draw`, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/. Signoff judges the front end's as the [routed] entry of signoff/figtox.toml, and all three layouts as test structures in signoff/structures.toml.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.guardring draw`, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/.
 
-`make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.arraylayout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array schematic` and committed. `make rings` runs the project's guard-ring deck, rules/guard_ring.drc, on every routed layout and on the array with `python -m figtox.ringcheck`.
+`make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.arraylayout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array schematic` and committed. `make rings-NAME` runs the project's guard-ring deck, rules/guard_ring.drc, on one routed design or on the array (`make rings-dac_array`) with `python -m figtox.ringcheck`.
 
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
@@ -40,4 +38,15 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command of this machine. `make test` runs `signoff run signoff/figtox.toml` (the cell library) and `signoff run signoff/structures.toml` (the test structures) in two lanes: the structures' benches start as soon as the blocks are routed, while the library is characterised beside them at a lower priority. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
+The project needs `signoff`, the sign-off command of this machine. The cell library and every test structure have a configuration of their own in signoff/, each including its locked limits file:
+
+| configuration | judges |
+|---|---|
+| figtox | the cell library, with the routed front end as its routed check |
+| dds_frontend | figtox_dds_frontend, the decoder bench and two faults |
+| ringosc | figtox_ringosc and its bench |
+| shiftreg | figtox_shiftreg and the 80-bit chain bench |
+| dac_array | figtox_dac_array, its sums, its Monte Carlo run and one fault |
+| capture, enables, testchip | structures not built yet, which stay open on their pending rows |
+
+`make signoff-NAME` builds what one configuration judges and runs `signoff run signoff/NAME.toml` on it, as one lane. `make test` runs every lane side by side. The chain's lane runs at normal priority and every other lane under `nice -n 10`, because the chain's bench is the longest. Each stage prints its wall time, and at the end `python -m figtox.lanes` prints each lane's wall time and processor time in core-minutes from build/lanes/stages.tsv. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
