@@ -107,10 +107,10 @@ array: $(VENV)/.installed
 # the project's guard-ring deck on one layout; the front end and the array are also measured against GR.gap
 $(addprefix rings-,$(DESIGNS)): rings-%: build/block/%/6_final.gds
 	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck build/block/$*/6_final.gds \
-	  $(if $(filter dds_frontend,$*),--measure --expect-gap),guard rings,$*)
+	  $(if $(filter dds_frontend,$*),--measure --expect-gap),guard rings $*,$*)
 
 rings-dac_array: array
-	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck --measure --expect-gap $(ARRAY_GDS),guard rings,dac_array)
+	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck $(ARRAY_GDS) --measure --expect-gap,guard rings dac_array,dac_array)
 
 # lanes: what each configuration judges, then signoff run on it
 run_signoff = @$(call timed,$(1) signoff run signoff/$(2).toml,signoff $(2),$(2))

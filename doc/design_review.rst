@@ -4,25 +4,28 @@ Design reviews
 FIGTOX is a library of 3.3 V thick-oxide cells for IHP SG13G2 and a set of
 shuttle test structures for the front end of a direct digital synthesiser, whose
 DAC follows *A 10 GHz SiGe cosine-weighted nonlinear DAC for ROM-less direct
-digital synthesis* (the reference paper). Its architecture has had three
+digital synthesis* (the reference paper). Its architecture has had four
 design reviews. The review of the plan was held once, before work began, by
 three reviewers who had only the requirements and the architecture. One worked
 cases of ordinary operation, one worked limits, errors and mode changes, and one
 recomputed the CI budgets. The second review is a set of three cases found by
 reading the architecture together with the specification. The third review
-worked the parts not built at the time and timed one long transient.
+worked the parts not built at the time and timed one long transient. The fourth
+review worked the split of the structures into one signoff configuration each
+and the parts of the test chip.
 
 Every finding is listed with the case that failed, the fix that was adopted, and
 the test or run that covers it. Where the part that will carry a case is not
-built yet, that part is named instead. The rule table and its loader, the row
-template, the twelve row cells (the combinational cells, both buffers and the
-flip-flop), the characteriser, the routed DDS front end with its phase
-accumulator, its table1 and decoder benches, the ring oscillator and the
-shift-register chain with their benches, the guard rings around all three
-routed designs with the project's guard-ring deck, the current-cell array with
-its array_sum and array_mc benches, the cut_complementor_input, guard_ring_gap
-and array_miswired_unit faults, and the two signoff configurations exist, and
-``signoff run`` judges both configurations in CI.
+built yet, that part and its row of signoff/pending are named instead. The rule
+table and its loader, the row template, the twelve row cells (the combinational
+cells, both buffers and the flip-flop), the characteriser, the routed DDS front
+end with its phase accumulator, its table1 and decoder benches, the ring
+oscillator and the shift-register chain with their benches, the guard rings
+around all three routed designs with the project's guard-ring deck, the
+current-cell array with its array_sum and array_mc benches, and the
+cut_complementor_input, guard_ring_gap and array_miswired_unit faults exist.
+The library and each structure have a signoff configuration of their own, and
+``make test`` runs ``signoff run`` on every one of them in CI.
 
 Review of the plan
 ------------------
@@ -55,8 +58,8 @@ Review of the plan
        DRC on the routed DDS front end, whose rows hold one- and two-site gaps
        filled by both fills. The guard-ring deck, rules/guard_ring.drc, holds
        the p+ ring GR.gap from the oxide band as well as from Activ and NWell,
-       and the kit's DRC of all three routed designs in
-       ``signoff run signoff/structures.toml`` passes with the rings drawn.
+       and the kit's DRC of all three routed designs passes with the rings drawn
+       in the configurations dds_frontend, ringosc and shiftreg.
    * - 2
      - The build order could not be carried out
      - serious
@@ -77,11 +80,12 @@ Review of the plan
        the liberty and arcs checks at every corner. Its 36 registers cannot form
        one Liberty cell, so the item could never pass.
      - The front end, the ring oscillator, the shift-register chain, the array
-       and the test chip are cells of signoff/structures.toml, of kind analog,
-       which carries their benches. The routed entry stays in
-       signoff/figtox.toml, and both limits files are locked.
-     - ``signoff run signoff/structures.toml`` in CI, which lists the five
-       structures. None has a layout yet, so each is only noted.
+       and the test chip are each the cell of a configuration of kind analog,
+       signoff/NAME.toml, which carries its benches and faults. The routed
+       entry stays in signoff/figtox.toml, and every limits file is locked.
+     - ``signoff run`` on each structure's configuration in its lane of
+       ``make test``. The structures not built yet have no layout and are only
+       noted.
    * - 4
      - Pairs A and B cannot share one tail
      - serious
@@ -93,7 +97,7 @@ Review of the plan
        decoder is not joined to the array. How pairs A and B steer the tails is
        left to the HBT current-switch cells of the later release, because the
        figures of the cell are missing from the text of the reference paper.
-     - The decoder bench of signoff/structures.toml checks SA and SB of the
+     - The decoder bench of signoff/dds_frontend.toml checks SA and SB of the
        extracted figtox_dds_frontend against the rules of the reference paper,
        section IV, at every corner. Not built yet: figtox_dac_array with
        array_sum at every corner.
@@ -148,7 +152,7 @@ Review of the plan
        schematics of the cells.
      - ``python -m figtox.blocknet`` writes the schematic from OpenROAD's
        final netlist, fills included, and tests/test_blocknet.py covers it.
-       The lvs check of ``signoff run signoff/structures.toml`` matches the
+       The lvs check of ``signoff run signoff/dds_frontend.toml`` matches the
        layout of figtox_dds_frontend with that schematic.
    * - 9
      - A floating gate could void the fault run
@@ -160,7 +164,7 @@ Review of the plan
        models and the run completes. No rshunt is added, because it would
        swamp the leakage figures of the 3.3 V devices.
      - The cut_complementor_input entry of the faults check in
-       ``signoff run signoff/structures.toml``. Its run completed at every
+       ``signoff run signoff/dds_frontend.toml``. Its run completed at every
        corner, and decoder.errors counted 124 wrong outputs at clean rails.
    * - 10
      - Separate grounds short through the substrate
@@ -173,7 +177,7 @@ Review of the plan
        by the rings is resistive.
      - The library manual's section on guard rings states it. Each routed
        design's schematic ties its p+ ring to VSS and its n+ ring to VDD, and
-       the lvs check of ``signoff run signoff/structures.toml`` matches them.
+       the lvs check of each routed design's configuration matches them.
        figtox_dac_array joins its p+ ring's tie to VSS in its schematic, and
        its lvs passes. Not built yet: figtox_testchip, with its lvs of the
        joined grounds.
@@ -188,7 +192,7 @@ Review of the plan
        voltage is a specification row (array_sum.tail_vds_min_v).
      - figtox_dac_array gives every unit a switch pair of its own.
        array_sum.worst_error_lsb and array_sum.tail_vds_min_v of
-       ``signoff run signoff/structures.toml`` at slow_3p0V_125C, on the
+       ``signoff run signoff/dac_array.toml`` at slow_3p0V_125C, on the
        extracted array. The least tail voltage there was 1.554 V against the
        limit of 0.8 V.
    * - 12
@@ -344,6 +348,131 @@ schematic.
      - The chip top captures SA, SB and SYNC in a register and shifts them
        out, and loads the array's enables serially.
      - Not built yet: figtox_testchip.
+
+Fourth review
+-------------
+
+The fourth review worked the split of the structures into configurations of
+their own and the parts of the test chip: the capture and enable registers, the
+pad ring, the seal ring and the chip's DC bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 9 30 30 25
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - The logic cannot be powered from sg13g2_IOPadIOVdd
+     - serious
+     - The kit's LEF gives that pad's iovdd only at the bond edge and as ring
+       buses, and its core side carries only vdd and vss. With the vdd bus at
+       1.2 V a unit of the array gives 7.45, 5.79 and 8.95 uA (typical, slow,
+       fast), and chip_dc.ioutb_ua would read 939, 729 and 1128 uA, under the
+       1134 uA floor.
+     - The whole pad ring runs at 3.3 V. The logic and the array take VDD from
+       sg13g2_IOPadVdd and sg13g2_IOPadVss, which hold only sg13_hv devices.
+       The level-shifting pads hold sg13_lv devices and are never placed.
+     - Not built yet: the chip netlist check (release:check:chip_netlist) and
+       chip_dc.ioutb_ua (testchip:spec:chip_full_scale).
+   * - 2
+     - Separate configurations would unlock every structure limit
+     - serious
+     - For a configuration with no locked limits file of its name, signoff's
+       lock check only notes that its limits are its own. A scratch
+       ringosc.toml with its limit raised from 50 to 500 MHz passed the lock
+       check.
+     - The lock holds one limits file a configuration, each with the three
+       corners and its rows. Each signoff/NAME.toml includes the locked
+       signoff/NAME.limits.toml of its name, and the locked pending list holds
+       rows for the structures not built yet.
+     - The lock check of ``signoff run`` on each of the eight configurations
+       in its lane of ``make test``, and ``signoff lock``.
+   * - 3
+     - No check sees the order of the enables or of the captured bits
+     - serious
+     - A word and its complement keep equal bits equal, so two swapped stages
+       with equal bits pass. chip_dc holds every cell off, and LVS compares
+       with a schematic written from the same routed netlist, so a reversed
+       enable bus would reach silicon.
+     - A gate-level simulation with Icarus Verilog, the cells' Verilog models
+       and a behavioural array checks that stage k turns on cell k and that
+       each captured bit leaves SOUT in its place.
+     - Not built yet: the gate-level simulation (release:check:gate_level) and
+       the faults reversed_enables and swapped_capture_inputs.
+   * - 4
+     - seal_ring_break could not fail the planned seal rules
+     - serious
+     - A 40 um Metal1 ring 3.5 um wide cut by 1 um gives no width and no
+       space marker. Only its hole count changes, from 1 to 0. The kit's
+       maximal deck, which signoff runs, already holds Seal.c to Seal.f.
+     - The project's seal check requires each seal layer to be one polygon
+       with one hole. The fault is a 1 um break, and a break of one grid step
+       is a case of its own.
+     - Not built yet: the seal check (release:check:guard_ring:seal) and the
+       fault seal_ring_break.
+   * - 5
+     - The ring holds 28 pads, not 40
+     - moderate
+     - The platform's pad placement sets the IO rows 140 um inside the die
+       edge, so a 1.2 mm side holds (1200 − 280 − 360) / 80 = 7 pads.
+     - The chip top counts its pads against 28, and 26 are used.
+     - Not built yet: the chip top's pad count (release:structure:figtox_testchip).
+   * - 6
+     - The CI sum is about 305 core-minutes, and the chip lane is unmeasured
+     - moderate
+     - 75 + 105 + 55 + 20 + 5 core-minutes were measured and 45 more are
+       planned. A die over 1 mm2 also counts as large in signoff's DRC.
+     - Every configuration is a lane of its own, run side by side, and the
+       chip lane is timed when it is built. The time on 2 cores is measured
+       and written down.
+     - The lane table that ``make test`` prints at the end of every CI run,
+       with each lane's wall time and core-minutes. The manual's section
+       Continuous integration gives the table of one run.
+   * - 7
+     - One SCLK for both serial registers
+     - moderate
+     - Every 32-edge readout of the capture register would also shift the
+       enable register and step the array through other codes.
+     - The enable register has a clock pad of its own, ECLK.
+     - Not built yet: figtox_enables (enables:spec:enables_errors) and the
+       gate-level simulation of the chip top.
+   * - 8
+     - The array's pins through padres
+     - moderate
+     - The pad's secondary protection resistor is 586.9 ohm, which drops 0.74,
+       0.81 and 0.67 V at 1.26 mA, and its 0.29 um Metal2 strip would carry
+       the full scale.
+     - IREF, IOUT and IOUTB use the pad pin of sg13g2_IOPadAnalog.
+     - Not built yet: chip_dc.ioutb_ua (testchip:spec:chip_full_scale).
+   * - 9
+     - The kit's pad netlists use sub! without a .global
+     - moderate
+     - A lone IOPadAnalog at 1.65 V meets a singular matrix in ngspice 45,
+       falls back to a transient operating point and reports 2.23, 1.96 and
+       −2.43 uA. With ``.global sub!`` tied to ground it draws under 1 nA.
+     - Every deck that reads the kit's pad netlists declares sub! and ties it
+       to ground.
+     - Not built yet: chip_dc.iout_ua (testchip:spec:chip_iout_off).
+   * - 10
+     - figtox_buf_4 cannot drive a board
+     - moderate
+     - About 1.3 kohm plus 587 ohm into 0.26 pF of pad and 10 pF of board
+       gives a time constant near 20 ns, so OUT at 22 MHz would swing about
+       half the rail.
+     - figtox_buf_16 drives OUT, SOUT and Q on the pad pin for a stated 10 pF.
+     - Not built yet: figtox_buf_16 (release:cell:figtox_buf_16).
+
+The fourth review also found these points sound: the 26 pads match the pad
+table, every enable is low after RESET_B so that IOUTB carries the full scale,
+a pad's own leakage at IOUT is under 1 nA at every corner, the RC clamps stay
+off at the operating point, sg13g2_IOPadAnalog has no device on vdd, the three
+faults moved into their configurations, and the capture bench's budget matches
+the chain's measured rate.
 
 Points found sound
 ------------------

@@ -471,7 +471,7 @@ Every key must be set, and an unused one is left empty. DESIGN_DIR (block/<desig
    * - <DESIGN_NAME>.spice
      - ``python -m figtox.blocknet``
 
-A design is added by creating a folder in block/ with its Verilog, its SDC and a config.mk of the keys above. Its instances must be named and connected by name, because the schematic and the netlist comparison read them so. A design that enters sign-off also needs its own entry in signoff/structures.toml.
+A design is added by creating a folder in block/ with its Verilog, its SDC and a config.mk of the keys above. Its instances must be named and connected by name, because the schematic and the netlist comparison read them so. A design that enters sign-off also needs a configuration of its own, signoff/NAME.toml, which includes its locked limits file, and a lane in the Makefile.
 
 With CLOCK_TREE = 0 no clock tree is built. When the SDC still defines a clock, as for a clock chain written in the Verilog, the clock is propagated through that chain for timing, and DONT_TOUCH should name the chain's buffers and nets so that no later step resizes or buffers them. A clock may also be declared by the SDC on an inner pin, as the ring oscillator's is on stage30/Y. CLOCK_PORT is then empty, and the flow still propagates the clock and checks its slacks at every corner. Whether a design is clocked is taken from the clocks that the SDC declares, not from CLOCK_PORT. A design without any clock leaves CLOCK_PORT empty. Its slacks are then printed as none at each corner and do not stop the flow, whereas a design with a clock and no constrained path stops it.
 
@@ -589,7 +589,7 @@ The deck has known limits. A ring that has no contact at a corner fails GR.pitch
 Test structures
 ---------------
 
-Two test structures are placed and routed as designs of their own, in block/ringosc/ and block/shiftreg/, and signed off in signoff/structures.toml beside the DDS front end. Their manual pages Ring oscillator and Shift register describe their testbenches and run times.
+Two test structures are placed and routed as designs of their own, in block/ringosc/ and block/shiftreg/, and signed off in signoff/ringosc.toml and signoff/shiftreg.toml. Their manual pages Ring oscillator and Shift register describe their testbenches and run times.
 
 figtox_ringosc is a ring of a NAND2 enable stage and 30 inverters, whose output is divided by 16 in a ripple counter of four figtox_dff_1 and driven off the block by a figtox_buf_4. It measures the inverter's delay on silicon.
 

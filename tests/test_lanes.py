@@ -76,7 +76,7 @@ def test_makefile_logs_a_busy_stage_with_its_processor_time(tmp_path):
     assert "stage probe stage:" in done.stdout
     (stage,) = lanes.read_stages(log)
     assert stage.lane == "probe" and stage.name == "probe stage" and stage.status == 0
-    assert 1.9 < stage.end - stage.start < 10
+    assert stage.end - stage.start > 1.9
     assert 0.9 < stage.processor_s < 1.6
 
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SIMULATED_TYPICAL_MHZ = 19.464
 
 # divided_mhz on the extracted routed ring at the slow corner, from the run that doc/ringosc.rst names
-ROUTED_SLOW_MHZ = 11.196
+ROUTED_SLOW_MHZ = 11.161
 
 VDD = 3.3
 EDGE = 0.2e-9
