@@ -1096,7 +1096,7 @@ Six benches of the specification run on extracted netlists at every corner, arra
      - table1.errors, the outputs R1 to R3 that are not within 10% of the rail given by Table 1 of the reference paper, over the four codes of A1 and A2
    * - benches/decoder.sp
      - figtox_dds_frontend, extracted from the routed layout
-     - decoder.errors, the values of SA, SB and SYNC that are not within 10% of the rail given by the reference model, sampled after reset and after each of 96 clocks
+     - decoder.errors, the values of SA, SB and SYNC that are not within 10% of the rail given by the reference model, sampled after reset and after each of 64 clocks
    * - benches/ringosc.sp
      - figtox_ringosc, extracted from the routed layout
      - ringosc.divided_mhz, the ring frequency divided by 16 at OUT, described in the manual page Ring oscillator, section Testbench
@@ -1110,25 +1110,11 @@ Six benches of the specification run on extracted netlists at every corner, arra
      - figtox_dac_array, extracted from its layout
      - array_mc.ratio_0 to array_mc.ratio_14, one mismatch sample each run, described in section Current-cell array
 
-The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) through the schedule below. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 485 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 97 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
+The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) for 64 clocks, each with its own FCW. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 325 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 65 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
 
-.. list-table::
-   :header-rows: 1
+The 64 codes are the steps of a walk that visits every phase word once and returns to 0 at the last clock, so the words before the 64 edges and the words after them each cover 0 to 63. ``python -m figtox.decoderbench`` draws 256 such walks from seed 1 and keeps the first fit walk whose weakest input fault changes the most sampled outputs. It writes benches/decoder.sp and the SCHEDULE of figtox/decoder.py, and tests/test_decoderbench.py fails when either differs from it. The chosen walk starts with FCW = 3, 12, 22, 37 and 53.
 
-   * - Clocks
-     - FCW
-     - Phase words
-   * - 1 to 64
-     - 21 (010101)
-     - all 64, each once
-   * - 65 to 80
-     - 38 (100110)
-     - 16
-   * - 81 to 96
-     - 56 (111000)
-     - 16
-
-Over the three codes every FCW bit takes both values, and no two bits have the same sequence of values, so an adder that drops, shorts or swaps FCW bits gives wrong phase words (cases 16 and 19 of the design review). tests/test_decoder.py checks both properties, the model at four phase words, one in each quadrant, and that the deck's sources follow the model's schedule and timing.
+Every FCW bit takes both values over the 64 clocks, and no two bits have the same sequence of values, so an adder that drops, shorts or swaps FCW bits gives wrong phase words (cases 16 and 19 of the design review). Since the decoder gives several words the same SA and SB, the model also runs the accumulator with each of 57 input faults: every bit stuck at 0 and at 1, and every pair of bits swapped, shorted as a wired-AND and shorted as a wired-OR. Each fault changes at least 453 of the 2015 sampled output values, the fewest being those of FCW[0] and FCW[1] swapped. tests/test_decoder.py checks these properties, shows that a schedule with a constant bit or two equal bits is reported, checks the model at four phase words, one in each quadrant, and checks that the deck's sources follow the model's schedule and timing.
 
 The bench was timed on the block's schematic before any layout of the accumulator existed. The schematic was written by ``python -m figtox.blocknet`` from the block's source Verilog, the cells' schematics and a development schematic of figtox_dff_1. The runs of 2026-12-20 used the typical corner, ngspice-45 with one thread, and a shared machine under load, so the wall times are approximate.
 
@@ -1164,6 +1150,8 @@ On the extracted routed block, ``signoff run signoff/structures.toml`` of 2026-1
    * - fast_3p6V_m40C
      - 415 s
      - 577 s
+
+The 64-clock deck replaced one that ran 96 clocks with FCW = 21, 38 and 56 and ended at 485 ns. The two decks ran at once with ``python -m figtox.benchtime`` on the extracted routed block at the typical corner, one ngspice thread each, on a shared machine. The 96-clock deck simulated 485 ns in 268 s of wall time and 266 s of processor time (1.81 ns/s), and the 64-clock deck simulated 325 ns in 186 s and 185 s (1.75 ns/s). Both gave decoder.errors = 0. FCW now moves at every clock, so the adder switches more often and a nanosecond costs about 3% more.
 
 The table1 bench, and the earlier decoder bench of the combinational block, which stepped W through its 64 words, gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 0 unconnected, and its build routes the front end again with ``make design DESIGN=dds_frontend``. The floating gate settles near 0 V, so bit 0 is never complemented. In ``signoff run signoff/structures.toml`` of 2026-12-20 the decoder bench of the fault's copy counted 39 wrong outputs at each corner, the first after clock 1 at W = 21, and every listed one lay at a clean rail. An earlier form of the fault cut the complementor of bit 2. Its routed copy kept one violation through several minutes of detailed routing, and its bench counted 124 wrong outputs on the combinational block and 182 on the schematic of the registered block.
 

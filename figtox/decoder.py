@@ -10,8 +10,13 @@ WORDS = 64
 # unit sources of cells 0 to 14, from section III of the reference paper
 WEIGHTS = (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3, 1)
 
-# frequency control words of the bench, one for each clock after reset
-SCHEDULE = (21,) * 64 + (38,) * 16 + (56,) * 16
+# frequency control words of the bench, one for each clock after reset, written by python -m figtox.decoderbench
+SCHEDULE = (
+    3, 12, 22, 37, 53, 37, 34, 40, 12, 40, 37, 37, 1, 36, 43, 29,
+    44, 34, 63, 45, 43, 26, 61, 56, 46, 19, 41, 21, 45, 29, 51, 44,
+    39, 19, 14, 11, 35, 61, 53, 12, 39, 19, 33, 29, 63, 63, 17, 43,
+    63, 49, 43, 28, 5, 28, 1, 13, 1, 18, 30, 63, 45, 26, 50, 22,
+)
 
 # bench timing, in ns: rising clock edges at FIRST_EDGE + k PERIOD, outputs sampled LEAD before each
 FIRST_EDGE = 5.0
@@ -65,25 +70,75 @@ def phases(schedule):
     return found
 
 
-def segments(schedule):
-    """The codes of the schedule in the order that they are applied, each once."""
-    return [code for k, code in enumerate(schedule) if k == 0 or code != schedule[k - 1]]
+def bit_values(schedule):
+    """(value at each clock) of every FCW bit, bit 0 first."""
+    if not all(0 <= code < WORDS for code in schedule):
+        raise DecoderError(f"the codes {list(schedule)} are not all 6 bits")
+    return [tuple(code >> bit & 1 for code in schedule) for bit in range(6)]
 
 
-def bit_codes(codes):
-    """(value in each segment) of every FCW bit, bit 0 first."""
-    if not all(0 <= code < WORDS for code in codes):
-        raise DecoderError(f"the codes {codes} are not all 6 bits")
-    return [tuple(code >> bit & 1 for code in codes) for bit in range(6)]
-
-
-def weak_bits(codes):
-    """FCW bits that keep one value in every segment, and pairs of bits with the same code.
+def weak_bits(schedule):
+    """FCW bits that keep one value at every clock, and pairs of bits that carry the same values.
     A schedule with either can pass a block whose adder drops or swaps those bits."""
-    found = bit_codes(codes)
-    constant = [bit for bit, code in enumerate(found) if len(set(code)) < 2]
+    found = bit_values(schedule)
+    constant = [bit for bit, values in enumerate(found) if len(set(values)) < 2]
     shared = [(low, high) for high in range(6) for low in range(high) if found[low] == found[high]]
     return constant, shared
+
+
+# faults of the FCW inputs as the adder sees them
+FAULTS = ([("stuck", bit, value) for bit in range(6) for value in (0, 1)]
+          + [(kind, low, high) for kind in ("swapped", "and", "or") for high in range(6) for low in range(high)])
+
+
+def describe(fault):
+    kind, first, second = fault
+    if kind == "stuck":
+        return f"FCW[{first}] stuck at {second}"
+    if kind == "swapped":
+        return f"FCW[{first}] and FCW[{second}] swapped"
+    return f"FCW[{first}] and FCW[{second}] shorted as wired-{kind.upper()}"
+
+
+def faulty(code, fault):
+    """The code that the adder adds when the fault is in its FCW inputs."""
+    kind, first, second = fault
+    if kind == "stuck":
+        return code & ~(1 << first) | second << first
+    low, high = code >> first & 1, code >> second & 1
+    if kind == "swapped":
+        low, high = high, low
+    else:
+        low = high = (low & high) if kind == "and" else (low | high)
+    return code & ~(1 << first | 1 << second) | low << first | high << second
+
+
+LEVELS = [tuple(expected(word)[name] for name in OUTPUTS) for word in range(WORDS)]
+
+# outputs that differ between two phase words
+DISTANCE = [[sum(left != right for left, right in zip(LEVELS[first], LEVELS[second])) for second in range(WORDS)]
+            for first in range(WORDS)]
+
+
+def changed_outputs(schedule, fault):
+    """Sampled outputs of the model that the fault changes, over every sample of the schedule.
+    The decoder gives several words the same outputs, so a faulty phase walk can go unseen."""
+    right, wrong = phases(schedule), phases([faulty(code, fault) for code in schedule])
+    return sum(DISTANCE[good][bad] for good, bad in zip(right, wrong))
+
+
+def weaknesses(schedule):
+    """What makes a schedule unfit for the bench: words missed or visited twice in the 64 clocks,
+    constant or shared FCW bits, and faults of the FCW inputs that no sampled output shows."""
+    found = []
+    words = phases(schedule)
+    if len(schedule) != WORDS or sorted(words[:-1]) != list(range(WORDS)):
+        found.append(f"the {len(schedule)} clocks do not visit each of the {WORDS} words once")
+    constant, shared = weak_bits(schedule)
+    found += [f"FCW[{bit}] is constant" for bit in constant]
+    found += [f"FCW[{low}] and FCW[{high}] carry the same values" for low, high in shared]
+    found += [f"{describe(fault)} changes no output" for fault in FAULTS if changed_outputs(schedule, fault) == 0]
+    return found
 
 
 def read_samples(path, vdd):

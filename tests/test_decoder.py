@@ -66,19 +66,17 @@ def test_phase_adds_the_code_at_each_edge_and_wraps():
     assert decoder.phases([63, 1]) == [0, 63, 0]
 
 
-def test_first_64_clocks_visit_every_phase_word_once():
+def test_64_clocks_visit_every_phase_word_once_and_close_the_cycle():
     words = decoder.phases(decoder.SCHEDULE)
-    assert sorted(words[:64]) == list(range(64))
-    assert len(words) == 97 and (words[64], words[80], words[96]) == (0, 32, 32)
+    assert len(decoder.SCHEDULE) == 64 and len(words) == 65
+    assert sorted(words[:64]) == sorted(words[1:]) == list(range(64)) and words[64] == 0
 
 
-def test_schedule_gives_every_fcw_bit_its_own_code():
-    codes = decoder.segments(decoder.SCHEDULE)
-    assert codes == [21, 38, 56]
-    found = decoder.bit_codes(codes)
-    assert found == [(1, 0, 0), (0, 1, 0), (1, 1, 0), (0, 0, 1), (1, 0, 1), (0, 1, 1)]
-    assert all(set(code) == {0, 1} for code in found) and len(set(found)) == 6
-    assert decoder.weak_bits(codes) == ([], [])
+def test_schedule_gives_every_fcw_bit_its_own_values():
+    found = decoder.bit_values(decoder.SCHEDULE)
+    assert all(set(values) == {0, 1} for values in found) and len(set(found)) == 6
+    assert decoder.weak_bits(decoder.SCHEDULE) == ([], [])
+    assert decoder.weaknesses(decoder.SCHEDULE) == []
 
 
 def test_weak_schedules_are_found():
@@ -89,16 +87,47 @@ def test_weak_schedules_are_found():
     assert decoder.weak_bits([21, 38, 60]) == ([2], [])
 
 
+def test_faults_change_the_code_the_adder_sees():
+    assert len(decoder.FAULTS) == 12 + 3 * 15
+    assert decoder.faulty(21, ("stuck", 0, 0)) == 20 and decoder.faulty(21, ("stuck", 1, 1)) == 23
+    assert decoder.faulty(1, ("swapped", 0, 5)) == 32 and decoder.faulty(33, ("swapped", 0, 5)) == 33
+    assert decoder.faulty(1, ("and", 0, 2)) == 0 and decoder.faulty(5, ("and", 0, 2)) == 5
+    assert decoder.faulty(1, ("or", 0, 2)) == 5 and decoder.faulty(0, ("or", 0, 2)) == 0
+    assert decoder.describe(("or", 1, 4)) == "FCW[1] and FCW[4] shorted as wired-OR"
+
+
+def test_every_input_fault_changes_a_sampled_output():
+    changed = {fault: decoder.changed_outputs(decoder.SCHEDULE, fault) for fault in decoder.FAULTS}
+    assert min(changed.values()) > 0, [decoder.describe(fault) for fault, count in changed.items() if count == 0]
+
+
+def test_weaknesses_are_reported():
+    # FCW = 1 visits every word once but leaves every bit constant, so a stuck FCW[5] goes unseen
+    found = decoder.weaknesses((1,) * 64)
+    assert "FCW[5] is constant" in found and "FCW[5] stuck at 0 changes no output" in found
+
+    # FCW[4] copied from FCW[0] hides a swap or a short of the two
+    copied = [code & ~16 | (code & 1) << 4 for code in decoder.SCHEDULE]
+    found = decoder.weaknesses(copied)
+    assert "FCW[0] and FCW[4] carry the same values" in found
+    assert "FCW[0] and FCW[4] swapped changes no output" in found
+    assert "FCW[0] and FCW[4] shorted as wired-AND changes no output" in found
+
+    assert decoder.weaknesses((21,) * 64 + (38,) * 16)[0] == "the 80 clocks do not visit each of the 64 words once"
+
+
 def test_code_beyond_6_bits_fails():
     with pytest.raises(DecoderError):
         decoder.phases([21, 64])
     with pytest.raises(DecoderError):
-        decoder.bit_codes([21, -1])
+        decoder.bit_values([21, -1])
 
 
 def source_level(source, time):
     """The level of a PULSE or PWL source at a time in ns, with {vdd} read as 1."""
-    kind, values = re.fullmatch(r"v\w+ \w+ 0 (pulse|pwl)\((.*)\)", source).groups()
+    match = re.fullmatch(r"v\w+ \w+ 0 (pulse|pwl)\((.*)\)", source)
+    assert match, f"cannot read the source {source[:60]}"
+    kind, values = match.groups()
     numbers = [float(value[:-1]) if value.endswith("n") else float(value.replace("{vdd}", "1")) for value in values.split()]
     if kind == "pulse":
         low, high, delay, rise, fall, width, period = numbers
@@ -108,9 +137,20 @@ def source_level(source, time):
     return next(level for at, level in reversed(points) if at <= time)
 
 
+def statements(deck):
+    """The deck's lines as SPICE reads them: comments dropped, and each + line joined to the line above."""
+    found = []
+    for line in deck.splitlines():
+        if line.startswith("+"):
+            found[-1] += line[1:]
+        elif line and not line.startswith("*"):
+            found.append(line)
+    return found
+
+
 def test_bench_follows_the_schedule():
     deck = (ROOT / "benches/decoder.sp").read_text()
-    sources = {line.split()[1]: line for line in deck.splitlines() if re.match(r"v\w+ \w+ 0 p", line)}
+    sources = {line.split()[1]: line for line in statements(deck) if re.match(r"v\w+ \w+ 0 p", line)}
     edges = [decoder.FIRST_EDGE + k * decoder.PERIOD for k in range(len(decoder.SCHEDULE))]
 
     # reset is released ahead of the first edge, and each edge rises from low
@@ -118,12 +158,15 @@ def test_bench_follows_the_schedule():
     assert all(source_level(sources["clk"], edge - 0.2) == 0 and source_level(sources["clk"], edge + 0.2) == 1 for edge in edges)
     assert source_level(sources["clk"], edges[0] - decoder.PERIOD + 0.2) == 0
 
-    # FCW holds each clock's code from 1 ns before its edge to 0.5 ns after
+    # FCW holds each clock's code from 1 ns before its edge to 0.5 ns after, and moves only 1 ns after an edge
     for edge, code in zip(edges, decoder.SCHEDULE):
         for moment in (edge - 1, edge + 0.5):
             assert sum(int(source_level(sources[f"fcw{bit}"], moment)) << bit for bit in range(6)) == code
+    for bit in range(6):
+        moments = [float(value[:-1]) for value in re.findall(r"[\d.]+n", sources[f"fcw{bit}"])]
+        assert all(round((moment - decoder.FIRST_EDGE) % decoder.PERIOD, 6) in (0.95, 1.05) for moment in moments)
     stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M)[1])
-    assert stop >= edges[-1] + decoder.PERIOD - decoder.LEAD
+    assert edges[-1] + decoder.PERIOD - decoder.LEAD <= stop <= edges[-1] + decoder.PERIOD
 
 
 def samples_file(tmp_path, change=None):
@@ -155,9 +198,9 @@ def test_output_just_outside_its_rail_is_an_error(tmp_path):
 
 
 def test_last_sample_is_compared(tmp_path):
-    # after clock 96 the phase is 32, where SYNC is high
-    wrong = decoder.errors(decoder.read_samples(samples_file(tmp_path, (96, "sync", 0.0)), 3.3), 3.3)
-    assert wrong == ["after 96 clocks word 32 sync at 0.000 V"]
+    # after clock 64 the phase is back at 0, where SYNC is high
+    wrong = decoder.errors(decoder.read_samples(samples_file(tmp_path, (64, "sync", 0.0)), 3.3), 3.3)
+    assert wrong == ["after 64 clocks word 0 sync at 0.000 V"]
 
 
 def test_too_few_samples_fail(tmp_path):
