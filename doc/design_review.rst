@@ -273,13 +273,13 @@ release rows of the pending list.
        FCW = 1 never drives FCW[5:1]. decoder.errors would then pass with five
        of the six FCW bits dead.
      - The outputs are compared at every clock with a model of the
-       accumulator and decoder, with FCW = 21 for 64 clocks and then 38 and 56
-       for 16 clocks each. Every FCW bit is driven both ways, and no two bits
-       carry the same values, which FCW = 21 then 42 would not give.
-     - tests/test_decoder.py checks both properties of the schedule and that
-       the deck follows the model. The decoder bench gave 0 errors on the
-       block's schematic at the typical corner, and on the extracted block at
-       all three corners.
+       accumulator and decoder. FCW changes at every one of the 64 clocks, on
+       a walk that visits every phase word once, so every FCW bit is driven
+       both ways and no two bits carry the same values.
+     - tests/test_decoder.py checks both properties of the schedule, that
+       each FCW bit stuck at 0 or 1 and each pair swapped or shorted changes
+       sampled outputs of the model, and that the deck follows the model. The
+       decoder_errors row of signoff/dds_frontend.toml at every corner.
    * - 3
      - The constraint bracket can miss the true value
      - moderate
@@ -336,10 +336,14 @@ schematic.
      - moderate
      - 21 and 42 give FCW[1] and FCW[3] equal values in both segments, so a
        block that swaps or shorts them scores no error.
-     - FCW = 21 for 64 clocks, then 38 and 56 for 16 clocks each.
-     - tests/test_decoder.py requires every bit to have its own three-segment
-       code with both values in it, and the decoder bench of the extracted
-       front end runs that schedule. It gave 0 errors at all three corners.
+     - FCW = 21 for 64 clocks, then 38 and 56 for 16 clocks each. This was
+       later replaced by 64 clocks with a new FCW at each, whose phase visits
+       every word once, which shortens the bench by a third.
+     - tests/test_decoder.py and tests/test_decoderbench.py require every bit
+       to carry its own sequence with both values in it, and every stuck,
+       swapped or shorted pair of FCW bits to change sampled outputs of the
+       model. The decoder_errors row of signoff/dds_frontend.toml runs that
+       schedule at every corner.
    * - 3
      - A 1.2 mm die cannot hold the pads
      - serious
