@@ -1,10 +1,9 @@
 import argparse
-import math
 import sys
-from pathlib import Path
 
 from figtox.array import CUMULATIVE, UNITS, WEIGHTS
 from figtox.levels import level
+from figtox.waves import WaveError, read_wrdata
 
 CELLS = len(WEIGHTS)
 ENABLES = [f"v(en{cell})" for cell in range(CELLS)]
@@ -23,23 +22,11 @@ class ArrayError(Exception):
 
 def read_table(path, label, columns, count):
     """[{column: value}] of a wrdata file whose first column is the label and the rest are the columns."""
-    path = Path(path)
-    if not path.exists():
-        raise ArrayError(f"the bench wrote no {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header = [name.lower() for name in lines[0]] if lines else []
-    wanted = [label, *columns]
-    if header != wanted:
-        raise ArrayError(f"{path} has the columns {' '.join(header[:4])} ..., not {' '.join(wanted[:4])} ... ({len(wanted)} in all)")
     try:
-        rows = [[float(value) for value in line] for line in lines[1:]]
-    except ValueError as error:
-        raise ArrayError(f"{path} is garbled: {error}") from None
-    if len(rows) != count or any(len(row) != len(wanted) for row in rows):
-        raise ArrayError(f"{path} is garbled: {len(rows)} rows where {count} of {len(wanted)} values are needed")
-    if not all(math.isfinite(value) for row in rows for value in row):
-        raise ArrayError(f"{path} holds a value that is not finite")
-    return [dict(zip(wanted, row)) for row in rows]
+        found = read_wrdata(path, columns, scale=label, count=count)
+    except WaveError as error:
+        raise ArrayError(str(error)) from None
+    return [dict(zip(found, row)) for row in zip(*found.values())]
 
 
 def check_enables(row, enabled, vdd, what):

@@ -13,6 +13,7 @@ import tomllib
 from pathlib import Path
 
 from figtox import library, template
+from figtox.waves import WaveError, read_wrdata
 
 KIT = "ihp-sg13g2"
 LIMITS = Path("signoff/figtox.limits.toml")
@@ -440,29 +441,13 @@ class Wave:
 
 
 def read_wave(path, names, end=None):
-    if not path.exists():
-        raise CharacterisationError(f"ngspice wrote no {path}")
-    lines = [line.split() for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if not lines or lines[0] != ["time", *names]:
-        raise CharacterisationError(f"{path} is garbled: its header is {' '.join(lines[0][:8]) if lines else 'missing'!r}, "
-                                    f"and the columns should be time {' '.join(names)}")
-    rows = []
-    for at, words in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            row = []
-        if len(row) != len(names) + 1 or not all(map(math.isfinite, row)):
-            raise CharacterisationError(f"{path} is garbled at line {at}: {' '.join(words)[:80]!r}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise CharacterisationError(f"{path} holds no waveform")
-    columns = list(zip(*rows))
-    if any(later <= earlier for earlier, later in zip(columns[0], columns[0][1:])):
-        raise CharacterisationError(f"{path} is garbled: its time does not rise")
-    if end is not None and columns[0][-1] < end * (1 - 1e-6):
-        raise CharacterisationError(f"{path} stops at {columns[0][-1]:.4g} s, short of {end:.4g} s")
-    return Wave(columns[0], dict(zip(names, columns[1:])))
+    try:
+        columns = read_wrdata(path, names, rising=True)
+    except WaveError as error:
+        raise CharacterisationError(str(error)) from None
+    if end is not None and columns["time"][-1] < end * (1 - 1e-6):
+        raise CharacterisationError(f"{path} stops at {columns['time'][-1]:.4g} s, short of {end:.4g} s")
+    return Wave(tuple(columns.pop("time")), {name: tuple(values) for name, values in columns.items()})
 
 
 def edge_timing(wave, pin, output, edge, vdd, where):

@@ -1,8 +1,8 @@
 import argparse
 import sys
-from pathlib import Path
 
 from figtox.levels import level
+from figtox.waves import WaveError, read_wrdata
 
 CELLS = 15
 WORDS = 64
@@ -143,21 +143,11 @@ def weaknesses(schedule):
 
 def read_samples(path, vdd):
     """[{output: volts}] before each rising clock edge, from the bench's wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        raise DecoderError(f"the bench wrote no {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header = [name.lower() for name in lines[0]] if lines else []
-    wanted = ["time"] + [f"v({name})" for name in OUTPUTS]
-    if header != wanted:
-        raise DecoderError(f"{path} has the columns {' '.join(header[:6])} ..., not time and the {len(OUTPUTS)} outputs")
     try:
-        rows = [[float(value) for value in line] for line in lines[1:]]
-    except ValueError as error:
-        raise DecoderError(f"{path} is garbled: {error}") from None
-    if any(len(row) != len(wanted) for row in rows) or len(rows) < 2:
-        raise DecoderError(f"{path} is garbled: a row has the wrong number of values")
-    times = [row[0] for row in rows]
+        columns = read_wrdata(path, [f"v({name})" for name in OUTPUTS])
+    except WaveError as error:
+        raise DecoderError(str(error)) from None
+    rows, times = list(zip(*columns.values())), columns["time"]
     samples = []
     for edge in range(len(SCHEDULE) + 1):
         at = (FIRST_EDGE + edge * PERIOD - LEAD) * 1e-9

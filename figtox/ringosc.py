@@ -4,6 +4,7 @@ from pathlib import Path
 
 from figtox.levels import level
 from figtox.liberty import LibertyError, read_liberty, time_unit
+from figtox.waves import WaveError, read_wrdata
 
 DIVISION = 16
 STAGES = 30
@@ -17,22 +18,10 @@ class RingError(Exception):
 
 def read_wave(path):
     """(times, EN, OUT) from the bench's wrdata file."""
-    path = Path(path)
-    if not path.exists():
-        raise RingError(f"the bench wrote no {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header = [name.lower() for name in lines[0]] if lines else []
-    if header != COLUMNS:
-        raise RingError(f"{path} has the columns {' '.join(header)}, not {' '.join(COLUMNS)}")
     try:
-        rows = [[float(value) for value in line] for line in lines[1:]]
-    except ValueError as error:
-        raise RingError(f"{path} is garbled: {error}") from None
-    if len(rows) < 2 or any(len(row) != len(COLUMNS) for row in rows):
-        raise RingError(f"{path} is garbled: too few rows, or a row with the wrong number of values")
-    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise RingError(f"{path} is garbled: time runs backwards")
-    return tuple(list(column) for column in zip(*rows))
+        return tuple(read_wrdata(path, COLUMNS[1:]).values())
+    except WaveError as error:
+        raise RingError(str(error)) from None
 
 
 def edges(times, volts, vdd):

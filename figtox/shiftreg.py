@@ -1,9 +1,9 @@
 import argparse
 import itertools
 import sys
-from pathlib import Path
 
 from figtox.levels import level
+from figtox.waves import WaveError, read_wrdata
 
 STAGES = 64
 BITS = 80
@@ -63,22 +63,11 @@ def sample_times(pattern=PATTERN, stages=STAGES):
 
 def read_samples(path, times=None):
     """Q in volts at the sample times, interpolated from the bench's wrdata file."""
-    path = Path(path)
     times = sample_times() if times is None else times
-    if not path.exists():
-        raise ShiftRegisterError(f"the bench wrote no {path}")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    header = [name.lower() for name in lines[0]] if lines else []
-    if header != ["time", "v(q)"]:
-        raise ShiftRegisterError(f"{path} has the columns {' '.join(header[:4])}, not time and v(q)")
     try:
-        rows = [(float(at), float(volts)) for at, volts in lines[1:]]
-    except ValueError as error:
-        raise ShiftRegisterError(f"{path} is garbled: {error}") from None
-    if len(rows) < 2:
-        raise ShiftRegisterError(f"{path} holds fewer than two points")
-    if any(later[0] < earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise ShiftRegisterError(f"{path} is garbled: time runs backwards")
+        rows = list(zip(*read_wrdata(path, ["v(q)"]).values()))
+    except WaveError as error:
+        raise ShiftRegisterError(str(error)) from None
 
     found, index = [], 0
     for at in (time * 1e-9 for time in times):

@@ -58,7 +58,7 @@ def test_garbled_output_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="garbled at line 3"):
         characterise.read_wave(path, ["v(a)", "v(y)"])
     path.write_text(" time v(y)\n 0 3.3\n")
-    with pytest.raises(CharacterisationError, match="garbled"):
+    with pytest.raises(CharacterisationError, match=r"has the columns time v\(y\), not time v\(a\) v\(y\)"):
         characterise.read_wave(path, ["v(a)", "v(y)"])
 
 

@@ -131,7 +131,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
     garbled([lines[0].replace("v(out)", "v(other)")] + lines[1:], "columns")
     garbled(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:], "garbled")
     garbled(lines[:5] + [lines[5] + " 1.0"] + lines[6:], "garbled")
-    garbled(lines[:2], "garbled")
+    garbled(lines[:2], "holds 1 row of values")
     garbled([], "columns")
     garbled(lines[:10] + [lines[11], lines[10]] + lines[12:], "backwards")
 
