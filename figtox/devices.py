@@ -8,18 +8,18 @@ def snap(canvas, value):
 
 def contact_offset(canvas, length):
     """Distance from a gate's centre to the centre of the contact column beside it (Cnt.f)."""
-    r = canvas.rules
-    return snap(canvas, length / 2 + r["Cnt.f"] + r["Cnt.a"] / 2)
+    rules = canvas.rules
+    return snap(canvas, length / 2 + rules["Cnt.f"] + rules["Cnt.a"] / 2)
 
 
 def pitches(canvas):
     """Least gate centre spacings with an nFET or a pFET contact column between ("n", "p"),
     across a break in the nFET or pFET diffusion ("broken_n", "broken_p"), and with no
     contact column between in either row ("series")."""
-    r, row = canvas.rules, canvas.row
+    rules, row = canvas.rules, canvas.row
     n, p = 2 * contact_offset(canvas, row.ln), 2 * contact_offset(canvas, row.lp)
-    gap = r["Act.b"] + 2 * (r["Cnt.a"] / 2 + r["Cnt.c"])
-    series = snap(canvas, max(row.ln, row.lp) + r["Gat.b1"])
+    gap = rules["Act.b"] + 2 * (rules["Cnt.a"] / 2 + rules["Cnt.c"])
+    series = snap(canvas, max(row.ln, row.lp) + rules["Gat.b1"])
     return {"n": n, "p": p, "broken_n": n + gap, "broken_p": p + gap, "series": series}
 
 
@@ -37,9 +37,9 @@ def between(canvas, left, right):
 
 def jumper(canvas, left, right, y):
     """Via1 at both ends, joined on Metal2."""
-    r = canvas.rules
-    reach = r["V1.a"] / 2 + r["Mn.c1"]
-    half = max(r["Mn.a"], r["V1.a"] + 2 * r["Mn.c"]) / 2
+    rules = canvas.rules
+    reach = rules["V1.a"] / 2 + rules["Mn.c1"]
+    half = max(rules["Mn.a"], rules["V1.a"] + 2 * rules["Mn.c"]) / 2
     for x in (left, right):
         canvas.via(x, y)
     canvas.rect("Metal2", snap(canvas, left - reach), snap(canvas, y - half), snap(canvas, right + reach), snap(canvas, y + half))
@@ -47,9 +47,9 @@ def jumper(canvas, left, right, y):
 
 def centres(canvas, y0, y1):
     """Centres of the contacts that fit on Activ from y0 to y1, as a centred column."""
-    r = canvas.rules
-    size, space = r["Cnt.a"], r["Cnt.b"]
-    count = math.floor(round((y1 - y0 - 2 * r["Cnt.c"] - size) / (size + space), 6)) + 1
+    rules = canvas.rules
+    size, space = rules["Cnt.a"], rules["Cnt.b"]
+    count = math.floor(round((y1 - y0 - 2 * rules["Cnt.c"] - size) / (size + space), 6)) + 1
     first = snap(canvas, y0 + (y1 - y0 - (count * size + (count - 1) * space)) / 2 + size / 2)
     return [round(first + index * (size + space), 4) for index in range(count)]
 
@@ -76,20 +76,20 @@ def mos(canvas, polarity, gates, columns, tops=None):
     Cnt.c past the outer columns. A column named in tops keeps its contacts below
     that height. Returns {x: (y0, y1)} of the columns' Metal1.
     """
-    r, row = canvas.rules, canvas.row
+    rules, row = canvas.rules, canvas.row
     y0, y1 = row.nmos if polarity == "n" else row.pmos
     length = row.ln if polarity == "n" else row.lp
-    half_contact = r["Cnt.a"] / 2
-    edges = [x - half_contact - r["Cnt.c"] for x in columns] + [g - length / 2 - r["Act.c"] for g in gates]
-    ends = [x + half_contact + r["Cnt.c"] for x in columns] + [g + length / 2 + r["Act.c"] for g in gates]
+    half_contact = rules["Cnt.a"] / 2
+    edges = [x - half_contact - rules["Cnt.c"] for x in columns] + [g - length / 2 - rules["Act.c"] for g in gates]
+    ends = [x + half_contact + rules["Cnt.c"] for x in columns] + [g + length / 2 + rules["Act.c"] for g in gates]
     left, right = snap(canvas, min(edges)), snap(canvas, max(ends))
-    inset = r["Act.b"] / 2
+    inset = rules["Act.b"] / 2
     if left < inset - 1e-9 or right > canvas.width - inset + 1e-9:
         raise ValueError(f"{canvas.name}: {polarity}FET Activ comes within Act.b/2 of the cell edge")
     canvas.rect("Activ", left, y0, right, y1)
     for g in gates:
-        canvas.rect("GatPoly", snap(canvas, g - length / 2), round(y0 - r["Gat.c"], 4),
-                    snap(canvas, g + length / 2), round(y1 + r["Gat.c"], 4))
+        canvas.rect("GatPoly", snap(canvas, g - length / 2), round(y0 - rules["Gat.c"], 4),
+                    snap(canvas, g + length / 2), round(y1 + rules["Gat.c"], 4))
     tops = tops or {}
     return {x: contacts(canvas, x, y0, min(y1, tops.get(x, y1))) for x in columns}
 
@@ -106,29 +106,29 @@ def strap(canvas, x, span, to):
 
 def gate_contact_height(canvas, nmos_span):
     """Centre of a poly contact, M1.b above the nFET columns' Metal1."""
-    r = canvas.rules
-    return snap(canvas, nmos_span[1] + r["M1.b"] + r["M1.c1"] + r["Cnt.a"] / 2)
+    rules = canvas.rules
+    return snap(canvas, nmos_span[1] + rules["M1.b"] + rules["M1.c1"] + rules["Cnt.a"] / 2)
 
 
 def gate(canvas, x, contact_y):
     """Poly joining the nFET and pFET gates at x, with a contact at contact_y; returns the pin's Metal1 span in x."""
-    r, row = canvas.rules, canvas.row
-    wide = max(row.ln, r["Cnt.a"] + 2 * r["Cnt.d"])
-    top = snap(canvas, contact_y + r["Cnt.a"] / 2 + r["Cnt.d"])
+    rules, row = canvas.rules, canvas.row
+    wide = max(row.ln, rules["Cnt.a"] + 2 * rules["Cnt.d"])
+    top = snap(canvas, contact_y + rules["Cnt.a"] / 2 + rules["Cnt.d"])
     canvas.rect("GatPoly", snap(canvas, x - wide / 2), row.nmos[1], snap(canvas, x + wide / 2), top)
     canvas.rect("GatPoly", snap(canvas, x - row.lp / 2), top, snap(canvas, x + row.lp / 2), row.pmos[0])
     canvas.contact(x, contact_y)
-    half = r["pin.width"] / 2
+    half = rules["pin.width"] / 2
     return snap(canvas, x - half), snap(canvas, x + half)
 
 
 def split_gate(canvas, x, low, high):
     """An nFET gate contacted at low and a pFET gate contacted at high, on one column but apart."""
-    r, row = canvas.rules, canvas.row
-    wide = max(row.ln, r["Cnt.a"] + 2 * r["Cnt.d"])
-    cap = r["Cnt.a"] / 2 + r["Cnt.d"]
+    rules, row = canvas.rules, canvas.row
+    wide = max(row.ln, rules["Cnt.a"] + 2 * rules["Cnt.d"])
+    cap = rules["Cnt.a"] / 2 + rules["Cnt.d"]
     top, bottom = snap(canvas, low + cap), snap(canvas, high - cap)
-    if bottom - top < r["Gat.b"] - 1e-9:
+    if bottom - top < rules["Gat.b"] - 1e-9:
         raise ValueError(f"{canvas.name}: the two halves of the gate at {x} are closer than Gat.b")
     canvas.rect("GatPoly", snap(canvas, x - wide / 2), row.nmos[1], snap(canvas, x + wide / 2), top)
     canvas.rect("GatPoly", snap(canvas, x - row.lp / 2), bottom, snap(canvas, x + row.lp / 2), row.pmos[0])
@@ -144,8 +144,8 @@ def through(canvas, x):
 
 def gate_contact(canvas, x, y):
     """A contact on poly that is already drawn at x, with its enclosure."""
-    r = canvas.rules
-    cap = r["Cnt.a"] / 2 + r["Cnt.d"]
+    rules = canvas.rules
+    cap = rules["Cnt.a"] / 2 + rules["Cnt.d"]
     canvas.rect("GatPoly", snap(canvas, x - cap), snap(canvas, y - cap), snap(canvas, x + cap), snap(canvas, y + cap))
     canvas.contact(x, y)
 
@@ -155,10 +155,10 @@ def bridge(canvas, low, high):
 
     The crossing band keeps Gat.b from the end caps of the two other gate halves, which stop at Gat.c.
     """
-    r, row = canvas.rules, canvas.row
-    bottom = round(row.nmos[1] + r["Gat.c"] + r["Gat.b"], 4)
-    top = round(row.pmos[0] - r["Gat.c"] - r["Gat.b"], 4)
-    if top - bottom < r["Gat.a"] - 1e-9:
+    rules, row = canvas.rules, canvas.row
+    bottom = round(row.nmos[1] + rules["Gat.c"] + rules["Gat.b"], 4)
+    top = round(row.pmos[0] - rules["Gat.c"] - rules["Gat.b"], 4)
+    if top - bottom < rules["Gat.a"] - 1e-9:
         raise ValueError(f"{canvas.name}: no room for a poly bridge between the device rows")
     canvas.rect("GatPoly", snap(canvas, low - row.ln / 2), row.nmos[1], snap(canvas, low + row.ln / 2), top)
     canvas.rect("GatPoly", snap(canvas, high - row.lp / 2), bottom, snap(canvas, high + row.lp / 2), row.pmos[0])
@@ -169,12 +169,12 @@ def bridge(canvas, low, high):
 
 def lane_span(canvas, polarity):
     """Bottom and top of the poly lane between a tie stripe and the gate ends of its device row."""
-    r, row = canvas.rules, canvas.row
+    rules, row = canvas.rules, canvas.row
     if polarity == "n":
-        y0, y1 = row.tie / 2 + r["Gat.d"], row.nmos[0] - r["Gat.c"] - r["Gat.b"]
+        y0, y1 = row.tie / 2 + rules["Gat.d"], row.nmos[0] - rules["Gat.c"] - rules["Gat.b"]
     else:
-        y0, y1 = row.pmos[1] + r["Gat.c"] + r["Gat.b"], row.height - row.tie / 2 - r["Gat.d"]
-    if y1 - y0 < r["Gat.a"] - 1e-9:
+        y0, y1 = row.pmos[1] + rules["Gat.c"] + rules["Gat.b"], row.height - row.tie / 2 - rules["Gat.d"]
+    if y1 - y0 < rules["Gat.a"] - 1e-9:
         raise ValueError(f"{canvas.name}: no room for a poly lane beside the {polarity}FET row")
     return round(y0, 4), round(y1, 4)
 
@@ -198,25 +198,25 @@ def reach(canvas, x, polarity):
 
 def outer_track(canvas, polarity):
     """Bottom and top of the Metal1 track between a rail and its device row, kept M1.e from the wide rail."""
-    r, row = canvas.rules, canvas.row
+    rules, row = canvas.rules, canvas.row
     if polarity == "n":
-        y0 = round(row.rail / 2 + r["M1.e"], 4)
-        return y0, round(y0 + r["M1.a"], 4)
-    y1 = round(row.height - row.rail / 2 - r["M1.e"], 4)
-    return round(y1 - r["M1.a"], 4), y1
+        y0 = round(row.rail / 2 + rules["M1.e"], 4)
+        return y0, round(y0 + rules["M1.a"], 4)
+    y1 = round(row.height - row.rail / 2 - rules["M1.e"], 4)
+    return round(y1 - rules["M1.a"], 4), y1
 
 
 def tap(canvas, polarity, x):
     """A contact from the lane up or down to the outer Metal1 track at x; returns the contact's centre."""
-    r, row = canvas.rules, canvas.row
+    rules, row = canvas.rules, canvas.row
     y0, y1 = outer_track(canvas, polarity)
     y = snap(canvas, (y0 + y1) / 2)
-    half = r["Cnt.a"] / 2
+    half = rules["Cnt.a"] / 2
     device = row.nmos[0] - (y + half) if polarity == "n" else (y - half) - row.pmos[1]
     tie = (y - half) - row.tie / 2 if polarity == "n" else row.height - row.tie / 2 - (y + half)
-    if min(device, tie) < r["Cnt.e"] - 1e-9:
+    if min(device, tie) < rules["Cnt.e"] - 1e-9:
         raise ValueError(f"{canvas.name}: a lane contact at {x} comes within Cnt.e of Activ")
-    cap = half + r["Cnt.d"]
+    cap = half + rules["Cnt.d"]
     low, high = lane_span(canvas, polarity)
     if y + cap < low or y - cap > high:
         raise ValueError(f"{canvas.name}: a lane contact at {x} does not reach its lane")

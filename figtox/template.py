@@ -30,40 +30,40 @@ class Row:
 
 
 def row(rules=None):
-    r = rules or rule_table.load()
-    site = r["site.width"]
-    height = r["row.track"] * r["row.tracks"]
-    tie = r["tie.height"]
+    rules = rules or rule_table.load()
+    site = rules["site.width"]
+    height = rules["row.track"] * rules["row.tracks"]
+    tie = rules["tie.height"]
 
     # oxide from TGO.b past each tie stripe; devices TGO.c inside it
-    oxide = (tie / 2 + r["TGO.b"], height - tie / 2 - r["TGO.b"])
-    nmos = (oxide[0] + r["TGO.c"], oxide[0] + r["TGO.c"] + r["mos.wn"])
-    pmos = (oxide[1] - r["TGO.c"] - r["mos.wp"], oxide[1] - r["TGO.c"])
+    oxide = (tie / 2 + rules["TGO.b"], height - tie / 2 - rules["TGO.b"])
+    nmos = (oxide[0] + rules["TGO.c"], oxide[0] + rules["TGO.c"] + rules["mos.wn"])
+    pmos = (oxide[1] - rules["TGO.c"] - rules["mos.wp"], oxide[1] - rules["TGO.c"])
 
     # NW.d1 above the nFET, NW.c1 below the pFET
-    well_bottom = nmos[1] + r["NW.d1"]
-    if pmos[0] - well_bottom < r["NW.c1"] - 1e-9:
+    well_bottom = nmos[1] + rules["NW.d1"]
+    if pmos[0] - well_bottom < rules["NW.c1"] - 1e-9:
         raise TemplateError(f"row of {height} um leaves {pmos[0] - well_bottom:.3f} um between NWell and pFET, below NW.c1")
 
     # between flipped rows the oxide bands face each other across a tie stripe
-    if 2 * (tie / 2 + r["TGO.b"]) < r["TGO.e"] - 1e-9:
+    if 2 * (tie / 2 + rules["TGO.b"]) < rules["TGO.e"] - 1e-9:
         raise TemplateError("oxide bands of flipped rows are closer than TGO.e")
 
     # pSD around the pFET gates, clear of the nFET gates and the n+ tie
-    pimplant = (pmos[0] - r["pSD.i1"], pmos[1] + r["pSD.i1"])
-    if pimplant[0] - nmos[1] < r["pSD.j1"] - 1e-9:
+    pimplant = (pmos[0] - rules["pSD.i1"], pmos[1] + rules["pSD.i1"])
+    if pimplant[0] - nmos[1] < rules["pSD.j1"] - 1e-9:
         raise TemplateError("pSD of the pFET comes within pSD.j1 of the nFET gate")
-    if height - tie / 2 - pimplant[1] < r["pSD.d1"] - 1e-9:
+    if height - tie / 2 - pimplant[1] < rules["pSD.d1"] - 1e-9:
         raise TemplateError("pSD of the pFET comes within pSD.d1 of the n+ tie")
 
     # a lone one-site cell meets TGO.f, abutted cells merge into one band
-    overhang = r.snap_up((r["TGO.f"] - site) / 2)
+    overhang = rules.snap_up((rules["TGO.f"] - site) / 2)
 
     # NWell encloses the n+ tie by NW.e, and by NW.c1 a pFET Activ kept Act.b/2 inside the edge
-    well_overhang = r.snap_up(max(r["NW.e"], r["NW.c1"] - r["Act.b"] / 2))
-    return Row(site=site, height=height, rail=r["rail.width"], tie=tie, tie_pitch=r["tie.pitch"],
+    well_overhang = rules.snap_up(max(rules["NW.e"], rules["NW.c1"] - rules["Act.b"] / 2))
+    return Row(site=site, height=height, rail=rules["rail.width"], tie=tie, tie_pitch=rules["tie.pitch"],
                band_overhang=overhang, well_overhang=well_overhang, oxide=oxide, nmos=nmos, pmos=pmos,
-               well_bottom=well_bottom, pimplant=pimplant, tie_implant=r["pSD.c1"], ln=r["mos.ln"], lp=r["mos.lp"])
+               well_bottom=well_bottom, pimplant=pimplant, tie_implant=rules["pSD.c1"], ln=rules["mos.ln"], lp=rules["mos.lp"])
 
 
 class Canvas:
