@@ -487,8 +487,11 @@ The comparison passes only when all of the following hold:
 * A supply pin that the source leaves out is open or on the supply of its own name.
 * Every instance that the flow added is a fill (figtox_fill_1, figtox_fill_2), a tie cell (figtox_tie_1) or, when the design has a clock tree, a clock buffer (figtox_buf_4). An added cell may touch a source net only at the input of a clock buffer, and only on the clock net.
 * A pin whose source net is the clock may sit on a net that a chain of added clock buffers drives from that clock net. This allows the nets that clock-tree synthesis renames (clknet_*).
+* A pin that the source ties to 1'b0 or 1'b1 sits on a net that is not a source net and that one added figtox_tie_1 drives, from HI for 1 and from LO for 0. The net reaches no other pin except those that the source ties to the same constant. This is what OpenROAD's insert_tiecells gives. A literal constant left in the final netlist fails, as does a constant other than a one-bit 0 or 1, such as 1'bx or 2'b01.
 
 The Makefile passes CLOCK_PORT as the clock when CLOCK_TREE is 1. A design without a tree therefore allows no added buffer at all.
+
+The flow does not run insert_tiecells, so a source with a constant fails the comparison. The DDS front end ties its constants to a figtox_tie_1 instance in its source, which is compared like any other source instance.
 
 Guard rings
 -----------

@@ -14,6 +14,7 @@ TOKEN = re.compile(r"""
   | (?P<blank>\s+)
   | (?P<other>.)
 """, re.VERBOSE)
+CONSTANT = re.compile(r"1'[bBoOdDhH]([01])")
 
 
 class BlockNetError(Exception):
@@ -25,6 +26,15 @@ class Instance:
     name: str
     cell: str
     pins: dict  # pin: net
+
+
+@dataclasses.dataclass(frozen=True)
+class Constant:
+    """A one-bit constant on a pin, which only the netlist comparison reads."""
+    value: int
+
+    def __str__(self):
+        return f"1'b{self.value}"
 
 
 @dataclasses.dataclass
@@ -82,6 +92,12 @@ def identifier(part, source, line):
     raise BlockNetError(f"{source}:{line}: cannot read the net '{words(part)}'")
 
 
+def constant(part, source, line):
+    if len(part) == 1 and part[0][0] == "number" and (match := CONSTANT.fullmatch(part[0][1])):
+        return Constant(int(match[1]))
+    raise BlockNetError(f"{source}:{line}: cannot read the constant '{words(part)}'; only 1'b0 and 1'b1 are read")
+
+
 def split(part, mark):
     """The part split at top-level marks, outside parentheses and braces."""
     pieces, depth, current = [], 0, []
@@ -119,7 +135,7 @@ def declaration(part, source, line):
     return names
 
 
-def instance(part, source, line):
+def instance(part, source, line, constants=False):
     if len(part) < 4 or part[0][0] not in ("name", "escaped") or part[1][0] not in ("name", "escaped") \
             or part[2] != ("mark", "(") or part[-1] != ("mark", ")"):
         raise BlockNetError(f"{source}:{line}: cannot read '{words(part)}'")
@@ -133,12 +149,18 @@ def instance(part, source, line):
         pin, net = piece[1][1], piece[3:-1]
         if pin in pins:
             raise BlockNetError(f"{source}:{line}: instance {name} connects {pin} twice")
-        pins[pin] = identifier(net, source, line) if net else None
+        if not net:
+            pins[pin] = None
+        elif constants and net[0][0] == "number":
+            pins[pin] = constant(net, source, line)
+        else:
+            pins[pin] = identifier(net, source, line)
     return Instance(name, cell, pins)
 
 
-def read_verilog(path):
-    """The one module of a flat structural netlist, as OpenROAD writes it."""
+def read_verilog(path, constants=False):
+    """The one module of a flat structural netlist, as OpenROAD writes it, with pins on
+    one-bit constants read as Constant when constants is true."""
     source = Path(path)
     if not source.is_file():
         raise BlockNetError(f"{source} is missing")
@@ -176,7 +198,7 @@ def read_verilog(path):
             raise BlockNetError(f"{source}:{line}: assign joins two nets, which the schematic cannot show; "
                                 "keep the ports apart in the flow")
         else:
-            module.instances.append(instance(part, source, line))
+            module.instances.append(instance(part, source, line, constants))
     if module:
         raise BlockNetError(f"{source}: module {module.name} has no endmodule")
     if len(modules) != 1:

@@ -4,10 +4,11 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from figtox.blocknet import SUPPLIES, BlockNetError, read_verilog
+from figtox.blocknet import SUPPLIES, BlockNetError, Constant, read_verilog
 
 FILLS = ("figtox_fill_1", "figtox_fill_2")
 TIES = ("figtox_tie_1",)
+TIE_OUTPUTS = {"HI": 1, "LO": 0}
 CLOCK_BUFFER = "figtox_buf_4"
 BUFFER_INPUT = "A"
 BUFFER_OUTPUT = "X"
@@ -27,6 +28,8 @@ class Comparison:
 
 
 def where(net):
+    if isinstance(net, Constant):
+        return f"tied to {net}"
     return f"on {net}" if net else "open"
 
 
@@ -46,7 +49,7 @@ def clock_roots(buffers, source_nets):
         if one.pins.get(BUFFER_OUTPUT):
             drivers[one.pins[BUFFER_OUTPUT]].append(one)
     roots = {}
-    for net in drivers:
+    for net in [net for net in drivers if not isinstance(net, Constant)]:
         current, seen = net, set()
         while current is not None and current not in source_nets:
             if len(drivers.get(current, [])) != 1 or current in seen:
@@ -58,15 +61,43 @@ def clock_roots(buffers, source_nets):
     return roots
 
 
+def tie_problem(wanted, found, load, reached, source_nets, source_instances, final_instances):
+    """What is wrong with the final net of a pin that the source ties to a constant, or None. The net must be
+    the flow's own, driven by the HI (1) or LO (0) of one added tie cell, and reach no pin that the source
+    does not tie to the same constant."""
+    if found is None:
+        return "open"
+    if isinstance(found, Constant):
+        return f"still the literal {found}, with no tie cell"
+    if found in source_nets:
+        return f"on the source's net {found}"
+    drivers = [(name, pin) for name, pin in reached[found]
+               if name not in source_instances and final_instances[name].cell in TIES and pin in TIE_OUTPUTS]
+    if not drivers:
+        return f"on {found}, which no added tie cell drives"
+    if len(drivers) > 1:
+        return f"on {found}, which {len(drivers)} tie cell outputs drive"
+    tie, output = drivers[0]
+    if TIE_OUTPUTS[output] != wanted.value:
+        return f"on {found}, which {tie} drives from its {output} output"
+    strays = [f"{name} pin {pin}" for name, pin in reached[found]
+              if (name, pin) not in (load, drivers[0])
+              and (name not in source_instances or source_instances[name].pins.get(pin) != wanted)]
+    if strays:
+        return f"on {found}, which also reaches {', '.join(strays[:3])}{' and more' if len(strays) > 3 else ''}"
+    return None
+
+
 def compare(source_path, final_path, clocks=(), clock_buffer=CLOCK_BUFFER):
     try:
-        source = read_verilog(source_path)
-        final = read_verilog(final_path)
+        source = read_verilog(source_path, constants=True)
+        final = read_verilog(final_path, constants=True)
     except BlockNetError as error:
         raise NetCompareError(str(error)) from error
     source_instances = by_name(source, source_path)
     final_instances = by_name(final, final_path)
-    source_nets = set(source.ports) | {net for one in source.instances for net in one.pins.values() if net}
+    source_nets = set(source.ports) | {net for one in source.instances for net in one.pins.values()
+                                       if net and not isinstance(net, Constant)}
     for clock in clocks:
         if clock not in source_nets:
             raise NetCompareError(f"the clock {clock} is not a net of {source_path}")
@@ -101,12 +132,19 @@ def compare(source_path, final_path, clocks=(), clock_buffer=CLOCK_BUFFER):
 
         # an added cell may reach a source net only as the input of a clock tree
         for pin, net in one.pins.items():
-            if pin in SUPPLIES:
+            if isinstance(net, Constant):
+                differences.append(f"{name} ({one.cell}), which the flow added, has its {pin} pin tied to {net}")
+            elif pin in SUPPLIES:
                 if net not in (None, pin):
                     differences.append(f"{name} ({one.cell}) has its {pin} pin on {net}")
             elif net in source_nets and not (kind == "clock buffer" and pin == BUFFER_INPUT and net in clocks):
                 differences.append(f"{name} ({one.cell}), which the flow added, has its {pin} pin on the source's net {net}")
     roots = clock_roots(buffers, source_nets)
+    reached = collections.defaultdict(list)
+    for name, one in final_instances.items():
+        for pin, net in one.pins.items():
+            if net and not isinstance(net, Constant):
+                reached[net].append((name, pin))
 
     # every source instance, pin by pin
     for name, one in source_instances.items():
@@ -121,7 +159,11 @@ def compare(source_path, final_path, clocks=(), clock_buffer=CLOCK_BUFFER):
             wanted, found = one.pins.get(pin), placed.pins.get(pin)
             if pin in SUPPLIES and pin not in one.pins:
                 if found not in (None, pin):
-                    differences.append(f"{name} pin {pin} is on {found} in the final netlist")
+                    differences.append(f"{name} pin {pin} is {where(found)} in the final netlist")
+            elif isinstance(wanted, Constant):
+                problem = tie_problem(wanted, found, (name, pin), reached, source_nets, source_instances, final_instances)
+                if problem:
+                    differences.append(f"{name} pin {pin} is tied to {wanted} in the source, and in the final netlist it is {problem}")
             elif found != wanted and not (wanted in clocks and found not in source_nets and roots.get(found) == wanted):
                 differences.append(f"{name} pin {pin} is {where(wanted)} in the source and {where(found)} in the final netlist")
     return Comparison(source.name, len(source_instances), added, differences)

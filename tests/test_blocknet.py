@@ -79,6 +79,11 @@ def test_garbled_line_fails(tmp_path):
         written(tmp_path, garbled)
 
 
+def test_constant_fails(tmp_path):
+    with pytest.raises(BlockNetError, match="6_final.v:12: cannot read the net '1'b1'"):
+        written(tmp_path, TINY.replace(".B(D[0]),", ".B(1'b1),"))
+
+
 def test_unknown_pin_fails(tmp_path):
     with pytest.raises(BlockNetError, match="connects X, which figtox_inv_1 does not have"):
         written(tmp_path, TINY.replace(".Y(Y));", ".X(Y));"))
