@@ -17,5 +17,9 @@ meas tran q_end find v(q) at=5.9n
 meas tran supply find v(vdd) at=5.9n
 let high = q_end / supply
 print high
+set wr_singlescale
+set wr_vecnames
+set numdgt=10
+wrdata pulse.txt v(clk) v(q)
 .endc
 .end

@@ -238,6 +238,23 @@ The constraint index is 0.02, 0.16, 0.8 and 3.0 ns for both pins, four points of
 
 Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
 
+``make pulses`` simulates the typical Liberty's pulse widths again with a plain bench of its own (benches/dff_pulse.sp) on the extracted flip-flop. Each clock width is tried on its own polarity. The high width is a high pulse whose rising edge captures D, and the low width is a low pulse ended by the rising edge that captures D. A clock pulse 5% wider than its published width must set Q no later than 1.1 times the delay after a 1 ns pulse, counted from the capturing edge, and a pulse 5% narrower must not. A Liberty whose high and low widths are swapped therefore fails once the two are more than about 10% apart. The published clear width is the greater of the characteriser's widths with CLK low and high, and the bench holds CLK low, so a clear pulse 10% wider than it must clear Q and one half as wide must not.
+
+On the extracted netlist of 2026-12-20 the bench needed the clock widths below, found by bisection to 0.2 ps. A copy of the typical Liberty with the high and low widths swapped failed on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Typical Liberty
+     - Plain bench
+   * - CLK high
+     - 156.7 ps
+     - 156.5 ps
+   * - CLK low
+     - 176.0 ps
+     - 175.0 ps
+
 Tables between grid points
 --------------------------
 
