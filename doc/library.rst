@@ -238,6 +238,23 @@ The constraint index is 0.02, 0.16, 0.8 and 3.0 ns for both pins, four points of
 
 Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
 
+``make pulses`` simulates the typical Liberty's pulse widths again with a plain bench of its own (benches/dff_pulse.sp) on the extracted flip-flop. Each clock width is tried on its own polarity. The high width is a high pulse whose rising edge captures D, and the low width is a low pulse ended by the rising edge that captures D. A clock pulse 5% wider than its published width must set Q no later than 1.1 times the delay after a 1 ns pulse, counted from the capturing edge, and a pulse 5% narrower must not. A Liberty whose high and low widths are swapped therefore fails once the two are more than about 10% apart. The published clear width is the greater of the characteriser's widths with CLK low and high, and the bench holds CLK low, so a clear pulse 10% wider than it must clear Q and one half as wide must not.
+
+On the extracted netlist of 2026-12-20 the bench needed the clock widths below, found by bisection to 0.2 ps. A copy of the typical Liberty with the high and low widths swapped failed on both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulse
+     - Typical Liberty
+     - Plain bench
+   * - CLK high
+     - 156.7 ps
+     - 156.5 ps
+   * - CLK low
+     - 176.0 ps
+     - 175.0 ps
+
 Tables between grid points
 --------------------------
 
@@ -487,8 +504,11 @@ The comparison passes only when all of the following hold:
 * A supply pin that the source leaves out is open or on the supply of its own name.
 * Every instance that the flow added is a fill (figtox_fill_1, figtox_fill_2), a tie cell (figtox_tie_1) or, when the design has a clock tree, a clock buffer (figtox_buf_4). An added cell may touch a source net only at the input of a clock buffer, and only on the clock net.
 * A pin whose source net is the clock may sit on a net that a chain of added clock buffers drives from that clock net. This allows the nets that clock-tree synthesis renames (clknet_*).
+* A pin that the source ties to 1'b0 or 1'b1 sits on a net that is not a source net and that one added figtox_tie_1 drives, from HI for 1 and from LO for 0. The net reaches no other pin except those that the source ties to the same constant. This is what OpenROAD's insert_tiecells gives. A literal constant left in the final netlist fails, as does a constant other than a one-bit 0 or 1, such as 1'bx or 2'b01.
 
 The Makefile passes CLOCK_PORT as the clock when CLOCK_TREE is 1. A design without a tree therefore allows no added buffer at all.
+
+The flow does not run insert_tiecells, so a source with a constant fails the comparison. The DDS front end ties its constants to a figtox_tie_1 instance in its source, which is compared like any other source instance.
 
 Guard rings
 -----------
