@@ -38,10 +38,10 @@ $(VENV)/.installed: pyproject.toml
 	touch $@
 
 gds: $(VENV)/.installed
-	@$(call timed,$(PY) -m figtox.layout --out build/gds,layout,shared)
+	@$(call timed,$(PY) -m figtox.library.layout --out build/gds,layout,shared)
 
 lef: gds
-	@$(call timed,$(PY) -m figtox.lef --gds build/gds --out build/lef,lef,shared)
+	@$(call timed,$(PY) -m figtox.library.lef --gds build/gds --out build/lef,lef,shared)
 
 # routed designs
 block: $(foreach design,$(DESIGNS),build/block/$(design)/6_final.gds)
@@ -60,13 +60,13 @@ endif
 design:
 	@test -n "$(DESIGN)" || { echo "name a folder of block/: make design DESIGN=dds_frontend"; false; }
 	@mkdir -p $(RESULTS_DIR)
-	@$(call timed,export GUARD_RING_MARGIN=$$($(PY) -m figtox.guardring margin) \
+	@$(call timed,export GUARD_RING_MARGIN=$$($(PY) -m figtox.routed.guardring margin) \
 	  && { openroad -exit -no_init block/flow.tcl > $(RESULTS_DIR)/flow.log 2>&1 || { tail -n 20 $(RESULTS_DIR)/flow.log; false; }; } \
-	  && $(PY) -m figtox.netcompare --source $(VERILOG_FILE) --final $(RESULTS_DIR)/6_final.v $(if $(filter 1,$(CLOCK_TREE)),--clock $(CLOCK_PORT)) \
+	  && $(PY) -m figtox.routed.netcompare --source $(VERILOG_FILE) --final $(RESULTS_DIR)/6_final.v $(if $(filter 1,$(CLOCK_TREE)),--clock $(CLOCK_PORT)) \
 	  && $(PY) block/merge.py --def $(RESULTS_DIR)/6_final.def --out $(RESULTS_DIR)/merged.gds \
-	  && $(PY) -m figtox.guardring draw --def $(RESULTS_DIR)/6_final.def --gds $(RESULTS_DIR)/merged.gds \
+	  && $(PY) -m figtox.routed.guardring draw --def $(RESULTS_DIR)/6_final.def --gds $(RESULTS_DIR)/merged.gds \
 	       --out $(RESULTS_DIR)/6_final.gds --ties $(RESULTS_DIR)/guard_ring_ties.json \
-	  && $(PY) -m figtox.blocknet --netlist $(RESULTS_DIR)/6_final.v --ties $(RESULTS_DIR)/guard_ring_ties.json,block $(DESIGN),$(DESIGN))
+	  && $(PY) -m figtox.routed.blocknet --netlist $(RESULTS_DIR)/6_final.v --ties $(RESULTS_DIR)/guard_ring_ties.json,block $(DESIGN),$(DESIGN))
 
 # the netlist that signoff re-simulates is the one characterised
 extract: gds
@@ -77,14 +77,14 @@ lib: extract
 
 # the tables between grid points, at the typical corner
 midpoint: lib
-	@$(call timed,$(NICE) $(PY) -m figtox.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check,figtox)
+	@$(call timed,$(NICE) $(PY) -m figtox.characterise.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check,figtox)
 
 # the flip-flop's pulse widths, simulated again with a plain bench
 pulses: lib
-	@$(call timed,$(NICE) $(PY) -m figtox.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check,figtox)
+	@$(call timed,$(NICE) $(PY) -m figtox.characterise.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check,figtox)
 
 verilog: lib
-	@$(call timed,$(PY) -m figtox.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog,figtox)
+	@$(call timed,$(PY) -m figtox.library.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog,figtox)
 
 # copy the rebuilt views over the committed ones
 views: all
@@ -96,21 +96,21 @@ unit: $(VENV)/.installed
 	@$(call timed,$(NICE) $(PY) -m pytest -q,unit tests,tests)
 
 synth: $(VENV)/.installed
-	@$(call timed,$(NICE) $(PY) -m figtox.synth --lib $(SYNTH_LIB) --models $(SYNTH_MODELS) --out build/synth,synthesis,figtox)
+	@$(call timed,$(NICE) $(PY) -m figtox.library.synth --lib $(SYNTH_LIB) --models $(SYNTH_MODELS) --out build/synth,synthesis,figtox)
 
 # the current-cell array, drawn from the rule table; its schematic is committed as cells/figtox_dac_array.spice
 ARRAY_GDS := build/array/figtox_dac_array.gds
 
 array: $(VENV)/.installed
-	@$(call timed,$(PY) -m figtox.arraylayout --out build/array,array layout,dac_array)
+	@$(call timed,$(PY) -m figtox.array.layout --out build/array,array layout,dac_array)
 
 # the project's guard-ring deck on one layout; the front end and the array are also measured against GR.gap
 $(addprefix rings-,$(DESIGNS)): rings-%: build/block/%/6_final.gds
-	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck build/block/$*/6_final.gds \
+	@$(call timed,$(NICE) $(PY) -m figtox.routed.ringcheck build/block/$*/6_final.gds \
 	  $(if $(filter dds_frontend,$*),--measure --expect-gap),guard rings $*,$*)
 
 rings-dac_array: array
-	@$(call timed,$(NICE) $(PY) -m figtox.ringcheck $(ARRAY_GDS) --measure --expect-gap,guard rings dac_array,dac_array)
+	@$(call timed,$(NICE) $(PY) -m figtox.routed.ringcheck $(ARRAY_GDS) --measure --expect-gap,guard rings dac_array,dac_array)
 
 # lanes: what each configuration judges, then signoff run on it
 run_signoff = @$(call timed,$(1) signoff run signoff/$(2).toml,signoff $(2),$(2))
@@ -140,7 +140,7 @@ lanes: $(addprefix signoff-,$(LANES))
 test:
 	@rm -f $(STAGE_LOG)
 	@status=0; $(MAKE) --no-print-directory -k -j 16 --output-sync=line NICE="nice -n 10" lanes || status=$$?; \
-	  echo; $(PY) -m figtox.lanes $(STAGE_LOG) || status=1; exit $$status
+	  echo; $(PY) -m figtox.ci.lanes $(STAGE_LOG) || status=1; exit $$status
 
 clean:
 	rm -rf build

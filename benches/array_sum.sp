@@ -1,5 +1,5 @@
 * array_sum: the current-cell array with cells 0 to K enabled, for K = 0 to 14
-* written by python -m figtox.arraybench, from the weights of figtox/array.py; do not edit
+* written by python -m figtox.array.deck, from the weights of figtox/array.py; do not edit
 xdut en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 iout ioutb iref vdd vss figtox_dac_array
 vsupply vdd 0 {vdd}
 vground vss 0 0

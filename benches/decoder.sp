@@ -1,5 +1,5 @@
 * decoder: the DDS front end clocked 64 times at 200 MHz after reset, its phase visiting each of the 64 words once
-* written by python -m figtox.decoderbench, with the schedule of figtox/decoder.py; do not edit
+* written by python -m figtox.decoder.deck, with the schedule of figtox/decoder/model.py; do not edit
 xdut clk reset_b fcw5 fcw4 fcw3 fcw2 fcw1 fcw0 sync sa14 sa13 sa12 sa11 sa10 sa9
 + sa8 sa7 sa6 sa5 sa4 sa3 sa2 sa1 sa0 sb14 sb13 sb12 sb11 sb10 sb9 sb8 sb7 sb6
 + sb5 sb4 sb3 sb2 sb1 sb0 vdd vss figtox_dds_frontend
@@ -76,7 +76,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=6
 tran 10p 325n 0 100p
-* sampled 0.5 ns before each rising edge by python -m figtox.decoder, run after the deck
+* sampled 0.5 ns before each rising edge by python -m figtox.decoder.model, run after the deck
 wrdata decoder.txt v(sa0) v(sa1) v(sa2) v(sa3) v(sa4) v(sa5) v(sa6) v(sa7) v(sa8) v(sa9) v(sa10) v(sa11) v(sa12) v(sa13) v(sa14) v(sb0) v(sb1) v(sb2) v(sb3) v(sb4) v(sb5) v(sb6) v(sb7) v(sb8) v(sb9) v(sb10) v(sb11) v(sb12) v(sb13) v(sb14) v(sync)
 .endc
 .end

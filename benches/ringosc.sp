@@ -18,7 +18,7 @@ set wr_vecnames
 set numdgt=6
 * 450 ns leaves three rising edges of OUT down to a divided frequency of about 6.3 MHz
 tran 10p 450n 0 100p
-* edges counted and timed by python -m figtox.ringosc, run after the deck
+* edges counted and timed by python -m figtox.ringosc.bench, run after the deck
 wrdata ringosc.txt v(en) v(out)
 .endc
 .end

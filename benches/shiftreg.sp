@@ -37,7 +37,7 @@ set wr_vecnames
 set numdgt=6
 save v(q)
 tran 10p 720n 0 100p
-* sampled 0.5 ns before the rising edges after clock 64 by python -m figtox.shiftreg, run after the deck
+* sampled 0.5 ns before the rising edges after clock 64 by python -m figtox.shiftreg.bench, run after the deck
 wrdata shiftreg.txt v(q)
 .endc
 .end

@@ -1,7 +1,7 @@
 Current-cell array: Monte Carlo
 ===============================
 
-.. written by python -m figtox.arrayreport from build/signoff/structures/report.json; do not edit
+.. written by python -m figtox.array.report from build/signoff/structures/report.json; do not edit
 
 Each cell's share of the full scale, I_K / (O_K x FS / 126), was simulated over 200 mismatch samples of figtox_dac_array at typ_3p3V_25C, on the extracted netlist. The estimate is Pelgrom's for independent unit sources of W/L = 1.00/4.00 um at a gm/Id of 2.277 /V, whose relative sigma is 0.891%, scaled by the square root of (1 / O_K) (1 - O_K / 126).
 

@@ -150,7 +150,7 @@ Review of the plan
        fails.
      - The block schematic is written from the final OpenROAD netlist and the
        schematics of the cells.
-     - ``python -m figtox.blocknet`` writes the schematic from OpenROAD's
+     - ``python -m figtox.routed.blocknet`` writes the schematic from OpenROAD's
        final netlist, fills included, and tests/test_blocknet.py covers it.
        The lvs check of ``signoff run signoff/dds_frontend.toml`` matches the
        layout of figtox_dds_frontend with that schematic.
@@ -206,11 +206,11 @@ Review of the plan
        limit, because 200 samples leave a 5 % uncertainty on a sigma.
      - benches/array_mc.sp divides each cell's current by the same run's
        full scale over 126, and the array_mc rows judge its sigma over 200
-       samples of the extracted array. ``python -m figtox.pelgrom`` gives the
+       samples of the extracted array. ``python -m figtox.array.pelgrom`` gives the
        estimate by the same definition, 0.28 to 0.30 of every limit for the
        1.0/4.0 um unit, and tests/test_pelgrom.py works one ratio by hand. The
        manual page Current-cell array: Monte Carlo, written by
-       ``python -m figtox.arrayreport`` from signoff's report, sets each sigma
+       ``python -m figtox.array.report`` from signoff's report, sets each sigma
        beside its limit and its estimate.
    * - 13
      - Verilog delays were typed by hand

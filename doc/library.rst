@@ -134,7 +134,7 @@ Every pin other than these Metal2 jumpers is Metal1. Inputs are 0.26 um wide for
 Antenna figures
 ---------------
 
-figtox/lef.py gives every input pin an ANTENNAGATEAREA and every output pin an ANTENNADIFFAREA, in um2, ahead of its PORT. Both are traced in the layout by KLayout's netlist extraction, from the pin's Metal1 and Metal2 through Via1 and Cont. The gate area is the GatPoly over Activ of every gate so reached, and the diffusion area is the Activ outside GatPoly that the pin's contacts land on. The writer stops when an input reaches no gate or an output no diffusion, and supply pins carry no figure. Pin B of figtox_xor2_1 counts the gates on both sides of its Metal2 jumper, 2.5 um2 in all. The figures of figtox_inv_1 below come from ``make gds lef`` of 2026-12-20. Each drain runs 0.34 um from its gate, the sum of Cnt.f, Cnt.a and Cnt.c.
+figtox/library/lef.py gives every input pin an ANTENNAGATEAREA and every output pin an ANTENNADIFFAREA, in um2, ahead of its PORT. Both are traced in the layout by KLayout's netlist extraction, from the pin's Metal1 and Metal2 through Via1 and Cont. The gate area is the GatPoly over Activ of every gate so reached, and the diffusion area is the Activ outside GatPoly that the pin's contacts land on. The writer stops when an input reaches no gate or an output no diffusion, and supply pins carry no figure. Pin B of figtox_xor2_1 counts the gates on both sides of its Metal2 jumper, 2.5 um2 in all. The figures of figtox_inv_1 below come from ``make gds lef`` of 2026-12-20. Each drain runs 0.34 um from its gate, the sum of Cnt.f, Cnt.a and Cnt.c.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ figtox/lef.py gives every input pin an ANTENNAGATEAREA and every output pin an A
 Characterisation
 ----------------
 
-The Liberty files are written by figtox/characterise.py from ngspice runs on the netlist that ``signoff extract`` writes from each layout, with the kit's models at three corners.
+The Liberty files are written by figtox/characterise/session.py from ngspice runs on the netlist that ``signoff extract`` writes from each layout, with the kit's models at three corners.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ Each job is one cell, corner, arc edge and side state, or one pin's capacitance,
 Flip-flop characterisation
 --------------------------
 
-figtox_dff_1 is characterised by figtox/sequential.py at the same three corners, on the netlist that ``signoff extract`` writes. Every run first sets the state that it needs. RESET_B is released at 0.2 ns, a clock pulse captures a high D where Q must start high, and the other pins then take their levels for the test. Edges of this set-up are 20 ps long, and the tested edges follow once Q has settled.
+figtox_dff_1 is characterised by figtox/characterise/sequential.py at the same three corners, on the netlist that ``signoff extract`` writes. Every run first sets the state that it needs. RESET_B is released at 0.2 ns, a clock pulse captures a high D where Q must start high, and the other pins then take their levels for the test. Edges of this set-up are 20 ps long, and the tested edges follow once Q has settled.
 
 .. list-table::
    :header-rows: 1
@@ -258,7 +258,7 @@ On the extracted netlist of 2026-12-20 the bench needed the clock widths below, 
 Tables between grid points
 --------------------------
 
-``python -m figtox.midpoint`` simulates every delay and slew table of the typical Liberty at the middle of each square of its grid (49 points a table), with the characteriser's own bench, and compares the simulation with the table's bilinear interpolation. A table passes when every midpoint lies within 5% or 2 ps of ngspice, the tolerance of signoff's arcs check at grid points. A default group is compared with the greatest of its states. ``make test`` runs the check, which fails when a table misses and is not listed in lib/midpoint_misses.txt, and when a listed table passes or does not exist. The 7 x 7 grid of earlier builds missed by 13% on the inverter's falling delay at 2.15 ns and 4.64 fF.
+``python -m figtox.characterise.midpoint`` simulates every delay and slew table of the typical Liberty at the middle of each square of its grid (49 points a table), with the characteriser's own bench, and compares the simulation with the table's bilinear interpolation. A table passes when every midpoint lies within 5% or 2 ps of ngspice, the tolerance of signoff's arcs check at grid points. A default group is compared with the greatest of its states. ``make test`` runs the check, which fails when a table misses and is not listed in lib/midpoint_misses.txt, and when a listed table passes or does not exist. The 7 x 7 grid of earlier builds missed by 13% on the inverter's falling delay at 2.15 ns and 4.64 fF.
 
 In the run of 2026-12-20 on the ``make`` build of that day, 170 of 176 tables passed. The six that miss are listed below with their worst midpoint.
 
@@ -299,7 +299,7 @@ The first three lie in the bend at slow inputs and light loads. In the last thre
 Inverter figures
 ----------------
 
-The figures below are printed by ``python -m figtox.datasheet --simulate typ_3p3V_25C``, run on lib/figtox_typ_3p3V_25C.lib and the extracted netlist of the ``make`` build of 2026-12-20. FO4 is the inverter driving four copies of its own input capacitance, at the slew that it makes itself, interpolated in the Liberty tables. The same point was simulated again in ngspice by the command's ``--simulate`` option.
+The figures below are printed by ``python -m figtox.characterise.datasheet --simulate typ_3p3V_25C``, run on lib/figtox_typ_3p3V_25C.lib and the extracted netlist of the ``make`` build of 2026-12-20. FO4 is the inverter driving four copies of its own input capacitance, at the slew that it makes itself, interpolated in the Liberty tables. The same point was simulated again in ngspice by the command's ``--simulate`` option.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +397,7 @@ W[5] is the sign M and W[4] the quadrant. Four figtox_xor2_1 cells complement W[
 
 With the unit sources of the cells (6, 13, 13, 13, 12, 12, 10, 10, 9, 8, 7, 5, 4, 3 and 1), the sum of the weights of the pairs that are on runs from 132 units at W = 0 up to 252 and down to 0 at W = 47, and every word W and W + 32 add up to 252. The sum lies within 5 units of 126 + 126 sin(2 pi (W + 0.5) / 64) over all 64 words, as tests/test_decoder.py requires.
 
-The front end is routed by block/flow.tcl as described under Routed designs below. Its constraints (block/dds_frontend/dds_frontend.sdc) set a 200 MHz clock on CLK, 0.1 ns of uncertainty, 0.5 ns of input and output delay at the ports, figtox_buf_1 driving the inputs and 20 fF on the outputs. The flow reads them with the kit's technology LEF, the library's LEF, its Liberty files at the three corners and the wire RC of the platform's setRC.tcl. It builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
+The front end is routed by block/flow.tcl as described under Routed designs below. Its constraints (block/dds_frontend/dds_frontend.sdc) set a 200 MHz clock on CLK, 0.1 ns of uncertainty, 0.5 ns of input and output delay at the ports, figtox_buf_1 driving the inputs and 20 fF on the outputs. The flow reads them with the kit's technology LEF, the library's LEF, its Liberty files at the three corners and the wire RC of the platform's setRC.tcl. It builds rows of FigtoxHvSite alternately N and FS, and sizes the core for 55% utilisation. A locked figtox_fill_2 stands at each row end and carries a Metal2 strap (VDD on the left, VSS on the right), because a strap over a logic cell would cover its Metal1 pins. The Metal1 rails follow the rows. Placement runs at a density of 0.7, so that legalising leaves one- and two-site gaps, and every gap is then filled with figtox_fill_1 and figtox_fill_2 to keep the ThickGateOx band unbroken. Signals are routed on Metal2 to Metal5. block/merge.py reads the routed DEF with the kit's layer map, merges the cells' GDS and writes the routed layout. ``python -m figtox.routed.blocknet`` writes the block's schematic from OpenROAD's final netlist and the cells' schematics, fills included.
 
 .. list-table::
    :header-rows: 1
@@ -484,9 +484,9 @@ Every key must be set, and an unused one is left empty. DESIGN_DIR (block/<desig
    * - merged.gds
      - block/merge.py
    * - 6_final.gds, guard_ring_ties.json
-     - ``python -m figtox.guardring draw``
+     - ``python -m figtox.routed.guardring draw``
    * - <DESIGN_NAME>.spice
-     - ``python -m figtox.blocknet``
+     - ``python -m figtox.routed.blocknet``
 
 A design is added by creating a folder in block/ with its Verilog, its SDC and a config.mk of the keys above. Its instances must be named and connected by name, because the schematic and the netlist comparison read them so. A design that enters sign-off also needs a configuration of its own, signoff/NAME.toml, which includes its locked limits file, and a lane in the Makefile.
 
@@ -495,7 +495,7 @@ With CLOCK_TREE = 0 no clock tree is built. When the SDC still defines a clock, 
 Netlist comparison
 ~~~~~~~~~~~~~~~~~~
 
-The schematic of a routed design is written from OpenROAD's final netlist, and ``python -m figtox.blocknet`` gives an unconnected pin a net of its own. An open or a swap made by the flow would therefore pass LVS. Before the layout is merged, ``make block`` runs ``python -m figtox.netcompare`` on each design, which compares the final netlist (6_final.v) with the source Verilog and stops the build on any difference. It prints one line for each design with the number of source instances compared and the count of each kind of cell that the flow added.
+The schematic of a routed design is written from OpenROAD's final netlist, and ``python -m figtox.routed.blocknet`` gives an unconnected pin a net of its own. An open or a swap made by the flow would therefore pass LVS. Before the layout is merged, ``make block`` runs ``python -m figtox.routed.netcompare`` on each design, which compares the final netlist (6_final.v) with the source Verilog and stops the build on any difference. It prints one line for each design with the number of source instances compared and the count of each kind of cell that the flow added.
 
 The comparison passes only when all of the following hold:
 
@@ -569,16 +569,16 @@ The ring rules are project policy in rules/sg13g2_hv.toml. Each value lies on th
      - space from the logic's outer ring to the array's ring
      - project policy
 
-``python -m figtox.guardring draw`` adds the rings to the merged layout of each routed design, after the flow has placed and routed the rows. The p+ ring is drawn exactly GR.gap outside the outermost Activ, NWell and ThickGateOx of the rows, GR.width wide, with pSD past it by pSD.c1. The NWell ring follows GR.well further out. It is 1.0 um wide, the larger of GR.well and GR.width + 2 NW.e, and holds an n+ ring of GR.width in its middle. Both rings carry Metal1 of their own width and contacts along their centre lines at no more than the tie pitch (0.48 um). The VSS rails are extended at both row ends onto the p+ ring. The VDD rails are extended across the p+ ring on Metal1 onto the n+ ring, and the p+ ring's Metal1 and contacts stop M1.e short of each crossing, which leaves a contact pitch of 1.14 um there.
+``python -m figtox.routed.guardring draw`` adds the rings to the merged layout of each routed design, after the flow has placed and routed the rows. The p+ ring is drawn exactly GR.gap outside the outermost Activ, NWell and ThickGateOx of the rows, GR.width wide, with pSD past it by pSD.c1. The NWell ring follows GR.well further out. It is 1.0 um wide, the larger of GR.well and GR.width + 2 NW.e, and holds an n+ ring of GR.width in its middle. Both rings carry Metal1 of their own width and contacts along their centre lines at no more than the tie pitch (0.48 um). The VSS rails are extended at both row ends onto the p+ ring. The VDD rails are extended across the p+ ring on Metal1 onto the n+ ring, and the p+ ring's Metal1 and contacts stop M1.e short of each crossing, which leaves a contact pitch of 1.14 um there.
 
-The die must leave room for the rings. ``python -m figtox.guardring margin`` gives 4.175 um, the rings' width of 3.48 um plus the 0.695 um by which the rows' NWell reaches past the core. The Makefile passes it to block/flow.tcl as GUARD_RING_MARGIN, which rounds the margin up to whole sites (9 sites, 4.32 um) at the sides and to whole rows (one row, 5.88 um) at the top and bottom. The generator stops when the rings would leave the die.
+The die must leave room for the rings. ``python -m figtox.routed.guardring margin`` gives 4.175 um, the rings' width of 3.48 um plus the 0.695 um by which the rows' NWell reaches past the core. The Makefile passes it to block/flow.tcl as GUARD_RING_MARGIN, which rounds the margin up to whole sites (9 sites, 4.32 um) at the sides and to whole rows (one row, 5.88 um) at the top and bottom. The generator stops when the rings would leave the die.
 
 The rings' ties enter the design's schematic as XGUARD_RING_P (ptap1, VSS) and XGUARD_RING_N (ntap1, VDD), with the length of each ring's centre line as the width. In the CI run of commit 93eb02f the kit's DRC and LVS passed on all three routed designs with the rings, and the front end passed the routed check of ``signoff run signoff/figtox.toml``.
 
 Guard-ring deck
 ~~~~~~~~~~~~~~~
 
-rules/guard_ring.drc is the project's KLayout DRC deck for the ring rules. ``python -m figtox.ringcheck GDS ...`` loads the rule table (which the loader compares with the kit), passes every value to the deck as a -rd variable, runs ``klayout -b`` on each layout and reads its report. It prints one line for each rule with its count of markers, and fails on any marker, on a missing or unreadable table, layout or report, on a report that lacks one of the six rule categories, and when KLayout is missing or fails. ``make test`` runs it on every routed design after the flow.
+rules/guard_ring.drc is the project's KLayout DRC deck for the ring rules. ``python -m figtox.routed.ringcheck GDS ...`` loads the rule table (which the loader compares with the kit), passes every value to the deck as a -rd variable, runs ``klayout -b`` on each layout and reads its report. It prints one line for each rule with its count of markers, and fails on any marker, on a missing or unreadable table, layout or report, on a report that lacks one of the six rule categories, and when KLayout is missing or fails. ``make test`` runs it on every routed design after the flow.
 
 The deck flattens the top cell and recognises rings by shape. A merged Activ polygon with a hole is a ring, a p+ ring when it lies inside pSD and an n+ ring otherwise, and a merged NWell polygon with a hole is an NWell ring.
 
@@ -745,7 +745,7 @@ The layout labels every unit's common node TAIL_K_J (cell K, unit J) and every c
 Unit source
 ~~~~~~~~~~~
 
-The unit was sized from the kit's mismatch parameters for sg13_hv_nmos, which shift the threshold by 7 mV / sqrt(W L), scale the mobility by 0.5% / sqrt(W L) (W and L in um) and move W and L by 3 nm each, all as one sigma of a Gaussian. A saturated unit's relative current sigma is then the root sum of squares of gm/Id x 7 mV / sqrt(W L), 0.5% / sqrt(W L), 3 nm / W and 3 nm / L. ``python -m figtox.pelgrom`` reads these parameters from the kit, checks that the kit's model applies them in this form, and simulates one unit beside the reference at each corner, with its switches and its output at 1.65 V, for its current, its drain voltage and its gm/Id (from 1 mV either side of its gate voltage).
+The unit was sized from the kit's mismatch parameters for sg13_hv_nmos, which shift the threshold by 7 mV / sqrt(W L), scale the mobility by 0.5% / sqrt(W L) (W and L in um) and move W and L by 3 nm each, all as one sigma of a Gaussian. A saturated unit's relative current sigma is then the root sum of squares of gm/Id x 7 mV / sqrt(W L), 0.5% / sqrt(W L), 3 nm / W and 3 nm / L. ``python -m figtox.array.pelgrom`` reads these parameters from the kit, checks that the kit's model applies them in this form, and simulates one unit beside the reference at each corner, with its switches and its output at 1.65 V, for its current, its drain voltage and its gm/Id (from 1 mV either side of its gate voltage).
 
 A ratio I_K / (O_K x FS / 126) moves by the cell's unit errors and, through the full scale, by those of every unit. With independent units of relative sigma s, its sigma is s x sqrt((1 / O_K) (1 - O_K / 126)). The reference's own error scales every unit alike and leaves the ratios unchanged. The limits of the array_ratio rows are 0.03 / sqrt(O_K), so the one-unit cell 14 asks the most of the unit, and a unit sigma below 2.59% keeps every estimate within 0.86 of its limit.
 
@@ -789,7 +789,7 @@ A ratio I_K / (O_K x FS / 126) moves by the cell's unit errors and, through the 
      - 1.554
      - 1261 / 1259 / 1262
 
-The full scale in this table is 126 times the simulated unit. These figures come from ``python -m figtox.pelgrom`` of 2026-12-20. Every candidate meets the limits, and 1.0 / 4.0 um is kept. Its unit sigma of 0.891% is made of 0.797% from the threshold, 0.25% from the mobility, 0.30% from the width and 0.075% from the length. It puts every ratio at 0.28 to 0.30 of its limit, and so leaves room for gradients across the array, which the kit's mismatch model does not hold. The smaller units would save less than 400 um2 of gate in all. The estimates at gm/Id = 2.277 /V are below.
+The full scale in this table is 126 times the simulated unit. These figures come from ``python -m figtox.array.pelgrom`` of 2026-12-20. Every candidate meets the limits, and 1.0 / 4.0 um is kept. Its unit sigma of 0.891% is made of 0.797% from the threshold, 0.25% from the mobility, 0.30% from the width and 0.075% from the length. It puts every ratio at 0.28 to 0.30 of its limit, and so leaves room for gradients across the array, which the kit's mismatch model does not hold. The smaller units would save less than 400 um2 of gate in all. The estimates at gm/Id = 2.277 /V are below.
 
 .. list-table::
    :header-rows: 1
@@ -848,10 +848,10 @@ The estimate leaves out the switches, whose mismatch moves a unit's drain voltag
 Array layout
 ~~~~~~~~~~~~
 
-figtox_dac_array is drawn by figtox/arraylayout.py from rules/sg13g2_hv.toml and the constants of
-figtox/array.py. ``make array`` (or ``python -m figtox.arraylayout --out build/array``) writes
+figtox_dac_array is drawn by figtox/array/layout.py from rules/sg13g2_hv.toml and the constants of
+figtox/array/schematic.py. ``make array`` (or ``python -m figtox.array.layout --out build/array``) writes
 build/array/figtox_dac_array.gds and prints the placement map and each cell's centroid offset.
-``python -m figtox.array schematic --out cells/figtox_dac_array.spice`` writes the committed schematic from the
+``python -m figtox.array.schematic schematic --out cells/figtox_dac_array.spice`` writes the committed schematic from the
 weights and the same floorplan, not from the GDS, and tests/test_array.py requires the committed file to equal it.
 
 Array floorplan
@@ -900,7 +900,7 @@ dy/dx   -7  -6  -5  -4  -3  -2  -1   0   1   2   3   4   5   6   7
 -4       .   .  13   0   1   9   7   3   6   3   2   2   1   5   4
 ====== === === === === === === === === === === === === === === ===
 
-``python -m figtox.array placement`` prints the same map and each cell's offset in tiles, and the layout
+``python -m figtox.array.schematic placement`` prints the same map and each cell's offset in tiles, and the layout
 generator prints each cell's offset in um from the drawn tile positions; tests/test_array.py requires both to
 be zero for all 15 cells, each cell to hold exactly O_K units, and no position to be used twice.
 
@@ -1020,7 +1020,7 @@ Array sign-off
 
 In the CI run of commit 93eb02f, ``signoff run signoff/structures.toml`` passed DRC, LVS and extraction of figtox_dac_array. An earlier run of the drawn checks gave no DRC violation, 591
 devices and 20 ports matched in the port order of the configuration, and an extraction with 2832 fF of wiring
-capacitance. ``python -m figtox.ringcheck`` finds no marker and a least gap of 1.000 um, which ``make test``
+capacitance. ``python -m figtox.routed.ringcheck`` finds no marker and a least gap of 1.000 um, which ``make test``
 requires. The fault array_miswired_unit of signoff/structures.toml wires one unit of cell 8 to another cell's
 tracks, and the sign-off requires LVS of the array to catch it.
 
@@ -1040,9 +1040,9 @@ Array limits
 Array benches
 ~~~~~~~~~~~~~
 
-Both benches drive 10 uA from VDD into IREF and hold IOUT and IOUTB at 1.65 V with voltage sources. array_sum sets each enable to VDD or 0 with ``alter`` between operating points in one ngspice run, and the supply reaches its control block through ``.csparam``, since that block cannot read ``.param`` values. array_mc drives the enables from behavioural sources of a code, which a dc sweep steps from 0 to 15, so that each point starts from the last one's solution. ``python -m figtox.arraybench`` writes benches/array_sum.sp and benches/array_mc.sp, which list the 126 tail nets, and tests/test_arraybench.py fails when the committed benches differ from it.
+Both benches drive 10 uA from VDD into IREF and hold IOUT and IOUTB at 1.65 V with voltage sources. array_sum sets each enable to VDD or 0 with ``alter`` between operating points in one ngspice run, and the supply reaches its control block through ``.csparam``, since that block cannot read ``.param`` values. array_mc drives the enables from behavioural sources of a code, which a dc sweep steps from 0 to 15, so that each point starts from the last one's solution. ``python -m figtox.array.deck`` writes benches/array_sum.sp and benches/array_mc.sp, which list the 126 tail nets, and tests/test_arraybench.py fails when the committed benches differ from it.
 
-benches/array_sum.sp runs an operating point with EN[0] to EN[K] high for K = 0 to 14, writes each point's enables, complements and output currents to array_sum.txt, and writes the 126 tail voltages and VSS at full scale to array_tails.txt. ``python -m figtox.arraysum`` prints these figures.
+benches/array_sum.sp runs an operating point with EN[0] to EN[K] high for K = 0 to 14, writes each point's enables, complements and output currents to array_sum.txt, and writes the 126 tail voltages and VSS at full scale to array_tails.txt. ``python -m figtox.array.sums`` prints these figures.
 
 .. list-table::
    :header-rows: 1
@@ -1060,7 +1060,7 @@ benches/array_sum.sp runs an operating point with EN[0] to EN[K] high for K = 0 
      - least tail voltage against VSS at full scale, the least drain-source voltage of any unit source
      - at least 0.8 V
 
-benches/array_mc.sp runs one mismatch sample: code K enables cell K alone for K = 0 to 14, and code 15 every cell, written to array_mc.txt. ``python -m figtox.arraymc`` prints ratio_0 to ratio_14, each I_K / (O_K x FS / 126) of the same run. The array_ratio rows judge their sigma over 200 samples at the typical corner. The Monte Carlo page gives the latest spread beside these estimates, written by ``python -m figtox.arrayreport build/signoff/structures/report.json --out doc/array.rst``.
+benches/array_mc.sp runs one mismatch sample: code K enables cell K alone for K = 0 to 14, and code 15 every cell, written to array_mc.txt. ``python -m figtox.array.montecarlo`` prints ratio_0 to ratio_14, each I_K / (O_K x FS / 126) of the same run. The array_ratio rows judge their sigma over 200 samples at the typical corner. The Monte Carlo page gives the latest spread beside these estimates, written by ``python -m figtox.array.report build/signoff/structures/report.json --out doc/array.rst``.
 
 Both scripts fail unless every enable and complement lies within 10% of the rail that its step asks for, and unless the holding sources deliver current into the array, which ngspice prints as negative. IOUT + IOUTB must stay within 10 ppm of the first step's sum in array_sum, and the cells alone must add up to the full scale within 10 ppm in array_mc. A sample whose mismatch were drawn again at each operating point would fail the latter. A missing or garbled file fails.
 
@@ -1090,13 +1090,13 @@ On the schematic, ``signoff sim signoff/structures.toml array_sum --schematic`` 
      - 1.63185
      - at least 0.8
 
-The one-unit deck of ``python -m figtox.pelgrom`` gives 10.010648 uA and a drain voltage of 1.61443 V at the typical corner. Cells 0 to 3 hold 45 units, so they should give 45 x 10.010648 = 450.4792 uA, and the bench gave 450.4798 uA. The full scale of 1261.3433 uA is 126 x 10.010648 uA to 1.3 ppm, and 0.107% above 126 x 10 uA, since the units' drains sit at 1.61 V and the reference's at its gate voltage of 1.51 V. tests/test_arraysum.py repeats this comparison within 0.01%. Switch A, its gate at VDD, stays in its linear region, so a tail sits some 35 mV below the output at the typical corner and 95 mV below it at the slow corner.
+The one-unit deck of ``python -m figtox.array.pelgrom`` gives 10.010648 uA and a drain voltage of 1.61443 V at the typical corner. Cells 0 to 3 hold 45 units, so they should give 45 x 10.010648 = 450.4792 uA, and the bench gave 450.4798 uA. The full scale of 1261.3433 uA is 126 x 10.010648 uA to 1.3 ppm, and 0.107% above 126 x 10 uA, since the units' drains sit at 1.61 V and the reference's at its gate voltage of 1.51 V. tests/test_arraysum.py repeats this comparison within 0.01%. Switch A, its gate at VDD, stays in its linear region, so a tail sits some 35 mV below the output at the typical corner and 95 mV below it at the slow corner.
 
-The layout of ``python -m figtox.arraylayout``, extracted by ``signoff sim signoff/structures.toml array_sum`` of the same day with wiring capacitance only, gave the same full scale and tail voltages to the digits above, and worst errors of 8.0e-9, 5.8e-7 and 8.2e-9 units at the typical, slow and fast corners.
+The layout of ``python -m figtox.array.layout``, extracted by ``signoff sim signoff/structures.toml array_sum`` of the same day with wiring capacitance only, gave the same full scale and tail voltages to the digits above, and worst errors of 8.0e-9, 5.8e-7 and 8.2e-9 units at the typical, slow and fast corners.
 
 Over 200 samples on the schematic, each ratio's sigma lay between 0.87 and 1.11 of its estimate, and at most 0.321 of its limit (ratio_0).
 
-In the CI run of commit 93eb02f (2026-12-20), ``signoff run signoff/structures.toml`` passed every array row on the extracted array. The array_sum figures equal those of the schematic above to the digits given, with worst errors of 8.05e-9, 5.82e-7 and 8.15e-9 units at the typical, slow and fast corners. Over the 200 samples of array_mc, the greatest sigma against its limit is that of ratio_0, 0.00391 or 0.319 of its limit, and ratio_14's is 0.00947, 0.316 of its limit. The manual page Current-cell array: Monte Carlo gives every figure, written by ``python -m figtox.arrayreport`` from that run's report. The run's verdict was FAIL on two fault entries alone: the array_miswired_unit patch no longer applied after the layout generator's names were changed, and the expected text of guard_ring_gap also stood in the clean output. The next commit corrected both.
+In the CI run of commit 93eb02f (2026-12-20), ``signoff run signoff/structures.toml`` passed every array row on the extracted array. The array_sum figures equal those of the schematic above to the digits given, with worst errors of 8.05e-9, 5.82e-7 and 8.15e-9 units at the typical, slow and fast corners. Over the 200 samples of array_mc, the greatest sigma against its limit is that of ratio_0, 0.00391 or 0.319 of its limit, and ratio_14's is 0.00947, 0.316 of its limit. The manual page Current-cell array: Monte Carlo gives every figure, written by ``python -m figtox.array.report`` from that run's report. The run's verdict was FAIL on two fault entries alone: the array_miswired_unit patch no longer applied after the layout generator's names were changed, and the expected text of guard_ring_gap also stood in the clean output. The next commit corrected both.
 
 On a machine shared with other simulations, one array_sum run took 6 to 15 s on the schematic and 13 to 17 s on the extracted array. signoff runs the specification's rows in their order, so the 200 samples of array_mc run ahead of the ring oscillator and the shift register, whose bench is the longest of all. An array_mc sample that stepped through 16 operating points took 12.7 s of processor time on the extracted array (sample 1 of the CI run of commit 1c982fd), 896 Newton iterations in all, since each operating point started from zero. The dc sweep of the code gave the same fifteen ratios to seven digits in 4.4 s and 234 iterations, and so saves about 28 minutes of processor time over the 200 samples.
 
@@ -1130,13 +1130,13 @@ Six benches of the specification run on extracted netlists at every corner, arra
      - figtox_dac_array, extracted from its layout
      - array_mc.ratio_0 to array_mc.ratio_14, one mismatch sample each run, described in section Current-cell array
 
-The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) for 64 clocks, each with its own FCW. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 325 ns. ``python -m figtox.decoder`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 65 samples with the reference model in figtox/decoder.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
+The decoder bench holds RESET_B low from the start and releases it at 3 ns, 2 ns before the first rising edge of CLK. CLK then runs at 200 MHz (5 ns period, 0.1 ns edges) for 64 clocks, each with its own FCW. FCW changes 1 ns after a rising edge, so the adder has settled before the next edge, which is the first to add the new code. The time step is capped at 100 ps, and the run ends at 325 ns. ``python -m figtox.decoder.model`` samples every output 0.5 ns before each rising edge, and once more a period after the last clock, and compares the 65 samples with the reference model in figtox/decoder/model.py. The model starts the phase word at 0 after reset, adds each clock's FCW modulo 64, and applies the cell-control rules above.
 
-The 64 codes are the steps of a walk that visits every phase word once and returns to 0 at the last clock, so the words before the 64 edges and the words after them each cover 0 to 63. ``python -m figtox.decoderbench`` draws 256 such walks from seed 1 and keeps the first fit walk whose weakest input fault changes the most sampled outputs. It writes benches/decoder.sp and the SCHEDULE of figtox/decoder.py, and tests/test_decoderbench.py fails when either differs from it. The chosen walk starts with FCW = 3, 12, 22, 37 and 53.
+The 64 codes are the steps of a walk that visits every phase word once and returns to 0 at the last clock, so the words before the 64 edges and the words after them each cover 0 to 63. ``python -m figtox.decoder.deck`` draws 256 such walks from seed 1 and keeps the first fit walk whose weakest input fault changes the most sampled outputs. It writes benches/decoder.sp and the SCHEDULE of figtox/decoder/model.py, and tests/test_decoderbench.py fails when either differs from it. The chosen walk starts with FCW = 3, 12, 22, 37 and 53.
 
 Every FCW bit takes both values over the 64 clocks, and no two bits have the same sequence of values, so an adder that drops, shorts or swaps FCW bits gives wrong phase words (cases 16 and 19 of the design review). Since the decoder gives several words the same SA and SB, the model also runs the accumulator with each of 57 input faults: every bit stuck at 0 and at 1, and every pair of bits swapped, shorted as a wired-AND and shorted as a wired-OR. Each fault changes at least 453 of the 2015 sampled output values, the fewest being those of FCW[0] and FCW[1] swapped. tests/test_decoder.py checks these properties, shows that a schedule with a constant bit or two equal bits is reported, checks the model at four phase words, one in each quadrant, and checks that the deck's sources follow the model's schedule and timing.
 
-The bench was timed on the block's schematic before any layout of the accumulator existed. The schematic was written by ``python -m figtox.blocknet`` from the block's source Verilog, the cells' schematics and a development schematic of figtox_dff_1. The runs of 2026-12-20 used the typical corner, ngspice-45 with one thread, and a shared machine under load, so the wall times are approximate.
+The bench was timed on the block's schematic before any layout of the accumulator existed. The schematic was written by ``python -m figtox.routed.blocknet`` from the block's source Verilog, the cells' schematics and a development schematic of figtox_dff_1. The runs of 2026-12-20 used the typical corner, ngspice-45 with one thread, and a shared machine under load, so the wall times are approximate.
 
 .. list-table::
    :header-rows: 1
@@ -1171,14 +1171,14 @@ On the extracted routed block, ``signoff run signoff/structures.toml`` of 2026-1
      - 415 s
      - 577 s
 
-The 64-clock deck replaced one that ran 96 clocks with FCW = 21, 38 and 56 and ended at 485 ns. The two decks ran at once with ``python -m figtox.benchtime`` on the extracted routed block at the typical corner, one ngspice thread each, on a shared machine. The 96-clock deck simulated 485 ns in 268 s of wall time and 266 s of processor time (1.81 ns/s), and the 64-clock deck simulated 325 ns in 186 s and 185 s (1.75 ns/s). Both gave decoder.errors = 0. FCW now moves at every clock, so the adder switches more often and a nanosecond costs about 3% more.
+The 64-clock deck replaced one that ran 96 clocks with FCW = 21, 38 and 56 and ended at 485 ns. The two decks ran at once with ``python -m figtox.ci.benchtime`` on the extracted routed block at the typical corner, one ngspice thread each, on a shared machine. The 96-clock deck simulated 485 ns in 268 s of wall time and 266 s of processor time (1.81 ns/s), and the 64-clock deck simulated 325 ns in 186 s and 185 s (1.75 ns/s). Both gave decoder.errors = 0. FCW now moves at every clock, so the adder switches more often and a nanosecond costs about 3% more.
 
 The table1 bench, and the earlier decoder bench of the combinational block, which stepped W through its 64 words, gave 0 errors at all three corners in ``signoff run`` of 2026-12-19. The fault cut_complementor_input (tests/faults/cut_complementor_input.patch) leaves the quadrant input of the XOR2 of bit 0 unconnected, and its build routes the front end again with ``make design DESIGN=dds_frontend``. The floating gate settles near 0 V, so bit 0 is never complemented. In ``signoff run signoff/structures.toml`` of 2026-12-20 the decoder bench of the fault's copy counted 39 wrong outputs at each corner, the first after clock 1 at W = 21, and every listed one lay at a clean rail. An earlier form of the fault cut the complementor of bit 2. Its routed copy kept one violation through several minutes of detailed routing, and its bench counted 124 wrong outputs on the combinational block and 182 on the schematic of the registered block.
 
 Synthesis
 ---------
 
-``make synth`` runs ``python -m figtox.synth``, which maps a small design of the project's own onto the typical Liberty file with Yosys' standard script and then checks the netlist. The design, tests/cases/dds_accumulator.v, is the phase accumulator of the DDS front end with its complementor and SYNC logic, written as behavioural RTL, with two constant outputs that give hilomap work.
+``make synth`` runs ``python -m figtox.library.synth``, which maps a small design of the project's own onto the typical Liberty file with Yosys' standard script and then checks the netlist. The design, tests/cases/dds_accumulator.v, is the phase accumulator of the DDS front end with its complementor and SYNC logic, written as behavioural RTL, with two constant outputs that give hilomap work.
 
 .. list-table::
    :header-rows: 1

@@ -64,7 +64,7 @@ The figures come from ``make design DESIGN=ringosc`` in the CI run of commit 93e
 Testbench
 ---------
 
-benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 450 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (cshunt), the project's setting since trapezoidal steps stalled in the front end's testbench at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc ringosc.txt --vdd VDD`` prints the figures.
+benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 450 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (cshunt), the project's setting since trapezoidal steps stalled in the front end's testbench at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc.bench ringosc.txt --vdd VDD`` prints the figures.
 
 An edge is counted when a signal passes from within 10% of one rail to within 10% of the other, and is timed where it crosses VDD / 2.
 
@@ -113,7 +113,7 @@ Every simulation gave en_low_edges = 0, and ringosc_divided passed at the three 
 
 The routed figures come from ``signoff run signoff/structures.toml`` in the CI run of commit 93eb02f (2026-12-20), on the layout and schematic that its ``make design DESIGN=ringosc`` wrote, the guard rings included. Signoff extracts build/block/ringosc/6_final.gds with its wiring capacitance (no resistance) and runs benches/ringosc.sp on it at each corner, which now stops at 400 ns. The same run passed DRC, LVS and extraction. The wiring between the cells lowers the frequency by 16% to 17% against the extracted cells. At the slow corner OUT gave three whole periods. Before the guard rings, the CI run of commit ae9c6f0 gave 17.077, 11.196 and 24.073 MHz with the 290 ns stop, so the rings and the new placement lowered the figures by 0.3% to 1.3%.
 
-The other figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc --estimate`` on each corner's Liberty file.
+The other figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc.bench ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.routed.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc.bench --estimate`` on each corner's Liberty file.
 
 The machine was shared with other simulations, so the wall times below are approximate. The routed times run from the writing of each corner's deck to the last write of its log and wave file (build/signoff/structures/spec/ringosc/<corner>/), while the three corners of both structure testbenches ran at once.
 
@@ -140,7 +140,7 @@ The machine was shared with other simulations, so the wall times below are appro
 Hand estimate
 -------------
 
-A ring period holds one rising and one falling edge of every stage, so it is the sum of 62 delays. Each delay is read from the typical Liberty file (``python -m figtox.ringosc --estimate lib/figtox_typ_3p3V_25C.lib``), from the cell_rise and cell_fall tables of the inverter's A to Y arc and of the NAND2's A to Y arc, at the stage's load and input slew. A stage's output transition is the next stage's input slew, and the walk goes round the ring until the slews settle. Loads are the input capacitances of the Liberty file, without wiring. Every stage drives one inverter input (5.60 fF), except stage30, which drives input A of the NAND2 and the clock of divide0 (5.59 fF + 5.48 fF = 11.07 fF).
+A ring period holds one rising and one falling edge of every stage, so it is the sum of 62 delays. Each delay is read from the typical Liberty file (``python -m figtox.ringosc.bench --estimate lib/figtox_typ_3p3V_25C.lib``), from the cell_rise and cell_fall tables of the inverter's A to Y arc and of the NAND2's A to Y arc, at the stage's load and input slew. A stage's output transition is the next stage's input slew, and the walk goes round the ring until the slews settle. Loads are the input capacitances of the Liberty file, without wiring. Every stage drives one inverter input (5.60 fF), except stage30, which drives input A of the NAND2 and the clock of divide0 (5.59 fF + 5.48 fF = 11.07 fF).
 
 .. list-table::
    :header-rows: 1

@@ -25,12 +25,12 @@ figtox_shiftreg contains 64 figtox_dff_1 in series, stage0 at D to stage63 at Q,
      - supply
      -
 
-The Verilog, block/shiftreg/shiftreg.v, is written by ``python -m figtox.chain write`` (64 stages, groups of 16, figtox_buf_4), and tests/test_shiftreg.py checks that the committed file is that output. Its schematic is written from the cells' schematics by ``python -m figtox.blocknet --netlist block/shiftreg/shiftreg.v --out build/shiftreg_schematic.spice``.
+The Verilog, block/shiftreg/shiftreg.v, is written by ``python -m figtox.shiftreg.chain write`` (64 stages, groups of 16, figtox_buf_4), and tests/test_shiftreg.py checks that the committed file is that output. Its schematic is written from the cells' schematics by ``python -m figtox.routed.blocknet --netlist block/shiftreg/shiftreg.v --out build/shiftreg_schematic.spice``.
 
 Clock groups
 ------------
 
-``python -m figtox.chain margins`` walks the clock from CLK through the buffers with the tables of lib/figtox_typ_3p3V_25C.lib, taking each buffer's load as the input capacitance of its 16 stages and of the next buffer, and wiring as zero. It then checks every stage against the one that feeds it, with the smaller of the rising and falling clock-to-Q delays for hold and the larger for setup.
+``python -m figtox.shiftreg.chain margins`` walks the clock from CLK through the buffers with the tables of lib/figtox_typ_3p3V_25C.lib, taking each buffer's load as the input capacitance of its 16 stages and of the next buffer, and wiring as zero. It then checks every stage against the one that feeds it, with the smaller of the rising and falling clock-to-Q delays for hold and the larger for setup.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ Clock groups
 
 Inside a group, launch and capture share one clock net, and the least hold slack is 0.299 ns (clock to Q at least 0.339 ns against a hold time of 0.040 ns). A skew of that size between two neighbouring stages would need far more wire than a row of 16 stages (223 um). Across a group boundary the launching stage is clocked one buffer delay (0.257 ns) after the capturing stage, so its hold slack grows by that delay and the least setup slack at 200 MHz is 4.304 ns (stage31 to stage32, 0.343 ns clock to Q and 0.096 ns setup).
 
-Every layout below meets hold and setup. Each was written with ``python -m figtox.chain write --group G --buffer B --out build/chain/gGB.v`` and checked with ``python -m figtox.chain margins --netlist build/chain/gGB.v``.
+Every layout below meets hold and setup. Each was written with ``python -m figtox.shiftreg.chain write --group G --buffer B --out build/chain/gGB.v`` and checked with ``python -m figtox.shiftreg.chain margins --netlist build/chain/gGB.v``.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +112,7 @@ At the typical corner the schematic's clock arrives 0.04 ns (clock[3]) to 0.15 n
 
 ::
 
-   python -m figtox.benchtime benches/shiftreg.sp --netlist build/shiftreg_schematic.spice \
+   python -m figtox.ci.benchtime benches/shiftreg.sp --netlist build/shiftreg_schematic.spice \
      --corner CORNER --tran "10p 22n 0 100p" --work build/timing/arrival_CORNER \
      --line "save v(clk) v(xdut.clock[3]) v(xdut.clock[0]) v(xdut.chain[0]) v(xdut.chain[62])" \
      --after "meas tran clock3 trig v(clk) val=HALF rise=2 targ v(xdut.clock[3]) val=HALF rise=2" \
@@ -158,7 +158,7 @@ benches/shiftreg.sp clears the chain, then clocks an 80-bit pattern through it a
    * - Q
      - read 0.5 ns before edges 64 to 143 (324.5 to 719.5 ns)
 
-D changes 3.5 ns after an edge of CLK, which is 1.85 to 2.65 ns after stage0's own edge over the three corners and 2.35 to 3.15 ns before its next one. ``python -m figtox.shiftreg`` reads the wrdata file of Q, interpolates it at the 80 sample times, and counts as errors the bits that are not within 10% of the rail that the pattern gives. A missing file, a file with other columns or values that cannot be read, and a file that ends before the last sample all fail the run. tests/test_shiftreg.py runs the bench on a chain of XSPICE flip-flops, where 64 stages give no error and 63 stages count each change of level in the pattern.
+D changes 3.5 ns after an edge of CLK, which is 1.85 to 2.65 ns after stage0's own edge over the three corners and 2.35 to 3.15 ns before its next one. ``python -m figtox.shiftreg.bench`` reads the wrdata file of Q, interpolates it at the 80 sample times, and counts as errors the bits that are not within 10% of the rail that the pattern gives. A missing file, a file with other columns or values that cannot be read, and a file that ends before the last sample all fail the run. tests/test_shiftreg.py runs the bench on a chain of XSPICE flip-flops, where 64 stages give no error and 63 stages count each change of level in the pattern.
 
 The bench runs with KLU and Gear's integration method and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns. With the trapezoidal rule the deck ran through on the schematic and on the netlist of extracted cells, but on the extracted routed chain ngspice stopped with a time step too small on node G of stage27 (the foot of its master latch) at 365.9 ns at the typical corner and 251.0 ns at the fast corner. The decoder bench met the same stop, and Gear's method carried it through at every corner. The run times below were measured with the trapezoidal rule, and Gear's method takes about a third more.
 
@@ -169,7 +169,7 @@ Results
 
 On the extracted routed chain with its guard rings, ``signoff run signoff/structures.toml`` in the CI run of commit 93eb02f (2026-12-20, on 6 cores) gave shiftreg.errors = 0 at all three corners, and the chain passed DRC, LVS and extraction. The bench took 36, 31 and 39 minutes of wall time at the typical, slow and fast corners. It ran beside the ring oscillator's bench and the characterisation of the library, which runs at a lower priority. signoff starts the benches in the order of the specification's rows, so the chain's bench starts after the decoder's and the array's, about 12 minutes into that run. The CI run of commit ae9c6f0, before the guard rings, had also given 0 errors at every corner.
 
-The hold margin that the chain leans on is thinnest at the fast corner. ``python -m figtox.chain margins --netlist block/shiftreg/shiftreg.v --lib lib/figtox_fast_3p6V_m40C.lib`` reads it from the fast Liberty file, wiring left out, beside the bench's result there.
+The hold margin that the chain leans on is thinnest at the fast corner. ``python -m figtox.shiftreg.chain margins --netlist block/shiftreg/shiftreg.v --lib lib/figtox_fast_3p6V_m40C.lib`` reads it from the fast Liberty file, wiring left out, beside the bench's result there.
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ The routed flow's own figure at that corner, with wiring estimated from the glob
 Run time
 --------
 
-Every run below was made with ngspice-45 on one thread, on a shared machine of 8 cores that other jobs kept loaded with 3 to 15 runnable processes. Rates are simulated nanoseconds per second, of processor time and of wall time. Wall times were longer by up to 1.5 times, so processor time is the measure that is compared. The command of each run is ``python -m figtox.benchtime benches/shiftreg.sp --netlist NETLIST --work build/timing/NAME`` followed by the arguments in the table.
+Every run below was made with ngspice-45 on one thread, on a shared machine of 8 cores that other jobs kept loaded with 3 to 15 runnable processes. Rates are simulated nanoseconds per second, of processor time and of wall time. Wall times were longer by up to 1.5 times, so processor time is the measure that is compared. The command of each run is ``python -m figtox.ci.benchtime benches/shiftreg.sp --netlist NETLIST --work build/timing/NAME`` followed by the arguments in the table.
 
 The first set compares solver and step settings over the first 150 ns at the typical corner, on build/shiftreg_schematic.spice.
 
@@ -274,7 +274,7 @@ The first set compares solver and step settings over the first 150 ns at the typ
 
 Time points and iterations do not depend on the load and show the effect of each setting. Processor time does, and the KLU row took 311 to 379 s in four runs. KLU leaves time points and iterations unchanged and cuts factoring and solving from 217 s to 48 s. The default and KLU runs were made side by side, and KLU was 1.56 times faster in all. cshunt=1e-17 changes nothing. Gear integration takes 48% more time points and 33% more iterations. The print step has no effect once the maximum step is given, and the 1 ps run took as long as the KLU run made beside it. A 50 ps maximum step adds 13% more time points but fewer iterations, and costs the same. A 25 ps step costs 60% more. Saving only Q makes little difference in time, but it keeps the process at 142 MB, where saving every node took 401 MB over 150 ns and would take about 1.4 GB over the whole run.
 
-The second set scales the chain over the same 150 ns (``--tran "10p 150n 0 100p"``), with the KLU settings of the bench. The 16- and 32-stage chains were written with ``python -m figtox.chain write --stages N --out build/chain/shiftregN.v`` (one and two groups) and turned into schematics with ``python -m figtox.blocknet``.
+The second set scales the chain over the same 150 ns (``--tran "10p 150n 0 100p"``), with the KLU settings of the bench. The 16- and 32-stage chains were written with ``python -m figtox.shiftreg.chain write --stages N --out build/chain/shiftregN.v`` (one and two groups) and turned into schematics with ``python -m figtox.routed.blocknet``.
 
 .. list-table::
    :header-rows: 1
@@ -310,12 +310,12 @@ The second set scales the chain over the same 150 ns (``--tran "10p 150n 0 100p"
 
 The three runs were made side by side. An iteration costs 13 to 14 us for each MOSFET at every size, and loading the device equations takes 85% of the run. The PSP models of the thick-oxide devices make each device expensive, so the run time follows the device count. figtox_dff_1 has 26 MOSFETs, which are 98% of the chain's. A flip-flop with 20 would cut the run by about a fifth, and one with 24 by about 7%, if the time points stayed the same.
 
-The extracted chain (build/shiftreg_extracted.spice, written by ``python -m figtox.blocknet --netlist block/shiftreg/shiftreg.v --cells build/extracted --out build/shiftreg_extracted.spice``) took 2537 time points, 11809 iterations and 312 s over the same 150 ns. It needs 17% fewer time points than the schematic, and each iteration costs about 13% more, so the two nearly cancel.
+The extracted chain (build/shiftreg_extracted.spice, written by ``python -m figtox.routed.blocknet --netlist block/shiftreg/shiftreg.v --cells build/extracted --out build/shiftreg_extracted.spice``) took 2537 time points, 11809 iterations and 312 s over the same 150 ns. It needs 17% fewer time points than the schematic, and each iteration costs about 13% more, so the two nearly cancel.
 
 Whole runs
 ----------
 
-The full bench, with its own settings and the post script, was run once at each corner on the schematic and on the netlist of extracted cells, with ``python -m figtox.benchtime benches/shiftreg.sp --netlist NETLIST --corner CORNER --work build/timing/NAME --post "python -m figtox.shiftreg shiftreg.txt --vdd {vdd}"``.
+The full bench, with its own settings and the post script, was run once at each corner on the schematic and on the netlist of extracted cells, with ``python -m figtox.ci.benchtime benches/shiftreg.sp --netlist NETLIST --corner CORNER --work build/timing/NAME --post "python -m figtox.shiftreg.bench shiftreg.txt --vdd {vdd}"``.
 
 .. list-table::
    :header-rows: 1

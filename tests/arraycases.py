@@ -1,5 +1,5 @@
-from figtox.array import WEIGHTS
-from figtox.arraysum import COMPLEMENTS, CURRENTS, ENABLES, TAILS
+from figtox.array.sums import COMPLEMENTS, CURRENTS, ENABLES, TAILS
+from figtox.array.weights import WEIGHTS
 
 VDD = 3.3
 UNIT = 10e-6

@@ -1,27 +1,27 @@
 import re
 from pathlib import Path
 
-from figtox import arraybench
-from figtox.array import WEIGHTS
+from figtox.array import deck as array_deck
+from figtox.array.weights import WEIGHTS
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_committed_benches_are_the_generators():
-    for name, make in arraybench.DECKS.items():
-        assert (ROOT / "benches" / name).read_text() == make(), f"benches/{name} differs; run python -m figtox.arraybench"
+    for name, make in array_deck.DECKS.items():
+        assert (ROOT / "benches" / name).read_text() == make(), f"benches/{name} differs; run python -m figtox.array.deck"
 
 
 def test_check_fails_on_a_stale_bench(tmp_path):
-    arraybench.main(["--out", str(tmp_path)])
-    assert arraybench.main(["--out", str(tmp_path), "--check"]) == 0
+    array_deck.main(["--out", str(tmp_path)])
+    assert array_deck.main(["--out", str(tmp_path), "--check"]) == 0
     path = tmp_path / "array_sum.sp"
     path.write_text(path.read_text().replace("10u", "20u"))
-    assert arraybench.main(["--out", str(tmp_path), "--check"]) == 1
+    assert array_deck.main(["--out", str(tmp_path), "--check"]) == 1
 
 
 def test_tails_are_every_unit_once():
-    deck = arraybench.array_sum()
+    deck = array_deck.array_sum()
     tails = re.findall(r"v\(xdut\.tail_(\d+)_(\d+)\)", deck)
     assert len(tails) == sum(WEIGHTS) == len(set(tails)) == 126
     assert sorted((int(cell), int(unit)) for cell, unit in tails) == [(cell, unit) for cell, count in enumerate(WEIGHTS) for unit in range(count)]
@@ -38,7 +38,7 @@ def enabled_at_each_op(deck):
 
 
 def test_sum_bench_enables_cells_0_to_k():
-    assert enabled_at_each_op(arraybench.array_sum()) == [list(range(cell + 1)) for cell in range(15)]
+    assert enabled_at_each_op(array_deck.array_sum()) == [list(range(cell + 1)) for cell in range(15)]
 
 
 def enabled_at_each_code(deck):
@@ -56,5 +56,5 @@ def enabled_at_each_code(deck):
 
 
 def test_mc_bench_enables_each_cell_alone_then_all():
-    assert enabled_at_each_op(arraybench.array_mc()) == []
-    assert enabled_at_each_code(arraybench.array_mc()) == [[cell] for cell in range(15)] + [list(range(15))]
+    assert enabled_at_each_op(array_deck.array_mc()) == []
+    assert enabled_at_each_code(array_deck.array_mc()) == [[cell] for cell in range(15)] + [list(range(15))]

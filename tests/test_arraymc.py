@@ -1,14 +1,14 @@
 import pytest
 
-from figtox import arraymc
-from figtox.arraysum import ArrayError, read_table, COMPLEMENTS, CURRENTS, ENABLES
+from figtox.array import montecarlo
+from figtox.array.sums import ArrayError, COMPLEMENTS, CURRENTS, ENABLES, read_table
 from tests.arraycases import VDD, cell_currents, mc_file
 
 COLUMNS = ENABLES + COMPLEMENTS + CURRENTS
 
 
 def ratios(path):
-    return arraymc.ratios(*arraymc.cell_currents(read_table(path, "cell", COLUMNS, 16), VDD))
+    return montecarlo.ratios(*montecarlo.cell_currents(read_table(path, "cell", COLUMNS, 16), VDD))
 
 
 def test_equal_units_give_ones(tmp_path):
@@ -54,16 +54,16 @@ def test_sign_fails(tmp_path):
 
 
 def test_missing_and_garbled_files_fail(tmp_path, capsys):
-    assert arraymc.main([str(tmp_path / "array_mc.txt"), "--vdd", str(VDD)]) == 1
+    assert montecarlo.main([str(tmp_path / "array_mc.txt"), "--vdd", str(VDD)]) == 1
     path = mc_file(tmp_path, cell_currents())
     lines = path.read_text().splitlines()
     for broken in (lines[:-1], [lines[0], *lines[1:][::-1]], [*lines[:4], lines[4] + " 1.0", *lines[5:]], [lines[0].replace("cell", "step"), *lines[1:]]):
         path.write_text("\n".join(broken) + "\n")
-        assert arraymc.main([str(path), "--vdd", str(VDD)]) == 1
+        assert montecarlo.main([str(path), "--vdd", str(VDD)]) == 1
     assert "arraymc:" in capsys.readouterr().err
 
 
 def test_main_prints_fifteen_ratios(tmp_path, capsys):
-    assert arraymc.main([str(mc_file(tmp_path, cell_currents())), "--vdd", str(VDD)]) == 0
+    assert montecarlo.main([str(mc_file(tmp_path, cell_currents())), "--vdd", str(VDD)]) == 0
     printed = [line for line in capsys.readouterr().out.splitlines() if line.startswith("ratio_")]
     assert printed == [f"ratio_{cell} = 1.0000000" for cell in range(15)]

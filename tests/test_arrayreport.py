@@ -3,9 +3,9 @@ import math
 
 import pytest
 
-from figtox import arrayreport, pelgrom
-from figtox.array import WEIGHTS
-from figtox.arrayreport import ReportError
+from figtox.array import pelgrom, report as array_report
+from figtox.array.report import ReportError
+from figtox.array.weights import WEIGHTS
 
 KIT = {"delvto": 0.007, "factuo": 0.005, "dw": 0.003, "dl": 0.003}
 SOURCE = {"w": 1.0, "l": 4.0}
@@ -34,13 +34,13 @@ def report(sigmas, schematic=False, drop=None):
 
 
 def render(data, gm_id=2.277):
-    return arrayreport.render(data, SOURCE, gm_id, KIT, LIMITS)
+    return array_report.render(data, SOURCE, gm_id, KIT, LIMITS)
 
 
 def written(tmp_path, data):
     path = tmp_path / "report.json"
     path.write_text(json.dumps(data))
-    return arrayreport.ratio_rows(arrayreport.read_report(path))
+    return array_report.ratio_rows(array_report.read_report(path))
 
 
 def test_rows_on_the_extracted_and_the_schematic_netlist(tmp_path):
@@ -54,8 +54,8 @@ def test_greatest_share_of_the_limit_in_both_orders(tmp_path):
     # 0.006 of ratio_0 (limit 0.01225) is 0.490, 0.004 of ratio_1 (0.00832) is 0.481
     first = [0.006, 0.004] + [0.001] * 13
     second = [0.004, 0.006 * 0.00832 / 0.01225 * 1.02] + [0.001] * 13
-    assert arrayreport.greatest(written(tmp_path, report(first)), LIMITS)["cell"] == 0
-    assert arrayreport.greatest(written(tmp_path, report(second)), LIMITS)["cell"] == 1
+    assert array_report.greatest(written(tmp_path, report(first)), LIMITS)["cell"] == 0
+    assert array_report.greatest(written(tmp_path, report(second)), LIMITS)["cell"] == 1
 
 
 def test_estimate_of_one_ratio_by_hand():
@@ -84,21 +84,21 @@ def test_no_spread_is_said_plainly():
 def test_missing_and_garbled_reports_fail(tmp_path):
     path = tmp_path / "report.json"
     with pytest.raises(ReportError, match="there is no"):
-        arrayreport.read_report(path)
+        array_report.read_report(path)
     path.write_text('{"name": "structures", "verdict": ')
     with pytest.raises(ReportError, match="garbled"):
-        arrayreport.read_report(path)
+        array_report.read_report(path)
     whole = report([0.003] * 15)
     for key in ("checks", "figures", "verdict"):
         path.write_text(json.dumps({name: value for name, value in whole.items() if name != key}))
         with pytest.raises(ReportError, match=key):
-            arrayreport.read_report(path)
+            array_report.read_report(path)
     path.write_text(json.dumps(whole | {"checks": {"lvs": {"items": []}}}))
     with pytest.raises(ReportError, match="no spec check"):
-        arrayreport.read_report(path)
+        array_report.read_report(path)
     path.write_text(json.dumps(whole | {"figures": whole["figures"] | {"spec.array_ratio_3": "0.003"}}))
     with pytest.raises(ReportError, match="not a number"):
-        arrayreport.ratio_rows(arrayreport.read_report(path))
+        array_report.ratio_rows(array_report.read_report(path))
     with pytest.raises(ReportError, match="no item array_ratio_7"):
         written(tmp_path, report([0.003] * 15, drop="array_ratio_7"))
 
@@ -106,9 +106,9 @@ def test_missing_and_garbled_reports_fail(tmp_path):
 def test_main_writes_the_page_and_fails_without_spread(tmp_path):
     path, out = tmp_path / "report.json", tmp_path / "array.rst"
     path.write_text(json.dumps(report([0.003] * 15)))
-    assert arrayreport.main([str(path), "--out", str(out), "--gm-id", "2.277"]) == 0
+    assert array_report.main([str(path), "--out", str(out), "--gm-id", "2.277"]) == 0
     assert "ratio_14" in out.read_text()
     path.write_text(json.dumps(report([None] * 15)))
-    assert arrayreport.main([str(path), "--out", str(out), "--gm-id", "2.277"]) == 1
+    assert array_report.main([str(path), "--out", str(out), "--gm-id", "2.277"]) == 1
     assert "did not reach this run" in out.read_text()
-    assert arrayreport.main([str(tmp_path / "none.json"), "--out", str(out), "--gm-id", "2.277"]) == 1
+    assert array_report.main([str(tmp_path / "none.json"), "--out", str(out), "--gm-id", "2.277"]) == 1

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from figtox import benchtime
-from figtox.benchtime import BenchTimeError
-from figtox.characterise import Corner
+from figtox.characterise.corners import Corner
+from figtox.ci import benchtime
+from figtox.ci.benchtime import BenchTimeError
 
 ROOT = Path(__file__).resolve().parent.parent
 FAST = Corner("fast_3p6V_m40C", "ff", 3.6, -40, "bcs", "bcs")

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from figtox import blocknet
-from figtox.blocknet import BlockNetError
+from figtox.routed import blocknet
+from figtox.routed.blocknet import BlockNetError
 
 SCHEMATICS = Path(__file__).resolve().parent.parent / "cells"
 

@@ -3,9 +3,11 @@ from pathlib import Path
 
 import pytest
 
-from figtox import characterise
-from figtox.characterise import CharacterisationError, Corner, Job, Wave
-from figtox.library import Cell
+
+from figtox.characterise import batch, combinational, session, writer
+from figtox.characterise.corners import CharacterisationError, Corner, LIMITS, corners
+from figtox.characterise.session import Job, Wave
+from figtox.library.catalogue import Cell
 
 VDD = 3.3
 CORNER = Corner("test", "tt", VDD, 25)
@@ -31,7 +33,7 @@ def job(tmp_path, kind, text=IDEAL, **more):
 
 
 def test_ideal_inverter_delay_is_rc_ln2(tmp_path):
-    arc = characterise.arcs(INVERTER)[0]
+    arc = session.arcs(INVERTER)[0]
     ramp = 100e-12 / 0.6
 
     # a rising input passes 30% of the swing 0.2 ramp ahead of its 50% point, and a falling one 0.2 ramp after it
@@ -39,15 +41,15 @@ def test_ideal_inverter_delay_is_rc_ln2(tmp_path):
     wanted = {1: (10e3 * 50e-15 * math.log(2) + offset, 10e3 * 50e-15 * math.log(4)),
               0: (5e3 * 50e-15 * math.log(2) - offset, 5e3 * 50e-15 * math.log(4))}
     for edge, (delay, transition) in wanted.items():
-        tables = characterise.characterise_arc(job(tmp_path, "arc", arc=arc, edge=edge, start=arc.starts[edge][0]))
+        tables = combinational.characterise_arc(job(tmp_path, "arc", arc=arc, edge=edge, start=arc.starts[edge][0]))
         assert tables["delay"][0][0] == pytest.approx(delay, rel=0.03)
         assert tables["transition"][0][0] == pytest.approx(transition, rel=0.03)
         assert abs(tables["energy"][0][0]) < 0.01 * 50e-15 * VDD ** 2
 
 
 def test_ideal_inverter_capacitance_and_leakage(tmp_path):
-    assert characterise.characterise_capacitance(job(tmp_path, "capacitance", pin="A")) == pytest.approx({"rise": 5e-15, "fall": 5e-15}, rel=0.01)
-    leakage = characterise.characterise_leakage(job(tmp_path, "leakage"))
+    assert combinational.characterise_capacitance(job(tmp_path, "capacitance", pin="A")) == pytest.approx({"rise": 5e-15, "fall": 5e-15}, rel=0.01)
+    leakage = combinational.characterise_leakage(job(tmp_path, "leakage"))
     assert leakage[(1,)] == pytest.approx(VDD ** 2 / 1e9, rel=0.01)
     assert abs(leakage[(0,)]) < 1e-3 * VDD ** 2 / 1e9
 
@@ -56,42 +58,42 @@ def test_garbled_output_fails(tmp_path):
     path = tmp_path / "run0.txt"
     path.write_text(" time v(a) v(y)\n 0 0 3.3\n 1e-12 0 3.#\n")
     with pytest.raises(CharacterisationError, match="garbled at line 3"):
-        characterise.read_wave(path, ["v(a)", "v(y)"])
+        session.read_wave(path, ["v(a)", "v(y)"])
     path.write_text(" time v(y)\n 0 3.3\n")
     with pytest.raises(CharacterisationError, match=r"has the columns time v\(y\), not time v\(a\) v\(y\)"):
-        characterise.read_wave(path, ["v(a)", "v(y)"])
+        session.read_wave(path, ["v(a)", "v(y)"])
 
 
 def test_missing_output_fails(tmp_path):
     with pytest.raises(CharacterisationError, match="ngspice wrote no"):
-        characterise.read_wave(tmp_path / "run0.txt", ["v(a)"])
+        session.read_wave(tmp_path / "run0.txt", ["v(a)"])
 
 
 def test_ngspice_error_and_missing_netlist_fail(tmp_path):
     broken = IDEAL.replace("ron=5k", "ron=5k\nxbad Y VSS nosuchcell")
     with pytest.raises(CharacterisationError, match="ngspice"):
-        characterise.characterise_leakage(job(tmp_path, "leakage", text=broken))
+        combinational.characterise_leakage(job(tmp_path, "leakage", text=broken))
     missing = job(tmp_path, "leakage")
     missing.netlist.unlink()
     with pytest.raises(CharacterisationError, match="is missing"):
-        characterise.characterise_leakage(missing)
+        combinational.characterise_leakage(missing)
 
 
 def test_default_group_takes_delay_and_slew_each_from_its_own_state():
     slow = {"delay": [[2e-10]], "transition": [[4e-11]], "energy": [[1e-14]]}
     sharp = {"delay": [[1e-10]], "transition": [[9e-11]], "energy": [[3e-14]]}
     wanted = {"delay": [[2e-10]], "transition": [[9e-11]], "energy": [[3e-14]]}
-    assert characterise.greatest([slow, sharp]) == wanted
-    assert characterise.greatest([sharp, slow]) == wanted
+    assert combinational.greatest([slow, sharp]) == wanted
+    assert combinational.greatest([sharp, slow]) == wanted
 
 
 def test_xor_arc_has_a_group_for_each_state_and_a_default(tmp_path):
     xor = Cell("xor", 1, ("A", "B"), ("X",), {"X": "A^B"})
-    arc = next(arc for arc in characterise.arcs(xor) if arc.pin == "B")
+    arc = next(arc for arc in session.arcs(xor) if arc.pin == "B")
     assert arc.states(xor.inputs) == {(("A", 0),): "positive_unate", (("A", 1),): "negative_unate"}
 
     # with A high the rising output is slower, with A low the falling output has the longer slew
-    size = (len(characterise.SLEWS), len(characterise.LOADS))
+    size = (len(session.SLEWS), len(session.LOADS))
 
     def tables(delay, transition):
         return {"delay": [[delay] * size[1]] * size[0], "transition": [[transition] * size[1]] * size[0],
@@ -99,7 +101,7 @@ def test_xor_arc_has_a_group_for_each_state_and_a_default(tmp_path):
 
     found = {"arcs": {(arc, 1): {(("A", 0),): tables(1e-10, 5e-11), (("A", 1),): tables(3e-10, 6e-11)},
                       (arc, 0): {(("A", 0),): tables(1e-10, 4e-10), (("A", 1),): tables(2e-10, 9e-11)}}}
-    text = "\n".join(characterise.arc_groups(xor, arc, found))
+    text = "\n".join(writer.arc_groups(xor, arc, found))
     groups = text.split("timing () {")[1:]
     assert len(groups) == 3
     assert 'when : "!A"' in groups[0] and "positive_unate" in groups[0]
@@ -113,35 +115,35 @@ def test_xor_arc_has_a_group_for_each_state_and_a_default(tmp_path):
 
 def test_missing_state_fails():
     xor = Cell("xor", 1, ("A", "B"), ("X",), {"X": "A^B"})
-    arc = next(arc for arc in characterise.arcs(xor) if arc.pin == "B")
-    rows = [[1e-10] * len(characterise.LOADS)] * len(characterise.SLEWS)
+    arc = next(arc for arc in session.arcs(xor) if arc.pin == "B")
+    rows = [[1e-10] * len(session.LOADS)] * len(session.SLEWS)
     tables = {"delay": rows, "transition": rows, "energy": rows}
     found = {"arcs": {(arc, 1): {(("A", 0),): tables}, (arc, 0): {(("A", 0),): tables, (("A", 1),): tables}}}
     with pytest.raises(CharacterisationError, match="rise tables of some side states are missing"):
-        characterise.arc_groups(xor, arc, found)
+        writer.arc_groups(xor, arc, found)
 
 
 def test_greatest_capacitance_in_both_orders():
-    assert characterise.greatest_capacitance([(1, 2e-15), (1, 3e-15), (0, 4e-15)]) == {"rise": 3e-15, "fall": 4e-15}
-    assert characterise.greatest_capacitance([(0, 4e-15), (1, 3e-15), (1, 2e-15)]) == {"rise": 3e-15, "fall": 4e-15}
+    assert combinational.greatest_capacitance([(1, 2e-15), (1, 3e-15), (0, 4e-15)]) == {"rise": 3e-15, "fall": 4e-15}
+    assert combinational.greatest_capacitance([(0, 4e-15), (1, 3e-15), (1, 2e-15)]) == {"rise": 3e-15, "fall": 4e-15}
 
 
 def test_edge_timing_takes_the_last_crossing():
     # Y rises past 50%, dips back and rises again, so the edge ends at the second crossing
     time = (0, 1e-10, 2e-10, 3e-10, 4e-10, 5e-10, 6e-10)
     wave = Wave(time, {"v(a)": (3.3, 3.3, 0, 0, 0, 0, 0), "v(y)": (0, 0, 2.0, 1.0, 3.3, 3.3, 3.3)})
-    delay, transition = characterise.edge_timing(wave, "A", "Y", 1, VDD, "test")
+    delay, transition = session.edge_timing(wave, "A", "Y", 1, VDD, "test")
     assert delay == pytest.approx(3e-10 + 0.65 / 2.3 * 1e-10 - 1.5e-10)
     assert transition == pytest.approx((3e-10 + 1.64 / 2.3 * 1e-10) - (1e-10 + 0.66 / 2.0 * 1e-10))
 
 
 def test_arcs_follow_the_function():
-    nand = characterise.arcs(Cell("nand", 1, ("A", "B"), ("Y",), {"Y": "!(A&B)"}))
+    nand = session.arcs(Cell("nand", 1, ("A", "B"), ("Y",), {"Y": "!(A&B)"}))
     assert [(arc.name, arc.sense, arc.starts) for arc in nand] == [
         ("A-Y", "negative_unate", (((0, 1),), ((1, 1),))), ("B-Y", "negative_unate", (((1, 0),), ((1, 1),)))]
-    xor = characterise.arcs(Cell("xor", 1, ("A", "B"), ("X",), {"X": "A ^ B"}))
+    xor = session.arcs(Cell("xor", 1, ("A", "B"), ("X",), {"X": "A ^ B"}))
     assert {arc.sense for arc in xor} == {"non_unate"}
-    slice_ = characterise.arcs(Cell("slice", 1, ("A1", "A2"), ("R1", "R2"), {"R1": "A1 | A2", "R2": "A1"}))
+    slice_ = session.arcs(Cell("slice", 1, ("A1", "A2"), ("R1", "R2"), {"R1": "A1 | A2", "R2": "A1"}))
     assert [arc.name for arc in slice_] == ["A1-R1", "A2-R1", "A1-R2"]
 
 
@@ -149,12 +151,12 @@ def test_wrong_kit_fails(tmp_path):
     limits = tmp_path / "limits.toml"
     limits.write_text('kind = "cells"\nkit = "nokit"\n\n[[corner]]\nname = "typ"\nprocess = "tt"\nvdd = 3.3\ntemp = 25\n')
     with pytest.raises(CharacterisationError, match="nokit"):
-        characterise.corners(limits)
+        corners(limits)
 
 
 def test_corners_come_from_the_limits():
-    limits = Path(__file__).resolve().parent.parent / characterise.LIMITS
-    found = {corner.name: corner for corner in characterise.corners(limits)}
+    limits = Path(__file__).resolve().parent.parent / LIMITS
+    found = {corner.name: corner for corner in corners(limits)}
     assert found["slow_3p0V_125C"].models()[1] == ".lib cornerMOShv.lib mos_ss"
     assert found["fast_3p6V_m40C"].res == "bcs"
 
@@ -164,19 +166,19 @@ def test_corners_come_from_the_limits():
 def test_jobs_are_ordered_by_transistor_runs(tmp_path):
     netlist = tmp_path / "ideal_inv.spice"
     netlist.write_text("X0 Y A VSS VSS sg13_hv_nmos w=1u l=0.45u\nX1 Y A VDD VDD sg13_hv_pmos w=2u l=0.4u\nCw0 A Y 1f\n")
-    assert characterise.devices(netlist) == 2
-    assert characterise.devices(tmp_path / "missing.spice") == 0
-    arc = characterise.arcs(INVERTER)[0]
+    assert combinational.devices(netlist) == 2
+    assert combinational.devices(tmp_path / "missing.spice") == 0
+    arc = session.arcs(INVERTER)[0]
     grid = Job("arc", INVERTER, CORNER, netlist, tmp_path / "grid", models=(), arc=arc)
     point = Job("arc", INVERTER, CORNER, netlist, tmp_path / "point", models=(), arc=arc, slews=(1e-10,), loads=(1e-15,))
     pin = Job("capacitance", INVERTER, CORNER, netlist, tmp_path / "pin", models=(), pin="A")
     leakage = Job("leakage", INVERTER, CORNER, netlist, tmp_path / "leakage", models=())
-    assert characterise.expected(grid) == 2 * len(characterise.SLEWS) * len(characterise.LOADS)
-    assert characterise.longest_first([leakage, point, grid, pin]) == [grid, pin, leakage, point]
+    assert combinational.expected(grid) == 2 * len(session.SLEWS) * len(session.LOADS)
+    assert batch.longest_first([leakage, point, grid, pin]) == [grid, pin, leakage, point]
 
 
 def test_fills_carry_area_and_supplies():
-    lines = characterise.fill_group(Cell("figtox_fill_2", 2), 2 * 0.48 * 5.88)
+    lines = writer.fill_group(Cell("figtox_fill_2", 2), 2 * 0.48 * 5.88)
     text = "\n".join(lines)
     assert "area : 5.6448;" in text and "is_filler_cell : true;" in text and "dont_use : true;" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text and "pin (" not in text.replace("pg_pin", "")

@@ -1,7 +1,8 @@
 import pytest
 
-from figtox import datasheet
-from figtox.liberty import LibertyError
+
+from figtox.characterise import datasheet, tables
+from figtox.characterise.liberty import LibertyError
 
 TEMPLATE = """library (test) {
   time_unit : "1ns";
@@ -40,8 +41,8 @@ def liberty(tmp_path, rise="5", fall="5", text=TEMPLATE):
 def test_interpolation_is_exact_on_a_plane():
     table = ([0.1, 0.3], [10, 30], [[0.1, 0.3], [0.2, 0.4]])
     # delay = 0.5 * slew + 0.01 * load - 0.05
-    assert datasheet.interpolate(table, 0.2, 20) == pytest.approx(0.25)
-    assert datasheet.interpolate(table, 0.1, 30) == pytest.approx(0.3)
+    assert tables.interpolate(table, 0.2, 20) == pytest.approx(0.25)
+    assert tables.interpolate(table, 0.1, 30) == pytest.approx(0.3)
 
 
 def test_fo4_point_worked_by_hand(tmp_path):

@@ -4,9 +4,9 @@ import math
 import gdstk
 import pytest
 
-from figtox import blocknet, guardring
-from figtox import rules as rule_table
-from figtox.guardring import Box, GuardRingError, Rail
+from figtox.library import rules as rule_table
+from figtox.routed import blocknet, guardring
+from figtox.routed.guardring import Box, GuardRingError, Rail
 
 DEF = """\
 VERSION 5.8 ;

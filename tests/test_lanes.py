@@ -2,8 +2,8 @@ import subprocess
 
 import pytest
 
-from figtox import lanes
-from figtox.lanes import LaneError
+from figtox.ci import lanes
+from figtox.ci.lanes import LaneError
 
 ROOT = lanes.Path(__file__).resolve().parent.parent
 

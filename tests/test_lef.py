@@ -3,8 +3,8 @@ import re
 import gdstk
 import pytest
 
-from figtox import cells, lef
-from figtox.rules import load
+from figtox.library import cells, lef
+from figtox.library.rules import load
 
 
 def written(tmp_path, name, strip_labels=False, strip_layer=None):

@@ -2,10 +2,10 @@ import itertools
 
 import pytest
 
-from figtox import characterise, midpoint
-from figtox.characterise import CharacterisationError, Corner
-from figtox.library import Cell
-from figtox.liberty import LibertyError, read_liberty
+from figtox.characterise import midpoint, session, writer
+from figtox.characterise.corners import CharacterisationError, Corner
+from figtox.characterise.liberty import LibertyError, read_liberty
+from figtox.library.catalogue import Cell
 
 CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
 XOR = Cell("figtox_xor2_1", 10, ("A", "B"), ("X",), {"X": "A^B"})
@@ -19,10 +19,10 @@ def plane(slew, load):
 
 def made_up(cell):
     arcs = {}
-    for arc in characterise.arcs(cell):
+    for arc in session.arcs(cell):
         for edge in (0, 1):
             for start in arc.starts[edge]:
-                rows = [[plane(slew, load) for load in characterise.LOADS] for slew in characterise.SLEWS]
+                rows = [[plane(slew, load) for load in session.LOADS] for slew in session.SLEWS]
                 arcs.setdefault((arc, edge), {})[arc.side(cell.inputs, start)] = {"delay": rows, "transition": rows, "energy": rows}
     return {"arcs": arcs, "capacitance": {pin: {"rise": 5e-15, "fall": 5e-15} for pin in cell.inputs},
             "leakage": {vector: 1e-12 for vector in itertools.product((0, 1), repeat=len(cell.inputs))}}
@@ -30,16 +30,16 @@ def made_up(cell):
 
 def liberty(tmp_path, text=None):
     path = tmp_path / "figtox_typ_3p3V_25C.lib"
-    path.write_text(text or characterise.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88))
+    path.write_text(text or writer.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88))
     whole = read_liberty(path)
     return whole.first("cell", XOR.name), {group.names[0]: group for group in whole.all("lu_table_template")}
 
 
 def simulated(scale=1.0, slower=None):
     """What ngspice would give at every midpoint: the plane, with one side state slower where asked."""
-    points = midpoint.midpoints(characterise.SLEWS, characterise.LOADS)
+    points = midpoint.midpoints(session.SLEWS, session.LOADS)
     found = {}
-    for arc in characterise.arcs(XOR):
+    for arc in session.arcs(XOR):
         for side in arc.states(XOR.inputs):
             for edge in (0, 1):
                 factor = scale * (1.2 if side == slower else 1.0)
@@ -84,7 +84,7 @@ def test_exact_tables_pass_and_a_slow_state_is_caught_in_its_own_and_the_default
 
 
 def test_garbled_table_fails(tmp_path):
-    text = characterise.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88)
+    text = writer.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88)
     first = text.index("cell_rise")
     row = text.index('"', first)
     garbled = text[:row] + '"0.1, ' + text[row + 1:]
@@ -94,7 +94,7 @@ def test_garbled_table_fails(tmp_path):
 
 
 def test_missing_group_fails(tmp_path):
-    text = characterise.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88)
+    text = writer.liberty(CORNER, [XOR], {XOR.name: made_up(XOR)}, 0.48, 5.88)
     cell_group, templates = liberty(tmp_path, text.replace('when : "A";', 'when : "A & A";'))
     with pytest.raises(LibertyError, match="no such timing group"):
         midpoint.check(XOR, cell_group, templates, 1e-9, simulated())
@@ -120,27 +120,27 @@ def test_missing_list_fails(tmp_path):
 
 
 def test_register_tables_are_checked_with_the_slower_clock_state(tmp_path):
-    from figtox import sequential
-    from figtox.library import Register
+    from figtox.characterise import sequential
+    from figtox.library.catalogue import Register
     register = Register("Q", "D", "CLK", "RESET_B")
     cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, register)
-    rows = [[plane(slew, load) for load in characterise.LOADS] for slew in characterise.SLEWS]
+    rows = [[plane(slew, load) for load in session.LOADS] for slew in session.SLEWS]
     tables = {"delay": rows, "transition": rows, "energy": rows}
     constraint = [[1e-11] * 4] * 4
     found = {kind: constraint for kind in sequential.CONSTRAINTS}
     found |= {"clock_rise": tables, "clock_fall": tables, "clear": tables,
-              "clock_power": {"rise": [1e-14] * len(characterise.SLEWS), "fall": [1e-14] * len(characterise.SLEWS)},
+              "clock_power": {"rise": [1e-14] * len(session.SLEWS), "fall": [1e-14] * len(session.SLEWS)},
               "pulse": {"clock_high": 2e-10, "clock_low": 2e-10, "clear_low": 2e-10},
               "leakage_register": {(("D", 0), ("CLK", 0), ("RESET_B", 1), ("Q", 0)): 1e-11}}
     found |= {pin: {"rise": 3e-15, "fall": 3e-15} for pin in cell.inputs}
-    text = characterise.liberty(CORNER, [], {}, 0.48, 5.88, (), sequential.templates(),
+    text = writer.liberty(CORNER, [], {}, 0.48, 5.88, (), sequential.templates(),
                                 [sequential.register_group(cell, found, 1.0)])
     path = tmp_path / "figtox_typ_3p3V_25C.lib"
     path.write_text(text)
     whole = read_liberty(path)
     group = whole.first("cell", cell.name)
     templates = {item.names[0]: item for item in whole.all("lu_table_template")}
-    points = midpoint.midpoints(characterise.SLEWS, characterise.LOADS)
+    points = midpoint.midpoints(session.SLEWS, session.LOADS)
 
     def simulated(slower_clock=None):
         runs = {}

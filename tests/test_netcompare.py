@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from figtox import netcompare
-from figtox.netcompare import NetCompareError
+from figtox.routed import netcompare
+from figtox.routed.netcompare import NetCompareError
 
 CASES = Path(__file__).resolve().parent / "cases"
 SOURCE = CASES / "dds_frontend_source.v"

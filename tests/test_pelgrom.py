@@ -5,9 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from figtox import pelgrom
-from figtox.array import SOURCE, SWITCH, WEIGHTS
-from figtox.pelgrom import PelgromError
+from figtox.array import pelgrom
+from figtox.array.pelgrom import PelgromError
+from figtox.array.weights import SOURCE, SWITCH, WEIGHTS
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = {"delvto": 0.007, "factuo": 0.005, "dw": 0.003, "dl": 0.003}
@@ -89,7 +89,7 @@ def test_estimates_need_every_cell():
 
 
 def test_unit_at_the_typical_corner(tmp_path):
-    from figtox.characterise import corners
+    from figtox.characterise.corners import corners
 
     typical = next(corner for corner in corners(ROOT / pelgrom.LIMITS) if corner.name == "typ_3p3V_25C")
     found = pelgrom.measure_unit(SOURCE["w"], SOURCE["l"], typical, SWITCH, tmp_path)

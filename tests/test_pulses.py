@@ -3,11 +3,12 @@ from pathlib import Path
 
 import pytest
 
-from figtox import characterise, library, pulses
-from figtox.characterise import CharacterisationError
-from figtox.liberty import LibertyError
+from figtox.characterise import pulses, session
+from figtox.characterise.corners import CharacterisationError, Corner
+from figtox.characterise.liberty import LibertyError
+from figtox.library import catalogue
 
-CORNER = characterise.Corner("typ_3p3V_25C", "tt", 3.3, 25)
+CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
 COMMITTED = Path(__file__).resolve().parent.parent / "lib/figtox_typ_3p3V_25C.lib"
 CELL = "figtox_dff_1"
 DELAY = 300e-12
@@ -188,7 +189,7 @@ def test_a_missing_width_fails(tmp_path):
 # the bench's own outcome, with ngspice replaced by a written waveform
 
 def job(tmp_path):
-    return characterise.Job("clock_high", library.CELLS[CELL], CORNER, tmp_path / "cell.spice", tmp_path / "run", ())
+    return session.Job("clock_high", catalogue.CELLS[CELL], CORNER, tmp_path / "cell.spice", tmp_path / "run", ())
 
 
 def simulated(monkeypatch, rows, high="1.0"):
@@ -198,7 +199,7 @@ def simulated(monkeypatch, rows, high="1.0"):
             text = "time v(clk) v(q)\n" + "".join(" ".join(map(str, row)) + "\n" for row in rows)
             (job.folder / pulses.WAVES).write_text(text)
         return f"high = {high}\n"
-    monkeypatch.setattr(characterise, "simulate", simulate)
+    monkeypatch.setattr(session, "simulate", simulate)
 
 
 def test_the_outcome_is_read_from_the_clock_and_q_waves(monkeypatch, tmp_path):
@@ -233,8 +234,8 @@ def test_a_clock_that_never_rises_fails(monkeypatch, tmp_path):
 @pytest.mark.parametrize("kind", ["clock_high", "clock_low"])
 def test_the_bench_runs_on_the_schematic(tmp_path, kind):
     netlist = Path(__file__).resolve().parent.parent / "cells/figtox_dff_1.spice"
-    ran = characterise.Job(kind, library.CELLS[CELL], CORNER, netlist, tmp_path / "wide", CORNER.models())
+    ran = session.Job(kind, catalogue.CELLS[CELL], CORNER, netlist, tmp_path / "wide", CORNER.models())
     found, delay = pulses.outcome(ran, pulses.BENCH.read_text(), kind, pulses.WIDE, CORNER)
     assert found == 1 and 50e-12 < delay < 1e-9
-    ran = characterise.Job(kind, library.CELLS[CELL], CORNER, netlist, tmp_path / "narrow", CORNER.models())
+    ran = session.Job(kind, catalogue.CELLS[CELL], CORNER, netlist, tmp_path / "narrow", CORNER.models())
     assert pulses.outcome(ran, pulses.BENCH.read_text(), kind, 40e-12, CORNER)[0] == 0

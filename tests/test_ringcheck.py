@@ -7,8 +7,9 @@ import xml.etree.ElementTree as ElementTree
 import gdstk
 import pytest
 
-from figtox import ringcheck, rules
-from figtox.ringcheck import CheckError
+from figtox.library import rules
+from figtox.routed import ringcheck
+from figtox.routed.ringcheck import CheckError
 from tests.cases import guard_ring_cases
 
 
@@ -46,7 +47,7 @@ def cases(table):
 def command_line(*arguments):
     environment = {**os.environ, "PYTHONPATH": str(rules.ROOT)}
     return subprocess.run(
-        [sys.executable, "-m", "figtox.ringcheck", *map(str, arguments)],
+        [sys.executable, "-m", "figtox.routed.ringcheck", *map(str, arguments)],
         capture_output=True, text=True, env=environment, cwd=rules.ROOT,
     )
 

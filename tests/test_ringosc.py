@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from figtox import blocknet, ringosc
-from figtox.ringosc import RingError
+from figtox.ringosc import bench as ringosc_bench
+from figtox.ringosc.bench import RingError
+from figtox.routed import blocknet
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -43,7 +44,7 @@ def square(time, first, period, vdd=VDD):
 
 
 def wave_file(tmp_path, out, enable=lambda time: ramp(time, ENABLE_AT), step=0.037e-9, stop=STOP):
-    lines = [" ".join(ringosc.COLUMNS)]
+    lines = [" ".join(ringosc_bench.COLUMNS)]
     for k in range(int(stop / step) + 1):
         time = k * step
         lines.append(f"{time:.6e} {enable(time):.6e} {out(time):.6e}")
@@ -56,7 +57,7 @@ def test_square_wave_gives_its_frequency_back(tmp_path):
     for megahertz in (12.8, 19.5, 26.3):
         period = 1e-6 / megahertz
         path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.55 * period, period))
-        found = ringosc.measure(*ringosc.read_wave(path), VDD)
+        found = ringosc_bench.measure(*ringosc_bench.read_wave(path), VDD)
         assert found["divided_mhz"] == pytest.approx(megahertz, rel=1e-3)
         assert found["en_low_edges"] == 0 and found["periods"] >= 2
 
@@ -66,19 +67,19 @@ def test_bench_runs_long_enough_for_a_ring_30_percent_slower_than_the_slow_corne
     megahertz = 0.7 * ROUTED_SLOW_MHZ
     period = 1e-6 / megahertz
     path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.5 * period, period))
-    found = ringosc.measure(*ringosc.read_wave(path), VDD)
+    found = ringosc_bench.measure(*ringosc_bench.read_wave(path), VDD)
     assert found["divided_mhz"] == pytest.approx(megahertz, rel=1e-3)
     slower = 1e-6 / (0.5 * ROUTED_SLOW_MHZ)
     path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.5 * slower, slower))
     with pytest.raises(RingError, match="rises 2 times"):
-        ringosc.measure(*ringosc.read_wave(path), VDD)
+        ringosc_bench.measure(*ringosc_bench.read_wave(path), VDD)
 
 
 def test_two_rising_edges_are_too_few(tmp_path):
     period = 1e-6 / 12.8
     path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.55 * period, period), stop=ENABLE_AT + 1.9 * period)
     with pytest.raises(RingError, match="rises 2 times"):
-        ringosc.measure(*ringosc.read_wave(path), VDD)
+        ringosc_bench.measure(*ringosc_bench.read_wave(path), VDD)
 
 
 def test_swing_short_of_a_rail_is_no_edge(tmp_path):
@@ -87,16 +88,16 @@ def test_swing_short_of_a_rail_is_no_edge(tmp_path):
     def out(time):
         # a pulse to 0.85 VDD before the wave starts crosses VDD / 2 but reaches no rail band
         return 0.85 * VDD if 20e-9 < time < 21e-9 else square(time, ENABLE_AT + 0.55 * period, period)
-    found = ringosc.measure(*ringosc.read_wave(wave_file(tmp_path, out)), VDD)
+    found = ringosc_bench.measure(*ringosc_bench.read_wave(wave_file(tmp_path, out)), VDD)
     assert found["en_low_edges"] == 0
 
 
 def test_wave_that_toggles_while_en_is_low_is_reported(tmp_path, capsys):
     # edges at 5, 15, 25, 35 and 45 ns come before EN rises
     path = wave_file(tmp_path, lambda time: square(time, 5e-9, 20e-9))
-    found = ringosc.measure(*ringosc.read_wave(path), VDD)
+    found = ringosc_bench.measure(*ringosc_bench.read_wave(path), VDD)
     assert found["en_low_edges"] == 5 and found["divided_mhz"] == pytest.approx(50, rel=1e-3)
-    assert ringosc.main([str(path), "--vdd", str(VDD)]) == 1
+    assert ringosc_bench.main([str(path), "--vdd", str(VDD)]) == 1
     printed = capsys.readouterr()
     assert "en_low_edges = 5" in printed.out and "while EN is low" in printed.err
 
@@ -104,7 +105,7 @@ def test_wave_that_toggles_while_en_is_low_is_reported(tmp_path, capsys):
 def test_clean_wave_prints_the_figures(tmp_path, capsys):
     period = 1e-6 / 19.5
     path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.55 * period, period))
-    assert ringosc.main([str(path), "--vdd", str(VDD)]) == 0
+    assert ringosc_bench.main([str(path), "--vdd", str(VDD)]) == 0
     printed = capsys.readouterr().out
     assert "en_low_edges = 0" in printed
     assert float(re.search(r"^divided_mhz = (\S+)$", printed, re.M)[1]) == pytest.approx(19.5, rel=1e-3)
@@ -114,12 +115,12 @@ def test_en_that_never_rises_fails(tmp_path):
     period = 1e-6 / 19.5
     path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.55 * period, period), enable=lambda time: 0.0)
     with pytest.raises(RingError, match="EN never rises"):
-        ringosc.measure(*ringosc.read_wave(path), VDD)
+        ringosc_bench.measure(*ringosc_bench.read_wave(path), VDD)
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(RingError, match="wrote no"):
-        ringosc.read_wave(tmp_path / "absent.txt")
+        ringosc_bench.read_wave(tmp_path / "absent.txt")
     period = 1e-6 / 19.5
     path = wave_file(tmp_path, lambda time: square(time, ENABLE_AT + 0.55 * period, period))
     lines = path.read_text().splitlines()
@@ -127,7 +128,7 @@ def test_missing_and_garbled_files_fail(tmp_path):
     def garbled(changed, why):
         path.write_text("\n".join(changed) + "\n")
         with pytest.raises(RingError, match=why):
-            ringosc.read_wave(path)
+            ringosc_bench.read_wave(path)
     garbled([lines[0].replace("v(out)", "v(other)")] + lines[1:], "columns")
     garbled(lines[:5] + [lines[5].replace("e", "x", 1)] + lines[6:], "garbled")
     garbled(lines[:5] + [lines[5] + " 1.0"] + lines[6:], "garbled")
@@ -181,7 +182,7 @@ def test_estimate_worked_by_hand(tmp_path):
     # inverter delays of 0.01 and 0.008 ns per fF: 29 stages at 5 fF, stage30 at 4 + 6 fF, and the NAND2's 0.13 ns
     path = tmp_path / "hand.lib"
     path.write_text(HAND_LIBERTY)
-    found = ringosc.estimate(path)
+    found = ringosc_bench.estimate(path)
     assert (found["stage_load"], found["tap_load"]) == (5, 10)
     assert found["period"] == pytest.approx(29 * 0.09 + 0.18 + 0.13)
     assert found["divided_mhz"] == pytest.approx(1e3 / (16 * 2.92))
@@ -189,7 +190,7 @@ def test_estimate_worked_by_hand(tmp_path):
 
 def test_estimate_from_the_typical_liberty_agrees_with_the_bench():
     # a factor of 1.5 either way passes, and a missed factor of 2 in the estimate does not
-    estimated = ringosc.estimate(ROOT / "lib/figtox_typ_3p3V_25C.lib")["divided_mhz"]
+    estimated = ringosc_bench.estimate(ROOT / "lib/figtox_typ_3p3V_25C.lib")["divided_mhz"]
     assert 1 / 1.5 < estimated / SIMULATED_TYPICAL_MHZ < 1.5
 
 

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from figtox import rules
-from figtox.rules import RuleError
+from figtox.library import rules
+from figtox.library.rules import RuleError
 
 
 def edited(tmp_path, section, name, field, value):

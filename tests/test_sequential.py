@@ -1,9 +1,10 @@
 import pytest
 
-from figtox import characterise, sequential
-from figtox.characterise import Wave
-from figtox.library import Register
-from figtox.sequential import SearchError
+from figtox.characterise import batch, sequential, session, writer
+from figtox.characterise.corners import CharacterisationError, Corner
+from figtox.characterise.sequential import SearchError
+from figtox.characterise.session import Wave
+from figtox.library.catalogue import Register
 
 REGISTER = Register("Q", "D", "CLK", "RESET_B")
 
@@ -62,7 +63,7 @@ def test_a_bracket_whose_lower_end_alone_passes_fails():
 
 def test_overlapping_edges_fail():
     stimulus = sequential.Stimulus((("CLK", 0),), (("CLK", 1e-9, 1e-10, 1), ("CLK", 1.05e-9, 1e-10, 0)), 1e-15, 3e-9, 0.0)
-    with pytest.raises(characterise.CharacterisationError, match="overlap"):
+    with pytest.raises(CharacterisationError, match="overlap"):
         sequential.pwl(stimulus, "CLK", 3.3)
 
 
@@ -99,13 +100,13 @@ def test_constraint_runs_place_the_data_edge_on_the_right_side_of_the_clock():
 
 
 def made_up_register():
-    delay = [[(1 + slew) * 1e-10 + load * 1e-12 for load in range(len(characterise.LOADS))]
-             for slew in range(len(characterise.SLEWS))]
+    delay = [[(1 + slew) * 1e-10 + load * 1e-12 for load in range(len(session.LOADS))]
+             for slew in range(len(session.SLEWS))]
     tables = {"delay": delay, "transition": delay, "energy": delay}
     constraint = [[(10 * row - column) * 1e-12 for column in range(4)] for row in range(4)]
     found = {kind: constraint for kind in sequential.CONSTRAINTS}
     found |= {"clock_rise": tables, "clock_fall": tables, "clear": tables,
-              "clock_power": {"rise": [1e-14] * len(characterise.SLEWS), "fall": [2e-14] * len(characterise.SLEWS)},
+              "clock_power": {"rise": [1e-14] * len(session.SLEWS), "fall": [2e-14] * len(session.SLEWS)},
               "pulse": {"clock_high": 2e-10, "clock_low": 1.5e-10, "clear_low": 1.7e-10},
               "leakage_register": {(("D", 0), ("CLK", 0), ("RESET_B", 1), ("Q", 1)): 1e-11,
                                    (("D", 1), ("CLK", 1), ("RESET_B", 0), ("Q", 0)): 2e-11}}
@@ -114,17 +115,17 @@ def made_up_register():
 
 
 def register_liberty(tmp_path, found):
-    from figtox.library import Cell
+    from figtox.library.catalogue import Cell
     cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
     group = sequential.register_group(cell, found, 30 * 0.48 * 5.88)
     path = tmp_path / "figtox_typ_3p3V_25C.lib"
-    corner = characterise.Corner("typ_3p3V_25C", "tt", 3.3, 25)
-    path.write_text(characterise.liberty(corner, [], {}, 0.48, 5.88, (), sequential.templates(), [group]))
+    corner = Corner("typ_3p3V_25C", "tt", 3.3, 25)
+    path.write_text(writer.liberty(corner, [], {}, 0.48, 5.88, (), sequential.templates(), [group]))
     return cell, path
 
 
 def test_register_liberty_holds_the_flip_flop_and_its_checks(tmp_path):
-    from figtox.liberty import read_liberty
+    from figtox.characterise.liberty import read_liberty
     cell, path = register_liberty(tmp_path, made_up_register())
     group = read_liberty(path).first("cell", "figtox_dff_1")
     assert group.first("ff").attributes == {"next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}
@@ -137,8 +138,8 @@ def test_register_liberty_holds_the_flip_flop_and_its_checks(tmp_path):
 
 
 def test_register_specify_is_written_from_the_middle_of_each_table(tmp_path):
-    from figtox import verilog
-    from figtox.liberty import read_liberty
+    from figtox.library import verilog
+    from figtox.characterise.liberty import read_liberty
     cell, path = register_liberty(tmp_path, made_up_register())
     model = ("`timescale 1ns/1ps\nmodule figtox_dff_1 (D, CLK, RESET_B, Q, VDD, VSS);\n  specify\n"
              "    (posedge CLK => (Q +: D)) = (0.1, 0.1);\n  endspecify\nendmodule\n")
@@ -150,22 +151,22 @@ def test_register_specify_is_written_from_the_middle_of_each_table(tmp_path):
 
 
 def test_searches_start_ahead_of_the_tables(tmp_path):
-    from figtox.library import Cell
+    from figtox.library.catalogue import Cell
     cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
     netlist = tmp_path / "figtox_dff_1.spice"
     netlist.write_text("".join(f"X{k} A B VSS VSS sg13_hv_nmos w=1u l=0.45u\n" for k in range(28)))
-    corner = characterise.Corner("typ_3p3V_25C", "tt", 3.3, 25)
+    corner = Corner("typ_3p3V_25C", "tt", 3.3, 25)
     jobs = sequential.plan([cell], [corner], tmp_path, tmp_path)
-    order = [job.kind for job in characterise.longest_first(jobs, sequential.expected)]
+    order = [job.kind for job in batch.longest_first(jobs, sequential.expected)]
     assert order[:6] == list(sequential.CONSTRAINTS)
     assert order[6:9] == ["clear", "clock_rise", "clock_fall"]
     assert order.index("pulse") < order.index("clock_power") < order.index("leakage_register")
 
 
 def test_missing_register_result_fails():
-    from figtox.library import Cell
+    from figtox.library.catalogue import Cell
     cell = Cell("figtox_dff_1", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, REGISTER)
     found = made_up_register()
     del found["hold_fall"]
-    with pytest.raises(characterise.CharacterisationError, match="missing for hold_fall"):
+    with pytest.raises(CharacterisationError, match="missing for hold_fall"):
         sequential.register_group(cell, found, 1.0)

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from figtox import blocknet, chain, shiftreg
-from figtox.shiftreg import ShiftRegisterError
+from figtox.routed import blocknet
+from figtox.shiftreg import bench as shiftreg_bench, chain
+from figtox.shiftreg.bench import ShiftRegisterError
 
 ROOT = Path(__file__).resolve().parent.parent
 VERILOG = ROOT / "block/shiftreg/shiftreg.v"
@@ -18,85 +19,85 @@ def wave(tmp_path, bits, change=None):
     lines = ["time v(q)", "0 0"]
     for count, bit in enumerate(bits):
         volts = 3.3 * bit if change is None or change[0] != count else change[1]
-        start = shiftreg.FIRST_EDGE + (count - 1) * shiftreg.PERIOD + 0.6
-        lines += [f"{start * 1e-9:g} {volts:g}", f"{(start + shiftreg.PERIOD - 0.2) * 1e-9:g} {volts:g}"]
+        start = shiftreg_bench.FIRST_EDGE + (count - 1) * shiftreg_bench.PERIOD + 0.6
+        lines += [f"{start * 1e-9:g} {volts:g}", f"{(start + shiftreg_bench.PERIOD - 0.2) * 1e-9:g} {volts:g}"]
     path = tmp_path / "shiftreg.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
 def count(path):
-    return len(shiftreg.errors(shiftreg.read_samples(path), 3.3))
+    return len(shiftreg_bench.errors(shiftreg_bench.read_samples(path), 3.3))
 
 
 def test_pattern_has_short_and_long_runs_of_both_values():
-    found = shiftreg.runs(shiftreg.PATTERN)
+    found = shiftreg_bench.runs(shiftreg_bench.PATTERN)
     for value in (0, 1):
         lengths = {length for bit, length in found if bit == value}
         assert {1, 2} <= lengths and max(lengths) >= 4
-    assert len(shiftreg.PATTERN) == 80
+    assert len(shiftreg_bench.PATTERN) == 80
 
 
 def test_first_bit_differs_from_the_cleared_chain():
-    assert shiftreg.PATTERN[0] == 1
+    assert shiftreg_bench.PATTERN[0] == 1
 
 
 def test_clean_wave_gives_no_error(tmp_path):
-    assert count(wave(tmp_path, shiftreg.stream())) == 0
+    assert count(wave(tmp_path, shiftreg_bench.stream())) == 0
 
 
 def test_flipped_bit_counts_once(tmp_path):
-    bits = shiftreg.stream()
-    index = shiftreg.STAGES + 37
+    bits = shiftreg_bench.stream()
+    index = shiftreg_bench.STAGES + 37
     bits[index] = 1 - bits[index]
-    wrong = shiftreg.errors(shiftreg.read_samples(wave(tmp_path, bits)), 3.3)
+    wrong = shiftreg_bench.errors(shiftreg_bench.read_samples(wave(tmp_path, bits)), 3.3)
     assert len(wrong) == 1 and wrong[0].startswith("bit 37 ")
 
 
 def test_level_between_the_rails_is_an_error(tmp_path):
-    bits = shiftreg.stream()
-    index = shiftreg.STAGES + 10
+    bits = shiftreg_bench.stream()
+    index = shiftreg_bench.STAGES + 10
     assert count(wave(tmp_path, bits, (index, 0.9 * 3.3 if bits[index] else 0.1 * 3.3))) == 0
     assert count(wave(tmp_path, bits, (index, 1.65))) == 1
 
 
 def test_one_clock_slip_counts_the_transitions(tmp_path):
-    late = [0] + shiftreg.stream()
-    transitions = sum(a != b for a, b in zip(late[shiftreg.STAGES:], late[shiftreg.STAGES + 1:]))
+    late = [0] + shiftreg_bench.stream()
+    transitions = sum(a != b for a, b in zip(late[shiftreg_bench.STAGES:], late[shiftreg_bench.STAGES + 1:]))
     assert count(wave(tmp_path, late)) == transitions > 30
 
 
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(ShiftRegisterError, match="wrote no"):
-        shiftreg.read_samples(tmp_path / "absent.txt")
-    path = wave(tmp_path, shiftreg.stream())
+        shiftreg_bench.read_samples(tmp_path / "absent.txt")
+    path = wave(tmp_path, shiftreg_bench.stream())
     text = path.read_text()
     path.write_text(text.replace("v(q)", "v(d)"))
     with pytest.raises(ShiftRegisterError, match="columns"):
-        shiftreg.read_samples(path)
+        shiftreg_bench.read_samples(path)
     path.write_text(text.replace(" 3.3\n", " 3.x\n", 1))
     with pytest.raises(ShiftRegisterError, match="garbled"):
-        shiftreg.read_samples(path)
+        shiftreg_bench.read_samples(path)
     lines = text.splitlines()
     lines[5] += " 1"
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ShiftRegisterError, match="garbled"):
-        shiftreg.read_samples(path)
+        shiftreg_bench.read_samples(path)
     path.write_text("")
     with pytest.raises(ShiftRegisterError):
-        shiftreg.read_samples(path)
+        shiftreg_bench.read_samples(path)
 
 
 def test_file_that_ends_early_fails(tmp_path):
-    path = wave(tmp_path, shiftreg.stream()[:-1])
+    path = wave(tmp_path, shiftreg_bench.stream()[:-1])
     with pytest.raises(ShiftRegisterError, match="before the sample"):
-        shiftreg.read_samples(path)
+        shiftreg_bench.read_samples(path)
 
 
 def test_post_script_exit_status(tmp_path, capsys):
-    assert shiftreg.main([str(wave(tmp_path, shiftreg.stream())), "--vdd", "3.3"]) == 0
+    assert shiftreg_bench.main([str(wave(tmp_path, shiftreg_bench.stream())), "--vdd", "3.3"]) == 0
     assert capsys.readouterr().out.strip().endswith("errors = 0")
-    assert shiftreg.main([str(tmp_path / "absent.txt"), "--vdd", "3.3"]) == 1
+    assert shiftreg_bench.main([str(tmp_path / "absent.txt"), "--vdd", "3.3"]) == 1
 
 
 def source_level(text, time):
@@ -114,18 +115,18 @@ def source_level(text, time):
 def test_bench_drives_the_pattern_away_from_the_clock():
     deck = re.sub(r"\n\+\s*", " ", (ROOT / "benches/shiftreg.sp").read_text())
     sources = {line.split()[1]: line for line in deck.splitlines() if re.match(r"v\w+ \w+ 0 p", line)}
-    assert sources["d"] == shiftreg.data_source()
-    edges = [shiftreg.FIRST_EDGE + k * shiftreg.PERIOD for k in range(shiftreg.STAGES + shiftreg.BITS)]
+    assert sources["d"] == shiftreg_bench.data_source()
+    edges = [shiftreg_bench.FIRST_EDGE + k * shiftreg_bench.PERIOD for k in range(shiftreg_bench.STAGES + shiftreg_bench.BITS)]
 
     # reset is released ahead of the first edge, and each edge rises from low
     assert source_level(sources["reset_b"], 0) == 0 and source_level(sources["reset_b"], edges[0] - 1) == 1
     assert all(source_level(sources["clk"], edge - 0.2) == 0 and source_level(sources["clk"], edge + 0.2) == 1 for edge in edges)
 
     # D holds each bit from 1.5 ns before its edge to 3.5 ns after, over stage 0's clock at every corner
-    for edge, bit in zip(edges, shiftreg.PATTERN):
+    for edge, bit in zip(edges, shiftreg_bench.PATTERN):
         assert all(source_level(sources["d"], edge + moment) == bit for moment in (-1.4, 0, 1.7, 3.4))
     stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M)[1])
-    assert stop >= shiftreg.sample_times()[-1]
+    assert stop >= shiftreg_bench.sample_times()[-1]
     assert "set num_threads=1" in deck
 
 
@@ -153,21 +154,21 @@ def bench_errors(tmp_path, stages):
     (tmp_path / "shiftreg.sp").write_text(f"{title}\n.param vdd=3.3\n{ideal_chain(stages)}{body}")
     done = subprocess.run(["ngspice", "-b", "shiftreg.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
-    return len(shiftreg.errors(shiftreg.read_samples(tmp_path / "shiftreg.txt"), 3.3))
+    return len(shiftreg_bench.errors(shiftreg_bench.read_samples(tmp_path / "shiftreg.txt"), 3.3))
 
 
 def test_bench_passes_an_ideal_chain_and_fails_a_short_one(tmp_path):
     assert bench_errors(tmp_path, 64) == 0
 
     # one stage less brings every bit out a clock early
-    early = shiftreg.stream() + [shiftreg.PATTERN[-1]]
-    transitions = sum(a != b for a, b in zip(early[shiftreg.STAGES:], early[shiftreg.STAGES + 1:]))
+    early = shiftreg_bench.stream() + [shiftreg_bench.PATTERN[-1]]
+    transitions = sum(a != b for a, b in zip(early[shiftreg_bench.STAGES:], early[shiftreg_bench.STAGES + 1:]))
     assert bench_errors(tmp_path, 63) == transitions
 
 
 def test_samples_fall_between_edges():
-    assert [round(time, 3) for time in shiftreg.sample_times()[:2]] == [324.5, 329.5]
-    assert all((time - shiftreg.FIRST_EDGE) % shiftreg.PERIOD == shiftreg.PERIOD - shiftreg.LEAD for time in shiftreg.sample_times())
+    assert [round(time, 3) for time in shiftreg_bench.sample_times()[:2]] == [324.5, 329.5]
+    assert all((time - shiftreg_bench.FIRST_EDGE) % shiftreg_bench.PERIOD == shiftreg_bench.PERIOD - shiftreg_bench.LEAD for time in shiftreg_bench.sample_times())
 
 
 def test_committed_verilog_is_the_written_chain():

@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from figtox import synth
-from figtox.synth import SynthError
+from figtox.library import synth
+from figtox.library.synth import SynthError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"

@@ -1,6 +1,6 @@
 import pytest
 
-from figtox import rules, template
+from figtox.library import rules, template
 from tests.test_rules import edited
 
 

@@ -3,25 +3,26 @@ from pathlib import Path
 
 import pytest
 
-from figtox import characterise, library, verilog
-from figtox.characterise import Corner
-from figtox.library import Cell
-from figtox.liberty import LibertyError
+from figtox.characterise import session, writer
+from figtox.characterise.corners import Corner
+from figtox.characterise.liberty import LibertyError
+from figtox.library import catalogue, verilog
+from figtox.library.catalogue import Cell
 
 MODELS = Path(__file__).resolve().parent.parent / "cells"
-NAND = library.CELLS["figtox_nand2_1"]
+NAND = catalogue.CELLS["figtox_nand2_1"]
 CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
 
 
 def made_up(cell):
     """Results with distinct entries, rising along both indexes, each arc and edge its own."""
     arcs, number = {}, 0
-    for arc in characterise.arcs(cell):
+    for arc in session.arcs(cell):
         for edge in (0, 1):
             for start in arc.starts[edge]:
                 number += 1
-                rows = [[number * 1e-11 * (1 + slew + 2 * load) for load in range(len(characterise.LOADS))]
-                        for slew in range(len(characterise.SLEWS))]
+                rows = [[number * 1e-11 * (1 + slew + 2 * load) for load in range(len(session.LOADS))]
+                        for slew in range(len(session.SLEWS))]
                 tables = {"delay": rows, "transition": rows, "energy": rows}
                 arcs.setdefault((arc, edge), {})[arc.side(cell.inputs, start)] = tables
     return {"arcs": arcs, "capacitance": {pin: {"rise": 5e-15, "fall": 5e-15} for pin in cell.inputs},
@@ -30,7 +31,7 @@ def made_up(cell):
 
 def written(tmp_path, cell):
     path = tmp_path / "figtox_typ_3p3V_25C.lib"
-    path.write_text(characterise.liberty(CORNER, [cell], {cell.name: made_up(cell)}, 0.48, 5.88))
+    path.write_text(writer.liberty(CORNER, [cell], {cell.name: made_up(cell)}, 0.48, 5.88))
     return path
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from figtox.waves import WaveError, read_wrdata
+from figtox.characterise.waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 GOOD = " time v(a) v(y)\n 0.000000e+00 0.0 3.3\n 1.000000e-12 0.1 3.2\n\n 2.000000e-12 0.2 3.1\n"
@@ -132,8 +132,8 @@ def test_post_scripts_load_with_the_standard_library_alone():
         "            raise ImportError(f'{name} is not in the standard library')\n"
         "sys.meta_path.insert(0, Blocker())\n"
     )
-    posts = "import figtox.waves, figtox.decoder, figtox.shiftreg, figtox.ringosc, figtox.arraysum, figtox.arraymc"
+    posts = "import figtox.characterise.waves, figtox.decoder.model, figtox.shiftreg.bench, figtox.ringosc.bench, figtox.array.sums, figtox.array.montecarlo"
     done = subprocess.run([sys.executable, "-c", blocker + posts], cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    done = subprocess.run([sys.executable, "-c", blocker + "import figtox.layout"], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run([sys.executable, "-c", blocker + "import figtox.library.layout"], cwd=ROOT, capture_output=True, text=True)
     assert "gdstk is not in the standard library" in done.stderr

@@ -1,6 +1,6 @@
 import gdstk
 
-from figtox import rules
+from figtox.library import rules
 
 
 def nm(value):

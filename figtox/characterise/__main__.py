@@ -1,0 +1,5 @@
+import sys
+
+from figtox.characterise.batch import main
+
+sys.exit(main())

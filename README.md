@@ -28,9 +28,9 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.guardring draw`, and writes the schematic with `python -m figtox.blocknet`. The results land in build/block/<design>/.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.routed.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.routed.guardring draw`, and writes the schematic with `python -m figtox.routed.blocknet`. The results land in build/block/<design>/.
 
-`make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.arraylayout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array schematic` and committed. `make rings-NAME` runs the project's guard-ring deck, rules/guard_ring.drc, on one routed design or on the array (`make rings-dac_array`) with `python -m figtox.ringcheck`.
+`make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.array.layout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array.schematic schematic` and committed. `make rings-NAME` runs the project's guard-ring deck, rules/guard_ring.drc, on one routed design or on the array (`make rings-dac_array`) with `python -m figtox.routed.ringcheck`.
 
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
@@ -49,4 +49,4 @@ The project needs `signoff`, the sign-off command of this machine. The cell libr
 | dac_array | figtox_dac_array, its sums, its Monte Carlo run and one fault |
 | capture, enables, testchip | structures not built yet, which stay open on their pending rows |
 
-`make signoff-NAME` builds what one configuration judges and runs `signoff run signoff/NAME.toml` on it, as one lane. `make test` runs every lane side by side. The chain's lane runs at normal priority and every other lane under `nice -n 10`, because the chain's bench is the longest. Each stage prints its wall time, and at the end `python -m figtox.lanes` prints each lane's wall time and processor time in core-minutes from build/lanes/stages.tsv. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
+`make signoff-NAME` builds what one configuration judges and runs `signoff run signoff/NAME.toml` on it, as one lane. `make test` runs every lane side by side. The chain's lane runs at normal priority and every other lane under `nice -n 10`, because the chain's bench is the longest. Each stage prints its wall time, and at the end `python -m figtox.ci.lanes` prints each lane's wall time and processor time in core-minutes from build/lanes/stages.tsv. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
