@@ -1,18 +1,18 @@
 Current-cell array: Monte Carlo
 ===============================
 
-.. written by python -m figtox.array.report from build/signoff/structures/report.json; do not edit
+.. written by python -m figtox.array.report from build/signoff/dac_array/report.json; do not edit
 
 Each cell's share of the full scale, I_K / (O_K x FS / 126), was simulated over 200 mismatch samples of figtox_dac_array at typ_3p3V_25C, on the extracted netlist. The estimate is Pelgrom's for independent unit sources of W/L = 1.00/4.00 um at a gm/Id of 2.277 /V, whose relative sigma is 0.891%, scaled by the square root of (1 / O_K) (1 - O_K / 126).
 
 The run was:
 
-| structures, verdict FAIL, signoff 1.6c
+| dac_array, verdict PASS, signoff 1.6c
 | benches/array_mc.sp 11acc4c0c1b0
 | benches/array_sum.sp 03295ab1806d
 | build/array/figtox_dac_array.gds 3dddb747b56b
 | cells/figtox_dac_array.spice 8d8a1ac41167
-| tests/faults/array_miswired_unit.patch 7332bb106376
+| tests/faults/array_miswired_unit.patch 77205efdef11
 
 .. list-table::
    :header-rows: 1

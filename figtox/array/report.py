@@ -120,7 +120,7 @@ def render(report, source, gm_id, mismatch, limits, title="report.json"):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m figtox.array.report", description="write the array's Monte Carlo page from a signoff report")
-    parser.add_argument("report", help="report.json of a signoff run of signoff/structures.toml")
+    parser.add_argument("report", help="report.json of a signoff run of signoff/dac_array.toml")
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--gm-id", type=float, help="gm/Id of the unit source, in place of simulating it at the typical corner")
     options = parser.parse_args(argv)
