@@ -37,7 +37,7 @@ The ring has no clock port. block/ringosc/ringosc.sdc declares a clock on stage3
 Layout
 ------
 
-The ring oscillator is placed and routed by block/flow.tcl like the DDS front end, at 0.55 utilisation and 0.7 placement density (block/ringosc/config.mk). CLOCK_PORT is empty and CLOCK_TREE is 0, so no clock tree is built. The clock that the SDC declares on stage30/Y is still propagated, and the flow prints and checks its slacks at every corner. The netlist comparison found all 40 source instances pin by pin in the final netlist, and the flow added fills only.
+The ring oscillator is placed and routed by block/flow.tcl, as the library manual describes under Routed designs, at 0.55 utilisation and 0.7 placement density. CLOCK_PORT is empty and CLOCK_TREE is 0, so no clock tree is built. The clock that the SDC declares on stage30/Y is still propagated, and the flow prints and checks its slacks at every corner. The netlist comparison finds all 40 source instances pin by pin in the final netlist, and the flow adds fills only.
 
 .. list-table::
    :header-rows: 1
@@ -56,15 +56,13 @@ The ring oscillator is placed and routed by block/flow.tcl like the DDS front en
      - 52%
    * - Antenna violations
      - 0 nets
-   * - Worst slack, setup and hold
-     - 1.498 and 0.367 ns typical, 1.233 and 0.552 ns slow, 1.637 and 0.268 ns fast
 
-The figures come from ``make design DESIGN=ringosc`` in the CI run of commit 93eb02f, 2026-12-20 (build/block/ringosc/flow.log and 6_final.def). The core falls below 55% because the flow adds four sites to every row for the fills at the row ends. The slacks belong to the toggle path of divide0, estimated from the global routes.
+The core falls below 55% because the flow adds four sites to every row for the fills at the row ends. These figures come from the flow of the CI run named under Results.
 
-Testbench
----------
+Bench
+-----
 
-benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 450 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (cshunt), the project's setting since trapezoidal steps stalled in the front end's testbench at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc.bench ringosc.txt --vdd VDD`` prints the figures.
+benches/ringosc.sp holds RESET_B low until 2 ns and EN low until 50 ns, and the run ends at 450 ns. The time step is capped at 100 ps. ngspice uses the KLU solver with 0.01 fF on every node (``cshunt=1e-17``), so that trapezoidal steps do not stall at the fast corner. The deck writes EN and OUT to ringosc.txt, and ``python -m figtox.ringosc.bench ringosc.txt --vdd VDD`` prints the figures.
 
 An edge is counted when a signal passes from within 10% of one rail to within 10% of the other, and is timed where it crosses VDD / 2.
 
@@ -85,62 +83,43 @@ After EN rises, OUT first rises 8 ring periods later and then every 16. At least
 Results
 -------
 
+The figures below come from ``signoff run signoff/ringosc.toml`` in ``bash .ci/run`` on a clean clone of commit c43d068 (2026-12-20, on 8 cores shared with other work). Signoff extracted build/block/ringosc/6_final.gds, the guard rings included, with its wiring capacitance (171 fF) and no resistance, and ran benches/ringosc.sp on it at each corner. The run passed every check. DRC found no violation and LVS matched 188 devices and 5 ports. The slacks are those that the flow printed in the same run, for the toggle path of divide0 under the 2.0 ns clock, with wiring estimated from the global routes. The Liberty estimate is the hand estimate below, taken from the committed Liberty file of each corner.
+
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Routed layout (MHz)
-     - Schematic (MHz)
-     - Extracted cells (MHz)
-     - Liberty estimate (MHz)
-   * - typ_3p3V_25C
-     - 16.989
-     - 19.464
-     - 20.353
-     - 21.86
-   * - slow_3p0V_125C
+   * - Figure
+     - typ_3p3V_25C
+     - slow_3p0V_125C
+     - fast_3p6V_m40C
+     - Limit
+   * - ringosc.divided_mhz
+     - 16.975
      - 11.161
-     - 12.814
-     - 13.302
+     - 23.775
+     - 1 to 50 MHz
+   * - Liberty estimate (MHz)
+     - 21.86
      - 14.85
-   * - fast_3p6V_m40C
-     - 23.752
-     - 26.322
-     - 28.673
      - 29.72
+     -
+   * - Setup slack (ns)
+     - 1.498
+     - 1.233
+     - 1.637
+     - at least 0
+   * - Hold slack (ns)
+     - 0.367
+     - 0.552
+     - 0.268
+     - at least 0
 
-Every simulation gave en_low_edges = 0, and ringosc_divided passed at the three corners on the routed layout.
-
-The routed figures come from ``signoff run signoff/structures.toml`` in the CI run of commit 93eb02f (2026-12-20), on the layout and schematic that its ``make design DESIGN=ringosc`` wrote, the guard rings included. Signoff extracts build/block/ringosc/6_final.gds with its wiring capacitance (no resistance) and runs benches/ringosc.sp on it at each corner, which now stops at 400 ns. The same run passed DRC, LVS and extraction. The wiring between the cells lowers the frequency by 16% to 17% against the extracted cells. At the slow corner OUT gave three whole periods. Before the guard rings, the CI run of commit ae9c6f0 gave 17.077, 11.196 and 24.073 MHz with the 290 ns stop, so the rings and the new placement lowered the figures by 0.3% to 1.3%.
-
-The other figures come from runs of 2026-12-20 with ngspice-45 in batch mode and one thread. Each deck was benches/ringosc.sp behind the kit's model sections of the corner, ``.param vdd``, ``.temp`` and an include of the netlist, and each was followed by ``python -m figtox.ringosc.bench ringosc.txt --vdd VDD``. The schematic was written from the cells' schematics by ``python -m figtox.routed.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice``. The extracted netlist was written by the same command with ``--cells build/extracted --out build/ringosc_extracted.spice`` after ``signoff extract signoff/figtox.toml``, so it holds each cell's own parasitics but no wiring between cells. The estimates come from ``python -m figtox.ringosc.bench --estimate`` on each corner's Liberty file.
-
-The machine was shared with other simulations, so the wall times below are approximate. The routed times run from the writing of each corner's deck to the last write of its log and wave file (build/signoff/structures/spec/ringosc/<corner>/), while the three corners of both structure testbenches ran at once.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Routed layout (s)
-     - Schematic (s)
-     - Extracted cells (s)
-   * - typ_3p3V_25C
-     - 271
-     - 115
-     - 88
-   * - slow_3p0V_125C
-     - 232
-     - 60
-     - 59
-   * - fast_3p6V_m40C
-     - 328
-     - 133
-     - 118
+At the slow corner OUT gave three whole periods within the run.
 
 Hand estimate
 -------------
 
-A ring period holds one rising and one falling edge of every stage, so it is the sum of 62 delays. Each delay is read from the typical Liberty file (``python -m figtox.ringosc.bench --estimate lib/figtox_typ_3p3V_25C.lib``), from the cell_rise and cell_fall tables of the inverter's A to Y arc and of the NAND2's A to Y arc, at the stage's load and input slew. A stage's output transition is the next stage's input slew, and the walk goes round the ring until the slews settle. Loads are the input capacitances of the Liberty file, without wiring. Every stage drives one inverter input (5.60 fF), except stage30, which drives input A of the NAND2 and the clock of divide0 (5.59 fF + 5.48 fF = 11.07 fF).
+A ring period holds one rising and one falling edge of every stage, so it is the sum of 62 delays. ``python -m figtox.ringosc.bench --estimate LIB`` reads each delay from the cell_rise and cell_fall tables of the inverter's A to Y arc and of the NAND2's A to Y arc, at the stage's load and input slew. A stage's output transition is the next stage's input slew, and the walk goes round the ring until the slews settle. Loads are the input capacitances of the Liberty file, without wiring. Every stage drives one inverter input (5.60 fF), except stage30, which drives input A of the NAND2 and the clock of divide0 (5.59 fF + 5.48 fF = 11.07 fF). The committed typical Liberty gives the delays below.
 
 .. list-table::
    :header-rows: 1
@@ -178,4 +157,4 @@ A ring period holds one rising and one falling edge of every stage, so it is the
 
 In the middle of the ring the input slews settle at 35.0 ps (falling) and 41.0 ps (rising), and each inverter takes 89.7 ps for a rise and a fall. The NAND2's slower edges lengthen stage1 and stage2 a little (98.0 and 90.3 ps). The ring then runs at 1 / 2859.2 ps = 349.7 MHz, and the divided output at 349.7 / 16 = 21.86 MHz.
 
-The estimate lies 12% above the simulated 19.464 MHz of the schematic. tests/test_ringosc.py computes it again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2. The routed layout runs at 17.077 MHz, 28% below the estimate, because the estimate leaves out the wiring. The schematic figure is kept as the reference because, like the estimate, it has no wiring.
+The estimate leaves out the wiring, so it is compared with the bench on the schematic, which has none. At the typical corner the bench gave 19.464 MHz on the schematic written by ``python -m figtox.routed.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice`` (ngspice-45, one thread, 2026-12-20), and the estimate lies 12% above it. tests/test_ringosc.py computes the estimate again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2. The estimate lies 29% above the routed ring's figure, whose wiring it leaves out.
