@@ -701,6 +701,48 @@ CI runs ``bash .ci/run`` on a clean clone. The script installs what the distribu
 
 At the end, ``python -m figtox.ci.lanes build/lanes/stages.tsv`` prints the lane table. It gives each lane's stage count, the minutes at which the lane started and ended, its wall minutes, its core-minutes and its status, with the failed stages named, and a last row for the whole run. ``make test`` fails when a lane fails or the table cannot be read.
 
+``bash .ci/run`` on a clean clone of commit c43d068 (2026-12-20) gave the table below on the 8-core machine, which other simulations shared at the time. Every configuration ended SIGNOFF PASS, or SIGNOFF OPEN on its pending rows only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane
+     - Started (min)
+     - Ended (min)
+     - Core-minutes
+   * - shiftreg
+     - 0.1
+     - 30.3
+     - 51.0
+   * - dds_frontend
+     - 0.1
+     - 36.7
+     - 18.6
+   * - figtox
+     - 0.1
+     - 33.6
+     - 29.9
+   * - ringosc
+     - 0.1
+     - 17.2
+     - 3.0
+   * - dac_array
+     - 0.1
+     - 13.2
+     - 7.8
+   * - tests
+     - 0.1
+     - 5.2
+     - 1.0
+   * - capture, enables, testchip
+     - 0.0
+     - 0.0
+     - 0.0
+   * - all lanes
+     - 0.0
+     - 36.7
+     - 111.4
+
 Package layout
 --------------
 
