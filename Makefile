@@ -92,7 +92,8 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
 
-unit: $(VENV)/.installed
+# the flip-flop's search is tested on one point of its extracted netlist
+unit: $(VENV)/.installed extract
 	@$(call timed,$(NICE) $(PY) -m pytest -q,unit tests,tests)
 
 synth: $(VENV)/.installed

@@ -236,7 +236,92 @@ figtox_dff_1 is characterised by figtox/sequential.py at the same three corners,
 
 The constraint index is 0.02, 0.16, 0.8 and 3.0 ns for both pins, four points of the delay index. Constraint runs drive a load of 4.5 fF. A setup, hold or recovery value passes when Q takes the value that the tested clock edge must capture no later than 1.1 times the clock-to-Q delay of an unconstrained capture after the clock crosses 50%, and stays there. A removal value passes when Q never crosses 50% after the tested clock edge. A pulse width passes when the capture of a high pulse, or of the rising edge after a low pulse, meets the same 10% limit, and a clear pulse passes when Q falls and stays low. A pulse narrower than its own edges fails without being simulated.
 
-Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
+Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. The search then narrows the bracket until it is no wider than 0.1 ps, and the table holds the least value that passed. One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), because they compare runs of one deck with each other, which takes about a third less time than the tables' tighter setting.
+
+Inside the bracket the search interpolates by regula falsi with the Illinois step. A trial that captures gets the figure (p - 0.1) / (p + 0.05), where p is the fraction by which its clock-to-Q exceeds the unconstrained delay, so the figure is 0 at the limit and negative where the trial passes. The push-out p bends sharply up towards the skew at which capture fails, while this figure is nearly straight in the skew around the limit. Of the offsets 0, 0.025, 0.05, 0.075 and 0.1 in the divisor, tried on the setup, hold and recovery tables at the typical corner, 0.025 and 0.05 took the fewest runs. The next trial is where the line through the figures of the two ends crosses 0, but at least 0.05 ps inside the bracket, so a good estimate closes the bracket in two steps. The figure of an end that stays for two steps running is halved. A trial that gives the wrong Q or none has no figure, nor has a capture more than 5% faster than the unconstrained one, and the next trial of a bracket with such an end is its middle. A bracket that four steps have not narrowed to a quarter is bisected as well. Removal trials, in which Q only glitches, and the clear pulse have no figure, so those searches remain bisections. The clock pulses use the capture figure.
+
+The runs of the flip-flop's characterisation at its three corners, counted from the jobs' output files, are given below as runs a point, with the 8 unconstrained captures of each constraint job and the 2 wide pulses of each pulse job left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Bisection
+     - Interpolation
+   * - setup_rise
+     - 13.7
+     - 10.4
+   * - setup_fall
+     - 13.4
+     - 9.4
+   * - hold_rise
+     - 13.5
+     - 11.1
+   * - hold_fall
+     - 13.0
+     - 8.8
+   * - recovery
+     - 13.8
+     - 10.2
+   * - removal
+     - 13.3
+     - 13.3
+   * - pulse widths
+     - 12.8
+     - 10.8
+
+The whole characterisation of figtox_dff_1, 45 jobs at three corners, took 13.5 and 14.1 core-minutes in two runs with bisection and 11.8 and 12.2 in two runs with interpolation. Each was measured as user plus system time with ``taskset -c 4-7 /usr/bin/time -v python -m figtox.characterise --cells figtox_dff_1 --jobs 4`` on the same extracted netlist, on a machine shared with other work. The delay, clear, power and capacitance jobs, which do not search, took about two fifths of the job time with interpolation. The unit tests search one point of setup_rise at the typical corner both ways on the extracted netlist. Interpolation finds 113.016 ps in 12 runs there and bisection 113.086 ps in 14.
+
+Where the push-out is nearly flat around the limit, ngspice's numerical noise at the search's reltol moves the clock-to-Q by up to about 0.1%, and the passing values then have gaps near the limit. Either search may stop at any edge of such a gap. Of the 297 searched figures of the three corners, 240 changed when the interpolation replaced bisection, by 0.035 ps in the median. The removal tables and the clear pulse, which are still bisected, did not change. The eight figures that moved by more than 0.5 ps are listed below, with the slews of the constrained pin and of the clock. Only the first differs by more than 1%. A scan in 0.2 ps steps passes that point from -16.6 ps up except for one failure at -15.6 ps, and the interpolation stopped just above that failure. The committed Liberty files still hold the figures of bisection.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Table
+     - Slews (ns)
+     - Bisection (ps)
+     - Interpolation (ps)
+   * - fast_3p6V_m40C
+     - hold_fall
+     - 3.0, 0.8
+     - -16.60
+     - -15.48
+   * - fast_3p6V_m40C
+     - hold_fall
+     - 3.0, 0.02
+     - -131.35
+     - -130.21
+   * - fast_3p6V_m40C
+     - setup_fall
+     - 0.16, 3.0
+     - 167.58
+     - 168.53
+   * - fast_3p6V_m40C
+     - setup_fall
+     - 0.02, 3.0
+     - 149.90
+     - 149.26
+   * - typ_3p3V_25C
+     - recovery
+     - 3.0, 0.02
+     - 739.26
+     - 734.28
+   * - typ_3p3V_25C
+     - recovery
+     - 3.0, 0.16
+     - 644.43
+     - 646.33
+   * - slow_3p0V_125C
+     - recovery
+     - 3.0, 3.0
+     - 408.40
+     - 407.65
+   * - slow_3p0V_125C
+     - hold_fall
+     - 3.0, 0.02
+     - -106.54
+     - -105.91
 
 Tables between grid points
 --------------------------

@@ -20,6 +20,9 @@ BRACKET = 100e-12
 RESOLUTION = 0.1e-12
 WIDENINGS = 10
 
+# a searched point takes about ten runs, to order the jobs by
+SEARCH_RUNS = 10
+
 # A search compares runs of one deck with each other, so it runs at ngspice's default reltol, which
 # takes a third less time than the tables' tighter one.
 SEARCH_OPTIONS = "method=gear reltol=1e-3 chgtol=1e-16"
@@ -45,16 +48,17 @@ class SearchError(CharacterisationError):
     pass
 
 
-# bracketed bisection
+# bracketed search
 
 def search(evaluate_batch, centres, bracket=BRACKET, resolution=RESOLUTION, widenings=WIDENINGS, where="search"):
     """{point: least passing value} for each point, where a greater value never passes less.
 
-    evaluate_batch takes {(point, end): value} and returns {(point, end): passed}, so one simulation
-    serves every point of a step. Both ends of each bracket are simulated first. A bracket whose ends
-    agree is widened, to double its width on the side that needs it, and a point that has no pass and
-    no failure after the last widening fails the search. The end that a widened bracket keeps from the
-    last one is not simulated again.
+    evaluate_batch takes {(point, end): value} and returns {(point, end): figure}, so one simulation
+    serves every point of a step. A trial passes when its figure is 0 or less. math.inf stands for a
+    failure, and -math.inf for a pass, that has no figure. Both ends of each bracket are simulated first.
+    A bracket whose ends agree is widened, to double its width on the side that needs it, and a point
+    that has no pass and no failure after the last widening fails the search. The end that a widened
+    bracket keeps from the last one is not simulated again.
     """
     brackets = {point: [centre - bracket / 2, centre + bracket / 2] for point, centre in centres.items()}
     unsettled = set(brackets)
@@ -62,8 +66,8 @@ def search(evaluate_batch, centres, bracket=BRACKET, resolution=RESOLUTION, wide
     for _ in range(widenings + 1):
         ends = {(point, end): brackets[point][end] for point in sorted(unsettled) for end in (0, 1)}
         trials = {key: value for key, value in ends.items() if (key[0], value) not in known}
-        known |= {(key[0], trials[key]): passed for key, passed in evaluate_batch(trials).items()}
-        passed = {key: known[key[0], value] for key, value in ends.items()}
+        known |= {(key[0], trials[key]): found for key, found in evaluated(evaluate_batch, trials, where).items()}
+        passed = {key: known[key[0], value] <= 0 for key, value in ends.items()}
         for point in sorted(unsettled):
             low, high = brackets[point]
             if passed[point, 0] and not passed[point, 1]:
@@ -82,13 +86,48 @@ def search(evaluate_batch, centres, bracket=BRACKET, resolution=RESOLUTION, wide
         raise SearchError(f"{where} at {point}: no pass and failure at the ends of the bracket after {widenings} "
                           f"widenings, the last from {low * 1e12:.4g} to {high * 1e12:.4g} ps")
 
+    # regula falsi with the Illinois step: the figure of an end that stays twice running is halved, and a
+    # bracket that four steps have not narrowed to a quarter is bisected, which bounds a badly bent figure
+    figures = {point: [known[point, low], known[point, high]] for point, (low, high) in brackets.items()}
+    widths = {point: [high - low] for point, (low, high) in brackets.items()}
+    moved = {}
     while True:
-        trials = {(point, 0): (low + high) / 2 for point, (low, high) in brackets.items() if high - low > resolution}
+        trials = {}
+        for point, (low, high) in brackets.items():
+            if high - low > resolution:
+                slow = len(widths[point]) > 4 and high - low > widths[point][-5] / 4
+                trials[point, 0] = (low + high) / 2 if slow else estimate(low, high, *figures[point], resolution)
         if not trials:
             return {point: high for point, (low, high) in brackets.items()}
-        passed = evaluate_batch(trials)
+        found = evaluated(evaluate_batch, trials, where)
         for (point, _), value in trials.items():
-            brackets[point][1 if passed[point, 0] else 0] = value
+            end = 1 if found[point, 0] <= 0 else 0
+            brackets[point][end] = value
+            widths[point].append(brackets[point][1] - brackets[point][0])
+            figures[point][end] = found[point, 0]
+            if moved.get(point) == end:
+                figures[point][1 - end] /= 2
+            moved[point] = end
+
+
+def evaluated(evaluate_batch, trials, where):
+    found = evaluate_batch(trials)
+    if sorted(found) != sorted(trials):
+        raise SearchError(f"{where}: the trials came back as {sorted(found)}, not {sorted(trials)}")
+    if garbled := sorted(key for key, result in found.items() if type(result) is not float or math.isnan(result)):
+        key = garbled[0]
+        raise SearchError(f"{where} at {key[0]}: the trial at {trials[key] * 1e12:.4g} ps gives {found[key]!r}, not a number")
+    return found
+
+
+def estimate(low, high, failing, passing, resolution):
+    """The next trial: where the line through the figures of the ends crosses 0, kept half the resolution
+    inside the bracket so that a good estimate closes it in two steps, or the middle when an end has
+    no figure."""
+    if not math.isfinite(failing) or not math.isfinite(passing):
+        return (low + high) / 2
+    crossing = high - passing * (high - low) / (passing - failing)
+    return min(max(crossing, low + resolution / 2), high - resolution / 2)
 
 
 # stimuli
@@ -230,11 +269,28 @@ def constraint_run(register, kind, value, constrained_slew, clock_slew, load=CON
     return stimulus, reference, wanted, kind == "removal"
 
 
-def judge(wave, stimulus, register, vdd, reference, wanted, keeps, limit):
+def capture_figure(delay, unconstrained):
+    """The search's figure of a capture with the given clock-to-Q, 0 or less passing.
+
+    The push-out, delay / unconstrained - 1, bends sharply up towards the skew at which capture fails,
+    and its reciprocal grows almost in proportion to the skew near the limit. Dividing by the push-out
+    plus half the allowed one straightens the bend as the reciprocal would and still gives a figure to a
+    capture a little faster than the unconstrained one, as many of hold are; of the offsets tried from
+    0 to the allowed push-out, half took the fewest runs. A capture faster by more than that passes with
+    no figure."""
+    pushout, allowed = delay / unconstrained - 1, PUSHOUT - 1
+    if pushout <= -allowed / 2:
+        return -math.inf
+    return (pushout - allowed) / (pushout + allowed / 2)
+
+
+def judge(wave, stimulus, register, vdd, reference, wanted, keeps, unconstrained):
+    """The figure of a constraint trial. A capture that gives the wrong Q or none fails with no figure,
+    and a removal trial, whose Q only glitches, has none either way."""
     if keeps:
-        return stayed(wave, register.output, wanted, vdd, stimulus.levels)
+        return -math.inf if stayed(wave, register.output, wanted, vdd, stimulus.levels) else math.inf
     at = reached(wave, register.output, wanted, vdd, stimulus.levels)
-    return at is not None and at - reference <= limit
+    return math.inf if at is None else capture_figure(at - reference, unconstrained)
 
 
 def capture_delays(active, job, register, clock_slews):
@@ -254,23 +310,31 @@ def capture_delays(active, job, register, clock_slews):
     return found
 
 
+def constraint_trials(active, job, slews):
+    """The batch evaluation of the job's constraint trials in an open session, for search, with points
+    (row, column) into the slews of the constrained pin and of the clock."""
+    register, kind = job.cell.register, job.kind
+    reference_delays = capture_delays(active, job, register, slews)
+
+    def evaluate_batch(trials):
+        order = sorted(trials)
+        runs = [constraint_run(register, kind, trials[key], slews[key[0][0]], slews[key[0][1]]) for key in order]
+        found = {}
+        for key, (stimulus, reference, level, keeps), wave in zip(order, runs, stepped(active, job, [run[0] for run in runs]),
+                                                                  strict=True):
+            unconstrained = reference_delays[level, slews[key[0][1]]]
+            found[key] = judge(wave, stimulus, register, job.corner.vdd, reference, level, keeps, unconstrained)
+        return found
+
+    return evaluate_batch
+
+
 def characterise_constraint(job):
     """[[seconds]] of the constrained pin's slew (rows) against the clock's slew (columns)."""
-    register, kind = job.cell.register, job.kind
     slews = [slew * 1e-9 for slew in CONSTRAINT_SLEWS]
-    wanted = constraint_run(register, kind, 0.0, slews[0], slews[0])[2]
+    wanted = constraint_run(job.cell.register, job.kind, 0.0, slews[0], slews[0])[2]
     with session(job, SEARCH_OPTIONS) as active:
-        reference_delays = capture_delays(active, job, register, slews)
-
-        def evaluate_batch(trials):
-            order = sorted(trials)
-            runs = [constraint_run(register, kind, trials[key], slews[key[0][0]], slews[key[0][1]]) for key in order]
-            passed = {}
-            for key, (stimulus, reference, level, keeps), wave in zip(order, runs, stepped(active, job, [run[0] for run in runs]),
-                                                                      strict=True):
-                limit = PUSHOUT * reference_delays[level, slews[key[0][1]]]
-                passed[key] = judge(wave, stimulus, register, job.corner.vdd, reference, level, keeps, limit)
-            return passed
+        evaluate_batch = constraint_trials(active, job, slews)
 
         # each row starts from the row above, point by point
         rows, centres = [], {column: 0.0 for column in range(len(slews))}
@@ -321,16 +385,16 @@ def characterise_pulse(job):
         def evaluate_batch(trials):
             order = [key for key in sorted(trials) if trials[key] > narrowest]
             runs = [pulse_run(register, variants[key[0][0]][0], trials[key], variants[key[0][0]][1]) for key in order]
-            found = stepped(active, job, [run[0] for run in runs]) if runs else []
-            passed = {key: False for key in trials}
-            for key, (stimulus, reference, level), wave in zip(order, runs, found, strict=True):
+            waves = stepped(active, job, [run[0] for run in runs]) if runs else []
+            found = {key: math.inf for key in trials}
+            for key, (stimulus, reference, level), wave in zip(order, runs, waves, strict=True):
                 kind = variants[key[0][0]][0]
+                at = reached(wave, register.output, level, vdd, stimulus.levels)
                 if kind == "clear_low":
-                    passed[key] = reached(wave, register.output, 0, vdd, stimulus.levels) is not None
-                else:
-                    at = reached(wave, register.output, level, vdd, stimulus.levels)
-                    passed[key] = at is not None and at - reference <= PUSHOUT * delays[kind]
-            return passed
+                    found[key] = math.inf if at is None else -math.inf
+                elif at is not None:
+                    found[key] = capture_figure(at - reference, delays[kind])
+            return found
 
         found = search(evaluate_batch, {(k,): 2 * BRACKET for k in range(len(variants))}, where=job.name)
     return {"clock_high": found[0,], "clock_low": found[1,], "clear_low": max(found[2,], found[3,])}
@@ -486,7 +550,7 @@ def plan(cells, corners, netlists, work=characterise.WORK):
 def expected(job):
     """The job's simulation work in transistor-runs, as characterise.expected counts it, with each run counted
     twice for the set-up ahead of its test."""
-    trials = 2 + math.ceil(math.log2(BRACKET / RESOLUTION))
+    trials = SEARCH_RUNS
     grid = len(SLEWS) * len(LOADS)
     runs = {"clock_rise": grid, "clock_fall": grid, "clear": 2 * grid, "clock_power": 2 * len(SLEWS), "pulse": 4 * trials}
     runs |= {kind: len(CONSTRAINT_SLEWS) ** 2 * trials + 2 * len(CONSTRAINT_SLEWS) for kind in CONSTRAINTS}

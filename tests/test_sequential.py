@@ -1,19 +1,48 @@
+import math
+from pathlib import Path
+
 import pytest
 
-from figtox import characterise, sequential
+from figtox import characterise, library, sequential
 from figtox.characterise import Wave
 from figtox.library import Register
 from figtox.sequential import SearchError
 
 REGISTER = Register("Q", "D", "CLK", "RESET_B")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def verdict(passed):
+    return -math.inf if passed else math.inf
 
 
 def boundary_at(limits, calls=None):
-    """A batch evaluation that passes every value at or above each point's limit."""
+    """A batch evaluation with no figures that passes every value at or above each point's limit."""
     def evaluate(trials):
         if calls is not None:
             calls.append(len(trials))
-        return {key: value >= limits[key[0]] for key, value in trials.items()}
+        return {key: verdict(value >= limits[key[0]]) for key, value in trials.items()}
+    return evaluate
+
+
+def capture_at(limit, steepness=19e-12):
+    """A figure like the flip-flop's: clock-to-Q pushed out as 1 + 0.119 ln(1 + steepness / (value - failed))
+    times the unconstrained delay, 1.1 times at the limit, and no capture at or below `failed`."""
+    failed = limit - steepness / (math.exp(0.1 / 0.119) - 1)
+
+    def figure(value):
+        if value <= failed:
+            return math.inf
+        return sequential.capture_figure(1 + 0.119 * math.log(1 + steepness / (value - failed)), 1.0)
+    return figure
+
+
+def counted(figure, limits, runs, figures=True):
+    """A batch evaluation of figure(value - limit) that counts its runs, or gives only the verdicts."""
+    def evaluate(trials):
+        runs.extend(trials.values())
+        found = {key: figure(value - limits[key[0]]) for key, value in trials.items()}
+        return found if figures else {key: verdict(value <= 0) for key, value in found.items()}
     return evaluate
 
 
@@ -34,7 +63,7 @@ def test_a_widened_bracket_simulates_only_its_new_end():
 
     def evaluate(trials):
         simulated.extend((key[0], value) for key, value in trials.items())
-        return {key: value >= 370e-12 for key, value in trials.items()}
+        return {key: verdict(value >= 370e-12) for key, value in trials.items()}
 
     found = sequential.search(evaluate, {"a": 0.0})
     assert 370e-12 <= found["a"] <= 370e-12 + sequential.RESOLUTION
@@ -50,14 +79,86 @@ def test_points_are_simulated_together():
 
 def test_a_search_that_never_fails_or_never_passes_fails():
     with pytest.raises(SearchError, match="no pass and failure"):
-        sequential.search(lambda trials: {key: True for key in trials}, {"a": 0.0}, widenings=3)
+        sequential.search(lambda trials: {key: -1.0 for key in trials}, {"a": 0.0}, widenings=3)
     with pytest.raises(SearchError, match="no pass and failure"):
-        sequential.search(lambda trials: {key: False for key in trials}, {"a": 0.0}, widenings=3)
+        sequential.search(lambda trials: {key: math.inf for key in trials}, {"a": 0.0}, widenings=3)
 
 
 def test_a_bracket_whose_lower_end_alone_passes_fails():
     with pytest.raises(SearchError, match="passes and"):
-        sequential.search(lambda trials: {key: key[1] == 0 for key in trials}, {"a": 0.0})
+        sequential.search(lambda trials: {key: verdict(key[1] == 0) for key in trials}, {"a": 0.0})
+
+
+@pytest.mark.parametrize("limit", [-48e-12, -45e-12, 45e-12, 48e-12])
+def test_a_figure_finds_the_limit_in_fewer_runs_than_bisection(limit):
+    interpolated, bisected = [], []
+    found = sequential.search(counted(capture_at(0.0), {"a": limit}, interpolated), {"a": 0.0})
+    reference = sequential.search(counted(capture_at(0.0), {"a": limit}, bisected, figures=False), {"a": 0.0})
+    assert limit <= found["a"] <= limit + sequential.RESOLUTION
+    assert limit <= reference["a"] <= limit + sequential.RESOLUTION
+    assert len(bisected) == 2 + math.ceil(math.log2(sequential.BRACKET / sequential.RESOLUTION))
+    assert len(interpolated) < len(bisected)
+
+
+def test_a_search_through_failed_captures_bisects_until_both_ends_have_figures():
+    limit, runs = 40e-12, []
+    figure = capture_at(0.0, steepness=5e-12)
+    assert figure(-10e-12) == math.inf and figure(-50e-12) == math.inf
+    found = sequential.search(counted(figure, {"a": limit}, runs), {"a": 0.0})
+    assert limit <= found["a"] <= limit + sequential.RESOLUTION
+    assert runs[:4] == [-50e-12, 50e-12, 0.0, 25e-12]
+
+
+@pytest.mark.parametrize("failing, passing", [(1.0, -1e-6), (1e-4, -1e3)])
+def test_a_misleading_figure_costs_less_than_two_and_a_half_bisections(failing, passing):
+    def figure(value):
+        return math.inf if value < -20e-12 else failing if value <= 0 else passing
+    interpolated, bisected = [], []
+    found = sequential.search(counted(figure, {"a": 30e-12}, interpolated), {"a": 0.0})
+    sequential.search(counted(figure, {"a": 30e-12}, bisected, figures=False), {"a": 0.0})
+    assert 30e-12 <= found["a"] <= 30e-12 + sequential.RESOLUTION
+    assert len(interpolated) < 2.5 * len(bisected)
+
+
+def test_the_capture_figure_changes_sign_at_the_push_out_limit():
+    assert sequential.capture_figure(1.0999e-9, 1e-9) < 0 < sequential.capture_figure(1.1001e-9, 1e-9)
+    assert sequential.capture_figure(2e-9, 1e-9) < 1
+
+
+def test_a_capture_faster_than_the_unconstrained_one_has_a_figure_down_to_half_the_allowed_push_out():
+    assert sequential.capture_figure(1e-9, 1e-9) == pytest.approx(-2)
+    assert -math.inf < sequential.capture_figure(0.951e-9, 1e-9) < sequential.capture_figure(0.99e-9, 1e-9)
+    assert sequential.capture_figure(0.949e-9, 1e-9) == -math.inf
+
+
+@pytest.mark.parametrize("returned", [{("a", 0): math.nan, ("a", 1): -1.0}, {("a", 0): True, ("a", 1): False},
+                                      {("a", 0): 1.0}, {("a", 0): 1.0, ("a", 1): -1.0, ("b", 0): 1.0}])
+def test_a_garbled_or_missing_figure_fails(returned):
+    with pytest.raises(SearchError):
+        sequential.search(lambda trials: returned, {"a": 0.0})
+
+
+def test_a_real_setup_point_agrees_with_bisection(tmp_path):
+    netlist = ROOT / "build/extracted/figtox_dff_1.spice"
+    assert netlist.exists(), "the flip-flop's extracted netlist is missing, and make extract writes it"
+    corner = {corner.name: corner for corner in characterise.corners(ROOT / characterise.LIMITS)}["typ_3p3V_25C"]
+    job = characterise.Job("setup_rise", library.CELLS["figtox_dff_1"], corner, netlist, tmp_path / "setup_rise", corner.models())
+    slews = [slew * 1e-9 for slew in sequential.CONSTRAINT_SLEWS]
+    interpolated, bisected = [], []
+    with sequential.session(job, sequential.SEARCH_OPTIONS) as active:
+        evaluate = sequential.constraint_trials(active, job, slews)
+
+        def counted_batch(runs, figures):
+            def batch(trials):
+                runs.extend(trials.values())
+                found = evaluate(trials)
+                return found if figures else {key: verdict(value <= 0) for key, value in found.items()}
+            return batch
+
+        found = sequential.search(counted_batch(interpolated, True), {(0, 0): 0.0})[0, 0]
+        reference = sequential.search(counted_batch(bisected, False), {(0, 0): 0.0})[0, 0]
+    assert abs(found - reference) <= 0.2e-12
+    assert len(interpolated) < len(bisected)
 
 
 def test_overlapping_edges_fail():
@@ -85,6 +186,16 @@ def test_reached_takes_the_last_crossing_and_refuses_one_that_turns_back():
 def test_stayed_refuses_a_glitch():
     assert sequential.stayed(wave((0, 0, 0.5, 0, 0, 0)), "Q", 0, 3.3, 0.0)
     assert not sequential.stayed(wave((0, 0, 2.0, 0, 0, 0)), "Q", 0, 3.3, 0.0)
+
+
+def test_judge_gives_a_capture_its_figure_and_a_failed_capture_or_a_removal_none():
+    stimulus = sequential.Stimulus((("Q", 0),), (), 1e-15, 6e-10, 0.0)
+    rising = wave((0, 0, 3.3, 3.3, 3.3, 3.3))
+    assert sequential.judge(rising, stimulus, REGISTER, 3.3, 0.0, 1, False, 1.4e-10) < 0
+    assert 0 < sequential.judge(rising, stimulus, REGISTER, 3.3, 0.0, 1, False, 1.3e-10) < 1
+    assert sequential.judge(rising, stimulus, REGISTER, 3.3, 0.0, 0, False, 1.4e-10) == math.inf
+    assert sequential.judge(wave((0,) * 6), stimulus, REGISTER, 3.3, 0.0, 0, True, 1.4e-10) == -math.inf
+    assert sequential.judge(rising, stimulus, REGISTER, 3.3, 0.0, 0, True, 1.4e-10) == math.inf
 
 
 def test_constraint_runs_place_the_data_edge_on_the_right_side_of_the_clock():
