@@ -245,7 +245,41 @@ The constraint index is 0.02, 0.16, 0.8 and 3.0 ns for both pins, four points of
 Constraint search
 ~~~~~~~~~~~~~~~~~
 
-Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. Bisection then stops at 0.1 ps, and the table holds the least value that passed.
+Each constraint table is searched row by row. The bracket of a point is 100 ps wide and centred on the result of the point in the row above, or on 0 in the first row. Both ends of every bracket are simulated first and must give one failure below and one pass above. A bracket whose ends agree is widened to twice its width on the side that needs it, and only its new end is simulated. After ten widenings the job fails with the bracket it last tried, as it does when the lower end passes and the upper one fails. The search then narrows the bracket until it is no wider than 0.1 ps, and the table holds the least value that passed.
+
+Inside the bracket the search interpolates by regula falsi with the Illinois step. A trial that captures gets the figure (p - 0.1) / (p + 0.05), where p is the fraction by which its clock-to-Q exceeds the unconstrained delay. The figure is 0 at the limit, negative where the trial passes, and nearly straight in the skew around the limit, where p itself bends sharply up. The next trial is where the line through the figures of the two ends crosses 0, at least 0.05 ps inside the bracket, and the figure of an end that stays for two steps running is halved. A trial that gives the wrong Q or none, or a capture more than 5% faster than the unconstrained one, has no figure, and the next trial of its bracket is the middle. A bracket that four steps have not narrowed to a quarter is bisected as well. Removal trials, in which Q only glitches, and the clear pulse have no figure, so those searches are bisections.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Runs a point, bisection
+     - Runs a point, interpolation
+   * - setup_rise
+     - 13.7
+     - 10.4
+   * - setup_fall
+     - 13.4
+     - 9.4
+   * - hold_rise
+     - 13.5
+     - 11.1
+   * - hold_fall
+     - 13.0
+     - 8.8
+   * - recovery
+     - 13.8
+     - 10.2
+   * - removal
+     - 13.3
+     - 13.3
+   * - pulse widths
+     - 12.8
+     - 10.8
+
+The runs a point are counted from the jobs' output files at the three corners, without the 8 unconstrained captures of each constraint job and the 2 wide pulses of each pulse job. The characterisation of figtox_dff_1 (45 jobs) took 13.5 and 14.1 core-minutes in two runs with bisection and 11.8 and 12.2 in two runs with interpolation, as user plus system time of ``taskset -c 4-7 /usr/bin/time -v python -m figtox.characterise --cells figtox_dff_1 --jobs 4`` on a shared machine. The delay, clear, power and capacitance jobs do not search and take about two fifths of the job time. tests/test_sequential.py searches one point of setup_rise at the typical corner both ways on the extracted netlist, and interpolation finds 113.016 ps in 12 runs where bisection finds 113.086 ps in 14.
+
+Where the push-out is nearly flat around the limit, ngspice's numerical noise at the search's reltol moves the clock-to-Q by up to about 0.1%, so the passing values can have gaps near the limit, and a search may stop at either edge of a gap. At the fast corner, hold_fall at slews of 3.0 and 0.8 ns passes in 0.2 ps steps from -16.6 ps up except at -15.6 ps, and interpolation gives -15.48 ps where bisection gave -16.60 ps. Of the 297 searched figures, the others moved by less than 1% between the two searches.
 
 One ngspice process holds the cell for the whole search and takes each step's runs through a pipe, so the models are loaded once a job. The searches run at ngspice's default reltol (1e-3), which takes about a third less time than the tables' tighter setting and is enough because a search compares runs of one deck with each other.
 
