@@ -341,7 +341,7 @@ The typical Liberty publishes the clock widths below. Bisected to 0.2 ps on the 
      - 156.7 ps
      - 156.5 ps
    * - CLK low
-     - 176.0 ps
+     - 175.9 ps
      - 175.0 ps
 
 Inverter figures
