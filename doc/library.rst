@@ -735,7 +735,7 @@ CI runs ``bash .ci/run`` on a clean clone. The script installs what the distribu
 
 At the end, ``python -m figtox.ci.lanes build/lanes/stages.tsv`` prints the lane table. It gives each lane's stage count, the minutes at which the lane started and ended, its wall minutes, its core-minutes and its status, with the failed stages named, and a last row for the whole run. ``make test`` fails when a lane fails or the table cannot be read.
 
-``bash .ci/run`` on a clean clone of commit c43d068 (2026-12-20) gave the table below on the 8-core machine, which other simulations shared at the time. Every configuration ended SIGNOFF PASS, or SIGNOFF OPEN on its pending rows only.
+``bash .ci/run`` on a clean clone of commit 936ae4d (2026-12-21) with an empty HOME gave the table below on the 8-core machine, on which another simulation of up to three ngspice processes ran at the same time. Every configuration ended SIGNOFF PASS, or SIGNOFF OPEN on its pending rows only.
 
 .. list-table::
    :header-rows: 1
@@ -746,36 +746,36 @@ At the end, ``python -m figtox.ci.lanes build/lanes/stages.tsv`` prints the lane
      - Core-minutes
    * - shiftreg
      - 0.1
-     - 30.3
-     - 51.0
+     - 25.2
+     - 61.2
    * - dds_frontend
      - 0.1
-     - 36.7
-     - 18.6
+     - 26.3
+     - 22.4
    * - figtox
      - 0.1
+     - 22.5
      - 33.6
-     - 29.9
    * - ringosc
      - 0.1
-     - 17.2
-     - 3.0
+     - 12.3
+     - 3.5
    * - dac_array
      - 0.1
-     - 13.2
-     - 7.8
+     - 10.8
+     - 9.4
    * - tests
-     - 0.1
-     - 5.2
-     - 1.0
+     - 0.2
+     - 6.5
+     - 1.6
    * - capture, enables, testchip
      - 0.0
      - 0.0
      - 0.0
    * - all lanes
      - 0.0
-     - 36.7
-     - 111.4
+     - 26.3
+     - 131.6
 
 Package layout
 --------------
