@@ -66,8 +66,8 @@ vfcw5 fcw5 0 pwl(0 0 15.95n 0 16.05n {vdd} 40.95n {vdd} 41.05n 0 45.95n 0 46.05n
 + 235.95n 0 236.05n {vdd} 255.95n {vdd} 256.05n 0 295.95n 0 296.05n {vdd} 305.95n {vdd} 306.05n 0
 + 310.95n 0 311.05n {vdd} 315.95n {vdd} 316.05n 0)
 
-* trapezoidal steps stall at the fast corner with "timestep too small" on the tie cell's HI net,
-* so the deck integrates by Gear's method; KLU is the faster solver here
+* trapezoidal steps stall at the fast corner with "timestep too small", so the deck integrates by
+* Gear's method; KLU is the faster solver here
 .option klu method=gear
 
 .control

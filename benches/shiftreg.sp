@@ -26,8 +26,8 @@ vdata d 0 pwl(0 0 3.45n 0 3.55n {vdd} 33.45n {vdd} 33.55n 0 38.45n 0
 + 378.55n 0 388.45n 0 388.55n {vdd} 393.45n {vdd} 393.55n 0 398.45n 0
 + 398.55n {vdd})
 
-* trapezoidal steps stall on the extracted chain ("timestep too small" inside stage27 at the typical
-* and fast corners), so the deck integrates by Gear's method; KLU factors it about 1.5 times faster
+* trapezoidal steps stop on the extracted routed chain with a NaN in the solution ("timestep too small"
+* at the typical and fast corners), so the deck integrates by Gear's method; KLU factors it about 1.5 times faster
 .option klu method=gear
 
 .control

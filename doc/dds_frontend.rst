@@ -127,7 +127,7 @@ The 64 codes are the steps of a walk that visits every phase word once and retur
 
 Every FCW bit takes both values over the 64 clocks, and no two bits have the same sequence of values, so an adder that drops, shorts or swaps FCW bits gives wrong phase words. The model also runs the accumulator with each of 57 input faults, which are every bit stuck at 0 and at 1, and every pair of bits swapped, shorted as a wired-AND and shorted as a wired-OR. Each fault changes at least 453 of the 2015 sampled output values, the fewest being those of FCW[0] and FCW[1] swapped. tests/test_decoder.py checks these properties, shows that a schedule with a constant bit or two equal bits is reported, checks the model at four phase words, one in each quadrant, and checks that the deck's sources follow the model's schedule and timing.
 
-The deck integrates by Gear's method with the KLU solver. With the trapezoidal rule ngspice stopped at the fast corner with a time step too small on the net of the tie cell's HI output.
+The deck integrates by Gear's method with the KLU solver. With the trapezoidal rule ngspice stopped at the fast corner with a time step too small. The message names the tie cell's HI net, but ngspice names the first node of the netlist there whatever node failed, as the manual page Shift register, section Trapezoidal stall, describes.
 
 Faults
 ------

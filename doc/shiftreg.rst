@@ -128,9 +128,182 @@ The clock reaches stage0 last, about 1 ns after CLK, so D changes 3.5 ns after a
 Solver
 ~~~~~~
 
-The bench runs with KLU and Gear's integration method and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns. With the trapezoidal rule the deck ran through on the schematic and on the netlist of extracted cells, but on the extracted routed chain ngspice stopped with a time step too small on node G of stage27 (the foot of its master latch) at 365.9 ns at the typical corner and 251.0 ns at the fast corner. The decoder bench met the same stop, and Gear's method carried it through at every corner. The run times below were measured with the trapezoidal rule, and Gear's method takes about a third more.
+The bench runs with KLU and Gear's integration method and saves only Q. The time step is capped at 100 ps, and the run ends at 720 ns. With the trapezoidal rule the deck runs through on the schematic and on the netlist of extracted cells, but on the extracted routed chain ngspice stops with a time step too small at the typical and fast corners, as the next section describes. Gear's method carries the routed chain through at every corner. Where the trapezoidal rule runs through, it is faster. On the extracted routed chain it took 636 s of processor time for the whole 720 ns at the slow corner (1.13 ns/s) against 969 s for Gear's method (0.74 ns/s), and 166 s for the first 130 ns at the fast corner (0.78 ns/s) against 216 s (0.60 ns/s).
 
-Looser settings stop on the same node. On the extracted chain of commit ae9c6f0 at the fast corner, the trapezoidal rule with xmu=0.49 stopped at 288.1 ns, Gear's method with trtol=14 at 405.4 ns, and Gear's method with chgtol=1e-13 at 48.5 ns, each with a time step too small on node G of stage27. Over the first 100 ns, trtol=14 and reltol=2e-3 had each cut the run time by about 15%, and abstol=1e-10 and itl4=30 had saved nothing. The bench therefore keeps Gear's method at ngspice's default tolerances.
+Trapezoidal stall
+~~~~~~~~~~~~~~~~~
+
+The stop was reproduced on the extracted routed chain of commit 1d87baa. ``make design DESIGN=shiftreg`` routes the chain, and ``signoff run signoff/shiftreg.toml --only pex`` writes its netlist to build/signoff/shiftreg/netlists/figtox_shiftreg.spice. Each run below was made with ``python -m figtox.benchtime benches/shiftreg.sp --netlist NETLIST --corner CORNER --no-own-options --option klu`` and the options of the table, on one thread. With the trapezoidal rule the run stopped at 133.549 ns at the fast corner and at 295.884 ns at the typical corner, and it ran through at the slow corner with no error. At the fast corner the last steps that were accepted took 43 to 62 ps, 1.0 ns after a falling edge of CLK. The Newton iteration then failed at every step that ngspice tried, and the step was cut down to 1.25e-22 s, with 1313 iterations spent on the last time point.
+
+The stops share two features. The solution holds a NaN, which ngspice reports as "non-convergence, node ... is nan" at each try when ``set ngdebug`` is given in the control block. This was checked at the fast corner with xmu at 0.5 and at 0.25. The node that the message names is the first node of the netlist and not a node that failed. The extracted chain begins with a device of stage38, so every stop on it names node Y0 of stage38. With the lines of the netlist reversed or shuffled, the run stopped at the same time and named xstage9_g or clock[2], the new first nodes. The decoder bench on the extracted front end behaves the same way. It stops at 282.957 ns on xpass2_n1, the first node of that netlist, and at the same time on xsum5_n with the lines reversed. Node G of stage27 and the tie cell's HI net, which earlier runs named, are explained the same way. In the decoder's case the node moved and the time stayed when the tie cell's devices were replaced by sources. Neither the foot of the master latch nor the tie cell is at fault.
+
+Between clock edges the trapezoidal rule leaves a point-to-point oscillation on the chain. Just before the fast stop, 1119 of the 14090 node voltages alternated by more than 1 mV from one step to the next, up to 17 mV on internal nodes of the pFET models, and the oscillation decayed by a few percent a step. Damping the rule with xmu below 0.5 moved the stop but did not remove it.
+
+The PSP model of sg13_hv_nmos and sg13_hv_pmos gives each device seven internal nodes. Four of them belong to the substrate resistance network, whose resistors rbulko, rwello, rjunso and rjundo come to 0.5 to 2.25 kOhm at the library's sizes. With these four parameters set to zero in a copy of the kit's sg13g2_moshv_parm.lib, which collapses the network, the trapezoidal rule carried the chain through 720 ns at the fast corner with no error. With the gate resistance taken out instead (rshg, rgo and rint set to zero), the run still stopped. Both are changes to the kit's model, which locate the fault but are no remedy for the library.
+
+The layout does not single out a node. Nodes Y0 and Y1 of every stage have no wire capacitance to a rail, only 17 to 25 aF of coupling to the nets beside them, and the capacitances of stage38 lie within the spread of the 64 stages. The foot G has 0.78 fF to VSS and is held by the reset nFET whenever RESET_B is high.
+
+No part of the chain stopped on its own. Stage38 with its capacitors (126 elements), driven by the waveforms of its D, CLK and RESET_B recorded in the full run, ran through 133.6 ns with the step capped at 20 to 200 ps and with xmu from 0.1 to 0.3. Stages 37 to 39 and stages 36 to 40, cut out the same way, ran through with the same caps on the step. Stages 36 to 40, and stages 32 to 47 with and without their group's buffers, ran through 720 ns under the bench's sources, and so did chains of 1 to 8 extracted figtox_dff_1 cells with clock edges of 0.1 to 0.2 ns, with and without 5 fF on Q. A lone extracted figtox_tie_1 ran through as well. The whole chain with xmu=0.25 stops at 18.414 ns, but its halves (stages 0 to 31 or 32 to 63, every buffer kept) ran to 30 ns, and so did the whole chain with D held at 0 V or with the 517 capacitors under 2 aF left out. The stop therefore depends on the whole circuit down to its smallest capacitors. It does not depend on the order of the netlist or on the linear solver, since the decoder bench stopped at the same time with ngspice's default solver, which took 13 times the processor time of KLU.
+
+tests/cases/shiftreg_stall.sp is thus the bench's sources at the fast corner around the whole extracted chain, with xmu=0.25 and the run ending at 20 ns, and ngspice stops on it at 18.414 ns after about 40 s. Its control block sets ``set ngdebug``. The deck includes figtox_shiftreg.spice from its own folder, the netlist that ``signoff extract signoff/shiftreg.toml`` writes to build/extracted from the routed chain in a few seconds, which is the same netlist as the pex check's. ``make unit`` writes it before the unit tests, and tests/test_stall.py copies the deck, the netlist and the kit's .spiceinit into a folder of its own, runs ngspice there, and checks the time of the stop, the NaN and the node named. The test fails when the netlist is missing, and also when a change to ngspice, the kit or the layout removes the stall, so that Gear's method is then looked at again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options besides klu
+     - Netlist
+     - Corner
+     - Result
+     - Processor time (s)
+   * - none
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.549 ns
+     - 185
+   * - none
+     - routed chain
+     - typ_3p3V_25C
+     - stop at 295.884 ns
+     - 349
+   * - none
+     - routed chain
+     - slow_3p0V_125C
+     - 720 ns, 0 errors
+     - 636
+   * - ``set ngdebug``
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.549 ns, NaN at each try
+     - 211
+   * - xmu=0.45
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 61.038 ns
+     - 73
+   * - xmu=0.4
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 285.620 ns
+     - 395
+   * - xmu=0.25
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 18.414 ns
+     - 38
+   * - xmu=0.25
+     - routed chain, lines reversed
+     - fast_3p6V_m40C
+     - stop at 18.414 ns on xstage9_g
+     - 35
+   * - xmu=0.25
+     - routed chain, lines shuffled
+     - fast_3p6V_m40C
+     - stop at 18.414 ns on clock[2]
+     - 37
+   * - maxord=1
+     - routed chain
+     - fast_3p6V_m40C
+     - 720 ns, 0 errors, 77262 time points
+     - 3569
+   * - cshunt=1e-17
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.549 ns
+     - 158
+   * - cshunt=1e-16
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 118.554 ns
+     - 145
+   * - gmin=1e-10
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.549 ns
+     - 162
+   * - rshunt=1e12
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.550 ns
+     - 154
+   * - interp
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.549 ns
+     - 151
+   * - noopiter
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 133.549 ns
+     - 148
+   * - ramptime=1n
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 48.502 ns
+     - 63
+   * - step capped at 50 ps
+     - routed chain
+     - fast_3p6V_m40C
+     - stop at 136.047 ns
+     - 208
+   * - KLU left out (default solver)
+     - routed chain
+     - fast_3p6V_m40C
+     - operating point not found after 680 s, run ended
+     - 680
+   * - none
+     - routed chain, gate resistance taken out of the model
+     - fast_3p6V_m40C
+     - stop at 156.055 ns
+     - 193
+   * - none
+     - routed chain, substrate network taken out of the model
+     - fast_3p6V_m40C
+     - 720 ns, 0 errors, 14871 time points
+     - 877
+   * - none
+     - routed chain, substrate network taken out of the model
+     - typ_3p3V_25C
+     - 720 ns, 0 errors, 12563 time points
+     - 769
+   * - method=gear
+     - routed chain
+     - fast_3p6V_m40C
+     - 720 ns, 0 errors, 22291 time points
+     - 1351
+   * - method=gear
+     - routed chain
+     - slow_3p0V_125C
+     - 720 ns, 0 errors, 15605 time points
+     - 969
+   * - none
+     - routed front end, decoder bench
+     - fast_3p6V_m40C
+     - stop at 282.957 ns on xpass2_n1
+     - 115
+   * - none
+     - routed front end, lines reversed
+     - fast_3p6V_m40C
+     - stop at 282.957 ns on xsum5_n
+     - 125
+   * - xmu=0.25
+     - routed front end
+     - fast_3p6V_m40C
+     - stop at 212.909 ns
+     - 92
+   * - KLU left out (default solver)
+     - routed front end
+     - fast_3p6V_m40C
+     - stop at 282.957 ns
+     - 1486
+   * - none
+     - routed front end, substrate network taken out of the model
+     - fast_3p6V_m40C
+     - 485 ns, 0 errors
+     - 237
+
+Of the settings that keep ngspice's tolerances, only maxord=1 carried the routed chain through at the fast corner. It reduces the trapezoidal rule to backward Euler, which took 77262 time points and 3569 s of processor time (0.20 ns per processor second) against 22291 time points and 1351 s (0.53 ns per processor second) for Gear's method. The bench therefore keeps Gear's method. Where the trapezoidal rule runs, it is the faster of the two. Over the first 130 ns at the fast corner (``--tran "10p 130n 0 100p"``) it took 2552 time points and 166 s against Gear's 3783 time points and 216 s, or 0.78 against 0.60 ns per processor second, and over the whole run at the slow corner 636 s against 969 s, or 1.13 against 0.74 ns per processor second. These runs were made one to three at a time on the shared machine of 8 cores, whose load average from other jobs ranged from 2 to 27.
+
+Looser tolerances do not help either. On the extracted chain of commit ae9c6f0 at the fast corner, the trapezoidal rule with xmu=0.49 stopped at 288.1 ns, Gear's method with trtol=14 at 405.4 ns, and Gear's method with chgtol=1e-13 at 48.5 ns. Over the first 100 ns, trtol=14 and reltol=2e-3 had each cut the run time by about 15%, and abstol=1e-10 and itl4=30 had saved nothing, so the tolerances stay at ngspice's defaults.
 
 Results
 -------

@@ -90,8 +90,8 @@ def deck(schedule):
     for bit in range(6):
         lines += fcw_source(bit, schedule)
     lines += ["",
-              "* trapezoidal steps stall at the fast corner with \"timestep too small\" on the tie cell's HI net,",
-              "* so the deck integrates by Gear's method; KLU is the faster solver here",
+              "* trapezoidal steps stall at the fast corner with \"timestep too small\", so the deck integrates by",
+              "* Gear's method; KLU is the faster solver here",
               ".option klu method=gear", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=6",
               f"tran 10p {last_sample + 0.5:g}n 0 100p",
