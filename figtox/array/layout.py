@@ -1,15 +1,3 @@
-"""Layout of the current-cell array figtox_dac_array, drawn from the rule table.
-
-The array is a grid of tiles, each a unit source with its own switch pair under one ThickGateOx, with a
-ring of dummy tiles around the unit positions. Every tile row edge carries a substrate tie stripe under a
-VSS rail. Below the tiles lie the bus field (one Metal2 line for each EN[K] and ENB_K) and one row of
-figtox_inv_1 that makes ENB_K. A closed p+ ring tied to VSS encloses everything, GR.gap outside the
-outermost Activ, NWell and ThickGateOx. Every port's pin reaches array.pin below the ring.
-
-Layers: Metal1 in the tiles and rails, Metal2 for the lines along each tile row (IREF, IOUTB, IOUT), the
-gate stubs and the bus field, Metal3 for the EN and ENB tracks that run down each tile column to the bus
-field and for the collectors of IREF, IOUTB and IOUT at the array's sides.
-"""
 import argparse
 import dataclasses
 import sys
