@@ -17,7 +17,7 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
-The library manual is doc/library.rst.
+The library manual is doc/library.rst. The DDS front end, the current-cell array, the ring oscillator and the shift register have pages of their own in doc/, and doc/design_review.rst lists the findings of the design reviews.
 
 ## Set-up and build
 
