@@ -777,6 +777,8 @@ At the end, ``python -m figtox.ci.lanes build/lanes/stages.tsv`` prints the lane
      - 26.3
      - 131.6
 
+The same commit under ``taskset -c 0,1``, on 2 cores of the same machine, took 61.9 minutes and 122.1 core-minutes, the shift register's lane ending at 48.6 minutes and the DDS front end's at 61.9.
+
 Package layout
 --------------
 
