@@ -77,3 +77,10 @@ def level(volts, vdd):
     if volts <= 0.1 * vdd:
         return 0
     return None
+
+
+def print_errors(wrong, shown=8):
+    """The first wrong samples and the count that signoff judges, as a bench's post script prints them."""
+    for line in wrong[:shown]:
+        print(f"wrong: {line}")
+    print(f"errors = {len(wrong)}")

@@ -1,7 +1,7 @@
 import argparse
 import sys
 
-from figtox.characterise.waves import WaveError, level, read_wrdata
+from figtox.characterise.waves import WaveError, level, print_errors, read_wrdata
 
 CELLS = 15
 WORDS = 64
@@ -182,9 +182,7 @@ def main(argv=None):
     except DecoderError as error:
         print(f"decoder: {error}", file=sys.stderr)
         return 1
-    for line in wrong[:8]:
-        print(f"wrong: {line}")
-    print(f"errors = {len(wrong)}")
+    print_errors(wrong)
     return 0
 
 

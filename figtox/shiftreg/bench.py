@@ -2,7 +2,7 @@ import argparse
 import itertools
 import sys
 
-from figtox.characterise.waves import WaveError, level, read_wrdata
+from figtox.characterise.waves import WaveError, level, print_errors, read_wrdata
 
 STAGES = 64
 BITS = 80
@@ -98,9 +98,7 @@ def main(argv=None):
     except ShiftRegisterError as error:
         print(f"shiftreg: {error}", file=sys.stderr)
         return 1
-    for line in wrong[:8]:
-        print(f"wrong: {line}")
-    print(f"errors = {len(wrong)}")
+    print_errors(wrong)
     return 0
 
 
