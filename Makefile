@@ -92,11 +92,11 @@ views: all
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v cells/
 
-# the flip-flop's search is tested on one point of its extracted netlist
 # the routed chain's netlist, which the trapezoidal stall case of the unit tests simulates
 build/extracted/figtox_shiftreg.spice: build/block/shiftreg/6_final.gds
 	@$(call timed,signoff extract signoff/shiftreg.toml,chain extraction,tests)
 
+# the flip-flop's search is tested on one point of its extracted netlist
 unit: $(VENV)/.installed extract build/extracted/figtox_shiftreg.spice
 	@$(call timed,$(NICE) $(PY) -m pytest -q,unit tests,tests)
 
