@@ -27,7 +27,7 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 # one signoff configuration a lane, the chain's first because it is the longest
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
-.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean \
+.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library \
 	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array)
 
 all: verilog lef block array
@@ -117,10 +117,15 @@ $(addprefix rings-,$(DESIGNS)): rings-%: build/block/%/6_final.gds
 rings-dac_array: array
 	@$(call timed,$(NICE) $(PY) -m figtox.routed.ringcheck $(ARRAY_GDS) --measure --expect-gap,guard rings dac_array,dac_array)
 
+# the library block's worst setup path at the slow corner, summed again from the Liberty tables
+slack-library: build/block/library/6_final.gds
+	@$(call timed,set -o pipefail; $(PY) -m figtox.routed.slack build/block/library/worst_paths_slow.rpt --lib lib/figtox_slow_3p0V_125C.lib \
+	  | tee build/block/library/slack_slow.txt,slack library,figtox)
+
 # lanes: what each configuration judges, then signoff run on it
 run_signoff = @$(call timed,$(1) signoff run signoff/$(2).toml,signoff $(2),$(2))
 
-signoff-figtox: unit verilog lef midpoint pulses synth build/block/dds_frontend/6_final.gds
+signoff-figtox: unit verilog lef midpoint pulses synth rings-library slack-library
 	$(call run_signoff,$(NICE),figtox)
 
 signoff-shiftreg: rings-shiftreg

@@ -105,7 +105,8 @@ detailed_placement
 # a design without a clock, with its clock buffers written in the Verilog, or with its clock on an inner pin is given
 # no tree, but a clock that the SDC declares is still propagated and its slacks are checked below
 if {$clock_tree} {
-  clock_tree_synthesis -root_buf figtox_buf_4 -buf_list figtox_buf_4
+  # no balancing loads, which would be logic cells that the source does not hold
+  clock_tree_synthesis -root_buf figtox_buf_4 -buf_list figtox_buf_4 -dont_use_dummy_load
   set_propagated_clock [all_clocks]
   detailed_placement
 } elseif {[llength [all_clocks]] > 0} {
@@ -188,6 +189,12 @@ foreach corner {typ slow fast} {
     report_checks -path_delay min_max -corner $corner
     error "the $corner corner has a negative slack"
   }
+}
+
+# the worst path of each group at the slow corner, whose Liberty delays python -m figtox.routed.slack sums by hand
+if {$clocked} {
+  report_checks -path_delay max -corner slow -format full_clock_expanded -fields {slew cap input_pins} -digits 4 \
+    > $out/worst_paths_slow.rpt
 }
 
 # results
