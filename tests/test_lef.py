@@ -85,3 +85,12 @@ def test_xor2_pin_b_counts_the_gate_beyond_its_metal2(tmp_path):
 def test_input_without_poly_fails(tmp_path):
     with pytest.raises(lef.LefError, match="figtox_inv_1: input A reaches no gate"):
         lef.macro("figtox_inv_1", written(tmp_path, "figtox_inv_1", strip_layer="GatPoly"), load())
+
+
+def test_mux2_select_counts_the_gates_on_its_lanes(tmp_path):
+    rules = load()
+    text = lef.macro("figtox_mux2_1", written(tmp_path, "figtox_mux2_1"), rules)
+    gates = rules["mos.wn"] * rules["mos.ln"] + rules["mos.wp"] * rules["mos.lp"]
+    assert antenna(text, "S", "ANTENNAGATEAREA") == pytest.approx(2 * gates)
+    assert antenna(text, "A0", "ANTENNAGATEAREA") == pytest.approx(gates)
+    assert "Metal2" not in text

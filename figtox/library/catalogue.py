@@ -45,6 +45,7 @@ CELLS = {cell.name: cell for cell in (
     Cell("figtox_tie_1", 3, (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
     Cell("figtox_buf_1", 5, ("A",), ("X",), {"X": "A"}),
     Cell("figtox_buf_4", 10, ("A",), ("X",), {"X": "A"}),
+    Cell("figtox_mux2_1", 11, ("A0", "A1", "S"), ("X",), {"X": "(A0&!S)|(A1&S)"}),
     Cell("figtox_dff_1", 29, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"},
          Register("Q", "D", "CLK", "RESET_B", STORAGE)),
     Cell("figtox_fill_1", 1),
