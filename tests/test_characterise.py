@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 
 
-from figtox.characterise import batch, combinational, session, writer
+from figtox.characterise import batch, combinational, sequential, session, writer
 from figtox.characterise.corners import CharacterisationError, Corner, LIMITS, corners
 from figtox.characterise.session import Job, Wave
-from figtox.library.catalogue import Cell
+from figtox.library.catalogue import PAD_LOADS, Cell, Register
 
 VDD = 3.3
 CORNER = Corner("test", "tt", VDD, 25)
@@ -182,3 +182,69 @@ def test_fills_carry_area_and_supplies():
     text = "\n".join(lines)
     assert "area : 5.6448;" in text and "is_filler_cell : true;" in text and "dont_use : true;" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text and "pin (" not in text.replace("pg_pin", "")
+
+
+PAD = Cell("pad_buf", 36, ("A",), ("X",), {"X": "A"}, loads=PAD_LOADS, drive=16)
+
+
+def buffer_results(cell, columns=None):
+    arc = session.arcs(cell)[0]
+    rows = [[1e-10] * (columns or len(cell.loads))] * len(session.SLEWS)
+    tables = {"delay": rows, "transition": rows, "energy": rows}
+    return {"arcs": {(arc, edge): {(): tables} for edge in (0, 1)}, "capacitance": {"A": {"rise": 2e-14, "fall": 2e-14}},
+            "leakage": {(0,): 1e-12, (1,): 1e-12}}
+
+
+def test_a_cell_with_its_own_index_writes_its_own_template_and_max_capacitance():
+    plain = Cell("plain_buf", 5, ("A",), ("X",), {"X": "A"})
+    twin = Cell("pad_twin", 36, ("A",), ("X",), {"X": "A"}, loads=PAD_LOADS)
+    cells = [plain, PAD, twin]
+    text = writer.liberty(CORNER, cells, {cell.name: buffer_results(cell) for cell in cells}, 0.48, 5.88)
+    head, plain_group, pad_group, twin_group = text.split("  cell (")
+    assert head.count("lu_table_template (delay_8x8)") == 1 and head.count("lu_table_template (delay_8x8_10000ff)") == 1
+    assert head.count("power_lut_template (energy_8x8_10000ff)") == 1
+    own = head.split("lu_table_template (delay_8x8_10000ff)")[1].split("}")[0]
+    assert 'index_2 ("10, 30, 100, 300, 1000, 2000, 5000, 10000")' in own
+
+    assert "max_capacitance : 300;" in plain_group and "cell_rise (delay_8x8)" in plain_group
+    for group in (pad_group, twin_group):
+        assert "max_capacitance : 10000;" in group
+        assert "cell_rise (delay_8x8_10000ff)" in group and "rise_power (energy_8x8_10000ff)" in group
+        assert "(delay_8x8)" not in group and "(energy_8x8)" not in group
+
+
+def test_an_index_of_the_wrong_length_fails():
+    with pytest.raises(ValueError, match="8 points, not 7"):
+        Cell("short", 1, ("A",), ("X",), {"X": "A"}, loads=PAD_LOADS[:-1])
+    with pytest.raises(ValueError, match="must rise"):
+        Cell("falling", 1, ("A",), ("X",), {"X": "A"}, loads=tuple(reversed(PAD_LOADS)))
+
+    # tables one load short of the cell's own index
+    arc = session.arcs(PAD)[0]
+    with pytest.raises(CharacterisationError, match="is not 8 by 8"):
+        writer.arc_groups(PAD, arc, buffer_results(PAD, columns=7))
+
+
+def test_jobs_carry_the_cells_own_index(tmp_path):
+    jobs = combinational.plan([INVERTER, PAD], [CORNER], tmp_path)
+    arcs = {job.cell.name: job.loads for job in jobs if job.kind == "arc"}
+    assert arcs["ideal_inv"] == pytest.approx([load * 1e-15 for load in session.LOADS])
+    assert arcs["pad_buf"] == pytest.approx([load * 1e-15 for load in PAD_LOADS])
+
+
+def test_a_run_settles_for_the_load_over_the_drive():
+    heavy = session.Run((0,), "A", 20e-12, 10e-12)
+    start = session.LEAD + session.ramp(20e-12)
+    assert session.length(heavy) == pytest.approx(start + 1e-6)
+    assert session.length(heavy, 16) == pytest.approx(start + 62.5e-9)
+
+    # the floor holds at light loads
+    light = session.Run((0,), "A", 20e-12, 10e-15)
+    assert session.length(light, 16) == pytest.approx(start + session.SETTLE)
+
+
+def test_a_register_with_its_own_index_is_refused(tmp_path):
+    register = Cell("own_dff", 30, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"}, Register("Q", "D", "CLK", "RESET_B"),
+                    loads=PAD_LOADS)
+    with pytest.raises(CharacterisationError, match="keep the library's load index"):
+        sequential.plan([register], [CORNER], tmp_path)

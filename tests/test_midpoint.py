@@ -5,10 +5,11 @@ import pytest
 from figtox.characterise import midpoint, session, writer
 from figtox.characterise.corners import CharacterisationError, Corner
 from figtox.characterise.liberty import LibertyError, read_liberty
-from figtox.library.catalogue import Cell
+from figtox.library.catalogue import PAD_LOADS, Cell
 
 CORNER = Corner("typ_3p3V_25C", "tt", 3.3, 25)
 XOR = Cell("figtox_xor2_1", 10, ("A", "B"), ("X",), {"X": "A^B"})
+PAD = Cell("figtox_buf_16", 36, ("A",), ("X",), {"X": "A"}, loads=PAD_LOADS, drive=16)
 POINT, OTHER = (0.5, 10.0), (1.5, 30.0)
 
 
@@ -22,7 +23,7 @@ def made_up(cell):
     for arc in session.arcs(cell):
         for edge in (0, 1):
             for start in arc.starts[edge]:
-                rows = [[plane(slew, load) for load in session.LOADS] for slew in session.SLEWS]
+                rows = [[plane(slew, load) for load in cell.loads] for slew in session.SLEWS]
                 arcs.setdefault((arc, edge), {})[arc.side(cell.inputs, start)] = {"delay": rows, "transition": rows, "energy": rows}
     return {"arcs": arcs, "capacitance": {pin: {"rise": 5e-15, "fall": 5e-15} for pin in cell.inputs},
             "leakage": {vector: 1e-12 for vector in itertools.product((0, 1), repeat=len(cell.inputs))}}
@@ -35,12 +36,12 @@ def liberty(tmp_path, text=None):
     return whole.first("cell", XOR.name), {group.names[0]: group for group in whole.all("lu_table_template")}
 
 
-def simulated(scale=1.0, slower=None):
+def simulated(scale=1.0, slower=None, cell=XOR):
     """What ngspice would give at every midpoint: the plane, with one side state slower where asked."""
-    points = midpoint.midpoints(session.SLEWS, session.LOADS)
+    points = midpoint.midpoints(session.SLEWS, cell.loads)
     found = {}
-    for arc in session.arcs(XOR):
-        for side in arc.states(XOR.inputs):
+    for arc in session.arcs(cell):
+        for side in arc.states(cell.inputs):
             for edge in (0, 1):
                 factor = scale * (1.2 if side == slower else 1.0)
                 found[arc, side, edge] = {point: (plane(*point) * factor, plane(*point) * factor) for point in points}
@@ -156,3 +157,36 @@ def test_register_tables_are_checked_with_the_slower_clock_state(tmp_path):
     missed = {table.name for table, *_, passed in midpoint.check_register(cell, group, templates, 1e-9, simulated(1))
               if not passed}
     assert missed == {"figtox_dff_1/RESET_B/clear/cell_fall", "figtox_dff_1/RESET_B/clear/fall_transition"}
+
+
+def pad_library(tmp_path, cells, replace=("", "")):
+    path = tmp_path / "figtox_typ_3p3V_25C.lib"
+    path.write_text(writer.liberty(CORNER, cells, {cell.name: made_up(cell) for cell in cells}, 0.48, 5.88).replace(*replace))
+    whole = read_liberty(path)
+    return whole, {group.names[0]: group for group in whole.all("lu_table_template")}
+
+
+def test_a_cell_with_its_own_index_is_checked_at_its_own_midpoints(tmp_path):
+    whole, templates = pad_library(tmp_path, [XOR, PAD])
+    assert midpoint.cell_points(XOR, templates) == midpoint.midpoints(session.SLEWS, session.LOADS)
+    assert midpoint.cell_points(PAD, templates) == midpoint.midpoints(session.SLEWS, PAD_LOADS)
+    results = midpoint.check(PAD, whole.first("cell", PAD.name), templates, 1e-9, simulated(cell=PAD))
+    assert len(results) == 4 and all(passed for *_, passed in results)
+
+
+def test_a_table_read_back_with_the_wrong_index_fails(tmp_path):
+    # the pad driver's tables written on the library's own index
+    plain = Cell(PAD.name, 36, ("A",), ("X",), {"X": "A"})
+    whole, templates = pad_library(tmp_path, [plain])
+    with pytest.raises(LibertyError, match="figtox_buf_16's is"):
+        midpoint.check(PAD, whole.first("cell", PAD.name), templates, 1e-9, simulated(cell=PAD))
+    with pytest.raises(LibertyError, match="no template delay_8x8_10000ff"):
+        midpoint.cell_points(PAD, templates)
+
+    # its own template, with a last load that is not the cell's
+    index = 'index_2 ("10, 30, 100, 300, 1000, 2000, 5000, 10000")'
+    whole, templates = pad_library(tmp_path, [PAD], (index, index.replace("10000", "9000")))
+    with pytest.raises(LibertyError, match="the template delay_8x8_10000ff: the index is"):
+        midpoint.cell_points(PAD, templates)
+    with pytest.raises(LibertyError, match="cell_rise: the index is"):
+        midpoint.check(PAD, whole.first("cell", PAD.name), templates, 1e-9, simulated(cell=PAD))

@@ -9,7 +9,8 @@ from figtox.characterise.session import (EDGES, Job, Run, WORK, arcs, circuit, e
 def plan(cells, corners, netlists, work=WORK):
     jobs = []
     for corner, cell in itertools.product(corners, cells):
-        common = dict(cell=cell, corner=corner, netlist=netlists / f"{cell.name}.spice", models=corner.models())
+        common = dict(cell=cell, corner=corner, netlist=netlists / f"{cell.name}.spice", models=corner.models(),
+                      loads=tuple(load * 1e-15 for load in cell.loads))
         folder = work / corner.name / cell.name
         for arc, edge in itertools.product(arcs(cell), (1, 0)):
             for start in arc.starts[edge]:

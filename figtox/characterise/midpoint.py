@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import math
 import os
 import sys
 import time
@@ -47,6 +48,29 @@ def index(template):
                 for key in ("index_1", "index_2")]
     except (KeyError, ValueError):
         raise LibertyError(f"the template {template.names[0]} has no index that can be read") from None
+
+
+def listed(values):
+    return ", ".join(f"{value:g}" for value in values)
+
+
+def own_index(grid, cell, where):
+    """Refuse an index that is not the cell's own: the slew index by the cell's load index."""
+    slews, loads = grid[0], grid[1]
+    for found, wanted in ((slews, session.SLEWS), (loads, cell.loads)):
+        if len(found) != len(wanted) or not all(math.isclose(a, b, rel_tol=1e-6) for a, b in zip(found, wanted)):
+            raise LibertyError(f"{where}: the index is {listed(slews)} by {listed(loads)}, "
+                               f"and {cell.name}'s is {listed(session.SLEWS)} by {listed(cell.loads)}")
+
+
+def cell_points(cell, templates):
+    """The midpoints of the cell's own delay template, whose index must be the cell's."""
+    name = session.templates(cell.loads)["delay"]
+    if name not in templates:
+        raise LibertyError(f"{cell.name}: the Liberty file has no template {name}")
+    grid = index(templates[name])
+    own_index(grid, cell, f"{cell.name}: the template {name}")
+    return midpoints(*grid)
 
 
 def allowed(simulated):
@@ -112,6 +136,7 @@ def check(cell, cell_group, templates, unit, simulated):
         group = timing_group(cell_group, table, len(states) > 1)
         kind = KINDS[table.kind].format(edge=EDGES[table.edge])
         grid = lookup(group, kind, templates)
+        own_index(grid, cell, table.name)
         at = 0 if table.kind == "delay" else 1
         sides = [table.side] if table.side else list(states)
         points = midpoints(grid[0], grid[1])
@@ -166,6 +191,7 @@ def check_register(cell, cell_group, templates, unit, simulated):
         if group is None:
             raise LibertyError(f"{table.name}: the Liberty file has no such timing group")
         grid = lookup(group, KINDS[table.kind].format(edge=EDGES[table.edge]), templates)
+        own_index(grid, cell, table.name)
         at = 0 if table.kind == "delay" else 1
         points = midpoints(grid[0], grid[1])
         runs = simulated[table.job]
@@ -220,16 +246,13 @@ def main(argv=None):
         whole = read_liberty(options.lib)
         unit = time_unit(whole)
         templates = {group.names[0]: group for group in whole.all("lu_table_template")}
-        delay = templates.get(session.TEMPLATES["delay"])
-        if delay is None:
-            raise LibertyError(f"{options.lib} has no template {session.TEMPLATES['delay']}")
-        points = midpoints(*index(delay))
 
         results = []
         for cell in cells:
             cell_group = whole.first("cell", cell.name)
             if cell_group is None:
                 raise LibertyError(f"{options.lib} has no cell {cell.name}")
+            points = cell_points(cell, templates)
             if cell.register:
                 simulated = simulate_register(cell, corner, options.netlists, options.work, points, options.jobs)
                 results += check_register(cell, cell_group, templates, unit, simulated)

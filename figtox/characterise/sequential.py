@@ -542,6 +542,8 @@ KINDS = ("clock_rise", "clock_fall", "clear", "clock_power", "pulse", "leakage_r
 def plan(cells, corners, netlists, work=session.WORK):
     jobs = []
     for corner, cell in itertools.product(corners, cells):
+        if tuple(cell.loads) != LOADS:
+            raise CharacterisationError(f"{cell.name}: a register's tables keep the library's load index")
         common = dict(cell=cell, corner=corner, netlist=netlists / f"{cell.name}.spice", models=corner.models())
         folder = work / corner.name / cell.name
         jobs += [Job(kind, folder=folder / kind, **common) for kind in KINDS]

@@ -9,12 +9,12 @@ from pathlib import Path
 from figtox.characterise.corners import CharacterisationError, Corner, KIT
 from figtox.characterise.waves import WaveError, read_wrdata
 from figtox.library import catalogue
+from figtox.library.catalogue import LOADS
 
 WORK = Path("build/char")
 
-# table index, in ns and fF, closer at slow inputs and light loads where the delay bends
+# slew index, in ns, closer at fast inputs where the delay bends; a cell's load index is its own
 SLEWS = (0.02, 0.06, 0.16, 0.4, 0.8, 1.4, 2.2, 3.0)
-LOADS = (1.0, 2.2, 4.5, 9.0, 20.0, 50.0, 130.0, 300.0)
 
 # thresholds, in percent of the swing
 THRESHOLD_PCT = 50
@@ -28,7 +28,9 @@ STEPS = 50
 
 # A run goes on past the input edge for SETTLE, or for the load times SETTLE_OHMS when that is longer.
 # 100 kohm gives some nine time constants of the weakest pull so far (the NAND2's stacked pull-down at the
-# slow corner), and a run whose output has not reached its rail by the end fails.
+# slow corner), and a run whose output has not reached its rail by the end fails. A cell of drive N
+# divides SETTLE_OHMS by N, because N unit inverters in parallel pull with at most 1/N of the weakest
+# pull's resistance, so that the pad driver's runs into 10 pF last 63 ns and not 1 us.
 SETTLE = 2e-9
 SETTLE_OHMS = 1e5
 ERRORS = re.compile(r"^\s*error\b|\berror:|timestep too small|aborted|no convergence|singular matrix|"
@@ -184,13 +186,20 @@ class Run:
     load: float
 
 
+def templates(loads):
+    """Names of the delay and energy templates of a load index in fF; the library's own index keeps TEMPLATES."""
+    if tuple(loads) == LOADS:
+        return TEMPLATES
+    return {kind: f"{name}_{loads[-1]:g}ff" for kind, name in TEMPLATES.items()}
+
+
 def ramp(slew):
     """How long a straight input edge of this slew takes from rail to rail."""
     return slew * 100 / (SLEW_UPPER_PCT - SLEW_LOWER_PCT)
 
 
-def length(run):
-    return LEAD + ramp(run.slew) + max(SETTLE, SETTLE_OHMS * run.load)
+def length(run, drive=1):
+    return LEAD + ramp(run.slew) + max(SETTLE, SETTLE_OHMS / drive * run.load)
 
 
 def node(port):
@@ -339,11 +348,12 @@ def transients(job, runs):
                 points += [LEAD, level * corner.vdd, LEAD + ramp(run.slew), (1 - level) * corner.vdd]
             lines.append(f"alter @v{node(pin)}[pwl] = [ {' '.join(map(number, points))} ]")
         lines += [f"alter cload_{node(pin)} = {number(run.load)}" for pin in cell.outputs]
-        step = length(run) / STEPS
-        lines += [f"tran {number(step / 10)} {number(length(run))} 0 {number(step)}",
+        end = length(run, cell.drive)
+        step = end / STEPS
+        lines += [f"tran {number(step / 10)} {number(end)} 0 {number(step)}",
                   f"wrdata run{k}.txt {' '.join(names)}", "destroy all"]
     simulate(job, lines + ["quit", ".endc"])
-    return [read_wave(job.folder / f"run{k}.txt", names, length(run)) for k, run in enumerate(runs)]
+    return [read_wave(job.folder / f"run{k}.txt", names, length(run, cell.drive)) for k, run in enumerate(runs)]
 
 
 @dataclasses.dataclass

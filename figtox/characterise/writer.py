@@ -3,8 +3,8 @@ import math
 
 from figtox.characterise.combinational import greatest
 from figtox.characterise.corners import CharacterisationError
-from figtox.characterise.session import (EDGES, LOADS, SLEWS, SLEW_LOWER_PCT, SLEW_UPPER_PCT, TEMPLATES, THRESHOLD_PCT,
-                                         arcs, condition)
+from figtox.characterise.session import (EDGES, LOADS, SLEWS, SLEW_LOWER_PCT, SLEW_UPPER_PCT, THRESHOLD_PCT, arcs,
+                                         condition, templates as index_templates)
 
 
 def figure(value):
@@ -12,9 +12,9 @@ def figure(value):
     return "0" if text == "-0" else text
 
 
-def table(kind, template, rows, scale, where):
-    if len(rows) != len(SLEWS) or any(len(row) != len(LOADS) for row in rows):
-        raise CharacterisationError(f"{where}: the {kind} table is not {len(SLEWS)} by {len(LOADS)}")
+def table(kind, template, rows, scale, where, loads=LOADS):
+    if len(rows) != len(SLEWS) or any(len(row) != len(loads) for row in rows):
+        raise CharacterisationError(f"{where}: the {kind} table is not {len(SLEWS)} by {len(loads)}")
     if not all(math.isfinite(value) for row in rows for value in row):
         raise CharacterisationError(f"{where}: the {kind} table holds a value that is not a number")
     lines = [f"{kind} ({template}) {{", "  values ( \\"]
@@ -43,15 +43,16 @@ def arc_groups(cell, arc, found):
     if len(groups) > 1:
         groups.append(((), arc.sense, {edge: greatest(chosen[edge].values()) for edge in edges}))
 
+    names = index_templates(cell.loads)
     lines = []
     for side, sense, tables in groups:
         condition_lines = [f'when : "{condition(side)}";'] if side and len(states) > 1 else []
         timing = [f'related_pin : "{arc.pin}";', *condition_lines, f"timing_sense : {sense};", "timing_type : combinational;"]
         power = [f'related_pin : "{arc.pin}";', *condition_lines]
         for edge, found_tables in tables.items():
-            timing += table(f"cell_{EDGES[edge]}", TEMPLATES["delay"], found_tables["delay"], 1e9, where)
-            timing += table(f"{EDGES[edge]}_transition", TEMPLATES["delay"], found_tables["transition"], 1e9, where)
-            power += table(f"{EDGES[edge]}_power", TEMPLATES["energy"], found_tables["energy"], 1e15, where)
+            timing += table(f"cell_{EDGES[edge]}", names["delay"], found_tables["delay"], 1e9, where, cell.loads)
+            timing += table(f"{EDGES[edge]}_transition", names["delay"], found_tables["transition"], 1e9, where, cell.loads)
+            power += table(f"{EDGES[edge]}_power", names["energy"], found_tables["energy"], 1e15, where, cell.loads)
         lines += ["timing () {", *indented(timing, 1), "}", "internal_power () {", *indented(power, 1), "}"]
     return lines
 
@@ -81,7 +82,7 @@ def cell_group(cell, found, area):
 
     for output in cell.outputs:
         lines += [f"  pin ({output}) {{", "    direction : output;", f'    function : "{cell.functions[output]}";',
-                  "    related_power_pin : VDD;", "    related_ground_pin : VSS;", f"    max_capacitance : {figure(LOADS[-1])};"]
+                  "    related_power_pin : VDD;", "    related_ground_pin : VSS;", f"    max_capacitance : {figure(cell.loads[-1])};"]
         for arc in (arc for arc in arcs(cell) if arc.output == output):
             lines += indented(arc_groups(cell, arc, found), 2)
         lines.append("  }")
@@ -101,11 +102,20 @@ def fill_group(cell, area):
             "  dont_touch : true;", "  dont_use : true;", "  is_filler_cell : true;", *supplies(), "}"]
 
 
+def table_templates(loads):
+    """The delay and power templates of a load index in fF."""
+    names = index_templates(loads)
+    index = [f'index_1 ("{", ".join(map(figure, SLEWS))}");', f'index_2 ("{", ".join(map(figure, loads))}");']
+    return [f"  lu_table_template ({names['delay']}) {{", "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }",
+            f"  power_lut_template ({names['energy']}) {{", "    variable_1 : input_transition_time;",
+            "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
+
+
 def liberty(corner, cells, results, site, height, fills=(), templates=(), groups=()):
     """The text of the corner's Liberty file. Units: ns, fF, V, fJ (fF V2) and pW."""
     name = f"figtox_{corner.name}"
     sections = " ".join(dict.fromkeys(model.split()[-1] for model in corner.models() if model.startswith(".lib")))
-    index = [f'index_1 ("{", ".join(map(figure, SLEWS))}");', f'index_2 ("{", ".join(map(figure, LOADS))}");']
     lines = [f"library ({name}) {{", "  delay_model : table_lookup;",
              f'  comment : "ngspice, kit sections {sections}";',
              '  time_unit : "1ns";', '  voltage_unit : "1V";', '  current_unit : "1mA";', '  pulling_resistance_unit : "1kohm";',
@@ -118,10 +128,10 @@ def liberty(corner, cells, results, site, height, fills=(), templates=(), groups
         lines += [f"  input_threshold_pct_{edge} : {THRESHOLD_PCT};", f"  output_threshold_pct_{edge} : {THRESHOLD_PCT};",
                   f"  slew_lower_threshold_pct_{edge} : {SLEW_LOWER_PCT};", f"  slew_upper_threshold_pct_{edge} : {SLEW_UPPER_PCT};"]
     lines += ["  slew_derate_from_library : 1;", f"  default_max_transition : {figure(SLEWS[-1])};"]
-    lines += [f"  lu_table_template ({TEMPLATES['delay']}) {{", "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
-    lines += [f"  power_lut_template ({TEMPLATES['energy']}) {{", "    variable_1 : input_transition_time;",
-              "    variable_2 : total_output_net_capacitance;", *indented(index, 2), "  }"]
+
+    # the library's own index first, then each cell's own
+    for loads in dict.fromkeys([LOADS] + [tuple(cell.loads) for cell in cells]):
+        lines += table_templates(loads)
     lines += list(templates)
     for cell in cells:
         lines += indented(cell_group(cell, results[cell.name], cell.sites * site * height), 1)

@@ -1,5 +1,11 @@
 import dataclasses
 
+# load index of the delay and power tables, in fF, closer at light loads where the delay bends
+LOADS = (1.0, 2.2, 4.5, 9.0, 20.0, 50.0, 130.0, 300.0)
+
+# the pad driver's index reaches a 10 pF board load
+PAD_LOADS = (10.0, 30.0, 100.0, 300.0, 1000.0, 2000.0, 5000.0, 10000.0)
+
 
 @dataclasses.dataclass(frozen=True)
 class Register:
@@ -19,6 +25,14 @@ class Cell:
     outputs: tuple = ()
     functions: dict = dataclasses.field(default_factory=dict)
     register: Register = None
+    loads: tuple = LOADS
+    drive: int = 1  # at most the output's pull in unit inverters; a run's settle time is divided by it
+
+    def __post_init__(self):
+        if len(self.loads) != len(LOADS):
+            raise ValueError(f"{self.name}: a load index has {len(LOADS)} points, not {len(self.loads)}")
+        if not all(0 < low < high for low, high in zip(self.loads, self.loads[1:])):
+            raise ValueError(f"{self.name}: the load index {self.loads} must rise from a positive first load")
 
     @property
     def pins(self):
@@ -45,6 +59,7 @@ CELLS = {cell.name: cell for cell in (
     Cell("figtox_tie_1", 3, (), ("HI", "LO"), {"HI": "1", "LO": "0"}),
     Cell("figtox_buf_1", 5, ("A",), ("X",), {"X": "A"}),
     Cell("figtox_buf_4", 10, ("A",), ("X",), {"X": "A"}),
+    Cell("figtox_buf_16", 36, ("A",), ("X",), {"X": "A"}, loads=PAD_LOADS, drive=16),
     Cell("figtox_dff_1", 29, ("D", "CLK", "RESET_B"), ("Q",), {"Q": "IQ"},
          Register("Q", "D", "CLK", "RESET_B", STORAGE)),
     Cell("figtox_fill_1", 1),

@@ -150,6 +150,14 @@ def gate_contact(canvas, x, y):
     canvas.contact(x, y)
 
 
+def bar(canvas, left, right, y):
+    """Poly of least width centred at y, across every gate from the one at `left` to the one at `right`."""
+    rules, row = canvas.rules, canvas.row
+    half = rules["Gat.a"] / 2
+    canvas.rect("GatPoly", snap(canvas, left - row.lp / 2), snap(canvas, y - half), snap(canvas, right + row.lp / 2),
+                snap(canvas, y + half))
+
+
 def bridge(canvas, low, high):
     """Poly from the nFET gate at `low` across the space between the device rows to the pFET gate at `high`.
 
