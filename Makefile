@@ -27,7 +27,7 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 # one signoff configuration a lane, the chain's first because it is the longest
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
-.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library \
+.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver \
 	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array)
 
 all: verilog lef block array
@@ -83,6 +83,10 @@ midpoint: lib
 pulses: lib
 	@$(call timed,$(NICE) $(PY) -m figtox.characterise.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check,figtox)
 
+# the pad driver's delay into its board load against a hand figure from its output resistance
+driver: lib
+	@$(call timed,$(PY) -m figtox.characterise.datasheet --driver build/lib,driver check,figtox)
+
 verilog: lib
 	@$(call timed,$(PY) -m figtox.library.verilog --lib build/lib/figtox_typ_3p3V_25C.lib --out build/verilog,verilog,figtox)
 
@@ -125,7 +129,7 @@ slack-library: build/block/library/6_final.gds
 # lanes: what each configuration judges, then signoff run on it
 run_signoff = @$(call timed,$(1) signoff run signoff/$(2).toml,signoff $(2),$(2))
 
-signoff-figtox: unit verilog lef midpoint pulses synth rings-library slack-library
+signoff-figtox: unit verilog lef midpoint pulses driver synth rings-library slack-library
 	$(call run_signoff,$(NICE),figtox)
 
 signoff-shiftreg: rings-shiftreg
