@@ -105,6 +105,16 @@ Cells
      - 10
      - 4.80 x 5.88
      - 28.224
+   * - figtox_buf_16
+     - X = A
+     - 36
+     - 17.28 x 5.88
+     - 101.606
+   * - figtox_mux2_1
+     - X = S ? A1 : A0
+     - 11
+     - 5.28 x 5.88
+     - 31.046
    * - figtox_dff_1
      - Q = D at the rising edge of CLK, RESET_B low clears Q
      - 29
@@ -126,6 +136,10 @@ Every nFET is 1.0/0.45 um and every pFET 2.0/0.40 um, the least lengths of the t
 figtox_therm2_1 is one slice of the thermometer decoder of Table 1 of the reference paper, A1 being the more significant bit. R1 and R3 come from a NOR2 and a NAND2 through inverters, and R2 from A1 through two inverters. Its A1 pin reaches the first of those inverters on Metal2. figtox_cellctl_1 controls the switch pairs of one current cell. Its input R is the row's thermometer bit, N the next row's bit, C the column's bit and M the sign of the phase word. The cell is selected when N | (R & C). With M low, pair A is on and pair B follows the selection. With M high, pair B is off and pair A is the complement of the selection, so the negative half of the sine mirrors the positive half (the reference paper, section III). An AOI21 forms the inverse of the selection, which reaches the NOR2 of SB on Metal2. figtox_tie_1 holds HI and LO through a split gate, each output driving the other device's gate.
 
 figtox_buf_1 is two single-finger inverters in series that share the supply column of each device row. Its internal node crosses above the input pad to the second gate. figtox_buf_4 is an input inverter of one finger driving an output inverter of four parallel fingers, with the five gates on one unbroken diffusion in each device row. The single input finger keeps the input capacitance at that of figtox_inv_1, and the internal node has a fanout of four. The internal node reaches the four output gates on a track between the output's drain tracks, which meet beyond the last gate, so the cell needs no Metal2. In both buffers the A pin reaches down between the first inverter's contact columns to meet the Metal1 area rule (M1.d).
+
+figtox_buf_16 is the test chip's output driver, which drives a pad and a 10 pF board load. An input inverter of four fingers drives an output inverter of sixteen, so the internal node has a fanout of four and A is four unit gates (21 fF at the typical corner). All twenty gates stand on one unbroken diffusion in each device row. The four input gates are joined by a poly bar under the internal node's track, which carries one contact for A on the first gate, and the output's drains meet beyond the last gate as in figtox_buf_4. Its Liberty tables run to 10 pF (see Output driver below).
+
+figtox_mux2_1 forms !(S ? A1 : A0) in two tristate inverters, one enabled while S is low and one while S is high, and drives X through an output inverter, so its output is as strong as figtox_buf_1's. An AOI22 of A0, A1, S and its inverse would pull X low for an inverter delay when S falls with A0 and A1 both high, because the inverse of S follows S late. With tristate inverters the internal node is undriven for that moment and holds its level, so X does not glitch. The twelve devices stand on one unbroken diffusion in each device row. The two middle gates are split: the inverse of S crosses from one to the other on a poly bridge, and S reaches the other two halves on the poly lanes beside the device rows. The cell uses no Metal2.
 
 figtox_dff_1 is a static flip-flop with an asynchronous clear, in 28 devices. Two inverters make CLKB and CLKI from CLK. The master is a clocked inverter from D that is on while CLK is low, an inverter from its node A to B, and a clocked inverter from B back to A that is on while CLK is high. The slave is a transmission gate from B to C that is on while CLK is high, a NAND2 of C and RESET_B, and a clocked inverter from the NAND2's output back to C that is on while CLK is low. Q is the inverse of the NAND2's output. RESET_B acts on both latches without an inverter. In the master a pFET pulls A high while an nFET in series with the pull-downs of both clocked inverters cuts them off, and in the slave the NAND2 holds its output high. D drives only gates, so its load does not depend on the clock and the master's node never reaches the pin.
 
@@ -367,6 +381,61 @@ Inverter figures
    * - Leakage, A high
      - 0.880 pW
 
+Output driver
+~~~~~~~~~~~~~
+
+figtox_buf_16's tables take their load index from 10 fF to 10 pF (10, 30, 100, 300, 1000, 2000, 5000 and 10000 fF) on templates of their own, and its pins state a max_capacitance of 10 pF. A characterisation run settles for 100 kohm times the load divided by the cell's drive of 16, which is 63 ns at 10 pF, because sixteen unit inverters in parallel pull with at most a sixteenth of the weakest pull's resistance.
+
+``make driver`` runs ``python -m figtox.characterise.datasheet --driver build/lib``, which reads the output resistance from the slope of the delay between 1 pF and 2 pF at the smallest input slew, R = (delay at 2 pF - delay at 1 pF) / (ln 2 x 1 pF). Both points lie well past the output's own capacitance and five or more times below 10 pF. The hand figure of the delay into 10 pF is the delay at 10 fF plus 0.69 R x 10 pF, and the check fails when the table's delay into 10 pF lies outside 1/1.5 to 1.5 times it. tests/test_datasheet.py covers ratios just past 1.5 either way, a missing cell, file or table, a table on another index and a delay that does not grow with the load. The committed Liberty files give the figures below, at an input slew of 20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge
+     - R (ohm)
+     - Delay into 10 pF (ns)
+     - Hand figure (ns)
+     - Transition into 10 pF (ns)
+   * - typ_3p3V_25C
+     - rise
+     - 321
+     - 2.362
+     - 2.340
+     - 3.221
+   * - typ_3p3V_25C
+     - fall
+     - 288
+     - 2.149
+     - 2.117
+     - 2.685
+   * - slow_3p0V_125C
+     - rise
+     - 497
+     - 3.628
+     - 3.608
+     - 5.071
+   * - slow_3p0V_125C
+     - fall
+     - 411
+     - 3.081
+     - 3.032
+     - 3.913
+   * - fast_3p6V_m40C
+     - rise
+     - 220
+     - 1.640
+     - 1.622
+     - 2.184
+   * - fast_3p6V_m40C
+     - fall
+     - 224
+     - 1.660
+     - 1.641
+     - 2.052
+
+The transition into 10 pF exceeds the library's default_max_transition of 3 ns at the typical and slow corners. That limit applies to the inputs of the library's cells, which the driver never loads with a board, so figtox_buf_16 is meant for a pad pin. At the slowest edge, 5.1 ns, an output still swings fully at the test chip's rates, below 30 MHz for the ring oscillator's divided output and 10 MHz for the capture register's.
+
 Verilog models and synthesis
 ----------------------------
 
@@ -460,21 +529,25 @@ After the flow, the Makefile compares the final netlist with the source (Netlist
    :header-rows: 1
 
    * - Key of config.mk
+     - Library block
      - DDS front end
      - Ring oscillator
      - Shift register
      - Meaning
    * - DESIGN_NAME
+     - figtox_library_block
      - figtox_dds_frontend
      - figtox_ringosc
      - figtox_shiftreg
      - top module, also the name of the layout's top cell and of the schematic
    * - VERILOG_FILE
+     - $(DESIGN_DIR)/library.v
      - $(DESIGN_DIR)/dds_frontend.v
      - $(DESIGN_DIR)/ringosc.v
      - $(DESIGN_DIR)/shiftreg.v
      - flat structural Verilog of library cells
    * - SDC_FILE
+     - $(DESIGN_DIR)/library.sdc
      - $(DESIGN_DIR)/dds_frontend.sdc
      - $(DESIGN_DIR)/ringosc.sdc
      - $(DESIGN_DIR)/shiftreg.sdc
@@ -483,28 +556,34 @@ After the flow, the Makefile compares the final netlist with the source (Netlist
      - 0.55
      - 0.55
      - 0.55
+     - 0.55
      - cell area over core area
    * - PLACE_DENSITY
+     - 0.7
      - 0.7
      - 0.7
      - 0.7
      - target density of global placement
    * - CLOCK_PORT
      - CLK
+     - CLK
      - (empty)
      - CLK
      - clock input, empty for a design without one
    * - CLOCK_PERIOD
+     - 5.0
      - 5.0
      - 2.0
      - 5.0
      - clock period in ns, empty without a clock
    * - CLOCK_TREE
      - 1
+     - 1
      - 0
      - 0
-     - 1 builds a clock tree of figtox_buf_4 from CLOCK_PORT, 0 builds none
+     - 1 builds a clock tree of figtox_buf_4 from CLOCK_PORT, without balancing loads (which would be logic cells that the source does not hold), 0 builds none
    * - DONT_TOUCH
+     - (empty)
      - (empty)
      - (empty)
      - clock_buffer* clock*
@@ -519,7 +598,7 @@ Every key must be set, and an unused one is left empty. DESIGN_DIR (block/NAME) 
      - Written by
    * - 6_final.odb, 6_final.def, 6_final.v
      - block/flow.tcl
-   * - flow.log, route_drc.rpt, antenna.rpt
+   * - flow.log, route_drc.rpt, antenna.rpt, worst_paths_slow.rpt (a clocked design only)
      - block/flow.tcl
    * - merged.gds
      - block/merge.py
@@ -639,10 +718,63 @@ The deck's cases are drawn at test time by tests/cases/guard_ring_cases.py, dire
 
 The deck has known limits. A ring that has no contact at a corner fails GR.pitch even when the pitch measured along its centre line is within GR.pitch, because the grown contacts cover the ring's full width and leave the outer corner bare. tests/test_ringcheck.py keeps this case as an expected failure, and the generators put a contact on every corner. A ring wider than GR.pitch with one row of contacts would fail GR.pitch in the same way. The deck does not check that a ring is covered by Metal1 or tied to a supply, which LVS covers, and it does not handle two p+ rings inside one NWell ring. As written, GR.isolation also holds two logic blocks 20 um apart, since each block's NWell ring is checked against the other's p+ ring.
 
+Library block
+-------------
+
+figtox_library_block is the library's own routed design, in block/library. ``python -m figtox.library.block --out block/library/library.v`` writes it from the catalogue of figtox/library/catalogue.py, so a cell is added to the block by being listed there. Every cell with an output sits between registers of figtox_dff_1. Its inputs come from a chain of launch registers that starts at D, so every input can be set through one port, and each of its outputs is captured by a register of its own. The captured bits are folded into the ports OUT by trees of figtox_xor2_1, four bits a port, and a group of one bit passes through figtox_buf_1. RESET_B reaches the clears through one figtox_buf_4 for every ten registers, and CLK through a clock tree of figtox_buf_4 that the flow builds. The fill cells are placed by the flow, so the block holds every row cell of the library. tests/test_libraryblock.py checks that the committed Verilog is the generator's, that every cell of the typical Liberty with an output is held and sits between registers, and that a list with an unknown cell, a cell without an output or a cell listed twice fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Meaning
+   * - CLK
+     - in
+     - 1
+     - clock of every register
+   * - RESET_B
+     - in
+     - 1
+     - clears every register while low
+   * - D
+     - in
+     - 1
+     - serial input of the launch chain
+   * - OUT
+     - out
+     - 4
+     - parity of each group of captured bits
+
+Its constraints (block/library/library.sdc) set a 200 MHz clock on CLK with 0.1 ns of uncertainty, 0.5 ns of output delay, figtox_buf_1 driving the inputs and 20 fF on the outputs. D and RESET_B arrive 1 ns after CLK, as from registers of a block beside it behind a tree like this one's, which also keeps the hold check of the first launch register clear of the tree's latency. The block is placed, routed, compared with its source, ringed and written as a schematic like every routed design, and ``make rings-library`` runs the guard-ring deck on it. It is the routed entry of signoff/figtox.toml, whose routed check runs the kit's DRC and an LVS on it and confirms that it holds every row cell as now drawn.
+
+The flow writes the worst path of each group at the slow corner to worst_paths_slow.rpt. ``make slack-library`` runs ``python -m figtox.routed.slack`` on it, which takes the worst setup path, looks up the Liberty delay of every cell on it (the launch clock, the data path and the capture clock) at the timer's input slew and output load, adds the setup time from the flip-flop's table or the output delay, and compares the slack so summed with the timer's. The hand sum leaves out wire delays, so it must agree within 10% of the data path's delay. tests/test_slack.py covers a path to an output port and one to a register, a difference just past the limit on either side, a Liberty with the XOR2's tables doubled, a path from an input port, an unreadable line, a truncated report and a missing file or cell.
+
+The block of commit 8197571 holds 20 launch registers, the 12 cells under test, 16 capture registers, 4 reset buffers and 12 figtox_xor2_1 that fold the captured bits into OUT. The flow added 5 clock buffers and 577 fills, on a die of 95.52 x 94.08 um, rings included. Its worst slacks, from parasitics estimated on the global routes, are given below. The routed check of that commit's ``signoff run signoff/figtox.toml`` found no DRC violation, matched 1270 devices in LVS and found every row cell as now drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Setup slack (ns)
+     - Hold slack (ns)
+   * - typ_3p3V_25C
+     - 3.233
+     - 0.197
+   * - slow_3p0V_125C
+     - 2.657
+     - 0.352
+   * - fast_3p6V_m40C
+     - 3.546
+     - 0.113
+
+The worst setup path at the slow corner runs from capture3 through two figtox_xor2_1 to OUT[3]. Summed by hand from the Liberty, the launch clock takes 0.469 ns through two figtox_buf_4, clock to Q 0.535 ns and the two XOR2 0.735 ns, so the data path takes 1.270 ns and the slack is 2.661 ns, against the timer's 2.657 ns.
+
 DDS front end
 -------------
 
-The DDS front end, figtox_dds_frontend, is the library's proving block. It holds the 6-bit phase accumulator and the decoder that turns the phase word into the switch signals of the current cells, and is routed by the flow above. Its design, ports, bench and results are on the page DDS front end.
+The DDS front end, figtox_dds_frontend, holds the 6-bit phase accumulator and the decoder that turns the phase word into the switch signals of the current cells, and is routed by the flow above. Its design, ports, bench and results are on the page DDS front end.
 
 Test structures
 ---------------
@@ -680,7 +812,7 @@ Each configuration of signoff/ judges one part, includes the locked limits file 
      - Benches
      - Faults
    * - figtox
-     - the twelve row cells, and the routed DDS front end in its routed check
+     - the fourteen row cells, and the library block in its routed check
      - table1
      -
    * - dds_frontend
@@ -704,7 +836,7 @@ Each configuration of signoff/ judges one part, includes the locked limits file 
      -
      -
 
-signoff/figtox.toml judges the cells by DRC and LVS in the kit's decks, abutment in every pair and flip, extraction, LEF, originality, logic, Liberty and arcs at every corner, and the committed LEF, Liberty and Verilog views against a fresh build. Its routed check runs the kit's DRC and an LVS on the routed front end and confirms that it holds every row cell as now drawn. Its bench, benches/table1.sp, drives the four codes of A1 and A2 through figtox_therm2_1 at every corner, and table1.errors counts the outputs R1 to R3 that are not within 10% of the rail given by Table 1 of the reference paper. Each structure's configuration runs DRC, LVS and extraction on its layout, and its benches on the extracted netlist at every corner, array_mc at the typical corner only.
+signoff/figtox.toml judges the cells by DRC and LVS in the kit's decks, abutment in every pair and flip, extraction, LEF, originality, logic, Liberty and arcs at every corner, and the committed LEF, Liberty and Verilog views against a fresh build. Its routed check runs the kit's DRC and an LVS on the library block and confirms that it holds every row cell as now drawn. Its bench, benches/table1.sp, drives the four codes of A1 and A2 through figtox_therm2_1 at every corner, and table1.errors counts the outputs R1 to R3 that are not within 10% of the rail given by Table 1 of the reference paper. Each structure's configuration runs DRC, LVS and extraction on its layout, and its benches on the extracted netlist at every corner, array_mc at the typical corner only.
 
 ``make signoff-NAME`` builds what one configuration judges and then runs signoff on it. This is the configuration's lane.
 
@@ -722,7 +854,7 @@ signoff/figtox.toml judges the cells by DRC and LVS in the kit's decks, abutment
    * - ringosc
      - the routed ring oscillator, and its guard-ring check
    * - figtox
-     - the unit tests, the extracted cells, the Liberty files, the midpoint and pulse checks, the Verilog models, the LEF views, synthesis and the routed front end
+     - the unit tests, the extracted cells, the Liberty files, the midpoint, pulse and driver checks, the Verilog models, the LEF views, synthesis, and the library block with its guard-ring check and its hand sum of the worst setup path
    * - capture, enables, testchip
      - nothing, since these parts have no layout yet
 
@@ -788,11 +920,11 @@ Package layout
    * - Package
      - Holds
    * - figtox/library
-     - the rule table's loader, the row template, the device helpers, the cells' layouts (cells/), the catalogue of cells, and the writers of the GDS, LEF and Verilog views and the synthesis check
+     - the rule table's loader, the row template, the device helpers, the cells' layouts (cells/), the catalogue of cells, the writers of the GDS, LEF and Verilog views, the synthesis check and the writer of the library block
    * - figtox/characterise
-     - the characteriser (corners, jobs, combinational and sequential benches, the Liberty writer), the Liberty and wave readers, the midpoint and pulse checks and the datasheet
+     - the characteriser (corners, jobs, combinational and sequential benches, the Liberty writer), the Liberty and wave readers, the midpoint and pulse checks and the datasheet with the driver check
    * - figtox/routed
-     - the netlist comparison, the block schematic, the guard rings and the guard-ring check
+     - the netlist comparison, the block schematic, the guard rings, the guard-ring check and the hand sum of a worst setup path
    * - figtox/array
      - the current-cell array's weights, schematic, layout and benches, their post scripts, the Pelgrom estimate and the Monte Carlo page
    * - figtox/decoder

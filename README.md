@@ -13,6 +13,8 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_tie_1 | HI = 1, LO = 0 | 3 | 1.44 x 5.88 |
 | figtox_buf_1 | X = A | 5 | 2.40 x 5.88 |
 | figtox_buf_4 | X = A | 10 | 4.80 x 5.88 |
+| figtox_buf_16 | X = A, the pad driver for a 10 pF board load | 36 | 17.28 x 5.88 |
+| figtox_mux2_1 | X = S ? A1 : A0 | 11 | 5.28 x 5.88 |
 | figtox_dff_1 | Q = D at the rising edge of CLK, RESET_B low clears Q | 29 | 13.92 x 5.88 |
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
@@ -28,7 +30,7 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.routed.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.routed.guardring draw`, and writes the schematic with `python -m figtox.routed.blocknet`. The results land in build/block/<design>/.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the library block (block/library/, every cell between registers, written by `python -m figtox.library.block`), the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.routed.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.routed.guardring draw`, and writes the schematic with `python -m figtox.routed.blocknet`. The results land in build/block/<design>/.
 
 `make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.array.layout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array.schematic schematic` and committed. `make rings-NAME` runs the project's guard-ring deck, rules/guard_ring.drc, on one routed design or on the array (`make rings-dac_array`) with `python -m figtox.routed.ringcheck`.
 
@@ -42,7 +44,7 @@ The project needs `signoff`, the sign-off command of this machine. The cell libr
 
 | configuration | judges |
 |---|---|
-| figtox | the cell library, with the routed front end as its routed check |
+| figtox | the cell library, with the library block (block/library/) as its routed check |
 | dds_frontend | figtox_dds_frontend, the decoder bench and two faults |
 | ringosc | figtox_ringosc and its bench |
 | shiftreg | figtox_shiftreg and the 80-bit chain bench |
