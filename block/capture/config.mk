@@ -1,0 +1,11 @@
+export DESIGN_NAME = figtox_capture
+export VERILOG_FILE = $(DESIGN_DIR)/capture.v
+export SDC_FILE = $(DESIGN_DIR)/capture.sdc
+
+export CORE_UTILIZATION = 0.55
+export PLACE_DENSITY = 0.7
+
+export CLOCK_PORT = SCLK
+export CLOCK_PERIOD = 5.0
+export CLOCK_TREE = 1
+export DONT_TOUCH =
