@@ -28,7 +28,7 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
 .PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver \
-	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array)
+	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables
 
 all: verilog lef block array
 
@@ -144,9 +144,19 @@ signoff-ringosc: rings-ringosc
 signoff-dac_array: rings-dac_array
 	$(call run_signoff,$(NICE),dac_array)
 
-# no layout yet, so these judge their locked rows only
-signoff-capture signoff-enables signoff-testchip: signoff-%:
-	$(call run_signoff,$(NICE),$*)
+# the serial registers' bit order, in Icarus Verilog on their final netlists
+gatelevel-capture gatelevel-enables: gatelevel-%: build/block/%/6_final.gds
+	@$(call timed,$(NICE) $(PY) -m figtox.registers.gatelevel build/block/$*/6_final.v --work build/gatelevel/$*,gate-level $*,$*)
+
+signoff-capture: rings-capture gatelevel-capture
+	$(call run_signoff,$(NICE),capture)
+
+signoff-enables: rings-enables gatelevel-enables
+	$(call run_signoff,$(NICE),enables)
+
+# no layout yet, so this judges its locked rows only
+signoff-testchip:
+	$(call run_signoff,$(NICE),testchip)
 
 lanes: $(addprefix signoff-,$(LANES))
 

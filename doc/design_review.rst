@@ -197,7 +197,7 @@ Fourth review
      - A reversed enable bus passes LVS against a schematic written from the same routed netlist, and chip_dc holds every cell off.
      - serious
      - A gate-level simulation checks that stage k turns on cell k and that each captured bit leaves SOUT in its place.
-     - release:check:gate_level, release:fault:reversed_enables and release:fault:swapped_capture_inputs
+     - ``make gatelevel-capture`` and ``make gatelevel-enables`` on the final netlists, tests/test_gatelevel.py and the fault swapped_capture_inputs of signoff/capture.toml. The chip top's part stays open as release:check:gate_level:chip_top and release:fault:reversed_enables
    * - 4
      - seal_ring_break could not fail the planned seal rules
      - A 40 um Metal1 ring cut by 1 um gives no width or space marker, only a hole count of 0.
@@ -221,7 +221,7 @@ Fourth review
      - Every readout of the capture register would also shift the enable register.
      - moderate
      - The enable register has a clock pad of its own, ECLK.
-     - enables:spec:enables_errors and release:check:gate_level
+     - the enable register's own ECLK port, judged by enables_errors and the gate-level simulation. The chip top's wiring of ECLK stays open as release:check:gate_level:chip_top
    * - 8
      - The array's pins through padres
      - The pad's 586.9 ohm resistor drops 0.67 to 0.81 V at the full scale of 1.26 mA.
@@ -239,7 +239,7 @@ Fourth review
      - Into 10 pF of board the time constant is near 20 ns, so OUT at 22 MHz swings about half the rail.
      - moderate
      - figtox_buf_16 drives OUT, SOUT and Q on the pad pin for a stated 10 pF.
-     - release:cell:figtox_buf_16
+     - figtox_buf_16's Liberty tables to 10 pF, ``make driver``, and SOUT loaded with the pad and 10 pF in the capture bench
 
 Points found sound
 ------------------
