@@ -1,4 +1,4 @@
-* enables: a 15-bit code and its complement shifted into the enable register at 200 MHz, then RESET_B pulsed low
+* enables: a 15-bit code and its complement shifted into the enable register at 200 MHz, each followed by a pulse on RESET_B
 * written by python -m figtox.registers.enablesbench deck; do not edit
 xdut eclk reset_b sdi en14 en13 en12 en11 en10 en9 en8 en7 en6 en5 en4 en3 en2
 + en1 en0 vdd vss figtox_enables
@@ -22,8 +22,9 @@ cen12 en12 0 20f
 cen13 en13 0 20f
 cen14 en14 0 20f
 
-* reset released 2 ns before the first rising edge, and pulsed low from 156 to 158 ns
-vreset reset_b 0 pwl(0 0 2.95n 0 3.05n {vdd} 155.95n {vdd} 156.05n 0 157.95n 0 158.05n {vdd})
+* reset released 2 ns before the first rising edge, and pulsed low from 77.5 to 78.5 ns and from 152.5 to 153.5 ns, after each load
+vreset reset_b 0 pwl(0 0 2.95n 0 3.05n {vdd} 77.45n {vdd} 77.55n 0 78.45n 0 78.55n {vdd}
++ 152.45n {vdd} 152.55n 0 153.45n 0 153.55n {vdd})
 
 * rising edges at 5 ns and every 5 ns after, each 0.1 ns long
 vclk eclk 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 2.4n 5n)
@@ -44,8 +45,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=6
 save v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14)
-tran 10p 160n 0 100p
-* sampled at 79.5, 154.5, 159.5 ns by python -m figtox.registers.enablesbench errors, run after the deck
+tran 10p 155n 0 100p
+* sampled at 77, 79.5, 152, 154.5 ns by python -m figtox.registers.enablesbench errors, run after the deck
 wrdata enables.txt v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14)
 .endc
 .end

@@ -13,16 +13,15 @@ ROOT = Path(__file__).resolve().parent.parent
 
 def register_states():
     """(time in ns from which it holds, stage 0 to 14) of a right register: cleared, shifted at every edge
-    until the pulse on RESET_B, and cleared again."""
+    and cleared by each pulse on RESET_B."""
     bits = enablesbench.sdi_bits()
     state, found = [0] * STAGES, [(0.0, (0,) * STAGES)]
-    for edge in itertools.count():
-        at = enablesbench.FIRST_EDGE + edge * enablesbench.PERIOD
-        if at > enablesbench.RESET_FALL:
-            break
-        state = state[1:] + [bits[min(edge, len(bits) - 1)]]
+    events = [(enablesbench.FIRST_EDGE + edge * enablesbench.PERIOD, bits[edge]) for edge in range(len(bits))]
+    events += [(fall, None) for fall, _ in enablesbench.RESETS]
+    for at, bit in sorted(events):
+        state = [0] * STAGES if bit is None else state[1:] + [bit]
         found.append((at, tuple(state)))
-    return found + [(enablesbench.RESET_FALL, (0,) * STAGES)]
+    return found
 
 
 def wave(tmp_path, change=None, stop=None):
@@ -70,20 +69,21 @@ def test_clean_run_gives_no_error(tmp_path):
 def test_one_wrong_stage_counts_once(tmp_path):
     stage = 6
     flipped = 3.3 * (1 - enablesbench.CODE[stage])
-    found = wrong(wave(tmp_path, (stage, 79.0, flipped)))
+    found = wrong(wave(tmp_path, (stage, enablesbench.sample_times()[0][1], flipped)))
     assert len(found) == 1 and found[0].startswith(f"stage {stage} after the code,")
 
 
 def test_stage_left_set_after_reset_counts(tmp_path):
     stage = 14
-    found = wrong(wave(tmp_path, (stage, enablesbench.RESET_FALL + 1.0, 3.3)))
-    assert found == [f"stage {stage} after RESET_B, 0 expected, EN[{stage}] at 3.300 V"]
+    for (fall, _), name in zip(enablesbench.RESETS, ("the code", "the complement")):
+        found = wrong(wave(tmp_path, (stage, fall + 1.0, 3.3)))
+        assert found == [f"stage {stage} after RESET_B after {name}, 0 expected, EN[{stage}] at 3.300 V"]
 
 
 def test_levels_just_inside_and_just_past_each_rail_band(tmp_path):
     high = enablesbench.COMPLEMENT.index(1)
     low = enablesbench.COMPLEMENT.index(0)
-    start = enablesbench.sample_times()[1][1]
+    start = enablesbench.sample_times()[2][1]
     assert wrong(wave(tmp_path, (high, start, 0.9 * 3.3))) == []
     assert len(wrong(wave(tmp_path, (high, start, 0.9 * 3.3 - 0.01)))) == 1
     assert wrong(wave(tmp_path, (low, start, 0.1 * 3.3))) == []
@@ -91,8 +91,8 @@ def test_levels_just_inside_and_just_past_each_rail_band(tmp_path):
 
 
 def test_level_between_the_rails_counts(tmp_path):
-    found = wrong(wave(tmp_path, (0, enablesbench.RESET_FALL + 1.0, 1.65)))
-    assert found == ["stage 0 after RESET_B, 0 expected, EN[0] at 1.650 V"]
+    found = wrong(wave(tmp_path, (0, enablesbench.RESETS[1][0] + 1.0, 1.65)))
+    assert found == ["stage 0 after RESET_B after the complement, 0 expected, EN[0] at 1.650 V"]
 
 
 def test_missing_file_fails(tmp_path):
@@ -130,7 +130,7 @@ def test_sample_count_must_match_the_bench():
     with pytest.raises(EnablesError, match="2 samples"):
         enablesbench.errors(samples, 3.3)
     with pytest.raises(EnablesError, match="14 enables"):
-        enablesbench.errors([[0.0] * STAGES, [0.0] * STAGES, [0.0] * 14], 3.3)
+        enablesbench.errors([[0.0] * STAGES] * 3 + [[0.0] * 14], 3.3)
 
 
 def test_post_script_exit_status(tmp_path, capsys):
@@ -176,12 +176,12 @@ def test_deck_drives_sdi_away_from_the_edges_and_pulses_reset_between_samples():
     for edge, bit in zip(edges, bits + [bits[-1]]):
         assert all(source_level(sources["sdi"], edge + moment) == bit for moment in (-2.4, 0, 2.4))
 
-    (_, code), (_, complement), (_, reset) = enablesbench.sample_times()
-    assert source_level(sources["reset_b"], complement) == 1
-    assert source_level(sources["reset_b"], (enablesbench.RESET_FALL + enablesbench.RESET_RISE) / 2) == 0
-    assert source_level(sources["reset_b"], reset) == 1
-    assert edges[-1] < enablesbench.RESET_FALL < enablesbench.RESET_RISE < reset < edges[-1] + enablesbench.PERIOD
-    assert float(re.search(r"^tran \S+ (\S+)n", deck, re.M)[1]) == enablesbench.stop_time() > reset
+    samples = [at for _, at in enablesbench.sample_times()]
+    for (fall, rise), loaded, before, after in zip(enablesbench.RESETS, enablesbench.LOADED, samples[0::2], samples[1::2]):
+        assert loaded < before < fall < rise < after < loaded + enablesbench.PERIOD
+        assert source_level(sources["reset_b"], before) == 1 and source_level(sources["reset_b"], after) == 1
+        assert source_level(sources["reset_b"], (fall + rise) / 2) == 0
+    assert float(re.search(r"^tran \S+ (\S+)n", deck, re.M)[1]) == enablesbench.stop_time() > samples[-1]
     assert "xdut eclk reset_b sdi en14 en13" in deck and "en1 en0 vdd vss figtox_enables" in deck
     assert "set num_threads=1" in deck and ".option klu method=gear" in deck
 
@@ -194,7 +194,7 @@ def ideal_register(lose_reset=None):
         "aadc [sdi eclk reset_b] [data clock reset_b_digital] bridge_in",
         "areset reset_b_digital clear inverter",
         "aground low pulldown",
-        ".model bridge_in adc_bridge(in_low=1.0 in_high=2.0)",
+        ".model bridge_in adc_bridge(in_low=1.0 in_high=2.0 rise_delay=1p fall_delay=1p)",
         ".model bridge_out dac_bridge(out_low=0 out_high=3.3 t_rise=0.1n t_fall=0.1n)",
         ".model inverter d_inverter(rise_delay=1p fall_delay=1p)",
         ".model pulldown d_pulldown",
@@ -217,13 +217,15 @@ def bench_errors(tmp_path, lose_reset=None):
     return wrong(tmp_path / "enables.txt")
 
 
-def test_deck_passes_an_ideal_register_and_sees_a_stage_that_ignores_reset(tmp_path):
+def test_deck_passes_an_ideal_register(tmp_path):
     assert bench_errors(tmp_path) == []
 
-    # after the edge that follows the complement, stage 3 holds the complement's bit 4, a 1
-    assert enablesbench.COMPLEMENT[4] == 1
-    found = bench_errors(tmp_path, lose_reset=3)
-    assert [line.split(",")[0] for line in found] == ["stage 3 after RESET_B"]
+
+@pytest.mark.parametrize("stage", range(STAGES))
+def test_deck_sees_any_stage_that_ignores_reset(tmp_path, stage):
+    name = "the code" if enablesbench.CODE[stage] else "the complement"
+    found = bench_errors(tmp_path, lose_reset=stage)
+    assert [line.split(",")[0] for line in found] == [f"stage {stage} after RESET_B after {name}"]
 
 
 def test_post_script_runs_without_gdstk():

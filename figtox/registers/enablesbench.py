@@ -11,10 +11,14 @@ PROBES = [f"v(en{stage})" for stage in range(STAGES)]
 LOAD = "20f"
 
 # bench timing, in ns: rising ECLK edges at FIRST_EDGE + k PERIOD, SDI changes DATA_DELAY after an edge,
-# and EN is sampled LEAD before an edge
+# EN is read SETTLED after the edge that completes a load, RESET_B is then pulsed low from RESET_START to
+# RESET_END after that edge, and EN is read again LEAD before the next edge
 FIRST_EDGE = 5.0
 PERIOD = 5.0
 DATA_DELAY = 2.5
+SETTLED = 2.0
+RESET_START = 2.5
+RESET_END = 3.5
 LEAD = 0.5
 EDGE = 0.1
 
@@ -24,9 +28,11 @@ EDGE = 0.1
 CODE = (1, 0, 1, 1, 0, 0, 1, 0, 0, 0, 1, 1, 1, 0, 0)
 COMPLEMENT = tuple(1 - bit for bit in CODE)
 
-# RESET_B is pulsed low after the edge that follows the complement, between two samples
-RESET_FALL = FIRST_EDGE + 2 * STAGES * PERIOD + 1.0
-RESET_RISE = RESET_FALL + 2.0
+# the edges that complete the code and the complement; RESET_B follows each, so every stage is cleared
+# from 1 once, in one load or the other
+LOADED = (FIRST_EDGE + (STAGES - 1) * PERIOD, FIRST_EDGE + (2 * STAGES - 1) * PERIOD)
+RESETS = tuple((edge + RESET_START, edge + RESET_END) for edge in LOADED)
+NAMES = ("the code", "RESET_B after the code", "the complement", "RESET_B after the complement")
 
 
 class EnablesError(Exception):
@@ -39,14 +45,15 @@ def sdi_bits():
 
 
 def sample_times():
-    """(what the register should hold, time in ns) after the code, after the complement, and after RESET_B."""
-    return [(CODE, FIRST_EDGE + STAGES * PERIOD - LEAD),
-            (COMPLEMENT, FIRST_EDGE + 2 * STAGES * PERIOD - LEAD),
-            ((0,) * STAGES, FIRST_EDGE + (2 * STAGES + 1) * PERIOD - LEAD)]
+    """(what the register should hold, time in ns) after the code, after RESET_B, after the complement and after
+    RESET_B again."""
+    cleared = (0,) * STAGES
+    return [(CODE, LOADED[0] + SETTLED), (cleared, LOADED[0] + PERIOD - LEAD),
+            (COMPLEMENT, LOADED[1] + SETTLED), (cleared, LOADED[1] + PERIOD - LEAD)]
 
 
 def stop_time():
-    return sample_times()[-1][1] + LEAD
+    return LOADED[1] + PERIOD
 
 
 def wrapped(words, first, width=100, more="+"):
@@ -78,23 +85,27 @@ def sdi_source(bits=None):
 
 def reset_source():
     release = FIRST_EDGE - 2.0
-    points = [(0, 0), (release - EDGE / 2, 0), (release + EDGE / 2, 1),
-              (RESET_FALL - EDGE / 2, 1), (RESET_FALL + EDGE / 2, 0), (RESET_RISE - EDGE / 2, 0), (RESET_RISE + EDGE / 2, 1)]
-    text = " ".join(f"{at:g}n {rail(bit)}" if at else f"0 {rail(bit)}" for at, bit in points)
-    return f"vreset reset_b 0 pwl({text})"
+    points = [(release - EDGE / 2, 0), (release + EDGE / 2, 1)]
+    for fall, rise in RESETS:
+        points += [(fall - EDGE / 2, 1), (fall + EDGE / 2, 0), (rise - EDGE / 2, 0), (rise + EDGE / 2, 1)]
+    words = ["pwl(0 0"] + [f"{at:g}n {rail(bit)}" for at, bit in points]
+    words[-1] += ")"
+    return wrapped(words, "vreset reset_b 0")
 
 
 def deck():
     samples = sample_times()
-    lines = [f"* enables: a {STAGES}-bit code and its complement shifted into the enable register at 200 MHz, then RESET_B pulsed low",
+    lines = [f"* enables: a {STAGES}-bit code and its complement shifted into the enable register at 200 MHz, each followed by a pulse on RESET_B",
              "* written by python -m figtox.registers.enablesbench deck; do not edit"]
     lines += wrapped(PORTS + ["figtox_enables"], "xdut", 80)
     lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", "",
               "* the array's switch drivers"]
     lines += [f"cen{stage} en{stage} 0 {LOAD}" for stage in range(STAGES)]
     lines += ["",
-              f"* reset released 2 ns before the first rising edge, and pulsed low from {RESET_FALL:g} to {RESET_RISE:g} ns",
-              reset_source(), "",
+              "* reset released 2 ns before the first rising edge, and pulsed low from "
+              + " and from ".join(f"{fall:g} to {rise:g} ns" for fall, rise in RESETS) + ", after each load"]
+    lines += reset_source()
+    lines += ["",
               "* rising edges at 5 ns and every 5 ns after, each 0.1 ns long",
               "vclk eclk 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 2.4n 5n)", "",
               f"* the code and then its complement, stage 0's bit first, each bit from {DATA_DELAY:g} ns after the edge before the one that takes it",
@@ -140,9 +151,8 @@ def errors(samples, vdd):
     expected = sample_times()
     if len(samples) != len(expected):
         raise EnablesError(f"{len(samples)} samples for the {len(expected)} sample times of the bench")
-    names = ("the code", "the complement", "RESET_B")
     wrong = []
-    for name, (bits, _), volts in zip(names, expected, samples):
+    for name, (bits, _), volts in zip(NAMES, expected, samples):
         if len(volts) != STAGES:
             raise EnablesError(f"{len(volts)} enables sampled after {name}, and the register has {STAGES}")
         wrong += [f"stage {stage} after {name}, {bit} expected, EN[{stage}] at {found:.3f} V"
