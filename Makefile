@@ -27,7 +27,7 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 # one signoff configuration a lane, the chain's first because it is the longest
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
-.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver \
+.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver padload \
 	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables
 
 all: verilog lef block array
@@ -148,8 +148,14 @@ signoff-dac_array: rings-dac_array
 gatelevel-capture gatelevel-enables: gatelevel-%: build/block/%/6_final.gds
 	@$(call timed,$(NICE) $(PY) -m figtox.registers.gatelevel build/block/$*/6_final.v --work build/gatelevel/$*,gate-level $*,$*)
 
-signoff-capture: rings-capture gatelevel-capture
+# the capture bench's lumped pad against the pin capacitance of the kit's pad netlist
+padload:
+	@$(call timed,$(NICE) $(PY) -m figtox.registers.padload,pad load,capture)
+
+# the bench's slowest SCLK to SOUT at the slow corner against the Liberty's sum follows the signoff run
+signoff-capture: rings-capture gatelevel-capture padload
 	$(call run_signoff,$(NICE),capture)
+	@$(call timed,$(PY) -m figtox.registers.capturebench compare build/signoff/capture/report.json,capture delay check,capture)
 
 signoff-enables: rings-enables gatelevel-enables
 	$(call run_signoff,$(NICE),enables)

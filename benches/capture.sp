@@ -6,11 +6,8 @@ xdut capture reset_b sclk d30 d29 d28 d27 d26 d25 d24 d23 d22 d21 d20 d19 d18
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-* SOUT on the pad pin of an analog pad, with the board's load
-* the kit's pad netlist uses sub! without a .global, and ngspice meets a singular matrix unless it is tied
-.global sub!
-vsubstrate sub! 0 0
-xpad 0 vdd 0 vdd sout padres sg13g2_IOPadAnalog
+* SOUT on the pad pin of an analog pad, with the board's load; the pad is its pin's capacitance
+cpad sout 0 0.33p
 cboard sout 0 10p
 
 * reset released 2 ns before the first rising edge

@@ -197,8 +197,7 @@ def test_deck_loads_the_word_and_its_complement_away_from_the_clock():
     stop = float(re.search(r"^tran \S+ (\S+)n", deck, re.M)[1])
     assert stop >= edges[61] + 1.5 * bench.PERIOD
     assert "set num_threads=1" in deck and "save v(sout)" in deck
-    assert re.search(r"(?m)^\.global sub!$", deck) and re.search(r"(?m)^v\w+ sub! 0 0$", deck)
-    assert re.search(r"(?m)^xpad 0 vdd 0 vdd sout \w+ sg13g2_IOPadAnalog$", deck)
+    assert re.search(rf"(?m)^cpad sout 0 {bench.PAD:g}p$", deck) and re.search(rf"(?m)^cboard sout 0 {bench.BOARD:g}p$", deck)
 
 
 def test_deck_names_every_port_of_the_register():
@@ -229,8 +228,7 @@ def ideal_register(stages, ohms=320):
                   f"ashift{stage} [shift {shifted}] shifted{stage} gate_and",
                   f"anext{stage} [loaded{stage} shifted{stage}] next{stage} gate_or",
                   f"astage{stage} next{stage} clock low clear stage{stage} open{stage} flop"]
-    lines += ["adac [stage0] [driven] bridge_out", f"rdriver driven sout {ohms}", ".ends figtox_capture",
-              ".subckt sg13g2_IOPadAnalog vss vdd iovss iovdd pad padres", "cpad pad vss 0.26p", ".ends sg13g2_IOPadAnalog"]
+    lines += ["adac [stage0] [driven] bridge_out", f"rdriver driven sout {ohms}", ".ends figtox_capture"]
     return "\n".join(lines) + "\n"
 
 

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = sorted(path.parent.name for path in (ROOT / "block").glob("*/config.mk"))
 
 # the load each design's outputs are meant to drive, in farads; SOUT drives a pad and a 10 pF board
-OUTPUT_LOAD = {"capture": 10.26e-12, "dds_frontend": 20e-15, "enables": 20e-15, "library": 20e-15, "ringosc": 20e-15,
+OUTPUT_LOAD = {"capture": 10.33e-12, "dds_frontend": 20e-15, "enables": 20e-15, "library": 20e-15, "ringosc": 20e-15,
                "shiftreg": 20e-15}
 
 

@@ -21,14 +21,17 @@ EDGE = 0.1
 MOVE = 1.0
 RESET = 3.0
 
-# SOUT's load on the board, in pF, besides the pad
+# SOUT's load in pF: the board, and the analog pad's pin, whose capacitance python -m figtox.registers.padload
+# finds from the kit's pad netlist (0.24 to 0.32 pF) and holds below PAD; signoff cannot place the kit's pad
+# in a bench, so the pad is this capacitance here
 BOARD = 10
+PAD = 0.33
 
 # second figure: the pad driver's load in the Liberty's fF, pad included, and the factor allowed either way
 SLOW_CORNER = "slow_3p0V_125C"
 FLOP = "figtox_dff_1"
 DRIVER = "figtox_buf_16"
-DRIVER_LOAD = 10260.0
+DRIVER_LOAD = 1000 * (BOARD + PAD)
 FACTOR = 1.5
 
 
@@ -105,11 +108,9 @@ def deck(word=WORD):
              "* written by python -m figtox.registers.capturebench deck; do not edit"]
     lines += wrapped(PORTS + ["figtox_capture"], "xdut", 80)
     lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", "",
-              "* SOUT on the pad pin of an analog pad, with the board's load",
-              "* the kit's pad netlist uses sub! without a .global, and ngspice meets a singular matrix unless it is tied",
-              ".global sub!", "vsubstrate sub! 0 0",
-              "xpad 0 vdd 0 vdd sout padres sg13g2_IOPadAnalog",
-              f"cboard sout 0 {BOARD}p", "",
+              "* SOUT on the pad pin of an analog pad, with the board's load; the pad is its pin's capacitance",
+              f"cpad sout 0 {PAD:g}p",
+              f"cboard sout 0 {BOARD:g}p", "",
               f"* reset released {FIRST_EDGE - RESET:g} ns before the first rising edge",
               f"vreset reset_b 0 pwl(0 0 {RESET - EDGE / 2:g}n 0 {RESET + EDGE / 2:g}n {{vdd}})", "",
               f"* rising edges at {FIRST_EDGE:g} ns and every {PERIOD:g} ns after, each {EDGE:g} ns long",
