@@ -134,3 +134,41 @@ def test_area_entry_off_the_kit_fails(tmp_path):
 def test_unknown_unit_fails(tmp_path):
     with pytest.raises(RuleError, match="neither um nor um2"):
         rules.load(edited(tmp_path, "rule", "Mn.d", "unit", '"mm"'))
+
+
+SEAL_RULES = {
+    "Seal.a": "3.505", "Seal.b": "4.895", "Seal.c": "0.165", "Seal.c1": "0.185", "Seal.c2": "0.425",
+    "Seal.c3": "0.895", "Seal.d": "1.305", "Seal.e": "4.195", "Seal.k": "21.005", "Pad.d": "7.495",
+}
+SEAL_LAYERS = ["Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "Passiv",
+               "EdgeSeal", "EdgeSeal.boundary"]
+
+
+@pytest.mark.parametrize("name", sorted(SEAL_RULES))
+def test_seal_rule_one_grid_step_off_the_kit_fails(tmp_path, name):
+    with pytest.raises(RuleError, match=f"{re.escape(name)}: the table holds"):
+        rules.load(edited(tmp_path, "rule", name, "value", SEAL_RULES[name]))
+
+
+@pytest.mark.parametrize("name", SEAL_LAYERS)
+def test_seal_layer_off_the_kit_fails(tmp_path, name):
+    number, datatype = rules.load().layer(name)
+    with pytest.raises(RuleError, match=f"layer {re.escape(name)}: the table holds"):
+        rules.load(edited(tmp_path, "layer", name, "gds", f"[{number}, {datatype + 1}]"))
+
+
+def test_seal_width_at_seal_a_passes_and_one_step_below_fails(tmp_path):
+    rules.load(edited(tmp_path, "policy", "Seal.width", "value", "3.5"))
+    with pytest.raises(RuleError, match="Seal.width = 3.495 is less than Seal.a"):
+        rules.load(edited(tmp_path, "policy", "Seal.width", "value", "3.495"))
+
+
+def test_seal_entries_are_in_the_table():
+    table = rules.load()
+    for name in SEAL_RULES:
+        assert table.entries[name].kind == "kit"
+        assert "section 6.10 Sealring" in table.entries[name].source or name == "Pad.d"
+    for name in ("Seal.offset", "Seal.width", "Seal.band"):
+        assert table.entries[name].kind == "policy"
+    assert table.entries["Seal.band"].sense == "greatest"
+    assert table.layer("EdgeSeal") == (39, 0) and table.layer("EdgeSeal.boundary") == (39, 4)
