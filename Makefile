@@ -28,7 +28,7 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
 .PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver \
-	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables
+	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables seal seal-check
 
 all: verilog lef block array
 
@@ -154,8 +154,18 @@ signoff-capture: rings-capture gatelevel-capture
 signoff-enables: rings-enables gatelevel-enables
 	$(call run_signoff,$(NICE),enables)
 
-# no layout yet, so this judges its locked rows only
-signoff-testchip:
+# the test chip's seal ring, drawn from the rule table around the die, and its closure
+CHIP_SIZE ?= 1200
+SEAL_GDS := build/chip/seal_ring.gds
+
+seal: $(VENV)/.installed
+	@$(call timed,$(PY) -m figtox.chip.seal --size $(CHIP_SIZE) --out $(SEAL_GDS),seal ring,testchip)
+
+seal-check: seal
+	@$(call timed,$(NICE) $(PY) -m figtox.chip.sealcheck $(SEAL_GDS),seal check,testchip)
+
+# the chip has no layout yet, so this judges its locked rows and the seal ring's fault
+signoff-testchip: seal-check
 	$(call run_signoff,$(NICE),testchip)
 
 lanes: $(addprefix signoff-,$(LANES))

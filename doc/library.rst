@@ -718,6 +718,55 @@ The deck's cases are drawn at test time by tests/cases/guard_ring_cases.py, dire
 
 The deck has known limits. A ring that has no contact at a corner fails GR.pitch even when the pitch measured along its centre line is within GR.pitch, because the grown contacts cover the ring's full width and leave the outer corner bare. tests/test_ringcheck.py keeps this case as an expected failure, and the generators put a contact on every corner. A ring wider than GR.pitch with one row of contacts would fail GR.pitch in the same way. The deck does not check that a ring is covered by Metal1 or tied to a supply, which LVS covers, and it does not handle two p+ rings inside one NWell ring. As written, GR.isolation also holds two logic blocks 20 um apart, since each block's NWell ring is checked against the other's p+ ring.
 
+Seal ring
+---------
+
+The test chip's seal ring, figtox_seal_ring, is drawn around a square die whose lower left corner lies at 0,0 by ``python -m figtox.chip.seal --size 1200 --out build/chip/seal_ring.gds``, and ``make seal`` writes it for the 1.2 mm die (CHIP_SIZE). Every dimension comes from the Seal rules and the seal policy values of the rule table, and the ring has the layers and the form of the kit's sealring cell. Each layer is one closed ring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Layer
+     - Ring on a 1.2 mm die
+     - Set by
+   * - Passiv
+     - 25.0 um to 29.2 um from the die edge
+     - Seal.offset, Seal.e
+   * - EdgeSeal, Activ, pSD, Metal1 to Metal5, TopMetal1, TopMetal2
+     - 32.2 um to 36.4 um from the die edge, all with the same two edges
+     - Seal.f, Seal.width
+   * - Cont
+     - 0.16 um wide, 2.02 um inside the outer edge of Activ
+     - Seal.c, Seal.d
+   * - Via1 to Via4
+     - 0.19 um wide, 2.005 um inside
+     - Seal.c1, Seal.d
+   * - TopVia1
+     - 0.42 um wide, 1.89 um inside
+     - Seal.c2, Seal.d
+   * - TopVia2
+     - 0.90 um wide, 1.65 um inside
+     - Seal.c3, Seal.d
+   * - EdgeSeal.boundary
+     - the die
+     -
+
+The contact and via rings are centred in the EdgeSeal ring, rounded to the grid towards its outer edge. Each corner is cut by a staircase of five steps of Seal.width (4.2 um), which spans Seal.k (21 um) along both sides, as the kit's sealring cell does. Every ring uses the same staircase moved inward by its own inset, so a ring keeps its width through the steps, and no edge runs at 45 degrees.
+
+The ring's inner edge lies 36.4 um from the die edge. With Pad.d beyond it, it ends 43.9 um in, within Seal.band, the 70 um that the platform's pad.tcl leaves between the die edge and the bond pads. The generator stops when the ring and Pad.d would reach past Seal.band, when a contact or via ring would have less than Seal.d of Activ beside it, and when the die is off the grid or smaller than the corners need (114.8 um).
+
+The kit's DRC finds no violation in the ring of a 1.2 mm die. ``python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/chip/seal_ring.gds --topcell=figtox_seal_ring --no_density`` runs its main deck and its maximal deck, which holds Seal.a to Seal.f, in about 14 s.
+
+Seal check
+~~~~~~~~~~
+
+rules/seal.drc is the project's KLayout DRC deck for the ring's closure, which no width or space rule sees. ``python -m figtox.chip.sealcheck GDS`` loads the rule table, passes the seal layers to the deck in one -rd variable (``layers=EdgeSeal=39/0,Activ=1/0,...``), runs ``klayout -b`` and reads its report. It prints one line for each layer with its count of markers, and fails on any marker, on a missing or unreadable table, layout or report, on a layout without exactly one top cell, on a report that lacks a layer's category, and when KLayout is missing or fails. It imports no gdstk, so the system python3 can run it as signoff's fault command. ``make seal-check`` runs it after ``make seal`` in the test chip's lane.
+
+Each layer is a category of the report. The deck merges the layer's shapes and marks them unless they form exactly one polygon with exactly one hole, and it marks the whole layout when the layer has no shape. An opening of one grid step keeps every width and space of the kit's rules and only takes the hole away. In the kit's DRC a one-grid opening in the Via2 ring passes, and a 1 um opening in Metal1 shows only as M1.c and CntB.h markers where the Cont ring below it is left bare.
+
+The deck's cases are drawn at test time by tests/cases/seal_ring_cases.py, which draws the ring with the generator and then changes it, and tests/test_sealcheck.py runs them. The rings of a 300 um and a 1.2 mm die pass. An opening of one grid step in any one of the 18 layers, across a side or (for Metal1, Cont, TopVia2 and Passiv) through a corner's steps, fails that layer alone, as does the fault's 1 um opening in Metal1. A second Metal1 ring, a Metal1 island in the hole, a bar across the hole and a filled hole fail Metal1. A missing layer fails that layer, and an empty layout fails every layer. A missing or garbled layers variable stops the deck. A missing, empty or truncated layout, two top cells, a missing table, a table without a seal layer, a missing or failing KLayout, a report that was not written and a report without a category fail. tests/test_seal.py checks the generator's places, widths, enclosures and spaces with KLayout's own checks, and each of its limits at the value and one grid step past it.
+
 Library block
 -------------
 
@@ -831,10 +880,14 @@ Each configuration of signoff/ judges one part, includes the locked limits file 
      - figtox_dac_array
      - array_sum, array_mc
      - array_miswired_unit
-   * - capture, enables, testchip
+   * - capture, enables
      - the locked rows of parts not built yet
      -
      -
+   * - testchip
+     - the locked rows of the chip, not built yet, and the seal ring's fault
+     -
+     - seal_ring_break
 
 signoff/figtox.toml judges the cells by DRC and LVS in the kit's decks, abutment in every pair and flip, extraction, LEF, originality, logic, Liberty and arcs at every corner, and the committed LEF, Liberty and Verilog views against a fresh build. Its routed check runs the kit's DRC and an LVS on the library block and confirms that it holds every row cell as now drawn. Its bench, benches/table1.sp, drives the four codes of A1 and A2 through figtox_therm2_1 at every corner, and table1.errors counts the outputs R1 to R3 that are not within 10% of the rail given by Table 1 of the reference paper. Each structure's configuration runs DRC, LVS and extraction on its layout, and its benches on the extracted netlist at every corner, array_mc at the typical corner only.
 
@@ -855,8 +908,10 @@ signoff/figtox.toml judges the cells by DRC and LVS in the kit's decks, abutment
      - the routed ring oscillator, and its guard-ring check
    * - figtox
      - the unit tests, the extracted cells, the Liberty files, the midpoint, pulse and driver checks, the Verilog models, the LEF views, synthesis, and the library block with its guard-ring check and its hand sum of the worst setup path
-   * - capture, enables, testchip
+   * - capture, enables
      - nothing, since these parts have no layout yet
+   * - testchip
+     - the seal ring, and its seal check
 
 Continuous integration
 ----------------------
@@ -933,5 +988,7 @@ Package layout
      - the ring oscillator bench's post script and the hand estimate
    * - figtox/shiftreg
      - the chain's Verilog writer and clock margins, and the shift-register bench's post script
+   * - figtox/chip
+     - the test chip's seal ring and the seal check
    * - figtox/ci
      - the bench timer and the lane table

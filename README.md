@@ -34,6 +34,8 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.array.layout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array.schematic schematic` and committed. `make rings-NAME` runs the project's guard-ring deck, rules/guard_ring.drc, on one routed design or on the array (`make rings-dac_array`) with `python -m figtox.routed.ringcheck`.
 
+`make seal` draws the test chip's seal ring, figtox_seal_ring, around the 1.2 mm die into build/chip/seal_ring.gds with `python -m figtox.chip.seal`, and `make seal-check` runs the project's seal check, rules/seal.drc, on it with `python -m figtox.chip.sealcheck`.
+
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
 `make synth` maps tests/cases/dds_accumulator.v, a clocked design with an asynchronous reset, onto lib/figtox_typ_3p3V_25C.lib with Yosys' standard script and writes the netlist to build/synth. It fails when the netlist holds any cell that is not a FIGTOX cell of that Liberty, or when Yosys cannot prove it equivalent to the RTL through the cells' models in cells/. `SYNTH_LIB` and `SYNTH_MODELS` name another Liberty file and other model folders for a trial.
