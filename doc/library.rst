@@ -847,6 +847,14 @@ Test structures
      - the weights and mismatch of the DAC's 15 current cells
      - drawn by ``python -m figtox.array.layout``
      - Current-cell array, and Current-cell array: Monte Carlo
+   * - figtox_capture
+     - the readout of the front end's 31 outputs at SOUT, through figtox_buf_16 into a pad and 10 pF
+     - routed, block/capture
+     - Serial registers
+   * - figtox_enables
+     - the loading of the array's 15 enables
+     - routed, block/enables
+     - Serial registers
 
 Sign-off
 --------
@@ -880,9 +888,13 @@ Each configuration of signoff/ judges one part, includes the locked limits file 
      - figtox_dac_array
      - array_sum, array_mc
      - array_miswired_unit
-   * - capture, enables
-     - the locked rows of parts not built yet
-     -
+   * - capture
+     - figtox_capture, routed
+     - capture
+     - swapped_capture_inputs
+   * - enables
+     - figtox_enables, routed
+     - enables
      -
    * - testchip
      - the locked rows of the chip, not built yet, and the seal ring's fault
@@ -908,8 +920,10 @@ signoff/figtox.toml judges the cells by DRC and LVS in the kit's decks, abutment
      - the routed ring oscillator, and its guard-ring check
    * - figtox
      - the unit tests, the extracted cells, the Liberty files, the midpoint, pulse and driver checks, the Verilog models, the LEF views, synthesis, and the library block with its guard-ring check and its hand sum of the worst setup path
-   * - capture, enables
-     - nothing, since these parts have no layout yet
+   * - capture
+     - the routed register, its guard-ring check, its gate-level simulation and the pad-load check, and after signoff the comparison of its slowest SCLK to SOUT with the Liberty
+   * - enables
+     - the routed register, its guard-ring check and its gate-level simulation
    * - testchip
      - the seal ring, and its seal check
 

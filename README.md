@@ -19,7 +19,7 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
-The library manual is doc/library.rst. The DDS front end, the current-cell array, the ring oscillator and the shift register have pages of their own in doc/, and doc/design_review.rst lists the findings of the design reviews.
+The library manual is doc/library.rst. The DDS front end, the current-cell array, the ring oscillator, the shift register and the serial registers have pages of their own in doc/, and doc/design_review.rst lists the findings of the design reviews.
 
 ## Set-up and build
 
@@ -51,6 +51,8 @@ The project needs `signoff`, the sign-off command of this machine. The cell libr
 | ringosc | figtox_ringosc and its bench |
 | shiftreg | figtox_shiftreg and the 80-bit chain bench |
 | dac_array | figtox_dac_array, its sums, its Monte Carlo run and one fault |
-| capture, enables, testchip | structures not built yet, which stay open on their pending rows |
+| capture | figtox_capture, the capture bench and one fault |
+| enables | figtox_enables and the enable bench |
+| testchip | the chip, not built yet, which stays open on its pending rows, and the seal ring's fault |
 
 `make signoff-NAME` builds what one configuration judges and runs `signoff run signoff/NAME.toml` on it, as one lane. `make test` runs every lane side by side. The chain's lane runs at normal priority and every other lane under `nice -n 10`, because the chain's bench is the longest. Each stage prints its wall time, and at the end `python -m figtox.ci.lanes` prints each lane's wall time and processor time in core-minutes from build/lanes/stages.tsv. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed only on rows of signoff/pending, the list of every figure not yet met and every part of the specification not yet built.
