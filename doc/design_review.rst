@@ -203,7 +203,7 @@ Fourth review
      - A 40 um Metal1 ring cut by 1 um gives no width or space marker, only a hole count of 0.
      - serious
      - The project's seal check requires each seal layer to be one polygon with one hole.
-     - release:check:guard_ring:seal and release:fault:seal_ring_break
+     - ``make seal-check``, tests/test_sealcheck.py and the fault seal_ring_break of signoff/testchip.toml. The kit's DRC does mark the fault's 1 um Metal1 opening, as M1.c and CntB.h where the Cont ring below is left bare, but passes a one-grid opening in the Via2 ring
    * - 5
      - The ring holds 28 pads, not 40
      - The IO rows sit 140 um inside the die edge, so a 1.2 mm side holds 7 pads.
