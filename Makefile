@@ -28,7 +28,8 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
 .PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver padload \
-	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables seal seal-check
+	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables seal seal-check \
+	chip-netlist gatelevel-testchip
 
 all: verilog lef block array
 
@@ -170,8 +171,16 @@ seal: $(VENV)/.installed
 seal-check: seal
 	@$(call timed,$(NICE) $(PY) -m figtox.chip.sealcheck $(SEAL_GDS),seal check,testchip)
 
-# the chip has no layout yet, so this judges its locked rows and the seal ring's fault
-signoff-testchip: seal-check
+# the chip's Verilog: no level-shifting pad, every macro on the supply pads' nets, the pads against the ring's sites
+chip-netlist: $(VENV)/.installed
+	@$(call timed,$(NICE) $(PY) -m figtox.chip.netlist block/testchip/testchip.v,chip netlist,testchip)
+
+# stage k of the enable register against cell k of a behavioural array, through the kit's pad models
+gatelevel-testchip: $(VENV)/.installed
+	@$(call timed,$(NICE) $(PY) -m figtox.registers.gatelevel block/testchip/testchip.v --work build/gatelevel/testchip,gate-level testchip,testchip)
+
+# the chip has no layout yet, so this judges its locked rows and its faults
+signoff-testchip: seal-check chip-netlist gatelevel-testchip
 	$(call run_signoff,$(NICE),testchip)
 
 lanes: $(addprefix signoff-,$(LANES))

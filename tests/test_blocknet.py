@@ -95,3 +95,41 @@ def test_schematic_named_after_the_module(tmp_path):
     module, out = blocknet.write(source, SCHEMATICS)
     assert out == tmp_path / "tiny.spice"
     assert f".subckt {module.name} D[1] D[0] Y VDD VSS" in out.read_text()
+
+
+BUSES = """\
+module buses (D, Y);
+ input [2:0] D;
+ output Y;
+
+ figtox_macro m (.D({D[0], \\lone , D[2]}),
+    .B({1'b1, D[1]}),
+    .Y(Y));
+endmodule
+"""
+
+
+def test_bus_pin_is_read_one_bit_a_pin(tmp_path):
+    source = tmp_path / "buses.v"
+    source.write_text(BUSES)
+    module = blocknet.read_verilog(source, constants=True)
+    assert module.instances[0].pins == {"D[2]": "D[0]", "D[1]": "lone", "D[0]": "D[2]",
+                                        "B[1]": blocknet.Constant(1), "B[0]": "D[1]", "Y": "Y"}
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("{D[0], , D[2]}", "leaves a bit of D empty"),
+    ("{D[0], {D[1], D[2]}}", "cannot read the net"),
+])
+def test_garbled_bus_pin_fails(damage, message, tmp_path):
+    source = tmp_path / "buses.v"
+    source.write_text(BUSES.replace("{D[0], \\lone , D[2]}", damage))
+    with pytest.raises(BlockNetError, match=message):
+        blocknet.read_verilog(source)
+
+
+def test_bus_pin_given_twice_fails(tmp_path):
+    source = tmp_path / "buses.v"
+    source.write_text(BUSES.replace(".Y(Y)", ".Y(Y), .D({D[1], D[1], D[1]})"))
+    with pytest.raises(BlockNetError, match="connects D\\[2\\] twice"):
+        blocknet.read_verilog(source, constants=True)

@@ -115,3 +115,140 @@ def test_command_exits_nonzero_on_wrong_bits(tmp_path, capsys):
     assert gatelevel.main([str(tmp_path / "reversed.v"), "--work", str(tmp_path / "work")]) == 1
     assert "wrong bits" in capsys.readouterr().out
     assert gatelevel.main([str(ENABLES), "--work", str(tmp_path / "work")]) == 0
+
+
+CHIP = ROOT / "block/testchip/testchip.v"
+ARRAY_MODEL = ROOT / "tests/cases/figtox_dac_array_model.v"
+
+
+def array_enables(text, order):
+    """The chip with the array's enable pin k on the enable register's stage order[k]."""
+    forward = "{" + ", ".join(f"enable[{bit}]" for bit in reversed(range(15))) + "}"
+    chosen = "{" + ", ".join(f"enable[{order[bit]}]" for bit in reversed(range(15))) + "}"
+    start = text.index("figtox_dac_array array (")
+    return text[:start] + text[start:].replace(f".EN({forward})", f".EN({chosen})", 1)
+
+
+def test_chip_enables_keep_their_order(tmp_path):
+    assert run(CHIP.read_text(), tmp_path, name="testchip.v") == (0, [])
+
+
+def test_chip_bench_walks_every_cell_and_both_resets(tmp_path):
+    module = gatelevel.read_verilog(CHIP)
+    bench = gatelevel.chip_bench(module)
+    assert bench.count("check(-1, 15'b0);") == 2
+    assert [int(found) for found in re.findall(r"check\((\d+), ", bench)] == list(range(16))
+    assert bench.count("    tick;") == 16 * verilog.ENABLE_BITS
+    assert "chip.array.on[k]" in bench
+
+
+def test_chip_with_reversed_enables_fails(tmp_path):
+    errors, wrong = run(array_enables(CHIP.read_text(), list(reversed(range(15)))), tmp_path, name="testchip.v")
+    assert errors == 28
+    assert "loaded cell 0, cell 14 reads 1, expected 0" in wrong
+    assert not any("cell 7 reads" in line for line in wrong)
+
+
+def test_chip_with_two_swapped_enables_fails(tmp_path):
+    order = list(range(15))
+    order[3], order[4] = 4, 3
+    errors, wrong = run(array_enables(CHIP.read_text(), order), tmp_path, name="testchip.v")
+    assert errors == 4
+    assert sorted(wrong) == ["loaded cell 3, cell 3 reads 0, expected 1", "loaded cell 3, cell 4 reads 1, expected 0",
+                             "loaded cell 4, cell 3 reads 1, expected 0", "loaded cell 4, cell 4 reads 0, expected 1"]
+
+
+def test_chip_planted_fault_fails(tmp_path):
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT / "block", copy / "block")
+    patch = (ROOT / "tests/faults/reversed_enables.patch").read_text()
+    assert patch.startswith("Deliberate test bug")
+    done = subprocess.run(["patch", "-p1", "-s"], input=patch, cwd=copy, text=True, capture_output=True)
+    assert done.returncode == 0, done.stderr
+    errors, wrong = gatelevel.simulate(copy / "block/testchip/testchip.v", MODELS, tmp_path / "work", blocks=copy / "block")
+    assert errors == 28
+    assert all(line.startswith("loaded cell ") for line in wrong)
+
+
+def test_chip_without_enable_reset_fails(tmp_path):
+    text = CHIP.read_text()
+    start = text.index("figtox_enables enables (")
+    text = text[:start] + text[start:].replace(".RESET_B(reset_b)", ".RESET_B(open_reset)", 1)
+    errors, wrong = run(text, tmp_path, name="testchip.v")
+    assert errors == 30
+    assert all(line.startswith("after RESET_B, cell ") for line in wrong)
+
+
+def test_chip_with_array_off_the_supply_fails(tmp_path):
+    text = CHIP.read_text()
+    start = text.index("figtox_dac_array array (")
+    text = text[:start] + text[start:].replace(".VDD(VDD)", ".VDD(core_vdd)", 1)
+    errors, wrong = run(text, tmp_path, name="testchip.v")
+    assert errors == 18 * 15
+    assert all(" reads x, " in line for line in wrong)
+
+
+def test_chip_without_array_model_fails(tmp_path):
+    with pytest.raises(gatelevel.GateLevelError, match="no model .* for figtox_dac_array"):
+        gatelevel.simulate(CHIP, MODELS, tmp_path / "work", array_model=tmp_path / "none.v")
+
+
+def test_chip_with_an_array_model_of_another_name_fails(tmp_path):
+    model = tmp_path / "model.v"
+    model.write_text(ARRAY_MODEL.read_text().replace("module figtox_dac_array", "module figtox_dac_array_view"))
+    with pytest.raises(gatelevel.GateLevelError, match="no model .* for figtox_dac_array"):
+        gatelevel.simulate(CHIP, MODELS, tmp_path / "work", array_model=model)
+
+
+def test_chip_without_a_cell_model_fails(tmp_path):
+    models = tmp_path / "models"
+    models.mkdir()
+    for path in MODELS.glob("figtox_*.v"):
+        if path.name != "figtox_xor2_1.v":
+            shutil.copy(path, models)
+    with pytest.raises(gatelevel.GateLevelError, match="no model .* for figtox_xor2_1"):
+        gatelevel.simulate(CHIP, models, tmp_path / "work")
+
+
+def test_chip_without_a_block_fails(tmp_path):
+    blocks = tmp_path / "block"
+    shutil.copytree(ROOT / "block", blocks)
+    shutil.rmtree(blocks / "ringosc")
+    with pytest.raises(gatelevel.GateLevelError, match="no model .* for figtox_ringosc"):
+        gatelevel.simulate(CHIP, MODELS, tmp_path / "work", blocks=blocks)
+
+
+def test_chip_without_pad_models_fails(tmp_path, monkeypatch):
+    with pytest.raises(gatelevel.GateLevelError, match="pad models .* are missing"):
+        gatelevel.simulate(CHIP, MODELS, tmp_path / "work", pads=tmp_path / "sg13g2_io.v")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gatelevel.GateLevelError, match="PDK_ROOT"):
+        gatelevel.simulate(CHIP, MODELS, tmp_path / "work")
+
+
+def test_chip_with_a_pad_the_models_lack_fails(tmp_path):
+    text = CHIP.read_text().replace("sg13g2_IOPadAnalog pad_q (", "sg13g2_IOPadAnalogue pad_q (")
+    with pytest.raises(gatelevel.GateLevelError, match="no model in .* for sg13g2_IOPadAnalogue"):
+        run(text, tmp_path, name="testchip.v")
+
+
+def test_chip_without_enable_clock_fails(tmp_path):
+    with pytest.raises(gatelevel.GateLevelError, match="no ECLK"):
+        run(CHIP.read_text().replace("ECLK", "XCLK"), tmp_path, name="testchip.v")
+
+
+def test_chip_without_array_fails(tmp_path):
+    text = CHIP.read_text()
+    start = text.index("  figtox_dac_array array (")
+    text = text[:start] + text[text.index(");\n", start) + 3:]
+    with pytest.raises(gatelevel.GateLevelError, match="0 instances of figtox_dac_array"):
+        run(text, tmp_path, name="testchip.v")
+
+
+def test_chip_command(tmp_path, capsys):
+    reversed_chip = tmp_path / "reversed.v"
+    reversed_chip.write_text(array_enables(CHIP.read_text(), list(reversed(range(15)))))
+    assert gatelevel.main([str(reversed_chip), "--work", str(tmp_path / "work")]) == 1
+    out = capsys.readouterr().out
+    assert "wrong: loaded cell" in out and "28 wrong bits" in out
+    assert gatelevel.main([str(CHIP), "--work", str(tmp_path / "work")]) == 0

@@ -147,14 +147,23 @@ def instance(part, source, line, constants=False):
             raise BlockNetError(f"{source}:{line}: instance {name} connects by position or cannot be read; "
                                 "only named connections (.PIN(net)) are read")
         pin, net = piece[1][1], piece[3:-1]
-        if pin in pins:
-            raise BlockNetError(f"{source}:{line}: instance {name} connects {pin} twice")
-        if not net:
-            pins[pin] = None
-        elif constants and net[0][0] == "number":
-            pins[pin] = constant(net, source, line)
+        if net[:1] == [("mark", "{")] and net[-1:] == [("mark", "}")]:
+            # a bus pin given bit by bit, most significant bit first, read as one pin a bit
+            bits = split(net[1:-1], ",")
+            if not all(bits):
+                raise BlockNetError(f"{source}:{line}: instance {name} leaves a bit of {pin} empty in '{words(net)}'")
+            connected = {f"{pin}[{len(bits) - 1 - offset}]": bit for offset, bit in enumerate(bits)}
         else:
-            pins[pin] = identifier(net, source, line)
+            connected = {pin: net}
+        for bit, net in connected.items():
+            if bit in pins:
+                raise BlockNetError(f"{source}:{line}: instance {name} connects {bit} twice")
+            if not net:
+                pins[bit] = None
+            elif constants and net[0][0] == "number":
+                pins[bit] = constant(net, source, line)
+            else:
+                pins[bit] = identifier(net, source, line)
     return Instance(name, cell, pins)
 
 

@@ -1,0 +1,187 @@
+Test chip
+=========
+
+figtox_testchip joins the test structures on one 1.2 mm die inside a ring of sg13g2_io pads. Its Verilog, block/testchip/testchip.v, is written by ``python -m figtox.chip.verilog``, and tests/test_chipnet.py checks that the committed file is that output. The pad flow of the platform builds the ring from it. Each pad is one kit instance, and corners, IO fillers and bond pads are left to the flow's place_corners, place_io_fill and place_bondpad, so they are not in the Verilog.
+
+Pads
+----
+
+Every pad is an sg13g2_IOPadAnalog or a supply pad of the kit. The level-shifting pads (sg13g2_IOPadIn, IOPadOut, IOPadTriOut and IOPadInOut) hold sg13_lv devices on vdd and are never used. Inputs reach the structures through padres, the pad's secondary protection. Outputs and the array's pins use the pad pin, because the 587 ohm of padres would drop about 0.7 V at the array's full scale. Every pad connects iovdd, iovss, vdd and vss to the nets IOVDD, IOVSS, VDD and VSS, which the ring's buses join by abutment.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad
+     - Instance
+     - Cell and pin
+     - Net inside
+     - Structure and pin
+   * - CLK
+     - pad_clk
+     - IOPadAnalog padres
+     - clock
+     - frontend CLK, chain CLK
+   * - RESET_B
+     - pad_reset_b
+     - IOPadAnalog padres
+     - reset_b
+     - RESET_B of frontend, ringosc, chain, capture and enables
+   * - FCW[5:0]
+     - pad_fcw5 to pad_fcw0
+     - IOPadAnalog padres
+     - fcw[5:0]
+     - frontend FCW[5:0]
+   * - SCLK
+     - pad_sclk
+     - IOPadAnalog padres
+     - capture_clock
+     - capture SCLK
+   * - CAPTURE
+     - pad_capture
+     - IOPadAnalog padres
+     - capture_load
+     - capture CAPTURE
+   * - ECLK
+     - pad_eclk
+     - IOPadAnalog padres
+     - enable_clock
+     - enables ECLK
+   * - SDI
+     - pad_sdi
+     - IOPadAnalog padres
+     - enable_data
+     - enables SDI
+   * - EN
+     - pad_en
+     - IOPadAnalog padres
+     - ring_enable
+     - ringosc EN
+   * - D
+     - pad_d
+     - IOPadAnalog padres
+     - chain_data
+     - chain D
+   * - SOUT
+     - pad_sout
+     - IOPadAnalog pad
+     - SOUT
+     - capture SOUT
+   * - OUT
+     - pad_out
+     - IOPadAnalog pad
+     - OUT
+     - ringosc OUT
+   * - Q
+     - pad_q
+     - IOPadAnalog pad
+     - Q
+     - chain Q
+   * - IREF, IOUT, IOUTB
+     - pad_iref, pad_iout, pad_ioutb
+     - IOPadAnalog pad
+     - IREF, IOUT, IOUTB
+     - array IREF, IOUT, IOUTB
+   * - VDD
+     - pad_vdd
+     - IOPadVdd vdd
+     - VDD
+     - VDD of every structure
+   * - VSS
+     - pad_vss
+     - IOPadVss vss
+     - VSS
+     - VSS of every structure
+   * - IOVDD
+     - pad_iovdd
+     - IOPadIOVdd iovdd
+     - IOVDD
+     - the clamps
+   * - IOVSS
+     - pad_iovss
+     - IOPadIOVss iovss
+     - IOVSS
+     - the clamps
+
+The chip has 24 pads, 14 inputs, 3 outputs, 3 array pins and 4 supplies. The platform's pad flow sets the IO rows 140 um inside the die edge, so each side holds seven 80 um pads between 180 um corners, 28 sites in all, and 4 stay free.
+
+SOUT is driven by the capture register's figtox_buf_16, OUT by the ring oscillator's figtox_buf_4, and Q directly by the chain's stage63.
+
+Structures
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - Wiring
+   * - frontend
+     - figtox_dds_frontend
+     - SA[14:0], SB[14:0] and SYNC onto sa, sb and sync
+   * - ringosc
+     - figtox_ringosc
+     - EN from its pad, OUT onto its pad
+   * - chain
+     - figtox_shiftreg
+     - clocked by CLK, D and Q on their pads
+   * - capture
+     - figtox_capture
+     - D[14:0] = sa[14:0], D[29:15] = sb[14:0], D[30] = sync
+   * - enables
+     - figtox_enables
+     - EN[14:0] onto enable[14:0]
+   * - array
+     - figtox_dac_array
+     - EN[k] = enable[k], so stage k of the enable register switches cell k
+
+Bus pins are written one net a bit, most significant bit first, so that each bit of the capture register's and the array's inputs can be read in the file. The structures' source Verilog leaves the supplies to the flow, and the chip's Verilog connects VDD and VSS of each structure to the nets of the supply pads.
+
+Netlist check
+-------------
+
+``python -m figtox.chip.netlist NETLIST`` reads the chip's netlist with the block netlist reader and refuses the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Refused
+     - Reason
+   * - a level-shifting pad
+     - sg13_lv devices on the 3.3 V vdd bus
+   * - any other sg13g2 cell but IOPadAnalog, the four supply pads, corners and fillers
+     - not a cell of the 3.3 V ring
+   * - no sg13g2_IOPadVdd, an open vdd pin on one, or two on different nets, and the same for sg13g2_IOPadVss and vss
+     - no single supply net for the structures
+   * - a structure whose VDD is not the vdd net of sg13g2_IOPadVdd, or whose VSS is not the vss net of sg13g2_IOPadVss
+     - a macro off the ring's supply
+   * - more than 28 pads
+     - the ring has 28 sites
+
+It prints each refusal and a line with the pad count, and exits with 1 when anything is refused or the netlist is missing or cannot be read. ``make chip-netlist`` runs it on block/testchip/testchip.v in the testchip lane.
+
+Gate-level simulation
+---------------------
+
+``python -m figtox.registers.gatelevel block/testchip/testchip.v`` simulates the chip top in Icarus Verilog with the kit's pad models (sg13g2_io.v under PDK_ROOT), the structures' source Verilog from block/, the cells' models in cells/, and tests/cases/figtox_dac_array_model.v. That file is a behavioural simulation model of the array and not a view of it. Its bus on is EN while the array's VDD is 1 and its VSS is 0, and unknown otherwise. The simulation gives each structure VDD and VSS ports for the chip's connections, in copies under the work folder.
+
+The bench holds VDD and IOVDD at 1, VSS and IOVSS at 0, and every other input low, with the ring oscillator stopped. It pulses RESET_B and checks that every cell is off. It then loads fifteen codes through ECLK and SDI, each with one stage high, and checks after each that exactly the cell of that stage is on. It finally loads every stage high, checks that every cell is on, pulses RESET_B again and checks that every cell is off. A wrong cell is printed as ``wrong: loaded cell K, cell J reads V, expected E``, or with ``after RESET_B`` or ``loaded every cell`` in place of the code.
+
+The kit's model of sg13g2_IOPadAnalog joins pad and padres by two continuous assignments, which hold an unknown value in Icarus Verilog unless the pad is driven harder. The bench therefore drives the input pads at supply strength, like a board. The output pads and the array's pins read unknown in this simulation, so it checks the enables only. ``make gatelevel-testchip`` runs it in the testchip lane before ``signoff run signoff/testchip.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Result
+   * - block/testchip/testchip.v
+     - 0 wrong bits
+   * - the fault reversed_enables, the array's enables in reverse order
+     - 28 wrong bits, every cell but cell 7
+   * - two enables swapped, 3 and 4
+     - 4 wrong bits
+   * - the enable register's RESET_B on an open net
+     - 30 wrong bits, all after RESET_B
+   * - the array's VDD on another net
+     - every cell unknown at every check
+   * - a missing model of the array, a cell, a structure or the kit's pads
+     - no run, exit 1
