@@ -150,7 +150,7 @@ gatelevel-capture gatelevel-enables: gatelevel-%: build/block/%/6_final.gds
 	@$(call timed,$(NICE) $(PY) -m figtox.registers.gatelevel build/block/$*/6_final.v --work build/gatelevel/$*,gate-level $*,$*)
 
 # the capture bench's lumped pad against the pin capacitance of the kit's pad netlist
-padload:
+padload: $(VENV)/.installed
 	@$(call timed,$(NICE) $(PY) -m figtox.registers.padload,pad load,capture)
 
 # the bench's slowest SCLK to SOUT at the slow corner against the Liberty's sum follows the signoff run
