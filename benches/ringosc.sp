@@ -3,6 +3,10 @@ xdut en reset_b out vdd vss figtox_ringosc
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
+* OUT on the pad pin of an analog pad, with the board's load, as the capture bench loads SOUT
+cpad out 0 0.33p
+cboard out 0 10p
+
 * the divider is cleared until 2 ns and EN rises at 50 ns
 * a ring that ran with EN low would raise OUT 8 of its periods after the reset, about 42 ns at the slow corner
 vreset reset_b 0 pwl(0 0 1.95n 0 2.05n {vdd})

@@ -3,6 +3,10 @@ xdut clk d reset_b q vdd vss figtox_shiftreg
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
+* Q on the pad pin of an analog pad, with the board's load, as the capture bench loads SOUT
+cpad q 0 0.33p
+cboard q 0 10p
+
 * reset released 2 ns before the first rising edge
 vreset reset_b 0 pwl(0 0 2.95n 0 3.05n {vdd})
 
@@ -36,8 +40,9 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=6
 save v(q)
-tran 10p 720n 0 100p
-* sampled 0.5 ns before the rising edges after clock 64 by python -m figtox.shiftreg.bench, run after the deck
+* the last bit is launched at 715 ns and read in its eye up to 7.5 ns later
+tran 10p 725n 0 100p
+* read in its eye by python -m figtox.shiftreg.bench, run after the deck
 wrdata shiftreg.txt v(q)
 .endc
 .end

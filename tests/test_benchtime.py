@@ -25,7 +25,7 @@ def test_standalone_deck_holds_models_options_and_the_new_tran(tmp_path):
 
 def test_bench_keeps_its_own_tran_when_none_is_given(tmp_path):
     deck = benchtime.standalone(ROOT / "benches/shiftreg.sp", tmp_path / "chain.spice", FAST)
-    assert benchtime.stop_time(deck) == pytest.approx(720e-9)
+    assert benchtime.stop_time(deck) == pytest.approx(725e-9)
 
 
 def test_deck_without_title_or_tran_is_refused(tmp_path):

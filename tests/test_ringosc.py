@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from figtox.padout import BOARD, PAD
 from figtox.ringosc import bench as ringosc_bench
 from figtox.ringosc.bench import RingError
 from figtox.routed import blocknet
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SIMULATED_TYPICAL_MHZ = 19.464
 
 # divided_mhz on the extracted routed ring at the slow corner, from the run that doc/ringosc.rst names
-ROUTED_SLOW_MHZ = 11.161
+ROUTED_SLOW_MHZ = 11.686
 
 VDD = 3.3
 EDGE = 0.2e-9
@@ -205,6 +206,11 @@ def test_deck_ports_follow_the_verilog():
     assert [name.upper() for name in fields[1:-1]] == ring_module().ports + ["VDD", "VSS"]
 
 
+def test_deck_loads_out_with_the_pad_and_the_board():
+    deck = (ROOT / "benches/ringosc.sp").read_text()
+    assert re.search(rf"(?m)^cpad out 0 {PAD:g}p$", deck) and re.search(rf"(?m)^cboard out 0 {BOARD:g}p$", deck)
+
+
 def test_ring_has_31_inversions_and_an_enable():
     instances = {one.name: one for one in ring_module().instances}
     enable = instances["enable"]
@@ -227,4 +233,4 @@ def test_divider_toggles_and_ripples_to_the_driver():
         assert stage.pins["CLK"] == clock and stage.pins["RESET_B"] == "RESET_B"
         clock = toggle.pins["Y"]
     driver = instances["driver"]
-    assert driver.cell == "figtox_buf_4" and driver.pins == {"A": instances["divide3"].pins["Q"], "X": "OUT"}
+    assert driver.cell == "figtox_buf_16" and driver.pins == {"A": instances["divide3"].pins["Q"], "X": "OUT"}

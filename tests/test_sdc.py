@@ -5,12 +5,15 @@ from pathlib import Path
 
 import pytest
 
+from figtox.padout import BOARD, PAD
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGNS = sorted(path.parent.name for path in (ROOT / "block").glob("*/config.mk"))
 
-# the load each design's outputs are meant to drive, in farads; SOUT drives a pad and a 10 pF board
-OUTPUT_LOAD = {"capture": 10.33e-12, "dds_frontend": 20e-15, "enables": 20e-15, "library": 20e-15, "ringosc": 20e-15,
-               "shiftreg": 20e-15}
+# the load each design's outputs are meant to drive, in farads; SOUT, OUT and Q drive a pad and a 10 pF board
+PAD_OUTPUT = (BOARD + PAD) * 1e-12
+OUTPUT_LOAD = {"capture": PAD_OUTPUT, "dds_frontend": 20e-15, "enables": 20e-15, "library": 20e-15, "ringosc": PAD_OUTPUT,
+               "shiftreg": PAD_OUTPUT}
 
 
 def config(design):
@@ -57,5 +60,5 @@ def test_outputs_carry_the_load_meant(design):
 
 def test_a_load_written_in_picofarads_is_read_a_thousand_times_smaller(tmp_path):
     sdc = tmp_path / "shiftreg.sdc"
-    sdc.write_text((ROOT / "block/shiftreg/shiftreg.sdc").read_text().replace("set_load 20 ", "set_load 0.02 "))
-    assert output_loads("shiftreg", sdc)["Q"] == pytest.approx(20e-18, rel=1e-3)
+    sdc.write_text((ROOT / "block/shiftreg/shiftreg.sdc").read_text().replace("set_load 10330 ", "set_load 10.33 "))
+    assert output_loads("shiftreg", sdc)["Q"] == pytest.approx(10.33e-15, rel=1e-3)

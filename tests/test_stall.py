@@ -14,6 +14,8 @@ NETLIST = ROOT / "build/extracted/figtox_shiftreg.spice"
 STOP = re.compile(r"Timestep too small; time = (\S+), timestep = (\S+): trouble with node \"(\S+)\"")
 
 
+@pytest.mark.xfail(strict=True, reason="the chain rerouted with figtox_buf_16 on Q runs through the 20 ns of the deck without "
+                   "the stop; the stall is to be found again on the new layout, and the Gear option of the bench looked at again")
 def test_trapezoidal_steps_stop_on_the_extracted_chain(tmp_path):
     startup = Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech/ngspice/.spiceinit"
     assert startup.is_file(), f"the kit's {startup} is missing; set PDK_ROOT"

@@ -51,6 +51,6 @@ module figtox_ringosc (EN, RESET_B, OUT);
   figtox_dff_1 divide3 (.D(QB[3]), .CLK(QB[2]), .RESET_B(RESET_B), .Q(Q[3]));
   figtox_inv_1 toggle3 (.A(Q[3]), .Y(QB[3]));
 
-  // output driver
-  figtox_buf_4 driver (.A(Q[3]), .X(OUT));
+  // pad driver
+  figtox_buf_16 driver (.A(Q[3]), .X(OUT));
 endmodule

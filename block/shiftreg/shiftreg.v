@@ -4,7 +4,7 @@ module figtox_shiftreg (CLK, D, RESET_B, Q);
   input RESET_B;
   output Q;
 
-  wire [62:0] chain;
+  wire [63:0] chain;
   wire [3:0] clock;
   wire [3:0] reset_b;
 
@@ -36,7 +36,7 @@ module figtox_shiftreg (CLK, D, RESET_B, Q);
   figtox_dff_1 stage60 (.D(chain[59]), .CLK(clock[3]), .RESET_B(reset_b[3]), .Q(chain[60]));
   figtox_dff_1 stage61 (.D(chain[60]), .CLK(clock[3]), .RESET_B(reset_b[3]), .Q(chain[61]));
   figtox_dff_1 stage62 (.D(chain[61]), .CLK(clock[3]), .RESET_B(reset_b[3]), .Q(chain[62]));
-  figtox_dff_1 stage63 (.D(chain[62]), .CLK(clock[3]), .RESET_B(reset_b[3]), .Q(Q));
+  figtox_dff_1 stage63 (.D(chain[62]), .CLK(clock[3]), .RESET_B(reset_b[3]), .Q(chain[63]));
 
   // stages 32 to 47
   figtox_dff_1 stage32 (.D(chain[31]), .CLK(clock[2]), .RESET_B(reset_b[2]), .Q(chain[32]));
@@ -91,4 +91,7 @@ module figtox_shiftreg (CLK, D, RESET_B, Q);
   figtox_dff_1 stage13 (.D(chain[12]), .CLK(clock[0]), .RESET_B(reset_b[0]), .Q(chain[13]));
   figtox_dff_1 stage14 (.D(chain[13]), .CLK(clock[0]), .RESET_B(reset_b[0]), .Q(chain[14]));
   figtox_dff_1 stage15 (.D(chain[14]), .CLK(clock[0]), .RESET_B(reset_b[0]), .Q(chain[15]));
+
+  // pad driver
+  figtox_buf_16 driver (.A(chain[63]), .X(Q));
 endmodule

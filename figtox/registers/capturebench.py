@@ -7,6 +7,7 @@ from pathlib import Path
 from figtox.characterise.liberty import LibertyError, read_liberty, time_unit
 from figtox.characterise.tables import interpolate, lookup
 from figtox.characterise.waves import WaveError, print_errors, read_wrdata
+from figtox.padout import BOARD, PAD, EyeError, judge, launches
 
 DECK = Path("benches/capture.sp")
 BENCH = "capture"
@@ -20,12 +21,6 @@ PERIOD = 5.0
 EDGE = 0.1
 MOVE = 1.0
 RESET = 3.0
-
-# SOUT's load in pF: the board, and the analog pad's pin, whose capacitance python -m figtox.registers.padload
-# finds from the kit's pad netlist (0.24 to 0.32 pF) and holds below PAD; signoff cannot place the kit's pad
-# in a bench, so the pad is this capacitance here
-BOARD = 10
-PAD = 0.33
 
 # second figure: the pad driver's load in the Liberty's fF, pad included, and the factor allowed either way
 SLOW_CORNER = "slow_3p0V_125C"
@@ -140,80 +135,12 @@ def read_wave(path):
     return [time * 1e9 for time in columns["time"]], columns["v(sout)"]
 
 
-def crossings(times, volts, threshold):
-    """(time, 1 rising or 0 falling) of every crossing of the threshold, interpolated between samples."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = volts[index - 1] >= threshold, volts[index] >= threshold
-        if before != after:
-            share = (threshold - volts[index - 1]) / (volts[index] - volts[index - 1])
-            found.append((times[index - 1] + share * (times[index] - times[index - 1]), int(after)))
-    return found
-
-
-def launches(bits):
-    """(edge, direction) of every change that the bits ask of SOUT, from the cleared register."""
-    return [(index, bit) for index, (before, bit) in enumerate(zip([0] + bits, bits)) if before != bit]
-
-
-def delays(found, bits):
-    """(edge, delay in ns) of each change that the bits ask for, from its edge to the first crossing after it in
-    its direction. A crossing that no change asks for is a wrong bit, which the strobes count."""
-    matched, start = [], 0
-    for edge, direction in launches(bits):
-        at = edge_time(edge)
-        later = next((index for index in range(start, len(found)) if found[index][0] > at and found[index][1] == direction), None)
-        if later is None:
-            continue
-        matched.append((edge, found[later][0] - at))
-        start = later + 1
-    return matched
-
-
-def level_at(times, volts, at, path="the wave"):
-    if at > times[-1]:
-        raise CaptureError(f"{path} ends at {times[-1]:.4g} ns, before the strobe at {at:.4g} ns")
-    index = next(index for index, time in enumerate(times) if time >= at)
-    if index == 0:
-        return volts[0]
-    share = 0 if times[index] == times[index - 1] else (at - times[index - 1]) / (times[index] - times[index - 1])
-    return volts[index - 1] + share * (volts[index] - volts[index - 1])
-
-
-def judge(times, volts, vdd, bits=None, path="the wave"):
-    """{wrong: [lines], delays: (slowest, fastest) or None, margin: least volts on the right side of VDD/2, or None}.
-    Each bit is read at the centre of the eye that the slowest and fastest delays leave, against VDD/2."""
-    bits = stream() if bits is None else bits
-    threshold = vdd / 2
-    every = [f"bit {index}, {want} expected, not read: {{}}" for index, want in enumerate(bits)]
-    found = crossings(times, volts, threshold)
-    if not found:
-        return {"wrong": [line.format("SOUT never crosses VDD/2") for line in every], "delays": None, "margin": None}
-    matched = delays(found, bits)
-    if not matched:
-        return {"wrong": [line.format("no crossing follows an edge that launches a change") for line in every],
-                "delays": None, "margin": None}
-    slowest, fastest = max(matched, key=lambda pair: pair[1]), min(matched, key=lambda pair: pair[1])
-    if slowest[1] >= PERIOD:
-        why = f"the change launched by edge {slowest[0]} crosses VDD/2 {slowest[1]:.3f} ns after it, a period or more"
-        return {"wrong": [line.format(why) for line in every], "delays": (slowest[1], fastest[1]), "margin": None}
-
-    # both delays lie within a period, so the eye from edge + slowest to the next edge + fastest is open
-    strobe = (PERIOD + slowest[1] + fastest[1]) / 2
-    wrong, margin = [], None
-    for index, want in enumerate(bits):
-        at = edge_time(index) + strobe
-        volts_there = level_at(times, volts, at, path)
-        side = volts_there - threshold if want else threshold - volts_there
-        margin = side if margin is None else min(margin, side)
-        if side <= 0:
-            wrong.append(f"bit {index}, {want} expected, SOUT at {volts_there:.3f} V at {at:.2f} ns")
-    return {"wrong": wrong, "delays": (slowest[1], fastest[1]), "margin": margin, "strobe": strobe}
-
-
 def read(path, vdd, bits=None):
     times, volts = read_wave(path)
-    return judge(times, volts, vdd, bits, path)
+    try:
+        return judge(times, volts, vdd, stream() if bits is None else bits, FIRST_EDGE, PERIOD, "SOUT", path)
+    except EyeError as error:
+        raise CaptureError(str(error)) from None
 
 
 def liberty_delay(lib):

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from figtox.characterise.corners import CharacterisationError, KIT, corners
-from figtox.registers.capturebench import PAD
+from figtox.padout import PAD
 
 LIMITS = Path("signoff/capture.limits.toml")
 PAD_NETLIST = "libs.ref/sg13g2_io/spice/sg13g2_io.spi"
@@ -87,7 +87,7 @@ def misses(found, limit=PAD * 1e-12):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m figtox.registers.padload",
-                                     description="Check that the capture bench's lumped pad holds the kit pad pin's capacitance.")
+                                     description="Check that the lumped pad of the benches with a pad output holds the kit pad pin's capacitance.")
     parser.add_argument("--limits", type=Path, default=LIMITS, help="the locked limits that hold the corners")
     parser.add_argument("--work", type=Path, default=Path("build/padload"))
     options = parser.parse_args(argv)
@@ -100,7 +100,7 @@ def main(argv=None):
         print(f"{name}: " + ", ".join(f"{farads * 1e12:.3f} pF at {bias:g} V" for bias, farads in sorted(values.items())))
     wrong = misses(found)
     for name, bias, farads in wrong:
-        print(f"padload: {name} at {bias:g} V gives {farads * 1e12:.3f} pF, above the bench's {PAD:g} pF", file=sys.stderr)
+        print(f"padload: {name} at {bias:g} V gives {farads * 1e12:.3f} pF, above the benches' {PAD:g} pF", file=sys.stderr)
     return 1 if wrong else 0
 
 

@@ -2,17 +2,16 @@ import argparse
 import itertools
 import sys
 
-from figtox.characterise.waves import WaveError, level, print_errors, read_wrdata
+from figtox.characterise.waves import WaveError, print_errors, read_wrdata
+from figtox.padout import EyeError, judge
 
 STAGES = 64
 BITS = 80
 
-# bench timing, in ns: rising clock edges at FIRST_EDGE + k PERIOD, D changes DATA_DELAY after an edge,
-# and Q is sampled LEAD before an edge
+# bench timing, in ns: rising clock edges at FIRST_EDGE + k PERIOD, and D changes DATA_DELAY after an edge
 FIRST_EDGE = 5.0
 PERIOD = 5.0
 DATA_DELAY = 3.5
-LEAD = 0.5
 EDGE = 0.1
 
 
@@ -55,50 +54,47 @@ def data_source(pattern=PATTERN):
     return f"vdata d 0 pwl({' '.join(points)})"
 
 
-def sample_times(pattern=PATTERN, stages=STAGES):
-    """Times in ns at which each pattern bit is read at Q."""
-    return [FIRST_EDGE + (stages + index) * PERIOD - LEAD for index in range(len(pattern))]
+def launch_edge(index, stages=STAGES):
+    """Time in ns of the clock edge that brings pattern bit `index` to Q: the chain's last stage takes bit 0 at
+    edge stages - 1."""
+    return FIRST_EDGE + (stages - 1 + index) * PERIOD
 
 
-def read_samples(path, times=None):
-    """Q in volts at the sample times, interpolated from the bench's wrdata file."""
-    times = sample_times() if times is None else times
+def read_wave(path):
+    """(times in ns, Q in volts) from the bench's wrdata file."""
     try:
-        rows = list(zip(*read_wrdata(path, ["v(q)"]).values()))
+        columns = read_wrdata(path, ["v(q)"])
     except WaveError as error:
         raise ShiftRegisterError(str(error)) from None
-
-    found, index = [], 0
-    for at in (time * 1e-9 for time in times):
-        if at > rows[-1][0]:
-            raise ShiftRegisterError(f"{path} ends at {rows[-1][0]:.4g} s, before the sample at {at:.4g} s")
-        while rows[index][0] < at:
-            index += 1
-        before, after = rows[max(index - 1, 0)], rows[index]
-        share = 0 if after[0] == before[0] else (at - before[0]) / (after[0] - before[0])
-        found.append(before[1] + share * (after[1] - before[1]))
-    return found
+    return [time * 1e9 for time in columns["time"]], columns["v(q)"]
 
 
-def errors(volts, vdd, pattern=PATTERN):
-    """Bits that leave the chain wrong, or between the rails, each with its index."""
-    if len(volts) != len(pattern):
-        raise ShiftRegisterError(f"{len(volts)} samples for the {len(pattern)} bits of the pattern")
-    return [f"bit {index} of the pattern, {want} expected, Q at {found:.3f} V"
-            for index, (want, found) in enumerate(zip(pattern, volts)) if level(found, vdd) != want]
+def read(path, vdd, pattern=PATTERN):
+    """The pattern read at Q in its eye, as the capture bench reads SOUT: {wrong, delays, margin, strobe}."""
+    times, volts = read_wave(path)
+    try:
+        return judge(times, volts, vdd, pattern, launch_edge(0), PERIOD, "Q", path)
+    except EyeError as error:
+        raise ShiftRegisterError(str(error)) from None
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m figtox.shiftreg.bench", description="count the bits that leave the shift register wrong")
+    parser = argparse.ArgumentParser(prog="python -m figtox.shiftreg.bench", description="count the bits that leave the shift register wrong, read at Q in their eye")
     parser.add_argument("samples", help="the bench's wrdata file")
     parser.add_argument("--vdd", type=float, required=True)
     options = parser.parse_args(argv)
     try:
-        wrong = errors(read_samples(options.samples), options.vdd)
+        found = read(options.samples, options.vdd)
     except ShiftRegisterError as error:
         print(f"shiftreg: {error}", file=sys.stderr)
         return 1
-    print_errors(wrong)
+    if found["delays"]:
+        print(f"clk_to_q_max_ns = {found['delays'][0]:.4f}")
+        print(f"clk_to_q_min_ns = {found['delays'][1]:.4f}")
+    if found["margin"] is not None:
+        print(f"strobe_ns = {found['strobe']:.4f}")
+        print(f"strobe_margin_min_v = {found['margin']:.4f}")
+    print_errors(found["wrong"])
     return 0
 
 

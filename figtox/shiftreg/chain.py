@@ -8,6 +8,7 @@ from figtox.routed.blocknet import BlockNetError, read_verilog
 
 FLOP = "figtox_dff_1"
 BUFFERS = ("figtox_buf_1", "figtox_buf_4")
+DRIVER = "figtox_buf_16"
 PERIOD = 5.0
 
 
@@ -17,7 +18,7 @@ class ChainError(Exception):
 
 def verilog(stages, group, buffer="figtox_buf_4", name="figtox_shiftreg"):
     """The chain as structural Verilog. The clock enters at the Q end and each buffer feeds the next one
-    towards D, so a group is clocked before the group that feeds it."""
+    towards D, so a group is clocked before the group that feeds it. The last stage drives Q through DRIVER."""
     if buffer not in BUFFERS:
         raise ChainError(f"{buffer} is not one of {', '.join(BUFFERS)}")
     if stages < 2 or group < 1 or stages % group:
@@ -30,7 +31,7 @@ def verilog(stages, group, buffer="figtox_buf_4", name="figtox_shiftreg"):
         "  input RESET_B;",
         "  output Q;",
         "",
-        f"  wire [{stages - 2}:0] chain;",
+        f"  wire [{stages - 1}:0] chain;",
         f"  wire [{groups - 1}:0] clock;",
         f"  wire [{groups - 1}:0] reset_b;",
         "",
@@ -46,9 +47,8 @@ def verilog(stages, group, buffer="figtox_buf_4", name="figtox_shiftreg"):
         lines += ["", f"  // stages {index * group} to {index * group + group - 1}"]
         for stage in range(index * group, index * group + group):
             data = "D" if stage == 0 else f"chain[{stage - 1}]"
-            out = "Q" if stage == stages - 1 else f"chain[{stage}]"
-            lines.append(f"  {FLOP} stage{stage} (.D({data}), .CLK(clock[{index}]), .RESET_B(reset_b[{index}]), .Q({out}));")
-    lines += ["endmodule", ""]
+            lines.append(f"  {FLOP} stage{stage} (.D({data}), .CLK(clock[{index}]), .RESET_B(reset_b[{index}]), .Q(chain[{stage}]));")
+    lines += ["", "  // pad driver", f"  {DRIVER} driver (.A(chain[{stages - 1}]), .X(Q));", "endmodule", ""]
     return "\n".join(lines)
 
 
