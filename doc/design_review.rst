@@ -239,7 +239,7 @@ Fourth review
      - Into 10 pF of board the time constant is near 20 ns, so OUT at 22 MHz swings about half the rail.
      - moderate
      - figtox_buf_16 drives OUT, SOUT and Q on the pad pin for a stated 10 pF.
-     - figtox_buf_16's Liberty tables to 10 pF, ``make driver``, and SOUT loaded with the pad and 10 pF in the capture bench
+     - figtox_buf_16's Liberty tables to 10 pF, ``make driver``, and SOUT, OUT and Q loaded with the pad and 10 pF in the capture, ring oscillator and chain benches
 
 Points found sound
 ------------------
