@@ -19,7 +19,7 @@ FIGTOX is a library of 3.3 V thick-oxide standard cells for IHP SG13G2, built on
 | figtox_fill_1 | row fill | 1 | 0.48 x 5.88 |
 | figtox_fill_2 | row fill | 2 | 0.96 x 5.88 |
 
-The library manual is doc/library.rst. The DDS front end, the current-cell array, the ring oscillator, the shift register and the serial registers have pages of their own in doc/, and doc/design_review.rst lists the findings of the design reviews.
+The library manual is doc/library.rst. The DDS front end, the current-cell array, the ring oscillator, the shift register, the serial registers and the test chip have pages of their own in doc/, and doc/design_review.rst lists the findings of the design reviews.
 
 ## Set-up and build
 
@@ -30,7 +30,7 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make` installs the Python packages that the project imports into `.venv`. The built views land in build/. `make views` copies the LEF, Liberty and Verilog views over the committed ones in lef/, lib/ and cells/, which signoff's rebuilt check compares with a fresh build.
 
-`make block` places and routes every design that has a folder with a config.mk in block/, such as the library block (block/library/, every cell between registers, written by `python -m figtox.library.block`), the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/) and the 64-stage shift register (block/shiftreg/), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.routed.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.routed.guardring draw`, and writes the schematic with `python -m figtox.routed.blocknet`. The results land in build/block/<design>/.
+`make block` places and routes every design that has a folder with a config.mk in block/, such as the library block (block/library/, every cell between registers, written by `python -m figtox.library.block`), the DDS front end (block/dds_frontend/, a phase accumulator and its decoder), the ring oscillator (block/ringosc/), the 64-stage shift register (block/shiftreg/) and the capture and enable registers (block/capture/, block/enables/, written by `python -m figtox.registers.verilog`), and `make design DESIGN=name` routes one. Each runs block/flow.tcl, compares the final netlist with the design's Verilog with `python -m figtox.routed.netcompare` and stops on a difference, merges the cells' GDS into the routed layout with block/merge.py, draws the guard rings around the rows with `python -m figtox.routed.guardring draw`, and writes the schematic with `python -m figtox.routed.blocknet`. The results land in build/block/<design>/.
 
 `make array` draws the current-cell array of the DAC, figtox_dac_array, into build/array/ with `python -m figtox.array.layout`. Its schematic, cells/figtox_dac_array.spice, is written from the weights by `python -m figtox.array.schematic schematic` and committed. `make rings-NAME` runs the project's guard-ring deck, rules/guard_ring.drc, on one routed design or on the array (`make rings-dac_array`) with `python -m figtox.routed.ringcheck`.
 
