@@ -43,15 +43,15 @@ def test_capture_and_enable_wiring():
     assert [capture.pins[f"D[{bit}]"] for bit in range(31)] == \
         [f"sa[{bit}]" for bit in range(15)] + [f"sb[{bit}]" for bit in range(15)] + ["sync"]
     assert [array.pins[f"EN[{bit}]"] for bit in range(15)] == [enables.pins[f"EN[{bit}]"] for bit in range(15)]
-    clear = [name for name, one in instances.items() if one.pins.get("RESET_B") == "reset_b"]
+    clear = [name for name, one in instances.items() if one.pins.get("RESET_B") == "clear_b"]
     assert sorted(clear) == ["capture", "chain", "enables", "frontend", "ringosc"]
 
 
 @pytest.mark.parametrize("cell, pins", [
     ("sg13g2_IOPadIn", ".pad(CLK), .p2c(clock)"),
     ("sg13g2_IOPadOut4mA", ".pad(CLK), .c2p(clock)"),
-    ("sg13g2_IOPadTriOut16mA", ".pad(CLK), .c2p(clock), .c2p_en(reset_b)"),
-    ("sg13g2_IOPadInOut30mA", ".pad(CLK), .c2p(clock), .c2p_en(reset_b), .p2c(sync)"),
+    ("sg13g2_IOPadTriOut16mA", ".pad(CLK), .c2p(clock), .c2p_en(clear_b)"),
+    ("sg13g2_IOPadInOut30mA", ".pad(CLK), .c2p(clock), .c2p_en(clear_b), .p2c(sync)"),
 ])
 def test_level_shifting_pad_fails(cell, pins, tmp_path):
     text = CHIP.read_text().replace(f"sg13g2_IOPadAnalog pad_clk ({RING}, .pad(CLK), .padres(clock));",

@@ -173,7 +173,7 @@ def test_chip_planted_fault_fails(tmp_path):
 def test_chip_without_enable_reset_fails(tmp_path):
     text = CHIP.read_text()
     start = text.index("figtox_enables enables (")
-    text = text[:start] + text[start:].replace(".RESET_B(reset_b)", ".RESET_B(open_reset)", 1)
+    text = text[:start] + text[start:].replace(".RESET_B(clear_b)", ".RESET_B(open_reset)", 1)
     errors, wrong = run(text, tmp_path, name="testchip.v")
     assert errors == 30
     assert all(line.startswith("after RESET_B, cell ") for line in wrong)

@@ -21,8 +21,8 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
   inout IOVSS;
 
   wire clock;
-  wire reset_b;
-  wire [5:0] fcw;
+  wire clear_b;
+  wire [5:0] frequency_word;
   wire capture_clock;
   wire capture_load;
   wire enable_clock;
@@ -36,13 +36,13 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
 
   // inputs, each through the pad's secondary protection
   sg13g2_IOPadAnalog pad_clk (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(CLK), .padres(clock));
-  sg13g2_IOPadAnalog pad_reset_b (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(RESET_B), .padres(reset_b));
-  sg13g2_IOPadAnalog pad_fcw5 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[5]), .padres(fcw[5]));
-  sg13g2_IOPadAnalog pad_fcw4 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[4]), .padres(fcw[4]));
-  sg13g2_IOPadAnalog pad_fcw3 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[3]), .padres(fcw[3]));
-  sg13g2_IOPadAnalog pad_fcw2 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[2]), .padres(fcw[2]));
-  sg13g2_IOPadAnalog pad_fcw1 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[1]), .padres(fcw[1]));
-  sg13g2_IOPadAnalog pad_fcw0 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[0]), .padres(fcw[0]));
+  sg13g2_IOPadAnalog pad_reset_b (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(RESET_B), .padres(clear_b));
+  sg13g2_IOPadAnalog pad_fcw5 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[5]), .padres(frequency_word[5]));
+  sg13g2_IOPadAnalog pad_fcw4 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[4]), .padres(frequency_word[4]));
+  sg13g2_IOPadAnalog pad_fcw3 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[3]), .padres(frequency_word[3]));
+  sg13g2_IOPadAnalog pad_fcw2 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[2]), .padres(frequency_word[2]));
+  sg13g2_IOPadAnalog pad_fcw1 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[1]), .padres(frequency_word[1]));
+  sg13g2_IOPadAnalog pad_fcw0 (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(FCW[0]), .padres(frequency_word[0]));
   sg13g2_IOPadAnalog pad_sclk (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(SCLK), .padres(capture_clock));
   sg13g2_IOPadAnalog pad_capture (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(CAPTURE), .padres(capture_load));
   sg13g2_IOPadAnalog pad_eclk (.iovdd(IOVDD), .iovss(IOVSS), .vdd(VDD), .vss(VSS), .pad(ECLK), .padres(enable_clock));
@@ -69,8 +69,8 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
   // structures
   figtox_dds_frontend frontend (
     .CLK(clock),
-    .RESET_B(reset_b),
-    .FCW({fcw[5], fcw[4], fcw[3], fcw[2], fcw[1], fcw[0]}),
+    .RESET_B(clear_b),
+    .FCW({frequency_word[5], frequency_word[4], frequency_word[3], frequency_word[2], frequency_word[1], frequency_word[0]}),
     .SYNC(sync),
     .SA({sa[14], sa[13], sa[12], sa[11], sa[10], sa[9], sa[8], sa[7], sa[6], sa[5], sa[4], sa[3], sa[2], sa[1], sa[0]}),
     .SB({sb[14], sb[13], sb[12], sb[11], sb[10], sb[9], sb[8], sb[7], sb[6], sb[5], sb[4], sb[3], sb[2], sb[1], sb[0]}),
@@ -79,7 +79,7 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
   );
   figtox_ringosc ringosc (
     .EN(ring_enable),
-    .RESET_B(reset_b),
+    .RESET_B(clear_b),
     .OUT(OUT),
     .VDD(VDD),
     .VSS(VSS)
@@ -87,7 +87,7 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
   figtox_shiftreg chain (
     .CLK(clock),
     .D(chain_data),
-    .RESET_B(reset_b),
+    .RESET_B(clear_b),
     .Q(Q),
     .VDD(VDD),
     .VSS(VSS)
@@ -95,7 +95,7 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
   figtox_capture capture (
     .SCLK(capture_clock),
     .CAPTURE(capture_load),
-    .RESET_B(reset_b),
+    .RESET_B(clear_b),
     .D({sync, sb[14], sb[13], sb[12], sb[11], sb[10], sb[9], sb[8], sb[7], sb[6], sb[5], sb[4], sb[3], sb[2], sb[1], sb[0], sa[14], sa[13], sa[12], sa[11], sa[10], sa[9], sa[8], sa[7], sa[6], sa[5], sa[4], sa[3], sa[2], sa[1], sa[0]}),
     .SOUT(SOUT),
     .VDD(VDD),
@@ -104,7 +104,7 @@ module figtox_testchip (CLK, RESET_B, FCW, SCLK, CAPTURE, ECLK, SDI, SOUT, EN, O
   figtox_enables enables (
     .ECLK(enable_clock),
     .SDI(enable_data),
-    .RESET_B(reset_b),
+    .RESET_B(clear_b),
     .EN({enable[14], enable[13], enable[12], enable[11], enable[10], enable[9], enable[8], enable[7], enable[6], enable[5], enable[4], enable[3], enable[2], enable[1], enable[0]}),
     .VDD(VDD),
     .VSS(VSS)

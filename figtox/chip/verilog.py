@@ -11,8 +11,9 @@ FCW_BITS = 6
 PHASE_BITS = 15
 
 # pad port, core net on padres
-INPUTS = [("CLK", "clock"), ("RESET_B", "reset_b")] \
-    + [(f"FCW[{bit}]", f"fcw[{bit}]") for bit in reversed(range(FCW_BITS))] \
+# a core net never differs from its port only in case, because the chip's schematic is SPICE, which ignores case
+INPUTS = [("CLK", "clock"), ("RESET_B", "clear_b")] \
+    + [(f"FCW[{bit}]", f"frequency_word[{bit}]") for bit in reversed(range(FCW_BITS))] \
     + [("SCLK", "capture_clock"), ("CAPTURE", "capture_load"), ("ECLK", "enable_clock"), ("SDI", "enable_data"),
        ("EN", "ring_enable"), ("D", "chain_data")]
 OUTPUTS = ["SOUT", "OUT", "Q"]
@@ -74,8 +75,8 @@ def testchip():
     lines += [
         "",
         "  wire clock;",
-        "  wire reset_b;",
-        f"  wire [{FCW_BITS - 1}:0] fcw;",
+        "  wire clear_b;",
+        f"  wire [{FCW_BITS - 1}:0] frequency_word;",
         "  wire capture_clock;",
         "  wire capture_load;",
         "  wire enable_clock;",
@@ -102,13 +103,13 @@ def testchip():
         lines.append(f"  {cell} {instance_name(port)} ({ring()});")
 
     structures = [
-        ("figtox_dds_frontend", "frontend", [("CLK", "clock"), ("RESET_B", "reset_b"), ("FCW", bus("fcw", FCW_BITS)),
+        ("figtox_dds_frontend", "frontend", [("CLK", "clock"), ("RESET_B", "clear_b"), ("FCW", bus("frequency_word", FCW_BITS)),
                                              ("SYNC", "sync"), ("SA", bus("sa", PHASE_BITS)), ("SB", bus("sb", PHASE_BITS))]),
-        ("figtox_ringosc", "ringosc", [("EN", "ring_enable"), ("RESET_B", "reset_b"), ("OUT", "OUT")]),
-        ("figtox_shiftreg", "chain", [("CLK", "clock"), ("D", "chain_data"), ("RESET_B", "reset_b"), ("Q", "Q")]),
-        ("figtox_capture", "capture", [("SCLK", "capture_clock"), ("CAPTURE", "capture_load"), ("RESET_B", "reset_b"),
+        ("figtox_ringosc", "ringosc", [("EN", "ring_enable"), ("RESET_B", "clear_b"), ("OUT", "OUT")]),
+        ("figtox_shiftreg", "chain", [("CLK", "clock"), ("D", "chain_data"), ("RESET_B", "clear_b"), ("Q", "Q")]),
+        ("figtox_capture", "capture", [("SCLK", "capture_clock"), ("CAPTURE", "capture_load"), ("RESET_B", "clear_b"),
                                        ("D", captured), ("SOUT", "SOUT")]),
-        ("figtox_enables", "enables", [("ECLK", "enable_clock"), ("SDI", "enable_data"), ("RESET_B", "reset_b"),
+        ("figtox_enables", "enables", [("ECLK", "enable_clock"), ("SDI", "enable_data"), ("RESET_B", "clear_b"),
                                        ("EN", bus("enable", ENABLE_BITS))]),
         ("figtox_dac_array", "array", [("EN", bus("enable", ENABLE_BITS)), ("IOUT", "IOUT"), ("IOUTB", "IOUTB"), ("IREF", "IREF")]),
     ]
