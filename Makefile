@@ -29,7 +29,7 @@ LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
 .PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver padload \
 	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables seal seal-check \
-	chip-netlist gatelevel-testchip
+	chip-netlist gatelevel-testchip chip chip-abstracts
 
 all: verilog lef block array
 
@@ -170,6 +170,28 @@ seal: $(VENV)/.installed
 
 seal-check: seal
 	@$(call timed,$(NICE) $(PY) -m figtox.chip.sealcheck $(SEAL_GDS),seal check,testchip)
+
+# the test chip's layout: the structures as macros inside the platform's pad ring, routed by OpenROAD, merged with
+# the kit's pad cells and the seal ring, and its schematic from the routed netlist
+CHIP_DIR := build/chip
+CHIP_STRUCTURES := dds_frontend ringosc shiftreg capture enables
+
+chip-abstracts: $(foreach design,$(CHIP_STRUCTURES),build/block/$(design)/6_final.gds) array
+	@mkdir -p $(CHIP_DIR)/lef
+	@$(call timed,for design in $(CHIP_STRUCTURES); do \
+	    BLOCK_ODB=build/block/$$design/6_final.odb ABSTRACT_LEF=$(CHIP_DIR)/lef/figtox_$$design.lef \
+	      openroad -exit -no_init block/testchip/abstract.tcl > $(CHIP_DIR)/abstract_$$design.log 2>&1 \
+	      || { tail -n 20 $(CHIP_DIR)/abstract_$$design.log; exit 1; }; \
+	  done \
+	  && $(PY) -m figtox.chip.abstract $(ARRAY_GDS) --schematic cells/figtox_dac_array.spice --inputs EN --edge bottom \
+	       --out $(CHIP_DIR)/lef/figtox_dac_array.lef,chip abstracts,testchip)
+
+chip: chip-abstracts seal
+	@$(call timed,{ RESULTS_DIR=$(CHIP_DIR) ABSTRACT_DIR=$(CHIP_DIR)/lef openroad -exit -no_init block/testchip/chip.tcl \
+	    > $(CHIP_DIR)/flow.log 2>&1 || { tail -n 20 $(CHIP_DIR)/flow.log; false; }; } \
+	  && $(PY) -m figtox.chip.merge --def $(CHIP_DIR)/6_final.def --abstracts $(CHIP_DIR)/lef --seal $(SEAL_GDS) \
+	       --out $(CHIP_DIR)/figtox_testchip.gds \
+	  && $(PY) -m figtox.chip.schematic --netlist $(CHIP_DIR)/6_final.v --out $(CHIP_DIR)/figtox_testchip.spice,chip,testchip)
 
 # the chip's Verilog: no level-shifting pad, every macro on the supply pads' nets, the pads against the ring's sites
 chip-netlist: $(VENV)/.installed

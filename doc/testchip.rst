@@ -24,12 +24,12 @@ Every pad is an sg13g2_IOPadAnalog or a supply pad of the kit. The level-shiftin
    * - RESET_B
      - pad_reset_b
      - IOPadAnalog padres
-     - reset_b
+     - clear_b
      - RESET_B of frontend, ringosc, chain, capture and enables
    * - FCW[5:0]
      - pad_fcw5 to pad_fcw0
      - IOPadAnalog padres
-     - fcw[5:0]
+     - frequency_word[5:0]
      - frontend FCW[5:0]
    * - SCLK
      - pad_sclk
@@ -106,6 +106,8 @@ The chip has 24 pads, 14 inputs, 3 outputs, 3 array pins and 4 supplies. The pla
 
 SOUT is driven by the capture register's figtox_buf_16, OUT by the ring oscillator's figtox_buf_4, and Q directly by the chain's stage63.
 
+No net inside differs from its pad's port only in case. The chip's schematic is SPICE, which ignores case, so a net named reset_b behind the port RESET_B would join the two ends of the pad's protection resistor there.
+
 Structures
 ----------
 
@@ -135,6 +137,58 @@ Structures
      - EN[k] = enable[k], so stage k of the enable register switches cell k
 
 Bus pins are written one net a bit, most significant bit first, so that each bit of the capture register's and the array's inputs can be read in the file. The structures' source Verilog leaves the supplies to the flow, and the chip's Verilog connects VDD and VSS of each structure to the nets of the supply pads.
+
+Layout
+------
+
+``make chip`` builds the chip's layout in build/chip in the testchip lane. It first writes an abstract LEF of each structure. The routed blocks' come from their final OpenROAD databases through write_abstract_lef in block/testchip/abstract.tcl, with every used routing layer obstructed over the block. The array has no database, so ``python -m figtox.chip.abstract`` writes its LEF from its GDS. Its ports are the labels that lie on pin shapes, its boundary is prBoundary, and each pin keeps a channel to the bottom edge free of obstruction on Metal1 to Metal5.
+
+block/testchip/chip.tcl then builds the chip in OpenROAD. It counts the pads of each side against the seven sites and stops when a side or the ring is over, places the ring with the commands of the platform's pad.tcl, places the structures at fixed points, draws the supply, and routes the signals on Metal2 to Metal5. pad.tcl itself is not sourced, because its place_bondpad matches instances named sg13g2_IOPad* and the chip's pads are named pad_*.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Side
+     - Pads, west and east from the bottom, north and south from the left
+   * - South
+     - IREF, IOUTB, VDD, VSS, IOUT
+   * - West
+     - ECLK, SDI, SCLK, CAPTURE, SOUT, IOVDD
+   * - North
+     - FCW[5] to FCW[0], CLK
+   * - East
+     - IOVSS, EN, OUT, RESET_B, D, Q
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Lower left (um)
+     - Supply drops
+   * - enables
+     - 370, 420
+     - down
+   * - array
+     - 500, 420
+     - down
+   * - ringosc
+     - 780, 420
+     - down
+   * - capture
+     - 380, 690
+     - up
+   * - frontend
+     - 540, 700
+     - up
+   * - chain
+     - 700, 690
+     - up
+
+The array sits on the south side above its three pads. pdngen draws a VDD and a VSS ring on Metal3 and Metal4 around the core, joined to the pads' vdd and vss buses. The blocks fill Metal2 to Metal5 over their area and bring VDD and VSS out only as Metal2 straps inside their guard rings, so pdngen cannot reach them. chip.tcl therefore draws one Metal2 drop from each strap, and from the array's VDD and VSS pins, straight to the ring side below or above the macro, with rows of Via2 into the ring. The macros are placed so that no drop crosses another macro.
+
+``python -m figtox.chip.merge`` writes build/chip/figtox_testchip.gds from the routed DEF with KLayout and the kit's layer map. The structures' GDS replace their abstracts, the kit's sg13g2_io.gds and bondpad_70x70.gds give the pad cells as instances, and the seal ring from ``make seal`` is placed at the origin in the top cell. The merge stops when a placed cell finds no layout or the seal ring does not span the die.
+
+``python -m figtox.chip.schematic`` writes build/chip/figtox_testchip.spice from the routed netlist, the blocks' schematics, the array's, and the kit's CDL of the pad cells, which it takes from the PDK. It declares sub! global, and the kit's ptap1 ties join sub! to VSS and IOVSS inside every pad, corner and filler. Bond pads have no devices and are left out. The kit's CDL writes the rppd resistor as res_rppd, which signoff reads as an ideal element, so the writer gives it the model name rppd. It stops when an instance has no subcircuit or a pin that the subcircuit lacks, when two files define one subcircuit differently, and when two nets differ only in case.
 
 Netlist check
 -------------
