@@ -189,12 +189,107 @@ foreach {instance master x y edge} $macros {
   }
 }
 
+# routing view of the analog pad
+# the pad pin of sg13g2_IOPadAnalog has a second port at the bond edge, under the bond pad, which the global router
+# takes as the pin and cannot reach; for routing, the pads on the pad pin become a copy of the cell without that port,
+# and they return to the kit's cell before anything is written
+set source [open $platform/lef/sg13g2_io.lef]
+set text [read $source]
+close $source
+if {![regexp {\nMACRO sg13g2_IOPadAnalog\n.*?\nEND sg13g2_IOPadAnalog\n} $text macro]} {
+  error "the kit's LEF has no sg13g2_IOPadAnalog"
+}
+set pin_start [string first "  PIN pad\n" $macro]
+set pin_end [string first "  END pad\n" $macro $pin_start]
+set pin [string range $macro $pin_start $pin_end]
+set ports [regexp -all -inline -indices {    PORT\n.*?    END\n} $pin]
+if {$pin_start < 0 || [llength $ports] != 2 || ![string match "*RECT 5.000 0.000 75.000 3.000*" [string range $pin {*}[lindex $ports 1]]]} {
+  error "the kit's sg13g2_IOPadAnalog no longer has the two pad ports that chip.tcl expects"
+}
+set macro [string replace $macro $pin_start $pin_end [string replace $pin {*}[lindex $ports 1] ""]]
+set macro [regsub -all {sg13g2_IOPadAnalog} $macro sg13g2_IOPadAnalog_routing]
+set macro [regsub -line {^\s*SITE .*$} $macro ""]
+set routing_view $out/sg13g2_iopadanalog_routing.lef
+set sink [open $routing_view w]
+puts $sink "VERSION 5.8 ;\nBUSBITCHARS \"\[\]\" ;\nDIVIDERCHAR \"/\" ;\n$macro\nEND LIBRARY"
+close $sink
+read_lef $routing_view
+set routing_pad [[ord::get_db] findMaster sg13g2_IOPadAnalog_routing]
+set kit_pad [[ord::get_db] findMaster sg13g2_IOPadAnalog]
+
+# nets on the pads' pad pin
+# the pad flow marks every net on a pad's pad pin special, and the router leaves special nets alone, but the outputs
+# and the array's pins reach their pads on the pad pin; such a net is routed as a signal, with its bond pad and the
+# chip's pin set aside until the router is done, because both lie on the top metals
+set aside {}
+set placeholders {}
+set swapped {}
+foreach net [$block getNets] {
+  if {![$net isSpecial] || [$net getSigType] ne "SIGNAL"} {
+    continue
+  }
+  set macro_pins 0
+  foreach iterm [$net getITerms] {
+    if {[[[$iterm getInst] getMaster] getType] eq "BLOCK"} {
+      incr macro_pins
+    }
+  }
+  if {$macro_pins == 0} {
+    continue
+  }
+  set held [odb::dbNet_create $block "[$net getName]_held"]
+  $held setSpecial
+  lappend placeholders $held
+  foreach iterm [$net getITerms] {
+    if {[[[$iterm getInst] getMaster] getName] eq $::env(IO_BONDPAD_NAME)} {
+      lappend aside [list $iterm $net]
+      $iterm clearSpecial
+      $iterm connect $held
+    } else {
+      $iterm clearSpecial
+      if {[$iterm getInst] ne "NULL" && [[$iterm getInst] getMaster] eq $kit_pad} {
+        lappend swapped [$iterm getInst]
+      }
+    }
+  }
+  foreach bterm [$net getBTerms] {
+    lappend aside [list $bterm $net]
+    $bterm connect $held
+  }
+  $net clearSpecial
+  $net clearWildConnected
+  puts "pad net: [$net getName] routed as a signal"
+}
+
+foreach inst $swapped {
+  if {![$inst swapMaster $routing_pad]} {
+    error "[$inst getName] did not take the routing view of its pad"
+  }
+}
+
 # routing
+# the array's current pins carry up to 1.3 mA each, so their nets take 2 um wires like the pins themselves
+create_ndr -name analog -width {Metal2:2.0 Metal3:2.0 Metal4:2.0 Metal5:2.0} -spacing {Metal2:0.6 Metal3:0.6 Metal4:0.6 Metal5:0.6}
+foreach name {IREF IOUT IOUTB} {
+  assign_ndr -ndr analog -net $name
+}
 set_routing_layers -signal Metal2-Metal5
 global_route
 detailed_route -output_drc $out/route_drc.rpt
 if {[detailed_route_num_drvs] > 0} {
   error "detailed_route left [detailed_route_num_drvs] violations, listed in $out/route_drc.rpt"
+}
+foreach pair $aside {
+  lassign $pair term net
+  $term connect $net
+}
+foreach held $placeholders {
+  odb::dbNet_destroy $held
+}
+foreach inst $swapped {
+  if {![$inst swapMaster $kit_pad]} {
+    error "[$inst getName] did not return to the kit's pad"
+  }
 }
 
 # results
