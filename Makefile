@@ -201,8 +201,9 @@ chip-netlist: $(VENV)/.installed
 gatelevel-testchip: $(VENV)/.installed
 	@$(call timed,$(NICE) $(PY) -m figtox.registers.gatelevel block/testchip/testchip.v --work build/gatelevel/testchip,gate-level testchip,testchip)
 
-# the chip has no layout yet, so this judges its locked rows and its faults
-signoff-testchip: seal-check chip-netlist gatelevel-testchip
+# the chip's layout is built here, but its configuration names no layout until DRC and LVS pass on it,
+# so the run judges the locked rows and the faults
+signoff-testchip: seal-check chip-netlist gatelevel-testchip chip
 	$(call run_signoff,$(NICE),testchip)
 
 lanes: $(addprefix signoff-,$(LANES))
