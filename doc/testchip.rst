@@ -184,7 +184,7 @@ block/testchip/chip.tcl then builds the chip in OpenROAD. It counts the pads of 
      - 700, 690
      - up
 
-The array sits on the south side above its three pads. pdngen draws a VDD and a VSS ring on Metal3 and Metal4 around the core, joined to the pads' vdd and vss buses. The blocks fill Metal2 to Metal5 over their area and bring VDD and VSS out only as Metal2 straps inside their guard rings, so pdngen cannot reach them. chip.tcl therefore draws one Metal2 drop from each strap, and from the array's VDD and VSS pins, straight to the ring side below or above the macro, with rows of Via2 into the ring. The macros are placed so that no drop crosses another macro, and chip.tcl stops when one does.
+The array sits on the south side above its three pads. pdngen draws the platform's VDD and VSS rings on TopMetal1 and TopMetal2 around the core, joined to the pads' vdd and vss buses on TopMetal2, which is the only layer where the buses are open to the core. Under them it draws the same rings on Metal3 and Metal4, joined to the top rings by via stacks along their sides. The blocks fill Metal2 to Metal5 over their area and bring VDD and VSS out only as Metal2 straps inside their guard rings, so pdngen cannot reach them. chip.tcl therefore draws one Metal2 drop from each strap, and from the array's VDD and VSS pins, straight to the ring side below or above the macro, with rows of Via2 into the ring. The macros are placed so that no drop crosses another macro, and chip.tcl stops when one does.
 
 The pad flow marks every net on a pad's pad pin special, and the router leaves special nets alone. That suits the inputs, whose pad net ends at the bond pad, but SOUT, OUT, Q, IREF, IOUT and IOUTB reach their structures on the pad pin. For the routing of these six nets chip.tcl moves their bond pads and chip pins to placeholder nets, and gives their pads a copy of sg13g2_IOPadAnalog without the pad pin's second port at the bond edge, which the global router would otherwise take as the pin and cannot reach. After routing the bond pads and pins return to their nets and the pads to the kit's cell, so the DEF, the netlist and the GDS hold only the kit's cell. IREF, IOUT and IOUTB carry the array's current, up to 1.3 mA, and are routed with 2 um wires like the array's pins.
 

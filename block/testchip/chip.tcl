@@ -92,8 +92,14 @@ add_global_connection -net VSS -pin_pattern {^VSS$} -ground
 global_connect
 set_voltage_domain -name CORE -power VDD -ground VSS
 define_pdn_grid -name core -voltage_domains CORE
-add_pdn_ring -grid core -layers {Metal3 Metal4} -widths 8 -spacings 3 -core_offsets 4 -connect_to_pads
+# the pads' vdd and vss buses are open to the core only on TopMetal2, so the platform's ring on the top metals takes
+# them, and a second ring under it on Metal3 and Metal4 takes the macros' drops
+add_pdn_ring -grid core -layers {TopMetal2 TopMetal1} -widths 5 -spacings 2 -core_offsets 4.5 -connect_to_pads
+add_pdn_ring -grid core -layers {Metal3 Metal4} -widths 5 -spacings 2 -core_offsets 4.5
 add_pdn_connect -grid core -layers {Metal3 Metal4}
+add_pdn_connect -grid core -layers {Metal4 TopMetal1}
+add_pdn_connect -grid core -layers {Metal3 TopMetal2}
+add_pdn_connect -grid core -layers {TopMetal1 TopMetal2}
 pdngen
 
 # supply drops
