@@ -192,6 +192,23 @@ The pad flow marks every net on a pad's pad pin special, and the router leaves s
 
 ``python -m figtox.chip.schematic`` writes build/chip/figtox_testchip.spice from the routed netlist, the blocks' schematics, the array's, and the kit's CDL of the pad cells, which it takes from the PDK. It declares sub! global, and the kit's ptap1 ties join sub! to VSS and IOVSS inside every pad, corner and filler. Bond pads have no devices and are left out. The kit's CDL writes the rppd resistor as res_rppd, which signoff reads as an ideal element, so the writer gives it the model name rppd. It stops when an instance has no subcircuit or a pin that the subcircuit lacks, when two files define one subcircuit differently, and when two nets differ only in case.
 
+The first signoff run of DRC and LVS on the chip used a copy of signoff/testchip.toml with the layout and schematic of build/chip and patience = 4, on two cores. The committed configuration still names no layout, because DRC does not pass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+     - Time
+   * - lvs
+     - 5643 devices and 24 ports match
+     - 1745 s, Magic's flat extraction on one core
+   * - drc
+     - 3916 markers of the recommended pad rules Pad.d1R, Pad.kR and Pad.fR, all in the pad ring, none inside the core
+     - 1057 s
+
+Each of the 24 bond pads of the platform's bondpad_70x70 holds 144 TopVia2 under its Passiv opening, which gives the 3456 markers of Pad.kR. Pad.fR and Pad.d1R are met where the kit's bond pad meets its I/O cell. The flattened chip holds about 2.1 million contacts, nearly all in the kit's pad cells, and Magic spends most of the LVS time reading them.
+
 Netlist check
 -------------
 
