@@ -936,7 +936,7 @@ CI runs ``bash .ci/run`` on a clean clone. The script installs what the distribu
 
 At the end, ``python -m figtox.ci.lanes build/lanes/stages.tsv`` prints the lane table. It gives each lane's stage count, the minutes at which the lane started and ended, its wall minutes, its core-minutes and its status, with the failed stages named, and a last row for the whole run. ``make test`` fails when a lane fails or the table cannot be read.
 
-``bash .ci/run`` on a clean clone of commit 936ae4d (2026-12-21) with an empty HOME gave the table below on the 8-core machine, on which another simulation of up to three ngspice processes ran at the same time. Every configuration ended SIGNOFF PASS, or SIGNOFF OPEN on its pending rows only.
+``bash .ci/run`` on a clean clone of commit 65ed455 with an empty HOME gave the table below on 6 cores of the 8-core machine (``taskset -c 2-7``), while a 2-core run of the same tree held the other two. Every configuration ended SIGNOFF PASS, or SIGNOFF OPEN on its pending rows only.
 
 .. list-table::
    :header-rows: 1
@@ -945,40 +945,52 @@ At the end, ``python -m figtox.ci.lanes build/lanes/stages.tsv`` prints the lane
      - Started (min)
      - Ended (min)
      - Core-minutes
-   * - shiftreg
-     - 0.1
-     - 25.2
-     - 61.2
    * - dds_frontend
-     - 0.1
-     - 26.3
-     - 22.4
+     - 0.0
+     - 26.9
+     - 21.0
    * - figtox
-     - 0.1
-     - 22.5
-     - 33.6
+     - 0.0
+     - 25.3
+     - 35.7
+   * - capture
+     - 0.0
+     - 24.5
+     - 16.2
+   * - shiftreg
+     - 0.0
+     - 24.5
+     - 60.4
    * - ringosc
-     - 0.1
-     - 12.3
-     - 3.5
+     - 0.0
+     - 14.3
+     - 4.4
    * - dac_array
-     - 0.1
-     - 10.8
+     - 0.0
+     - 13.1
      - 9.4
    * - tests
      - 0.2
-     - 6.5
+     - 13.1
+     - 3.5
+   * - enables
+     - 0.0
+     - 7.8
+     - 2.9
+   * - testchip
+     - 0.0
      - 1.6
-   * - capture, enables, testchip
+     - 0.5
+   * - library (block and rings of the figtox lane)
      - 0.0
-     - 0.0
-     - 0.0
+     - 0.4
+     - 0.2
    * - all lanes
      - 0.0
-     - 26.3
-     - 131.6
+     - 26.9
+     - 154.3
 
-The same commit under ``taskset -c 0,1``, on 2 cores of the same machine, took 61.9 minutes and 122.1 core-minutes, the shift register's lane ending at 48.6 minutes and the DDS front end's at 61.9.
+Commit 6e8c473, whose tree differs from 65ed455 only by the chip's layout, took 82.6 minutes and 162.9 core-minutes under ``taskset -c 0,1`` on 2 cores of the same machine, the front end's and the library's lanes ending last. That is over the 60 minutes that CI is planned for, which holds on the 8-core machine only.
 
 Package layout
 --------------
