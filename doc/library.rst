@@ -1014,7 +1014,11 @@ Package layout
      - the ring oscillator bench's post script and the hand estimate
    * - figtox/shiftreg
      - the chain's Verilog writer and clock margins, and the shift-register bench's post script
+   * - figtox/registers
+     - the capture and enable registers' Verilog writer, their benches' writers and post scripts, the pad-load check and the gate-level simulation
+   * - figtox/padout.py
+     - the pad and board load of a pad output and the reader of its eye, shared by the capture and chain benches
    * - figtox/chip
-     - the test chip's seal ring and the seal check
+     - the test chip's seal ring and seal check, its Verilog writer, the netlist check, the structures' abstracts, the layout merge and the schematic writer
    * - figtox/ci
      - the bench timer and the lane table
