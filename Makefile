@@ -27,7 +27,7 @@ DESIGNS := $(patsubst block/%/config.mk,%,$(sort $(wildcard block/*/config.mk)))
 # one signoff configuration a lane, the chain's first because it is the longest
 LANES := shiftreg dds_frontend dac_array ringosc figtox capture enables testchip
 
-.PHONY: all gds lef block array design extract lib midpoint pulses verilog views test unit synth lanes clean slack-library driver padload \
+.PHONY: all gds lef block array design extract lib midpoint finestep pulses verilog views test unit synth lanes clean slack-library driver padload \
 	$(addprefix signoff-,$(LANES)) $(addprefix rings-,$(DESIGNS) dac_array) gatelevel-capture gatelevel-enables seal seal-check \
 	chip-netlist gatelevel-testchip chip chip-abstracts
 
@@ -80,6 +80,10 @@ lib: extract
 midpoint: lib
 	@$(call timed,$(NICE) $(PY) -m figtox.characterise.midpoint --lib build/lib/figtox_typ_3p3V_25C.lib --misses lib/midpoint_misses.txt,midpoint check,figtox)
 
+# listed entries of the committed Liberty files against a bench whose time step a halving no longer moves
+finestep: extract
+	@$(call timed,$(NICE) $(PY) -m figtox.characterise.finestep --points lib/finestep_points.txt --libs lib,fine-step check,figtox)
+
 # the flip-flop's pulse widths, simulated again with a plain bench
 pulses: lib
 	@$(call timed,$(NICE) $(PY) -m figtox.characterise.pulses --lib build/lib/figtox_typ_3p3V_25C.lib,pulse check,figtox)
@@ -130,7 +134,7 @@ slack-library: build/block/library/6_final.gds
 # lanes: what each configuration judges, then signoff run on it
 run_signoff = @$(call timed,$(1) signoff run signoff/$(2).toml,signoff $(2),$(2))
 
-signoff-figtox: unit verilog lef midpoint pulses driver synth rings-library slack-library
+signoff-figtox: unit verilog lef midpoint finestep pulses driver synth rings-library slack-library
 	$(call run_signoff,$(NICE),figtox)
 
 signoff-shiftreg: rings-shiftreg
