@@ -19,14 +19,14 @@ module figtox_cellctl_1 (M, N, R, C, SA, SB, VDD, VSS);
   and (SB, positive, on);
 
   specify
-    (M => SA) = (0.272, 0.273);
+    (M => SA) = (0.272, 0.274);
     (N => SA) = (0.452, 0.381);
     (R => SA) = (0.465, 0.378);
     (C => SA) = (0.504, 0.334);
-    (M => SB) = (0.338, 0.200);
-    (N => SB) = (0.384, 0.428);
+    (M => SB) = (0.338, 0.201);
+    (N => SB) = (0.385, 0.428);
     (R => SB) = (0.394, 0.444);
-    (C => SB) = (0.351, 0.480);
+    (C => SB) = (0.351, 0.481);
   endspecify
 endmodule
 `endcelldefine

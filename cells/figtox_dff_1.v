@@ -16,7 +16,7 @@ module figtox_dff_1 (D, CLK, RESET_B, Q, VDD, VSS);
 
   specify
     (posedge CLK => (Q +: D)) = (0.498, 0.483);
-    (negedge RESET_B => (Q +: 1'b0)) = (0.355, 0.355);
+    (negedge RESET_B => (Q +: 1'b0)) = (0.356, 0.356);
     $setuphold(posedge CLK, D, 0.157, 0.068);
     $recrem(posedge RESET_B, posedge CLK, 0.149, -0.141);
     $width(posedge CLK, 0.157);

@@ -9,7 +9,7 @@ module figtox_inv_1 (A, Y, VDD, VSS);
   not (Y, A);
 
   specify
-    (A => Y) = (0.287, 0.191);
+    (A => Y) = (0.288, 0.192);
   endspecify
 endmodule
 `endcelldefine

@@ -17,7 +17,7 @@ module figtox_mux2_1 (A0, A1, S, X, VDD, VSS);
 
   specify
     (A0 => X) = (0.251, 0.347);
-    (A1 => X) = (0.252, 0.347);
+    (A1 => X) = (0.252, 0.348);
     (S => X) = (0.368, 0.349);
   endspecify
 endmodule

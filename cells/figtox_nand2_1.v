@@ -10,8 +10,8 @@ module figtox_nand2_1 (A, B, Y, VDD, VSS);
   nand (Y, A, B);
 
   specify
-    (A => Y) = (0.271, 0.271);
-    (B => Y) = (0.294, 0.219);
+    (A => Y) = (0.271, 0.273);
+    (B => Y) = (0.295, 0.220);
   endspecify
 endmodule
 `endcelldefine

@@ -10,8 +10,8 @@ module figtox_nor2_1 (A, B, Y, VDD, VSS);
   nor (Y, A, B);
 
   specify
-    (A => Y) = (0.337, 0.200);
-    (B => Y) = (0.408, 0.169);
+    (A => Y) = (0.338, 0.201);
+    (B => Y) = (0.408, 0.170);
   endspecify
 endmodule
 `endcelldefine

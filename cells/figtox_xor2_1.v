@@ -10,8 +10,8 @@ module figtox_xor2_1 (A, B, X, VDD, VSS);
   xor (X, A, B);
 
   specify
-    (A => X) = (0.394, 0.354);
-    (B => X) = (0.422, 0.403);
+    (A => X) = (0.395, 0.354);
+    (B => X) = (0.423, 0.403);
   endspecify
 endmodule
 `endcelldefine

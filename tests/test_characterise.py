@@ -248,3 +248,76 @@ def test_a_register_with_its_own_index_is_refused(tmp_path):
                     loads=PAD_LOADS)
     with pytest.raises(CharacterisationError, match="keep the library's load index"):
         sequential.plan([register], [CORNER], tmp_path)
+
+
+def ramp_wave(step, rise=(1e-9, 2e-9), end=4e-9):
+    """Y rising straight from 0 at rise[0] to VDD at rise[1], sampled every step."""
+    count = round(end / step)
+    time = tuple(k * step for k in range(count + 1))
+    share = [min(max((at - rise[0]) / (rise[1] - rise[0]), 0), 1) for at in time]
+    return Wave(time, {"v(y)": tuple(VDD * value for value in share)})
+
+
+def refined(coarse, finer):
+    """A simulate_runs that gives the coarse wave first and the finer one after, and records its calls."""
+    calls = []
+
+    def simulate_runs(job, runs, caps=None, ends=None):
+        calls.append((caps, ends))
+        return [coarse if caps is None else finer for _ in runs]
+    return simulate_runs, calls
+
+
+def window(k, wave):
+    return *session.edge_window(wave, "Y", 1, VDD, "test"), 1.5e-9
+
+
+def arc_job(tmp_path):
+    arc = session.arcs(INVERTER)[0]
+    return job(tmp_path, "arc", arc=arc, edge=1, start=arc.starts[1][0])
+
+
+def test_a_coarse_edge_is_run_again_finer_to_past_its_end(tmp_path):
+    coarse, finer = ramp_wave(0.1e-9), ramp_wave(0.02e-9)
+    simulate_runs, calls = refined(coarse, finer)
+    waves, timing = session.resolved(arc_job(tmp_path), ["run"], window, simulate_runs)
+    assert waves == [coarse] and timing == [finer]
+    (start, end), edge = (1.2e-9, 1.8e-9), 0.6e-9
+    assert calls[1][0] == pytest.approx([edge / session.FINER_STEPS])
+    assert calls[1][1] == pytest.approx([end + edge]) and len(calls) == 2
+
+
+def test_the_finer_run_lasts_an_edge_past_an_input_that_crosses_after_the_output(tmp_path):
+    simulate_runs, calls = refined(ramp_wave(0.1e-9), ramp_wave(0.02e-9))
+    session.resolved(arc_job(tmp_path), ["run"], lambda k, wave: (*window(k, wave)[:2], 3e-9), simulate_runs)
+    assert calls[1][1] == pytest.approx([3.6e-9])
+
+
+def test_a_resolved_edge_is_not_run_again(tmp_path):
+    fine = ramp_wave(0.6e-9 / (session.EDGE_STEPS + 1))
+    simulate_runs, calls = refined(fine, None)
+    assert session.resolved(arc_job(tmp_path), ["run"], window, simulate_runs) == ([fine], [fine]) and len(calls) == 1
+
+
+def test_an_edge_that_stays_coarse_fails(tmp_path):
+    coarse = ramp_wave(0.1e-9)
+    simulate_runs, calls = refined(coarse, coarse)
+    with pytest.raises(CharacterisationError, match="after 3 finer runs"):
+        session.resolved(arc_job(tmp_path), ["run"], window, simulate_runs)
+    assert len(calls) == 1 + session.REFINEMENTS
+
+
+def test_the_widest_step_is_the_one_that_reaches_into_the_span():
+    wave = Wave((0, 1e-10, 5e-10, 6e-10, 1e-9), {})
+    assert wave.widest(5.5e-10, 5.8e-10) == pytest.approx(1e-10)
+    assert wave.widest(4e-10, 5.5e-10) == pytest.approx(4e-10)
+    assert wave.widest(0.5e-10, 6e-10) == pytest.approx(4e-10)
+
+
+def test_an_output_off_its_rails_fails():
+    time = (0, 1e-9, 2e-9)
+    with pytest.raises(CharacterisationError, match="away from the fall rail"):
+        session.settled(Wave(time, {"v(y)": (1.0, 3.3, 3.3)}), "Y", 1, VDD, "test")
+    with pytest.raises(CharacterisationError, match="has not settled at the rise rail"):
+        session.settled(Wave(time, {"v(y)": (0, 2.0, 3.2)}), "Y", 1, VDD, "test")
+    session.settled(Wave(time, {"v(y)": (0, 2.0, 3.29)}), "Y", 1, VDD, "test")

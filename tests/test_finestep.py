@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from figtox.characterise import finestep, session
+from figtox.characterise import combinational, finestep, session
 from figtox.characterise.corners import CharacterisationError, LIMITS, corners
 from figtox.characterise.liberty import LibertyError
 from figtox.library import catalogue
@@ -117,7 +117,7 @@ def test_printed_figures_are_read_and_garbled_or_unsettled_ones_fail():
             finestep.read_figure(text, table, corner, "test")
 
 
-def test_the_slow_nor2_entry_converges_and_the_coarse_table_entry_fails(tmp_path):
+def test_the_slow_nor2_entry_converges_and_agrees_with_the_characterisers_bench(tmp_path):
     netlist = ROOT / "build/extracted/figtox_nor2_1.spice"
     assert netlist.exists(), "the NOR2's extracted netlist is missing, and make extract writes it"
     point = finestep.Point(NOR, "typ_3p3V_25C", 3.0, 20.0)
@@ -128,4 +128,9 @@ def test_the_slow_nor2_entry_converges_and_the_coarse_table_entry_fails(tmp_path
     figure, cap, move = finestep.simulate_state(finestep.StateRun(job, point, table))
     assert abs(move) < finestep.SETTLED and cap < session.length(session.Run(start, "B", 3e-9, 20e-15)) / session.STEPS
 
+    # the table entry that the coarse step gave fails, and the characteriser's resolved run lands within 0.5 ps
     assert finestep.judge(68.57e-12, figure)[1] is False
+    run = session.Run(start, "B", 3e-9, 20e-15)
+    measured = combinational.measure(session.Job("arc", cell, corner, netlist, tmp_path / "characteriser", corner.models(),
+                                                 arc=table.arc, edge=table.edge, start=start), [run])[run][0]
+    assert measured == pytest.approx(figure, abs=0.5e-12)

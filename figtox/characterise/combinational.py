@@ -2,8 +2,8 @@ import itertools
 import re
 
 from figtox.characterise.corners import CharacterisationError
-from figtox.characterise.session import (EDGES, Job, Run, WORK, arcs, circuit, edge_timing, energy, node, number,
-                                         simulate, transients)
+from figtox.characterise.session import (EDGES, LEAD, Job, Run, WORK, arcs, circuit, edge_timing, edge_window, energy,
+                                         node, number, ramp, resolved, settled, simulate, transients)
 
 
 def plan(cells, corners, netlists, work=WORK):
@@ -44,10 +44,18 @@ def greatest_capacitance(measured):
 def measure(job, runs):
     """{run: (delay, transition, energy)} of the arc's edge in each run."""
     arc, vdd, found = job.arc, job.corner.vdd, {}
-    for run, wave in zip(runs, transients(job, runs)):
+
+    def where(run):
         start = " ".join(f"{pin}={level}" for pin, level in zip(job.cell.inputs, run.start))
-        where = f"{job.name} from {start} at {run.slew * 1e12:.4g} ps, {run.load * 1e15:.4g} fF"
-        delay, transition = edge_timing(wave, arc.pin, arc.output, job.edge, vdd, where)
+        return f"{job.name} from {start} at {run.slew * 1e12:.4g} ps, {run.load * 1e15:.4g} fF"
+
+    def window(k, wave):
+        return *edge_window(wave, arc.output, job.edge, vdd, where(runs[k])), LEAD + ramp(runs[k].slew) / 2
+
+    waves, timing = resolved(job, runs, window)
+    for run, wave, fine in zip(runs, waves, timing, strict=True):
+        settled(wave, arc.output, job.edge, vdd, where(run))
+        delay, transition = edge_timing(fine, arc.pin, arc.output, job.edge, vdd, where(run))
         found[run] = (delay, transition, energy(wave, job, run.load))
     return found
 

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from figtox.characterise.corners import CharacterisationError, corners
 from figtox.characterise.liberty import LibertyError, read_liberty, time_unit
-from figtox.characterise.session import EDGES, Job, Run, arcs, edge_timing, transients
+from figtox.characterise.combinational import measure
+from figtox.characterise.session import EDGES, Job, Run, arcs
 from figtox.characterise.tables import interpolate, lookup
 from figtox.library import catalogue
 
@@ -110,8 +111,7 @@ def simulated(found, corner_name, netlists):
                                corner.models(), arc=arc, edge=edge)
         slew, load = found["slew"] * found["unit"], found["load"] * 1e-15
         run = Run(arc.starts[edge][0], "A", slew, load)
-        wave = transients(job, [run])[0]
-        delays[EDGES[edge]] = edge_timing(wave, "A", "Y", edge, corner.vdd, job.name)[0]
+        delays[EDGES[edge]] = measure(job, [run])[run][0]
     return delays
 
 

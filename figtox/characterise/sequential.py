@@ -157,7 +157,7 @@ def pwl(stimulus, pin, vdd):
     return points
 
 
-def commands(job, stimuli, tag):
+def commands(job, stimuli, tag, caps=None):
     cell, corner = job.cell, job.corner
     names = session.probes(job)
     lines = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=10", f"save {' '.join(names)}"]
@@ -165,7 +165,7 @@ def commands(job, stimuli, tag):
         for pin in cell.inputs:
             lines.append(f"alter @v{node(pin)}[pwl] = [ {' '.join(map(number, pwl(stimulus, pin, corner.vdd)))} ]")
         lines += [f"alter cload_{node(pin)} = {number(stimulus.load)}" for pin in cell.outputs]
-        step = stimulus.end / session.STEPS
+        step = caps[k] if caps else stimulus.end / session.STEPS
         lines += [f"tran {number(step / 10)} {number(stimulus.end)} 0 {number(step)}",
                   f"wrdata {tag}{k}.txt {' '.join(names)}", "destroy all"]
     return lines
@@ -176,11 +176,19 @@ def waves(job, stimuli, tag):
     return [session.read_wave(job.folder / f"{tag}{k}.txt", names, stimulus.end) for k, stimulus in enumerate(stimuli)]
 
 
-def transients(job, stimuli, options=session.OPTIONS):
-    """[Wave] of each stimulus, from one ngspice process."""
+def transients(job, stimuli, options=session.OPTIONS, caps=None):
+    """[Wave] of each stimulus, from one ngspice process, with the step capped at the stimulus' length over
+    STEPS or at its entry in caps."""
     lines = session.circuit(job, "pwl(0 0)", options)
-    session.simulate(job, lines + [".control", *commands(job, stimuli, "run"), "quit", ".endc"])
+    session.simulate(job, lines + [".control", *commands(job, stimuli, "run", caps), "quit", ".endc"])
     return waves(job, stimuli, "run")
+
+
+def shortened(job, stimuli, caps=None, ends=None):
+    """transients of the stimuli, each ending at its entry in ends where they are given."""
+    if ends:
+        stimuli = [dataclasses.replace(stimulus, end=end) for stimulus, end in zip(stimuli, ends, strict=True)]
+    return transients(job, stimuli, caps=caps)
 
 
 def start_session(job, options=session.OPTIONS):
@@ -433,20 +441,32 @@ def measure_delays(job, points):
     register, vdd = job.cell.register, job.corner.vdd
     keys = [(clock, slew, load) for clock in clocks(job.kind) for slew, load in points]
     runs = [delay_run(register, job.kind, slew, load, clock) for clock, slew, load in keys]
-    found = {}
-    for key, (stimulus, reference, pin, level), wave in zip(keys, runs, transients(job, [run[0] for run in runs]), strict=True):
-        where = f"{job.name} with CLK {key[0]} at {key[1] * 1e12:.4g} ps, {key[2] * 1e15:.4g} fF"
-        at = reached(wave, register.output, level, vdd, stimulus.levels)
-        if at is None:
-            raise CharacterisationError(f"{where}: Q does not settle at {level}")
-        moved = [time for time in wave.crossings(f"v({node(pin)})", vdd / 2, 1 if pin == register.clock else 0)
-                 if time > stimulus.levels]
+
+    def where(key):
+        return f"{job.name} with CLK {key[0]} at {key[1] * 1e12:.4g} ps, {key[2] * 1e15:.4g} fF"
+
+    def edge(wave, k):
+        stimulus, _, _, level = runs[k]
         lower, upper = (last_crossing(wave, register.output, pct / 100 * vdd, level, stimulus.levels)
                         for pct in (session.SLEW_LOWER_PCT, session.SLEW_UPPER_PCT))
-        if len(moved) != 1 or lower is None or upper is None:
-            raise CharacterisationError(f"{where}: the edges cannot be measured")
+        if lower is None or upper is None:
+            raise CharacterisationError(f"{where(keys[k])}: the edges cannot be measured")
+        return min(lower, upper), max(lower, upper)
+
+    waves, timing = session.resolved(job, [run[0] for run in runs],
+                                     lambda k, wave: (*edge(wave, k), runs[k][1]), shortened)
+    found = {}
+    for k, (key, (stimulus, reference, pin, level), wave, fine) in enumerate(zip(keys, runs, waves, timing, strict=True)):
+        at = reached(fine, register.output, level, vdd, stimulus.levels)
+        if at is None or reached(wave, register.output, level, vdd, stimulus.levels) is None:
+            raise CharacterisationError(f"{where(key)}: Q does not settle at {level}")
+        moved = [time for time in fine.crossings(f"v({node(pin)})", vdd / 2, 1 if pin == register.clock else 0)
+                 if time > stimulus.levels]
+        if len(moved) != 1:
+            raise CharacterisationError(f"{where(key)}: the edges cannot be measured")
+        lower, upper = edge(fine, k)
         start = moved[0] - ramp(key[1]) / 2 - session.LEAD
-        found[key] = (at - moved[0], abs(upper - lower), windowed_energy(wave, job, start, key[2], level == 1))
+        found[key] = (at - moved[0], upper - lower, windowed_energy(wave, job, start, key[2], level == 1))
     return found
 
 

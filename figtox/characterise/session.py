@@ -24,7 +24,17 @@ EDGES = ("fall", "rise")
 TEMPLATES = {"delay": f"delay_{len(SLEWS)}x{len(LOADS)}", "energy": f"energy_{len(SLEWS)}x{len(LOADS)}"}
 OPTIONS = "method=gear reltol=1e-4 chgtol=1e-16"
 LEAD = 50e-12
+
+# A run's step is capped at its length over STEPS, which can leave a slow output edge with five steps and its
+# 50% crossing some picoseconds off. Where a step inside the measured edge (from its last 20% to its last 80%
+# crossing) is longer than the edge over EDGE_STEPS, the run is simulated again with its step capped at the
+# edge over FINER_STEPS, until one edge length past the edge or past the input's 50% crossing, whichever is
+# later. Delay and slew come from that run, and the energy and the settled output from the full one. An edge
+# still that coarse after REFINEMENTS such runs fails the job.
 STEPS = 50
+EDGE_STEPS = 16
+FINER_STEPS = 20
+REFINEMENTS = 3
 
 # A run goes on past the input edge for SETTLE, or for the load times SETTLE_OHMS when that is longer.
 # 100 kohm gives some nine time constants of the weakest pull so far (the NAND2's stacked pull-down at the
@@ -335,10 +345,12 @@ def simulate(job, lines):
     return text
 
 
-def transients(job, runs):
-    """[Wave] of each run, from one ngspice process."""
+def transients(job, runs, caps=None, ends=None):
+    """[Wave] of each run, from one ngspice process. A run lasts its length unless ends gives its end, and its
+    step is capped at its length over STEPS unless caps gives the cap."""
     cell, corner = job.cell, job.corner
     names = probes(job)
+    ends = ends or [length(run, cell.drive) for run in runs]
     lines = circuit(job, "pwl(0 0)") + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                                         "set numdgt=10", f"save {' '.join(names)}"]
     for k, run in enumerate(runs):
@@ -348,12 +360,37 @@ def transients(job, runs):
                 points += [LEAD, level * corner.vdd, LEAD + ramp(run.slew), (1 - level) * corner.vdd]
             lines.append(f"alter @v{node(pin)}[pwl] = [ {' '.join(map(number, points))} ]")
         lines += [f"alter cload_{node(pin)} = {number(run.load)}" for pin in cell.outputs]
-        end = length(run, cell.drive)
-        step = end / STEPS
-        lines += [f"tran {number(step / 10)} {number(end)} 0 {number(step)}",
+        step = caps[k] if caps else ends[k] / STEPS
+        lines += [f"tran {number(step / 10)} {number(ends[k])} 0 {number(step)}",
                   f"wrdata run{k}.txt {' '.join(names)}", "destroy all"]
     simulate(job, lines + ["quit", ".endc"])
-    return [read_wave(job.folder / f"run{k}.txt", names, length(run, cell.drive)) for k, run in enumerate(runs)]
+    return [read_wave(job.folder / f"run{k}.txt", names, end) for k, end in enumerate(ends)]
+
+
+def resolved(job, runs, window, simulate_runs=transients):
+    """(waves, timing waves) of the runs: each run's full wave, and the wave that resolves its measured edge.
+
+    simulate_runs(job, runs, caps, ends) runs them, with caps and ends as transients takes them, and
+    window(k, wave) gives (start, end) of run k's edge and the time at which its input crosses 50%."""
+    waves = simulate_runs(job, runs)
+    timing, checked = list(waves), range(len(runs))
+    for attempt in range(1, REFINEMENTS + 2):
+        coarse = {}
+        for k in checked:
+            start, end, middle = window(k, timing[k])
+            if timing[k].widest(start, end) > (end - start) / EDGE_STEPS:
+                coarse[k] = ((end - start) / FINER_STEPS, max(end, middle) + end - start)
+        if not coarse:
+            break
+        if attempt > REFINEMENTS:
+            raise CharacterisationError(f"{job.name}: the output edge of run {min(coarse)} has a step longer than "
+                                        f"a {EDGE_STEPS}th of it after {REFINEMENTS} finer runs")
+        checked = list(coarse)
+        finer = dataclasses.replace(job, folder=job.folder / f"finer{attempt}")
+        found = simulate_runs(finer, [runs[k] for k in checked], [coarse[k][0] for k in checked], [coarse[k][1] for k in checked])
+        for k, wave in zip(checked, found, strict=True):
+            timing[k] = wave
+    return waves, timing
 
 
 @dataclasses.dataclass
@@ -369,6 +406,10 @@ class Wave:
             if (before < 0 <= after) if edge else (before > 0 >= after):
                 found.append(self.time[k] + (self.time[k + 1] - self.time[k]) * before / (before - after))
         return found
+
+    def widest(self, start, end):
+        """The longest time step that reaches into the span from start to end."""
+        return max(after - before for before, after in zip(self.time, self.time[1:]) if after > start and before < end)
 
     def charge(self, name, start=None):
         """What a source delivered from the start time on, less its standing current at the end."""
@@ -387,22 +428,34 @@ def read_wave(path, names, end=None):
     return Wave(tuple(columns.pop("time")), {name: tuple(values) for name, values in columns.items()})
 
 
-def edge_timing(wave, pin, output, edge, vdd, where):
-    """(delay, transition) of the output's edge, from the pin's crossing of its threshold."""
+def edge_window(wave, output, edge, vdd, where):
+    """(start, end) of the output's edge, from its last 20% and 80% crossings."""
+    lower, upper = (wave.crossings(f"v({node(output)})", pct / 100 * vdd, edge) for pct in (SLEW_LOWER_PCT, SLEW_UPPER_PCT))
+    if not (lower and upper):
+        raise CharacterisationError(f"{where}: {output} does not cross every threshold")
+    return min(lower[-1], upper[-1]), max(lower[-1], upper[-1])
+
+
+def settled(wave, output, edge, vdd, where):
+    """Refuse a run whose output does not start near the rail it leaves or does not end at the rail it reaches."""
     start, end = wave.values[f"v({node(output)})"][0], wave.values[f"v({node(output)})"][-1]
     if abs(start - (1 - edge) * vdd) > 0.1 * vdd:
         raise CharacterisationError(f"{where}: {output} starts at {start:.4g} V, away from the {EDGES[1 - edge]} rail")
     if abs(end - edge * vdd) > 0.01 * vdd:
         raise CharacterisationError(f"{where}: {output} ends at {end:.4g} V and has not settled at the {EDGES[edge]} rail")
+
+
+def edge_timing(wave, pin, output, edge, vdd, where):
+    """(delay, transition) of the output's edge, from the pin's crossing of its threshold."""
     driven = wave.values[f"v({node(pin)})"]
     moved = wave.crossings(f"v({node(pin)})", THRESHOLD_PCT / 100 * vdd, int(driven[-1] > driven[0]))
     if len(moved) != 1:
         raise CharacterisationError(f"{where}: the input {pin} crosses its threshold {len(moved)} times")
-    middle, lower, upper = (wave.crossings(f"v({node(output)})", pct / 100 * vdd, edge)
-                            for pct in (THRESHOLD_PCT, SLEW_LOWER_PCT, SLEW_UPPER_PCT))
-    if not (middle and lower and upper):
+    middle = wave.crossings(f"v({node(output)})", THRESHOLD_PCT / 100 * vdd, edge)
+    start, end = edge_window(wave, output, edge, vdd, where)
+    if not middle:
         raise CharacterisationError(f"{where}: {output} does not cross every threshold")
-    return middle[-1] - moved[0], abs(upper[-1] - lower[-1])
+    return middle[-1] - moved[0], end - start
 
 
 def energy(wave, job, load):
