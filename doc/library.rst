@@ -203,6 +203,8 @@ Characterisation
 
 Delay, output slew and energy tables are 8 x 8, indexed by input slew and output load. Delays are measured from 50% of the input to 50% of the output, and slews between 20% and 80%, with a straight input ramp. Energy is taken from the supplies, less the load's CV2 where the output charges it. Pin capacitance is the charge over the swing, the greater of both edges and every side state, and leakage is given for every input state.
 
+A run's time step is first capped at a fiftieth of its length, which settles the output for 100 kohm times the load. With a slow input into a light load, that cap leaves about five steps across the output edge. Where a step inside the measured output edge, from its last 20% crossing to its last 80% crossing, is longer than a sixteenth of that edge, the run is simulated again with its step capped at a twentieth of the edge. The second run ends one edge length after the edge or after the input's 50% crossing, whichever is later. Delay and slew are taken from it, and energy and the settled output from the first run. The flip-flop's clock-to-Q and clear runs are treated the same way. The constraint searches are not, because they compare runs of one deck with each other.
+
 .. list-table::
    :header-rows: 1
 
@@ -215,7 +217,7 @@ Delay, output slew and energy tables are 8 x 8, indexed by input slew and output
 
 The points lie closer at slow inputs and light loads, because the delay bends there. With a slow input and a light load the output switches while the input is still far from its threshold, so the falling delay of the inverter first rises with the input slew and then falls, and turns negative past about 1.5 ns at 1 fF.
 
-Most arcs are switched from one state of the other inputs. An arc that several states can switch, such as B to X of figtox_xor2_1 with A low or high, has a timing group and an internal_power group for each state, with its ``when`` and its own sense (positive_unate or negative_unate), as the kit's XOR2 has. Every state is simulated over the whole grid. A default group without ``when`` follows them, with the arc's overall sense. Entry by entry, it holds the greatest delay, the greatest slew and the greatest energy over the states, each taken on its own, so a tool that does not read ``when`` is never optimistic. At 3 ns and 2.2 fF, for example, the falling X of figtox_xor2_1 from B has a slew of 90 ps with A low and 379 ps with A high, and a delay of 738 ps with A low and -159 ps with A high. Its default group gives 738 ps and 379 ps.
+Most arcs are switched from one state of the other inputs. An arc that several states can switch, such as B to X of figtox_xor2_1 with A low or high, has a timing group and an internal_power group for each state, with its ``when`` and its own sense (positive_unate or negative_unate), as the kit's XOR2 has. Every state is simulated over the whole grid. A default group without ``when`` follows them, with the arc's overall sense. Entry by entry, it holds the greatest delay, the greatest slew and the greatest energy over the states, each taken on its own, so a tool that does not read ``when`` is never optimistic. At 3 ns and 2.2 fF, for example, the falling X of figtox_xor2_1 from B has a slew of 89 ps with A low and 378 ps with A high, and a delay of 739 ps with A low and -159 ps with A high. Its default group gives 739 ps and 378 ps.
 
 figtox_fill_1 and figtox_fill_2 are in every Liberty file with their area and supply pins, marked as fill cells that synthesis must not use and that no tool may resize, as the kit's fills are.
 
@@ -302,7 +304,7 @@ Tables between grid points
 
 ``make midpoint`` runs ``python -m figtox.characterise.midpoint``, which simulates every delay and slew table of the typical Liberty at the middle of each square of its grid (49 points a table), with the characteriser's own bench, and compares the simulation with the table's bilinear interpolation. A table passes when every midpoint lies within 5% or 2 ps of ngspice, the tolerance of signoff's arcs check at grid points. A default group is compared with the greatest of its states. The check fails when a table misses and is not listed in lib/midpoint_misses.txt, and when a listed table passes or does not exist.
 
-Six of the 182 tables of the typical Liberty are listed. The values below are their worst midpoints in the midpoint check of ``bash .ci/run`` on a clean clone of commit c43d068 (2026-12-20, on 8 cores shared with other work), whose Liberty files equal the committed ones.
+Seven of the 222 tables of the typical Liberty are listed. The values below are their worst midpoints in the midpoint check of the Liberty files of commit 312c4ad (2026-12-21, 8 workers).
 
 .. list-table::
    :header-rows: 1
@@ -313,30 +315,102 @@ Six of the 182 tables of the typical Liberty are listed. The values below are th
      - ngspice (ps)
    * - figtox_nor2_1 B to Y, A low, cell_fall
      - 2.6 ns, 14.5 fF
-     - 23.1
-     - 29.4
+     - 26.2
+     - 32.6
    * - figtox_xor2_1 B to X, A high, cell_fall
-     - 2.6 ns, 14.5 fF
-     - 73.3
-     - 79.4
+     - 1.8 ns, 6.75 fF
+     - 25.4
+     - 28.4
    * - figtox_therm2_1 A2 to R1, A1 low, cell_rise
      - 2.6 ns, 14.5 fF
-     - 33.8
-     - 36.1
+     - 34.0
+     - 36.3
    * - figtox_xor2_1 A to X, default, fall_transition
      - 0.11 ns, 6.75 fF
-     - 78.3
-     - 73.8
+     - 78.2
+     - 73.6
+   * - figtox_xor2_1 A to X, default, rise_transition
+     - 0.28 ns, 14.5 fF
+     - 201.4
+     - 191.7
    * - figtox_xor2_1 B to X, default, cell_rise
      - 0.28 ns, 1.6 fF
-     - 142.4
-     - 133.6
+     - 142.6
+     - 133.8
    * - figtox_xor2_1 B to X, default, fall_transition
      - 0.11 ns, 6.75 fF
-     - 76.6
-     - 72.5
+     - 76.5
+     - 72.4
 
-The first three lie in the bend at slow inputs and light loads. In the last three the slowest state changes between grid points, and the default table lies above both states, so it is pessimistic there.
+The first three lie in the bend at slow inputs and light loads. In the last four the slowest state changes between grid points, and the default table lies above both states, so it is pessimistic there.
+
+Fine-step check
+~~~~~~~~~~~~~~~
+
+``make finestep`` runs ``python -m figtox.characterise.finestep``, which simulates the Liberty entries listed in lib/finestep_points.txt again on the extracted cells and compares each with its table in the committed Liberty file of its corner. The bench is a deck of its own with the library's conventions, a straight input ramp whose 20% to 80% time is the index slew, the side inputs at the table's ``when`` state and a lumped load of the index value, and ngspice's own measure statements time the edges. The time step starts at a five-hundredth of the run's length and is halved until a halving moves the figure by less than 0.1 ps. The check fails when ten halvings do not settle a figure, when an entry lies more than 5% or 2 ps from its simulation, and when the list, a table, a grid point or a Liberty file is missing or cannot be read. A default group is compared with the greatest of its states.
+
+The listed entries are slow inputs into light loads, whose output edge is short beside the run. ``make finestep`` on commit 312c4ad gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Entry
+     - Corner
+     - Input slew, load
+     - Table (ps)
+     - ngspice (ps)
+   * - figtox_inv_1 A to Y, cell_fall
+     - typ_3p3V_25C
+     - 3 ns, 4.5 fF
+     - 11.60
+     - 11.87
+   * - figtox_nor2_1 B to Y, A low, cell_fall
+     - typ_3p3V_25C
+     - 3 ns, 20 fF
+     - 73.00
+     - 73.32
+   * - figtox_nor2_1 B to Y, A low, cell_fall
+     - typ_3p3V_25C
+     - 2.2 ns, 9 fF
+     - -10.93
+     - -10.66
+   * - figtox_nor2_1 B to Y, A low, cell_fall
+     - slow_3p0V_125C
+     - 3 ns, 4.5 fF
+     - 13.96
+     - 14.13
+   * - figtox_nor2_1 B to Y, A low, cell_fall
+     - fast_3p6V_m40C
+     - 2.2 ns, 20 fF
+     - 2.64
+     - 3.00
+   * - figtox_xor2_1 A to X, B high, cell_fall
+     - typ_3p3V_25C
+     - 3 ns, 4.5 fF
+     - 22.94
+     - 23.27
+   * - figtox_xor2_1 A to X, B high, cell_fall
+     - fast_3p6V_m40C
+     - 3 ns, 9 fF
+     - -3.74
+     - -3.41
+   * - figtox_xor2_1 B to X, A high, cell_fall
+     - fast_3p6V_m40C
+     - 3 ns, 20 fF
+     - -30.78
+     - -30.37
+   * - figtox_xor2_1 B to X, A high, cell_fall
+     - fast_3p6V_m40C
+     - 2.2 ns, 20 fF
+     - 39.25
+     - 39.52
+   * - figtox_cellctl_1 M to SB, N low, R and C high, cell_fall
+     - fast_3p6V_m40C
+     - 3 ns, 9 fF
+     - -28.08
+     - -27.52
+
+tests/test_finestep.py covers a difference just past 5% and past 2 ps, the greater of two states in both orders, a figure that never settles, and garbled or missing lists, tables, grid points and Liberty files. It also simulates the typical NOR2 entry on its extracted netlist, where the characteriser's own bench must lie within 0.5 ps of the fine-step bench.
 
 Pulse check
 ~~~~~~~~~~~
@@ -371,11 +445,11 @@ Inverter figures
    * - Input capacitance (A)
      - 5.60 fF
    * - FO4 load and slew
-     - 22.4 fF, 121.9 ps
+     - 22.4 fF, 120.6 ps
    * - FO4 delay, rising output
-     - 135.7 ps
+     - 135.2 ps
    * - FO4 delay, falling output
-     - 119.2 ps
+     - 118.9 ps
    * - Leakage, A low
      - 0.393 pW
    * - Leakage, A high
@@ -399,42 +473,42 @@ figtox_buf_16's tables take their load index from 10 fF to 10 pF (10, 30, 100, 3
      - Transition into 10 pF (ns)
    * - typ_3p3V_25C
      - rise
-     - 321
-     - 2.362
-     - 2.340
-     - 3.221
+     - 319
+     - 2.339
+     - 2.329
+     - 3.171
    * - typ_3p3V_25C
      - fall
      - 288
-     - 2.149
-     - 2.117
-     - 2.685
+     - 2.139
+     - 2.116
+     - 2.656
    * - slow_3p0V_125C
      - rise
-     - 497
-     - 3.628
-     - 3.608
-     - 5.071
+     - 496
+     - 3.616
+     - 3.599
+     - 4.986
    * - slow_3p0V_125C
      - fall
      - 411
-     - 3.081
-     - 3.032
-     - 3.913
+     - 3.064
+     - 3.030
+     - 3.872
    * - fast_3p6V_m40C
      - rise
      - 220
-     - 1.640
-     - 1.622
-     - 2.184
+     - 1.624
+     - 1.615
+     - 2.159
    * - fast_3p6V_m40C
      - fall
      - 224
-     - 1.660
-     - 1.641
-     - 2.052
+     - 1.656
+     - 1.640
+     - 2.035
 
-The transition into 10 pF exceeds the library's default_max_transition of 3 ns at the typical and slow corners. That limit applies to the inputs of the library's cells, which the driver never loads with a board, so figtox_buf_16 is meant for a pad pin. At the slowest edge, 5.1 ns, an output still swings fully at the test chip's rates, below 30 MHz for the ring oscillator's divided output and 10 MHz for the capture register's.
+The transition into 10 pF exceeds the library's default_max_transition of 3 ns at the typical and slow corners. That limit applies to the inputs of the library's cells, which the driver never loads with a board, so figtox_buf_16 is meant for a pad pin. At the slowest edge, 5.0 ns, an output still swings fully at the test chip's rates, below 30 MHz for the ring oscillator's divided output and 10 MHz for the capture register's.
 
 Verilog models and synthesis
 ----------------------------
@@ -800,7 +874,7 @@ Its constraints (block/library/library.sdc) set a 200 MHz clock on CLK with 0.1 
 
 The flow writes the worst path of each group at the slow corner to worst_paths_slow.rpt. ``make slack-library`` runs ``python -m figtox.routed.slack`` on it, which takes the worst setup path, looks up the Liberty delay of every cell on it (the launch clock, the data path and the capture clock) at the timer's input slew and output load, adds the setup time from the flip-flop's table or the output delay, and compares the slack so summed with the timer's. The hand sum leaves out wire delays, so it must agree within 10% of the data path's delay. tests/test_slack.py covers a path to an output port and one to a register, a difference just past the limit on either side, a Liberty with the XOR2's tables doubled, a path from an input port, an unreadable line, a truncated report and a missing file or cell.
 
-The block of commit 8197571 holds 20 launch registers, the 12 cells under test, 16 capture registers, 4 reset buffers and 12 figtox_xor2_1 that fold the captured bits into OUT. The flow added 5 clock buffers and 577 fills, on a die of 95.52 x 94.08 um, rings included. Its worst slacks, from parasitics estimated on the global routes, are given below. The routed check of that commit's ``signoff run signoff/figtox.toml`` found no DRC violation, matched 1270 devices in LVS and found every row cell as now drawn.
+The block of commit 8197571 holds 20 launch registers, the 12 cells under test, 16 capture registers, 4 reset buffers and 12 figtox_xor2_1 that fold the captured bits into OUT. The flow added 5 clock buffers and 577 fills, on a die of 95.52 x 94.08 um, rings included. The routed check of that commit's ``signoff run signoff/figtox.toml`` found no DRC violation, matched 1270 devices in LVS and found every row cell as now drawn. With the Liberty files of commit 312c4ad the flow builds the same clock tree and fills and prints the worst slacks below, from parasitics estimated on the global routes.
 
 .. list-table::
    :header-rows: 1
@@ -809,16 +883,16 @@ The block of commit 8197571 holds 20 launch registers, the 12 cells under test, 
      - Setup slack (ns)
      - Hold slack (ns)
    * - typ_3p3V_25C
-     - 3.233
+     - 3.235
      - 0.197
    * - slow_3p0V_125C
-     - 2.657
+     - 2.659
      - 0.352
    * - fast_3p6V_m40C
      - 3.546
      - 0.113
 
-The worst setup path at the slow corner runs from capture3 through two figtox_xor2_1 to OUT[3]. Summed by hand from the Liberty, the launch clock takes 0.469 ns through two figtox_buf_4, clock to Q 0.535 ns and the two XOR2 0.735 ns, so the data path takes 1.270 ns and the slack is 2.661 ns, against the timer's 2.657 ns.
+The worst setup path at the slow corner runs from capture3 through two figtox_xor2_1 to OUT[3]. Summed by hand from the Liberty, the launch clock takes 0.469 ns through two figtox_buf_4, clock to Q 0.535 ns and the two XOR2 0.734 ns, so the data path takes 1.269 ns and the slack is 2.662 ns, against the timer's 2.659 ns.
 
 DDS front end
 -------------

@@ -142,7 +142,7 @@ Results
      - 3.354, 0.455
      - 3.841, 0.170
 
-At the slow corner the slowest SOUT crossing comes 4.95 ns after its edge, within 0.05 ns of the period at which the reader would count every bit wrong. ``make signoff-capture`` runs ``python -m figtox.registers.capturebench compare build/signoff/capture/report.json`` after the lane's signoff run. It sums the Liberty's clock to Q of figtox_dff_1 into figtox_buf_16's input and the driver's delay into 10.33 pF at the slow corner, 4.372 ns rising and 3.755 ns falling, and fails unless the simulated slowest delay lies within a factor of 1.5 of the greater. In that run the ratio was 1.133.
+At the slow corner the slowest SOUT crossing comes 4.95 ns after its edge, within 0.05 ns of the period at which the reader would count every bit wrong. ``make signoff-capture`` runs ``python -m figtox.registers.capturebench compare build/signoff/capture/report.json`` after the lane's signoff run. It sums the Liberty's clock to Q of figtox_dff_1 into figtox_buf_16's input and the driver's delay into 10.33 pF at the slow corner, and fails unless the simulated slowest delay lies within a factor of 1.5 of the greater. The committed slow Liberty gives 4.342 ns rising and 3.738 ns falling, so the slowest delay of that run, 4.952 ns, is 1.141 times the greater.
 
 The benches' rates at the typical corner on the extracted netlists, one thread, from ``python -m figtox.ci.benchtime`` on a machine shared with other runs, are given below.
 

@@ -101,9 +101,9 @@ The figures below come from ``taskset -c 4-5 signoff run signoff/ringosc.toml`` 
      - 25.400
      - 1 to 50 MHz
    * - Liberty estimate (MHz)
-     - 21.86
-     - 14.85
-     - 29.72
+     - 21.92
+     - 14.89
+     - 29.78
      -
    * - OUT from 10% to 90% of VDD, rise and fall (ns)
      - 4.8 and 3.9
@@ -143,30 +143,30 @@ A ring period holds one rising and one falling edge of every stage, so it is the
      - Sum (ps)
    * - enable
      - 5.60
-     - 55.4
-     - 66.6
-     - 121.9
+     - 55.2
+     - 66.4
+     - 121.7
    * - stage1
      - 5.60
-     - 54.0
-     - 44.0
-     - 98.0
+     - 53.8
+     - 43.9
+     - 97.7
    * - stage2 to stage29, 28 stages
      - 5.60
-     - 46.3
-     - 43.4
-     - 2511.3
+     - 46.1
+     - 43.3
+     - 2504.3
    * - stage30
      - 11.07
-     - 66.3
-     - 61.6
-     - 128.0
+     - 66.1
+     - 61.5
+     - 127.5
    * - Ring period
      -
      -
      -
-     - 2859.2
+     - 2851.2
 
-In the middle of the ring the input slews settle at 35.0 ps (falling) and 41.0 ps (rising), and each inverter takes 89.7 ps for a rise and a fall. The NAND2's slower edges lengthen stage1 and stage2 a little (98.0 and 90.3 ps). The ring then runs at 1 / 2859.2 ps = 349.7 MHz, and the divided output at 349.7 / 16 = 21.86 MHz.
+In the middle of the ring the input slews settle at 34.6 ps (falling) and 40.6 ps (rising), and each inverter takes 89.4 ps for a rise and a fall. The NAND2's slower edges lengthen stage1 and stage2 a little (97.7 and 90.1 ps). The ring then runs at 1 / 2851.2 ps = 350.7 MHz, and the divided output at 350.7 / 16 = 21.92 MHz.
 
-The estimate leaves out the wiring, so it is compared with the bench on the schematic, which has none. At the typical corner the bench gave 19.464 MHz on the schematic written by ``python -m figtox.routed.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice`` (ngspice-45, one thread, 2026-12-20), and the estimate lies 12% above it. tests/test_ringosc.py computes the estimate again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2. The estimate lies 21% above the routed ring's figure, whose wiring it leaves out.
+The estimate leaves out the wiring, so it is compared with the bench on the schematic, which has none. At the typical corner the bench gave 19.464 MHz on the schematic written by ``python -m figtox.routed.blocknet --netlist block/ringosc/ringosc.v --out build/ringosc_schematic.spice`` (ngspice-45, one thread, 2026-12-20), and the estimate lies 13% above it. tests/test_ringosc.py computes the estimate again from the typical Liberty file and requires it to lie within a factor of 1.5 of that figure, which passes this difference and fails an error of a factor of 2. The estimate lies 22% above the routed ring's figure, whose wiring it leaves out.

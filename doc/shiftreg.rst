@@ -47,16 +47,16 @@ Clock groups
      - 0.322
      - 0.164
    * - clock arrival at clock[0] (ns)
-     - 0.984
-     - 1.454
+     - 0.983
+     - 1.453
      - 0.728
    * - clock slew at clock[0] (ns)
      - 0.130
-     - 0.196
-     - 0.094
+     - 0.195
+     - 0.093
    * - clock to Q into the next stage (ns)
      - 0.339 to 0.343
-     - 0.513 to 0.518
+     - 0.512 to 0.518
      - 0.247 to 0.251
    * - hold time of D (ns)
      - 0.040
@@ -68,12 +68,12 @@ Clock groups
      - 0.214
    * - setup time of D (ns)
      - 0.096
-     - 0.158
+     - 0.157
      - 0.070
    * - least setup slack, stage31 to stage32 (ns)
-     - 4.304
-     - 3.944
-     - 4.490
+     - 4.305
+     - 3.945
+     - 4.491
 
 The hold margin is thinnest at the fast corner. A skew of that size between two neighbouring stages would need far more wire than a row of 16 stages (223 um). Groups of 16 on figtox_buf_4 keep the insertion delay under a fifth of the period, so D can be driven from a source that shares CLK, and the clock edge near 0.13 ns at the typical corner, with four buffers. Smaller groups give sharper edges at a longer insertion delay, and figtox_buf_1 gives slower edges at every group size.
 

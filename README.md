@@ -38,6 +38,8 @@ The machine needs the kit under `$PDK_ROOT` (ihp-sg13g2), Python 3.11, ngspice, 
 
 `make midpoint` simulates every delay and slew table of the typical Liberty at the middle of each grid square and fails when one misses 5% or 2 ps and is not listed in lib/midpoint_misses.txt.
 
+`make finestep` simulates the Liberty entries listed in lib/finestep_points.txt again on the extracted cells, halving the time step until a halving moves the figure by less than 0.1 ps, and fails when one lies more than 5% or 2 ps from the committed table.
+
 `make synth` maps tests/cases/dds_accumulator.v, a clocked design with an asynchronous reset, onto lib/figtox_typ_3p3V_25C.lib with Yosys' standard script and writes the netlist to build/synth. It fails when the netlist holds any cell that is not a FIGTOX cell of that Liberty, or when Yosys cannot prove it equivalent to the RTL through the cells' models in cells/. `SYNTH_LIB` and `SYNTH_MODELS` name another Liberty file and other model folders for a trial.
 
 ## Sign-off
