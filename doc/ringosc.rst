@@ -32,7 +32,7 @@ The netlist ports follow the Verilog in this order, so one instance line in the 
 Timing constraints
 ------------------
 
-The ring has no clock port. block/ringosc/ringosc.sdc declares a clock on stage30/Y whose period is CLOCK_PERIOD of block/ringosc/config.mk, 2.0 ns, below the shortest ring period (about 2.2 ns at the fast corner). STA breaks the ring's loop at enable/A, so the one path it times is the toggle of divide0 (Q through toggle0 to D). divide1 to divide3 are clocked from register outputs, which STA treats as data. Their toggle paths are the same as that of divide0 at 2, 4 and 8 times the period, and they are not timed. The ring frequency is checked by the testbench alone.
+The ring has no clock port. block/ringosc/ringosc.sdc declares a clock on stage30/Y whose period is CLOCK_PERIOD of block/ringosc/config.mk, 2.0 ns, below the shortest ring period of the routed block (2.46 ns at the fast corner, from the divided output under Results). STA breaks the ring's loop at enable/A, so the one path it times is the toggle of divide0 (Q through toggle0 to D). divide1 to divide3 are clocked from register outputs, which STA treats as data. Their toggle paths are the same as that of divide0 at 2, 4 and 8 times the period, and they are not timed. The ring frequency is checked by the testbench alone.
 
 OUT is loaded with 10330 fF, the capture register's load on SOUT. This is 10 pF of board and 0.33 pF for the pad pin, which ``python -m figtox.registers.padload`` holds above the capacitance of the kit's pad netlist (0.24 to 0.32 pF). OUT is given no output delay. divide3 is clocked from a register output, so no clock that STA knows reaches OUT, and an output delay would time nothing.
 

@@ -104,7 +104,7 @@ Every pad is an sg13g2_IOPadAnalog or a supply pad of the kit. The level-shiftin
 
 The chip has 24 pads, 14 inputs, 3 outputs, 3 array pins and 4 supplies. The platform's pad flow sets the IO rows 140 um inside the die edge, so each side holds seven 80 um pads between 180 um corners, 28 sites in all, and 4 stay free.
 
-SOUT is driven by the capture register's figtox_buf_16, OUT by the ring oscillator's figtox_buf_4, and Q directly by the chain's stage63.
+SOUT, OUT and Q are each driven by the figtox_buf_16 of their structure, the capture register, the ring oscillator and the chain.
 
 No net inside differs from its pad's port only in case. The chip's schematic is SPICE, which ignores case, so a net named reset_b behind the port RESET_B would join the two ends of the pad's protection resistor there.
 

@@ -1,5 +1,5 @@
 # the ring has no clock port, so its clock is declared on the ring node that clocks the divider
-# CLOCK_PERIOD of config.mk lies below the shortest ring period, about 2.2 ns at the fast corner
+# CLOCK_PERIOD of config.mk lies below the routed ring's shortest period, which it has at the fast corner
 create_clock -name ring -period $::env(CLOCK_PERIOD) [get_pins stage30/Y]
 set_propagated_clock [all_clocks]
 
